@@ -11,6 +11,7 @@ all: netlists ctrl
 
 include mk/xschem.mk
 include mk/ctrl.mk
+include mk/layout.mk
 
 # run the rf and tran benches at the typical corner
 sim: netlists

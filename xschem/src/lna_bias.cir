@@ -12,7 +12,7 @@ XST2 PD BIAS[2] T2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ; trim switch
 XMP PD PD VDDF VDDF sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ; sums (8 + BIAS) / 12 of IREF
 XMQ VGR PD VDDF VDDF sky130_fd_pr__pfet_01v8 W=52 L=1 nf=13 ; 13 / 8, 162 uA into the replica at code 4
 XMQC VCR PD VDDF VDDF sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ; 4 / 8, 50 uA into the cascode stack
-XMR VGR VGR VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ; one finger of M1, 40 x mirror
+XMR VGR VGR VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ; two fingers of M1, 40 x mirror
 XMC1 VCR VCR VCM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ; upper cascode diode
 XMC2 VCM VCM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ; lower cascode diode
 XRG VGR VG VSS sky130_fd_pr__res_high_po_0p35 L=20 mult=1 ; VG filter, 20 kohm
