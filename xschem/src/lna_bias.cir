@@ -19,6 +19,4 @@ XRG VGR VG VSS sky130_fd_pr__res_high_po_0p35 L=20 mult=1 ; VG filter, 20 kohm
 XCG VG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 ; VG filter, 2 pF, 4 MHz
 XRC VCR VCAS VSS sky130_fd_pr__res_high_po_0p35 L=20 mult=1 ; VCAS filter, 20 kohm
 XCC VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 ; VCAS filter, 2 pF, AC ground for M2
-CW1 VG VSS 10f ; wire load, 70 um
-CW2 VCAS VSS 10f ; wire load, 70 um
 .ends

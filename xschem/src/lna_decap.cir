@@ -61,5 +61,4 @@ XRF58 VDDA VDDF VSS sky130_fd_pr__res_high_po_5p73 L=2 mult=1 ; parallel segment
 XRF59 VDDA VDDF VSS sky130_fd_pr__res_high_po_5p73 L=2 mult=1 ; parallel segment
 XRF60 VDDA VDDF VSS sky130_fd_pr__res_high_po_5p73 L=2 mult=1 ; parallel segment
 XCF VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=48 ; 53 pF at the low corner's 1.778 fF/um2
-CW1 VDDF VSS 20f ; wire load, 130 um
 .ends

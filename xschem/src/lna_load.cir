@@ -6,5 +6,4 @@ XRLB D NL VSS sky130_fd_pr__res_high_po_5p73 L=2.3 mult=1 ; parallel segment
 XRLC D NL VSS sky130_fd_pr__res_high_po_5p73 L=2.3 mult=1 ; parallel segment
 XSL NL GL VDDF VDDF sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ; returns the bank to VDDF, 33 ohm on, no DC
 XRGL LOAD_ONB GL VSS sky130_fd_pr__res_high_po_0p35 L=9.6 mult=1 ; 10 kohm gate feed, lets the gate follow the channel at RF
-CW1 NL VSS 5f ; wire load, 30 um
 .ends
