@@ -12,7 +12,7 @@ HEADER = "mode,bias,cap,freq_ghz,s21_db,phase_deg"
 FREQS_GHZ = (2.40, 2.45, 2.50)
 FREQ_TOLERANCE_GHZ = 1e-6
 BIAS_FREQ_GHZ = 2.45
-BIAS_TARGET_DB = 16.0
+BIAS_TARGET_DB = 16.9
 BANK_MODES = (1, 2, 3)
 CODES = range(8)
 
@@ -199,7 +199,12 @@ def choose_bias(table):
     for bias in CODES:
         if table.max_mode_db[(bias, index)] >= BIAS_TARGET_DB:
             return bias
-    return CODES[-1]
+
+    # A part short of the target at the top code fails, because a silent code 7 hides a weak part
+    top = CODES[-1]
+    reached = table.max_mode_db[(top, index)]
+    raise TrimError(f"{table.path}: the part fails the trim: max mode reaches {reached:.2f} dB at "
+                    f"{BIAS_FREQ_GHZ:.2f} GHz at bias {top}, short of the {BIAS_TARGET_DB:.1f} dB target")
 
 
 def _relative_phases(table, bias):

@@ -18,7 +18,6 @@ GOOD_CASES = {
     "trim_basic_reversed.csv": (3, (2, 5, 7), 1.4, {2.40: 1.3, 2.45: 1.0, 2.50: 1.4}),
     "trim_wrap.csv": (5, (6, 0, 3), 2.8, {2.40: 2.0, 2.45: 2.8, 2.50: 2.2}),
     "trim_bias_last.csv": (7, (4, 1, 6), 1.4, {2.40: 1.3, 2.45: 1.0, 2.50: 1.4}),
-    "trim_bias_never.csv": (7, (0, 7, 3), 1.4, {2.40: 1.3, 2.45: 1.0, 2.50: 1.4}),
     "trim_tie.csv": (3, (3, 5, 1), 3.0, {2.40: 3.0, 2.45: 3.0, 2.50: 3.0}),
 }
 
@@ -97,7 +96,17 @@ def test_untrimmed_spread():
 def test_bias_rule_uses_2p45_ghz_only():
     assert choose_bias(read_table(CASES / "trim_max_mode.csv", attenuated=False)) == 3
     assert choose_bias(read_table(CASES / "trim_bias_last.csv")) == 7
-    assert choose_bias(read_table(CASES / "trim_bias_never.csv")) == 7
+
+
+def test_part_short_of_the_target_fails():
+    with pytest.raises(TrimError, match="fails the trim.*at bias 7, short of the 16.9 dB target"):
+        read_table(CASES / "trim_bias_never.csv")
+    result = subprocess.run([sys.executable, "-m", "arophase.trim", str(CASES / "trim_bias_never.csv")],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "fails the trim" in result.stderr
+    assert "bias =" not in result.stdout
 
 
 def test_max_mode_table():

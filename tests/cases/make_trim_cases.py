@@ -6,16 +6,27 @@ outputs with it.
 """
 
 import argparse
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from arophase.trim import BIAS_TARGET_DB  # noqa: E402
 
 FREQS_GHZ = (2.40, 2.45, 2.50)
 HEADER = "mode,bias,cap,freq_ghz,s21_db,phase_deg"
 
-# Max-mode |S21| at 2.45 GHz against BIAS; 2.40 GHz reads 1.2 dB higher
-# and 2.50 GHz 0.5 dB lower, so only the 2.45 GHz column picks code 3.
-BIAS_DB = (11.0, 13.0, 15.0, 16.2, 16.8, 17.3, 17.7, 18.0)
-BIAS_DB_LAST = (10.0, 11.0, 12.0, 13.0, 14.0, 15.0, 15.9, 16.1)
-BIAS_DB_NEVER = (10.0, 11.0, 12.0, 13.0, 14.0, 15.0, 15.5, 15.9)
+# Max-mode |S21| at 2.45 GHz against BIAS, from the trim's target; 2.40 GHz
+# reads 1.2 dB higher and 2.50 GHz 0.5 dB lower, so only the 2.45 GHz column
+# picks code 3.
+def from_target(offsets_db):
+    return tuple(round(BIAS_TARGET_DB + offset, 4) for offset in offsets_db)
+
+
+BIAS_DB = from_target((-5.0, -3.0, -1.0, 0.2, 0.8, 1.3, 1.7, 2.0))
+BIAS_DB_LAST = from_target((-6.0, -5.0, -4.0, -3.0, -2.0, -1.0, -0.1, 0.1))
+BIAS_DB_NEVER = from_target((-6.0, -5.0, -4.0, -3.0, -2.0, -1.0, -0.5, -0.1))
+BIAS_DB_WRAP = from_target((-5.0, -3.0, -1.0, -0.5, -0.2, 0.4, 1.0, 1.5))
 FREQ_DB_OFFSET = (1.2, 0.0, -0.5)
 
 # Phase slope of each bank in degrees a code
@@ -125,7 +136,7 @@ def main():
     write(folder, "trim_max_mode.csv", [row for row in basic if row[0] == 0])
 
     # Write modes 2 and 3 a turn off the principal value to check any wrap
-    wrapped = (max_mode_rows(BIAS_DB[:3] + (15.5, 15.8, 16.4, 17.0, 17.5), wrap_reference)
+    wrapped = (max_mode_rows(BIAS_DB_WRAP, wrap_reference)
                + bank_rows(5, wrap_reference, separate_optimum((6, 0, 3), RESIDUALS_WRAP_DEG), {2: -360.0, 3: 360.0}))
     write(folder, "trim_wrap.csv", wrapped)
 

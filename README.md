@@ -24,7 +24,7 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
 
 | Cell | View | Source |
 |---|---|---|
-| lna_input, lna_core, lna_load, lna_output, lna_bias, lna_decap | xschem leaf, netlisted by xschem | xschem/src/NAME.cir (device table, hand-written), xschem/NAME.sch (typed out by xschem/typeout.py), spice/NAME.spice (written by xschem) |
+| lna_input, lna_core, lna_load, lna_output, lna_bias, lna_decap | xschem leaf, netlisted by xschem | xschem/NAME.sch (drawn schematic), spice/NAME.spice (written by xschem) |
 | lna_ctrl | SystemVerilog, synthesised to sky130_fd_sc_hd | rtl/lna_ctrl.sv, spice/lna_ctrl.spice (written by scripts/ctrl_netlist.py) |
 | arophase | hand-written SPICE | spice/arophase.spice |
 
@@ -73,7 +73,7 @@ make sim     # rf and tran benches at the typical corner, with their figures
 make test    # unit tests of the trim, the measurements, the schematics and the logic
 ```
 
-`make netlists` types the device tables out as schematics and has xschem write their netlists, `make ctrl` synthesises lna_ctrl, and `make check` rebuilds both and compares them with the committed files. `make signoff` runs the whole sign-off, as CI does in `.ci/run`.
+`make netlists` has xschem write spice/NAME.spice from the drawn schematic xschem/NAME.sch, which is the leaf's only source, `make ctrl` synthesises lna_ctrl, and `make check` rebuilds both and compares them with the committed files. `make signoff` runs the whole sign-off, as CI does in `.ci/run`.
 
 ## Trim
 
