@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIG = signoff/arophase.toml
 
 .DEFAULT_GOAL := all
-.PHONY: all sim test check signoff clean
+.PHONY: all sim test check signoff mismatch crossings clean
 
-all: netlists ctrl
+all: netlists ctrl layout
 
 include mk/xschem.mk
 include mk/ctrl.mk
@@ -18,7 +18,7 @@ sim: netlists
 	$(SIGNOFF) sim $(CONFIG) rf --corner tt
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt
 
-# unit tests of the trim, measurements, schematics and logic
+# unit tests of the trim, the measurements, the records and the logic
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -27,6 +27,22 @@ check: check-netlists check-ctrl
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# Longer records, outside CI; failures are recorded, not fatal
+MISMATCH_SAMPLES ?= 30
+MISMATCH_CORNERS ?= tt ff_cold
+MISMATCH_DIR = build/mismatch
+
+mismatch: netlists layout
+	@rm -rf $(MISMATCH_DIR) && mkdir -p $(MISMATCH_DIR)/runs
+	@for corner in $(MISMATCH_CORNERS); do \
+	  echo "mismatch: rf at $$corner, $(MISMATCH_SAMPLES) samples"; \
+	  $(SIGNOFF) sim $(CONFIG) rf --corner $$corner --samples $(MISMATCH_SAMPLES) > $(MISMATCH_DIR)/$$corner.log 2>&1; \
+	  echo "mismatch: signoff sim ended with exit $$? at $$corner"; \
+	  cp -r build/signoff/arophase.sim.rf/spec/rf/. $(MISMATCH_DIR)/runs/; \
+	done
+	$(PYTHON) scripts/mismatch_record.py $(MISMATCH_DIR)/runs $(MISMATCH_CORNERS) > $(MISMATCH_DIR)/record.md
+	@echo "mismatch: record in $(MISMATCH_DIR)/record.md"
 
 clean:
 	rm -rf build

@@ -11,7 +11,12 @@ R1 M B {6.2831853*2.44e9*l/q}
 + BIAS[2] BIAS[1] BIAS[0]
 
 * supply filter
-XDECAP VDDA VDDF VSS lna_decap
+XDECAP VDDA_BUS VDDF_BUS VSS lna_decap
+
+* supply buses of the drawn lna_decap, spread over the 60 R_f segments
+* (arithmetic in benches/decap.sp: 0.099 ohm of VDDA strip and vias, 0.064 ohm of VDDF plane and stacks)
+RBUSA VDDA VDDA_BUS 0.10
+RBUSF VDDF_BUS VDDF 0.065
 
 * mode decode
 XCTRL MODE[1] MODE[0] CAP1[2] CAP1[1] CAP1[0] CAP2[2] CAP2[1] CAP2[0] CAP3[2] CAP3[1] CAP3[0]
@@ -20,7 +25,15 @@ XCTRL MODE[1] MODE[0] CAP1[2] CAP1[1] CAP1[0] CAP2[2] CAP2[1] CAP2[0] CAP3[2] CA
 
 * signal path
 XINPUT RFIN X LGA IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0] EN3[2] EN3[1] EN3[0] VSS lna_input
-XCORE GATE SRC D VG VCAS VSS lna_core
+XCORE GATE_M1 SRC_M1 D_M2 VG VCAS VSS lna_core
+
+* RF wiring of the drawn lna_core, tt sheet and contact values of sky130A.tech
+* (arithmetic in benches/lna_core.sp): gate fingers contacted at both ends 0.84,
+* necks, licons, bars and straps 0.83; SRC licons 0.65 and metal 0.13; D licons
+* 0.88 and metal 0.22. The kit's high values give 2.14, 1.28 and 1.82 ohm.
+RGATE GATE GATE_M1 1.67
+RSRC SRC_M1 SRC 0.78
+RD D_M2 D 1.10
 XLS SRC VSS lumped_l l=0.3n q=8
 XLLOAD VDDF D lumped_l l=4n q=8
 XLOAD D LOAD_ONB VDDF VSS lna_load
