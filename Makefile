@@ -44,5 +44,22 @@ mismatch: netlists layout
 	$(PYTHON) scripts/mismatch_record.py $(MISMATCH_DIR)/runs $(MISMATCH_CORNERS) > $(MISMATCH_DIR)/record.md
 	@echo "mismatch: record in $(MISMATCH_DIR)/record.md"
 
+# Each block's shortest bench once at each crossing of the ranges
+CROSSING_BENCHES ?= lna_core:gain lna_load:impedance lna_bias:mirror lna_decap:filter arophase:rf
+CROSSING_CORNERS ?= x_slow_cold x_fast_hot_low x_ss_low_rc x_ff_high_rc
+CROSSING_DIR = build/crossings
+
+crossings: netlists layout
+	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)
+	@for pair in $(CROSSING_BENCHES); do \
+	  config=$${pair%%:*}; bench=$${pair##*:}; \
+	  for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim crossings/$$config.toml $$bench --corner $$corner --samples 0 \
+	      > $(CROSSING_DIR)/$$config.$$corner.log 2>&1; \
+	    echo "crossings: $$config $$bench $$corner exit $$?"; \
+	    grep -E "^(row|$$bench )" $(CROSSING_DIR)/$$config.$$corner.log | sed 's/^/  /'; \
+	  done; \
+	done | tee $(CROSSING_DIR)/record.txt
+
 clean:
 	rm -rf build

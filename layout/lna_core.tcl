@@ -89,7 +89,7 @@ box 0 0 0 0
 # Generate the devices
 set m1 [generate sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 80 guard 0 min_allc 0]
 set m2 [generate sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 30 guard 0 min_allc 0]
-set cex [generate sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
+set cex [generate sky130_fd_pr__cap_mim_m3_1 w 8 l 8]
 set rb [generate sky130_fd_pr__res_high_po_0p69 l 9.4 guard 0]
 finish_fet $m1 0 0 80 2.5 1.2 0.29
 finish_fet $m2 0 0 30 5 0.8 0.6
@@ -98,9 +98,10 @@ finish_fet $m2 0 0 30 5 0.8 0.6
 # going up and its sources (even strips, SRC) going down. M2 cannot share M1's
 # diffusion (80 x 2.5 um against 30 x 5 um fingers), so it sits above M1 across
 # the M1D bus, with its sources (even strips) going down to that bus and its
-# drains up to D.
+# drains up to D. Cex is turned so that its bottom-plate contact faces away
+# from the GATE link, and the top edge of its bottom plate meets the SRC bus.
 set m2_y 9.01
-set cex_y -12.79
+set cex_y -11.79
 set rb_x -14.12
 set rb_y -13.5
 place XM1 $m1 0 0
@@ -145,7 +146,9 @@ foreach via {via2 via3} {
 }
 rect via4 -7.3 12.9 7.3 15.5
 
-# Draw the SRC bus from metal2 to metal5, and join it to the bottom plate of Cex
+# Draw the SRC bus from metal2 to metal5, and join it to the bottom plate of
+# Cex with a metal3 bridge as wide as the plate. Any other metal3 must keep
+# 1.2 um from the bottom plate (capm.2b_a), so the bridge has to overlap it.
 foreach layer {metal2 metal3 metal4 metal5} {
     rect $layer -19.45 -6.85 19.45 -2.85
 }
@@ -153,7 +156,7 @@ foreach via {via2 via3} {
     rect $via -19.35 -6.75 19.35 -2.95
 }
 rect via4 -19.25 -6.65 19.25 -3.05
-rect metal3 -5.2 -7.0 5.2 -6.85
+rect metal3 -4.2 -7.0 4.2 -6.85
 
 # Join both M1 gate bars at each end with a metal1 to metal4 strap, and join
 # the straps under the SRC bus with a metal4 link over the top plate of Cex, so
@@ -185,7 +188,7 @@ rect via1 -9.2 [expr {$rb_y - 0.13}] -7.7 [expr {$rb_y + 0.13}]
 
 # Tap the substrate in a ring and in a strip under the SRC bus
 set ring_x 22.35
-set ring_bottom -19.2
+set ring_bottom -17.2
 set ring_top 16.2
 foreach {x1 y1 x2 y2} [list \
         -$ring_x $ring_bottom $ring_x [expr {$ring_bottom - 0.8}] \

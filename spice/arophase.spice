@@ -36,7 +36,12 @@ RSRC SRC_M1 SRC 0.78
 RD D_M2 D 1.10
 XLS SRC VSS lumped_l l=0.3n q=8
 XLLOAD VDDF D lumped_l l=4n q=8
-XLOAD D LOAD_ONB VDDF VSS lna_load
+XLOAD D LOAD_ONB VDDF_LOAD VSS lna_load
+
+* bank path of the drawn lna_load, lumped at its VDDF pin (arithmetic in
+* benches/lna_load.sp): the switch's diffusion licons 8.15, metal and vias 0.75
+* ohm at tt; the kit's high values give 13.4 and its low values 5.2 ohm
+RLOADW VDDF_LOAD VDDF 8.9
 XOUTPUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSS lna_output
 
 * bias

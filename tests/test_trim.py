@@ -99,7 +99,7 @@ def test_bias_rule_uses_2p45_ghz_only():
 
 
 def test_part_short_of_the_target_fails():
-    with pytest.raises(TrimError, match="fails the trim.*at bias 7, short of the 16.9 dB target"):
+    with pytest.raises(TrimError, match="fails the trim.*at bias 7, short of the 16.3 dB target"):
         read_table(CASES / "trim_bias_never.csv")
     result = subprocess.run([sys.executable, "-m", "arophase.trim", str(CASES / "trim_bias_never.csv")],
                             cwd=ROOT, capture_output=True, text=True)

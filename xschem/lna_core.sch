@@ -67,14 +67,14 @@ N 820 -30 820 -100 {lab=D}
 N 820 -100 1100 -100 {lab=D}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 270 0 0 {name=CEX
 model=cap_mim_m3_1
-W=10
-L=10
+W=8
+L=8
 MF=1
 spiceprefix=X}
 N 500 200 500 240 {lab=GATE}
 N 500 300 500 340 {lab=SRC}
-T {Cex, sets omega_T Ls to
-50 ohm with M1's Cgs} 620 250 0 0 0.25 0.25 {}
+T {Cex, sets omega_T Ls to 50 ohm with
+M1's Cgs and the drawn 40 fF GATE to SRC} 620 250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 110 2 1 {name=RB
 L=9.4
 model=res_high_po_0p69

@@ -206,8 +206,8 @@ N 2550 440 2550 780 {lab=LGA}
 N 2550 780 2550 1120 {lab=LGA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -200 3 0 {name=CB
 model=cap_mim_m3_1
-W=17
-L=17
+W=16
+L=16
 MF=1
 spiceprefix=X}
 N 1600 -200 2220 -200 {lab=X}

@@ -50,25 +50,25 @@ N 420 30 420 70 {lab=NL}
 N 420 70 420 110 {lab=NL}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l4 sig_type=std_logic lab=NL}
 C {sky130_fd_pr/res_high_po_5p73.sym} 420 140 0 0 {name=RL[2:0]
-L=2.8
+L=2.2
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 400 140 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {77 ohm in 3 segments. With the switch it
-lowers Z_D by 8 dB, centred between
-ss_hot (6.6 dB) and ff_cold (9.4 dB).} 540 115 0 0 0.25 0.25 {}
+T {66 ohm in 3 segments, 75 ohm with the
+switch's contacts. With the switch it lowers
+Z_D by 8 dB, centred between ss_hot and ff_cold.} 540 115 0 0 0.25 0.25 {}
 N 0 250 420 250 {lab=D}
 N 420 170 420 250 {lab=D}
 N 420 250 600 250 {lab=D}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 320 0 0 {name=CT
 model=cap_mim_m3_1
-W=14
-L=14
+W=12
+L=12
 MF=1
 spiceprefix=X}
 N 600 250 600 290 {lab=D}
 N 600 350 600 380 {lab=VSS}
 C {devices/gnd.sym} 600 380 0 0 {name=l6 lab=VSS global=false}
-T {tank, tunes L_load to 2.44 GHz
-with the core and output} 720 295 0 0 0.25 0.25 {}
+T {tank, tunes L_load to 2.44 GHz with
+the extracted core, switch and output} 720 295 0 0 0.25 0.25 {}

@@ -4,7 +4,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## The kit's resistors ignore m=
 
-The supply filter was first one res_high_po_5p73 device with mult=60 and m=60. VDDF sat at 1.27 V with 2.95 mA drawn, because ngspice 45 with the kit's combined tt library simulated a single 186 ohm segment. The kit's resistor subcircuit uses mult for mismatch only, and the m= on the instance was not applied. The MIM capacitor does honour m= (48 units gave 60.7 pF). Every parallel resistor is now its own device: R_f is 60 segments, the pad and load resistors two to four. An xschem typeout of the tables keeps them apart.
+The supply filter was first one res_high_po_5p73 device with mult=60 and m=60. VDDF sat at 1.27 V with 2.95 mA drawn, because ngspice 45 with the kit's combined tt library simulated a single 186 ohm segment. The kit's resistor subcircuit uses mult for mismatch only, and the m= on the instance was not applied. The MIM capacitor does honour m= (48 units gave 60.7 pF). Every parallel resistor is now its own device: R_f is 60 segments, the pad and load resistors two to four, each drawn as an xschem instance array (RF[59:0] and so on), which the netlist expands into separate devices.
 
 ## One bin of the kit's nfet fails its parameter check
 
