@@ -49,7 +49,7 @@ box 0 0 0 0
 
 # Generate the devices. The bank and gate-feed resistors get contacts on the
 # sides of their guard rings, the switch on the bottom side of its n-tap ring.
-set bank [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.2 nx 3 viagl 100 viagr 100]
+set bank [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.4 nx 3 viagl 100 viagr 100]
 set switch [generate sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 20 viagb 100]
 set feed [generate sky130_fd_pr__res_high_po_0p35 w 0.35 l 9.6 viagt 100 viagb 100]
 set tank [generate sky130_fd_pr__cap_mim_m3_1 w 12 l 12]
@@ -59,7 +59,7 @@ set tank [generate sky130_fd_pr__cap_mim_m3_1 w 12 l 12]
 # above. The tank is turned so that its bottom-plate contact faces away from D.
 set switch_y -9.0
 set feed_y -14.9
-set tank_y 11.4
+set tank_y 11.5
 place XRL $bank 0 0
 place XSL $switch 0 $switch_y
 place XRGL $feed 0 $feed_y 90
@@ -67,7 +67,7 @@ place XCT $tank 0 $tank_y 270
 
 # The offsets below are the generators' geometry for these parameters. Bank
 # segments sit at x = -6.21, 0 and 6.21 with end heads 5.73 um wide from
-# |y| = 1.02 to 3.18. Switch strips repeat every 0.48 um from x = -4.8, and its
+# |y| = 1.12 to 3.28. Switch strips repeat every 0.48 um from x = -4.8, and its
 # gate heads lie at |y| = 2.705 to 2.935 from its centre, on odd fingers at
 # the top and even fingers at the bottom. The tank's top-plate contact starts
 # 6.53 um below its centre, its metal3 plate 6.93 um.
@@ -75,23 +75,23 @@ set segments {-6.21 0 6.21}
 
 # Stack the top heads of the bank (D) from metal1 to metal4
 foreach x $segments {
-    rect via1 [expr {$x - 2.7}] 1.2 [expr {$x + 2.7}] 3.0
+    rect via1 [expr {$x - 2.7}] 1.3 [expr {$x + 2.7}] 3.1
 }
 foreach layer {metal2 metal3 metal4} {
-    rect $layer -9.0 1.1 9.0 3.1
+    rect $layer -9.0 1.2 9.0 3.2
 }
-rect via2 -8.9 1.2 8.9 3.0
-rect via3 -8.8 1.3 8.8 2.9
+rect via2 -8.9 1.3 8.9 3.1
+rect via3 -8.8 1.4 8.8 3.0
 
 # Run D up to the tank's top plate on metal4
-rect metal4 -5.8 1.1 5.8 [expr {$tank_y - 5.8}]
+rect metal4 -5.8 1.2 5.8 [expr {$tank_y - 5.8}]
 
 # Join the bottom heads of the bank (NL) on metal2
 foreach x $segments {
-    rect via1 [expr {$x - 2.7}] -3.0 [expr {$x + 2.7}] -1.2
+    rect via1 [expr {$x - 2.7}] -3.1 [expr {$x + 2.7}] -1.3
 }
-rect metal2 -9.0 -3.1 9.0 -1.1
-rect metal2 -4.6 -5.9 4.6 -3.1
+rect metal2 -9.0 -3.2 9.0 -1.2
+rect metal2 -4.6 -5.9 4.6 -3.2
 
 # Lift each switch strip to metal2 on the half towards its bus: odd strips
 # (drains, NL) go up, even strips (sources, VDDF) go down. Only the via rows
@@ -132,7 +132,7 @@ rect via1 -6.7 [expr {$feed_y - 0.13}] -4.9 [expr {$feed_y + 0.13}]
 # Tap the substrate in a ring around the block
 set ring_x 10.5
 set ring_bottom -16.5
-set ring_top 18.9
+set ring_top 19.0
 foreach {x1 y1 x2 y2} [list \
         -$ring_x $ring_bottom $ring_x [expr {$ring_bottom - 0.8}] \
         -$ring_x $ring_top $ring_x [expr {$ring_top + 0.8}] \
@@ -162,18 +162,18 @@ foreach s {1 -1} {
 foreach s {1 -1} {
     set x1 [expr {$s * 6.0}]
     set x2 [expr {$s * ($ring_x + 0.8)}]
-    rect metal3 $x1 5.7 $x2 17.1
-    rect metal2 [expr {$s * $ring_x}] 5.7 $x2 17.1
-    rect via1 [expr {$s * ($ring_x + 0.1)}] 5.8 [expr {$s * ($ring_x + 0.7)}] 17.0
-    rect via2 [expr {$s * ($ring_x + 0.1)}] 5.8 [expr {$s * ($ring_x + 0.7)}] 17.0
+    rect metal3 $x1 5.8 $x2 17.2
+    rect metal2 [expr {$s * $ring_x}] 5.8 $x2 17.2
+    rect via1 [expr {$s * ($ring_x + 0.1)}] 5.9 [expr {$s * ($ring_x + 0.7)}] 17.1
+    rect via2 [expr {$s * ($ring_x + 0.1)}] 5.9 [expr {$s * ($ring_x + 0.7)}] 17.1
 }
 
 # Name the inner nets
-net NL metal2 -1.0 -3.1 1.0 -1.1
+net NL metal2 -1.0 -3.2 1.0 -1.2
 net GL metal1 6.0 -10.0 6.6 -9.0
 
 # Label the ports
-pin D metal4 1 -1.0 1.1 1.0 3.1
+pin D metal4 1 -1.0 1.2 1.0 3.2
 pin LOAD_ONB metal2 2 -6.85 [expr {$feed_y - 0.25}] -4.745 [expr {$feed_y + 0.25}]
 pin VDDF metal3 3 -1.0 -14.1 1.0 -12.45
 pin VSS metal1 4 [expr {-$ring_x - 0.8}] -1.0 -$ring_x 1.0
