@@ -1,21 +1,105 @@
 Design review cases
 ===================
 
-These cases were found by reading the plan and the specification. Each was worked through at the shortest bench that shows it, and the design now carries the fix.
+Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, and L1 to L6 from the layout and extraction of the four drawn blocks. Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 35 25
+   :widths: 28 8 34 30
 
    * - Failing case
      - Severity
      - Fix
-     - Covering test or run
-   * - The off-chip gate inductor needs pads at LGA and GATE, and RFIN and RFOUT have pads too, but no bench counted their capacitance. A 0.2 pF pad at GATE alone halves the gate's real part and takes S11 past -7 dB once the macro is placed.
+     - Covering test or run, and result
+   * - R1. The load bank sat between D and VSS, drew about 16 mA in modes 2 and 3, and rang D about 0.95 V above its DC level when it opened.
      - High
-     - Every rf and tran bench carries 0.2 pF of pad and ESD capacitance at RFIN, LGA, GATE and RFOUT (``PAD_F`` in arophase/bench.py). The input loop was sized with them: Ls 0.3 nH, Cex about 0.2 pF, Lg 10 nH. The datasheet states the pad capacitance.
-     - The own row ``pad_capacitance`` (rf prints the pad value it places) and the locked ``s11_max`` and ``s21_max`` rows at every corner. With the pads, S11 is -13.46 dB at tt and -8.54 dB at ff_cold, its worst corner.
-   * - Noise figure had no 290 K source. At 105 C an ngspice source resistor makes noise at 378 K, so dividing by its share understates F - 1 by 1.30 and a real 5.3 dB reads 4.5 dB.
+     - The bank returns to VDDF, the tank's AC ground, through a pfet_01v8 whose source is VDDF, so it draws no DC and has full gate drive.
+     - tran at every corner prints the VDDA current of each mode and the peak of v(D) on the 3 to 0 edge. At tt the modes draw 4.558 to 4.566 mA, and v(D) peaks at 1.81 V (2.00 V at ff_cold with a 1.98 V supply).
+   * - R2. Switched bank nodes floated, jumped to 0 V when their switch closed and coupled the step onto GATE, so mode_settle failed.
      - High
-     - F is the output noise divided by that of a 50 ohm source held at 290 K, with a noiseless load (``noisy=0``). Because ngspice 45 offsets a resistor's ``temp=`` from TNOM, the source gets ``dtemp`` of 16.85 C minus the corner temperature. F then equals inoise squared over 4 k 290 K 50 ohm.
-     - ``test_attenuator_noise_figure`` in tests/test_measure.py (a 6 dB pad reads 6.00 dB at 16.85 C and 1 + (L - 1) x 378/290 with L = 3.98 at 105 C), and the own row ``nf_source_temperature``, which takes the source's noise temperature from its own output noise in every rf run (290 K at every corner). ``nf_max`` is then 4.11 dB at ss_hot.
+     - Every switched node of every bank, C_max and Co_x has a 40 kohm res_high_po bleed to VSS, and every RF switch gate is fed through 10 kohm.
+     - tran at every corner prints settle_ns for each edge and the GATE excursion. The worst edge settles in 5.95 ns (ss_hot), and GATE moves by at most 23 mV (ff_cold, 3 to 0 edges).
+   * - R3. The bank reached half the planned phase, and the slow corners' high capacitance moves the load-bank modes about 8 degrees from max mode.
+     - High
+     - Each bank is sized from reactance (Cb, and bits of 0.12, 0.55 and 0.27 pF fitted to even reactance steps), with code 4 equal to C_max.
+     - rf at every corner prints each attenuated mode's phase at codes 0, 4 and 7. The smallest reach is 15.8 degrees (ss_cold, bank 1 down). trim_basic in tests/test_trim.py needs 21 degrees of upward pull.
+   * - R4. The top bias code broke the 9 mA supply row at tt, and the old code steps were not centred on code 4.
+     - High
+     - The trim DAC sums (4 + BIAS) / 8 of IREF with code 4 at the design centre, and code 7 stays under 8.4 mA of core current (see B1).
+     - lna_bias's own row m1_code7 holds M1 at 6.0 to 8.4 mA at code 7, with lna_core as its load: 7.44 mA at tt, 7.86 mA at ff_cold. idd_max is 4.56 mA at tt at the trimmed code.
+   * - R5. Phase near plus and minus 180 degrees gave wrong spreads and settling.
+     - Medium
+     - Every phase is the angle of S21 times the conjugate of S21 of max mode, and a dwell's reference is the complex mean of its last 10 ns.
+     - trim_wrap in tests/test_trim.py and test_mode_sequence in tests/test_measure.py pass.
+   * - R6. The trim table let NaN, inf, repeated keys and stale sweep data through.
+     - High
+     - The trim refuses non-finite values, repeated keys, rows off the grid and missing modes, codes or frequencies, and every bench point drops the old plots and is read back.
+     - The bad tables in tests/test_trim.py fail with the row named, and tests/test_bench_faults.py stops the patched rf bench (tests/faults/trim_point_fails.patch, a deliberate test bug) with a non-zero exit.
+   * - R7. R_b was budgeted at a quarter of its noise and half of its time constant.
+     - Medium
+     - R_b is 5 kohm. Its noise share halves against 2.5 kohm, and the bleeds of R2 leave only the switches' injection to settle.
+     - rf prints the .noise shares (R_b is 0.12 of F - 1 at tt), and tran prints settle_ns at every corner (worst 5.95 ns).
+   * - R8. A 57 pF decap of small units gives under 50 pF at the low capacitance corner.
+     - High
+     - 48 MIM units of 25 x 25 um, about 30,000 um2 of plate.
+     - decap at ff_cold on the extracted lna_decap: 57.1 pF. lna_decap's own row holds at least 52 pF.
+   * - R9. Filter resistor segments 1 um long drop over 50 mV at ss_hot because of the kit's end resistance.
+     - High
+     - R_f is 60 res_high_po_5p73 segments of 2 um, drawn with its buses on wide metal (0.165 ohm in all, see L4).
+     - decap at every corner on the extracted lna_decap with its bus resistance: 34.1 mV at ss_hot, 32.5 mV at ss_cold.
+   * - The off-chip gate inductor needs pads at LGA and GATE, and RFIN and RFOUT have pads too, but no bench counted their capacitance.
+     - High
+     - Every rf and tran bench carries 0.2 pF of pad and ESD capacitance at RFIN, LGA, GATE and RFOUT, and the input loop is sized with them.
+     - The own row pad_capacitance, and s11_max at every corner: -12.9 dB at tt, -8.96 dB at ff_cold.
+   * - NF had no 290 K source. At 105 C an ngspice source resistor makes noise at 378 K, so a real 5.3 dB read 4.5 dB.
+     - High
+     - F is referred to a 50 ohm source held at 290 K through dtemp, with a noiseless load.
+     - test_attenuator_noise_figure in tests/test_measure.py, and the own row nf_source_temperature (290 K at every corner).
+   * - B1. The bias trim never trimmed. Every corner and sample picked BIAS 0, because max mode had 17 dB at the lowest code against a 16 dB target, and a part short of the target silently got code 7.
+     - High
+     - The DAC's reach was widened to 3.0 to 8.25 mA of M1 current ((4 + BIAS) / 8 of IREF into a 20 to 1 replica), the target re-centred to 16.3 dB at 2.45 GHz on the extracted macro, between the highest code-0 gain and the lowest code-6 gain over corners and samples, and a part that cannot reach the target fails the trim with a message and a non-zero exit.
+     - rf prints the chosen codes: BIAS 2 at tt and ff_cold, 3 at ss_hot and ss_cold. test_part_short_of_the_target_fails in tests/test_trim.py. `make mismatch` records the codes of 30 samples at tt and ff_cold (see the design notes).
+   * - B2. The load step had 0.15 dB of margin (7.05 dB at ss_hot to 9.85 dB at ff_cold), because the bank's res_high_po follows its corner and the tank's loss does not.
+     - Medium
+     - The step is centred. On the extracted macro the bank is three 2.4 um segments (about 70 ohm, 79 ohm with the switch's contacts).
+     - rf at every corner: the load step spans 6.64 dB (ss_cold) to 9.45 dB (ff_cold), 0.64 and 0.55 dB inside the limits. tran's step error is at most 1.26 dB (ff_cold).
+   * - B3. Extraction is capacitance only and nfet_01v8 has rgatemod = 0, so M1's gate resistance and the supply bus resistance were never simulated.
+     - High
+     - M1 is 80 fingers of 2.5 um with gate contacts at both ends. The gate (1.67 ohm), SRC (0.78 ohm), D (1.10 ohm), load bank path (8.9 ohm) and decap buses (0.10 and 0.065 ohm) are computed from the drawn geometry and placed in spice/arophase.spice with their arithmetic.
+     - nf_max at every corner with them: 3.44 dB at tt and 4.37 dB at ss_hot. vdda_drop 34.1 mV at ss_hot.
+   * - B4. The replica that sets M1's current drifted against M1 with corner (37 to 59 times its current in M1 with a two-finger replica), and a row that reads 40 times the replica cannot see it.
+     - High
+     - The replica is four of M1's fingers (W = 10 um, 20 to 1) under MR2, a replica of the cascode M2, so its drain sits near M1's.
+     - lna_bias's own rows measure M1's current with the drawn lna_core and Ls as the load: 19.5 to 20.9 times the replica at code 0 and 18.6 to 19.6 at code 7 over the corners.
+   * - B5. The leaf schematics were typed out by a script as grids joined by labels, with three views of every block.
+     - Medium
+     - The six xschem schematics are drawn sources, with each size's reason beside its device and repeats as instance arrays. The new netlists were shown once to hold the old devices.
+     - make check rebuilds every netlist and compares it with the committed one.
+   * - L1. Extraction moved the input loop and the tank below the band: max mode peaked at 2.35 GHz with S11 of -7.9 dB at 2.5 GHz, and the trim target of 16.9 dB could not be reached at ss.
+     - High
+     - Re-centred on the extracted macro: tank capacitor 14 to 12 um, Cex 10 to 8 um, Cb 17 to 16 um, trim target 16.3 dB.
+     - rf at every corner: S21 peaks in band, s11_max -8.96 dB at ff_cold, s21_max 14.8 dB at ss_hot.
+   * - L2. Matching of M1 and its replica across two blocks.
+     - High
+     - Same finger (2.5 x 0.15 um), same orientation, dummy poly and merged gate bars at both ends on both; the current mirrors are common-centroid rows of single-finger units with dummies.
+     - lna_bias's rows and its 100-sample run: 5.65% of M1's current at code 0 (1 sigma), a quarter of a trim step.
+   * - L3. Substrate taps: M1's 80 fingers span 38 um, so a ring alone leaves its centre more than 15 um from a tap (LU.2).
+     - Medium
+     - lna_core has a tap ring and a tap strip under the SRC bus. Every drawn block has its own ring or strip on VSS.
+     - drc in each block's configuration: no violation in KLayout or Magic.
+   * - L4. Wire widths: up to 9 mA in SRC, D and the supply buses.
+     - Medium
+     - SRC and D are 4 and 3 um stacks of metal2 to metal5, set by resistance (the current density rule needs 3.2 um of metal2). The decap buses are a 7.6 um met2 to met4 strip and a met5 plane, 0.165 ohm in all.
+     - The resistance estimates in spice/arophase.spice, and vdda_drop and nf_max at every corner.
+   * - L5. Diffusion contacts dominate the drawn resistance of SRC, D and the load switch (0.65, 0.88 and 8.15 ohm), which C-only extraction never sees.
+     - Medium
+     - They are counted in the estimates on top of the model's rdsw, which errs on the safe side.
+     - The load step and NF above include them.
+   * - L6. Magic extracts the metal4 over metal3 overlap inside every MIM as wiring (19.7 fF on the 14 um tank, about 3 pF in lna_decap), so the MIM may be counted twice.
+     - Low
+     - None. The extra capacitance is simulated as extracted. It lowers the tank's resonance, which the re-centring of L1 absorbs, and it raises the decap's capacitance, so vdda_decap is also shown on the schematic (53.7 pF at ff_cold).
+     - decap at ff_cold on the schematic and extracted.
+   * - L7. MQC runs in triode at every corner, so VCAS follows VDDF at DC rather than a current set against VSS, and at code 7 PD falls to 0.21 V at ss_cold, so the trim legs lose about 12% of their current.
+     - Low
+     - None yet. M1 and M2 stay saturated at every corner and crossing with the measured VCAS (1.54 to 1.81 V), the VCAS filter keeps supply ripple at 2.44 GHz off the cascode gate (psrr at least 37.8 dB at the crossings), and the trim picks codes 2 and 3. A wider diode stack (40 um) still left MQC in triode at ss_cold, so the fix needs another VCAS generator.
+     - tran and rf at every corner and at the crossings. The lna_bias code-7 row holds 6.69 mA at ss_cold.

@@ -49,3 +49,90 @@ The load step spans 7.05 dB at ss_hot to 9.85 dB at ff_cold with a 68 ohm bank a
 ## R_b against the plan
 
 The plan puts R_b near 2.5 kohm for a 6 ns gate time constant. At 2.5 kohm R_b was 0.24 of F - 1 at tt. At 5 kohm it is 0.13. Together with a 200 um bypass and a 60 um C_max switch, that took NF from 3.54 to 3.13 dB at tt and from 4.55 to 4.11 dB at ss_hot. The worst edge still settles in 6.0 ns at any corner, because the bleeds leave only the switches' charge injection on GATE.
+
+## The leaf schematics were typed out
+
+The six leaf blocks were first kept as device tables (xschem/src/NAME.cir), which a script typed out into xschem as grids of devices joined only by labels. Each leaf is now a schematic drawn in xschem, xschem/NAME.sch, and that drawing is its only source. Signal runs from left to right, supplies are at the top and ground at the bottom, and each size's reason is written beside its device. Parallel segments and units are instance arrays (RF[59:0], CF[47:0], RP2[3:0], MT1[1:0] and so on). Each bit row of the three input banks is drawn once as an instance list (S30,S20,S10) with list labels (EN3[0],EN2[0],EN1[0]), so those devices and nets keep their old names. The 48 decoupling units of lna_decap are 48 instances with MF=1 where the table had one device with MF=48. The two 2 pF filter capacitors of lna_bias keep MF=2.
+
+Note that xschem's gnd.sym and vdd.sym are global labels, and each one adds a `.GLOBAL` line for its net to the netlist. Every ground symbol in these drawings sets `global=false`, so VSS stays a port of its block. Keep that attribute when you add one.
+
+The comparison below was made before the repairs of the bias, the load and the extraction re-centring changed any size, so that it compares like with like.
+
+### Check against the typed-out netlists
+
+Before each table was removed, its netlist was written once more from the typed-out schematic and kept. The old and the new netlist of each block were then expanded into sorted lists of units, one entry for every device and every unit of its m, so that MF=48 gave 48 entries (MF was checked to equal m). An entry holds the model, the nets in pin order and the other parameters, with numbers compared as numbers (L=2.0 equals L=2). Instance names were left out. The drawings keep the internal net names, so nets were compared by name. The port order of each .subckt was compared as well. The comparison was run once with a throw-away script and is not kept as a test, because `make check` compares every netlist with a fresh xschem run.
+
+| Block | Instance lines, old / new | Units compared | Result |
+|---|---|---|---|
+| lna_input | 58 / 58 | 14 nfet_01v8, 22 res_high_po_0p35, 8 res_high_po_5p73, 11 cap_mim_m3_1, 3 wire-load C | same |
+| lna_output | 21 / 21 | 5 nfet_01v8, 4 res_high_po_0p35, 8 res_high_po_5p73, 2 cap_mim_m3_1, 2 wire-load C | same |
+| lna_core | 4 / 4 | 2 nfet_01v8, 1 res_high_po_0p69, 1 cap_mim_m3_1 | same |
+| lna_load | 6 / 6 | 1 pfet_01v8, 1 res_high_po_0p35, 3 res_high_po_5p73, 1 cap_mim_m3_1 | same |
+| lna_bias | 19 / 19 | 12 nfet_01v8, 3 pfet_01v8, 2 res_high_po_0p35, 4 cap_mim_m3_1 units in two MF=2 devices | same |
+| lna_decap | 61 / 108 | 60 res_high_po_5p73, 48 cap_mim_m3_1 | same |
+
+Every device, size, parameter, connection and port order is unchanged. The netlists differ only in form:
+
+- Array members are named with brackets. XRF1 to XRF60 are now XRF[59] to XRF[0], XRP1A and XRP1B are XRP1[1] and XRP1[0], and XMT1A and XMT1B are XMT1[1] and XMT1[0]. The noise groups of the rf bench take these names.
+- lna_decap has 48 MIM instances in place of one MF=48 device.
+- The lines come in drawing order.
+- The `*.PININFO` comment gives I or O for ports drawn with ipin or opin, where every port was B.
+
+The planted fault decap_short_rf now cuts the array in xschem/lna_decap.sch from RF[59:0] to RF[5:0]. Applied with `patch -p1` to a copy of the tree, `make netlists` there writes a lna_decap netlist with 6 segments and 48 MIM units.
+
+## The bias trim did not trim
+
+With a 16 dB target, every corner and all ten mismatch samples of the first cut picked BIAS 0, because max mode already had 17.04 dB at 2.45 GHz at code 0 at tt (27 C, 1.8 V). The codes moved the gain by only 1.5 dB from code 0 to code 7, while the corners at 27 C and 1.8 V spanned 0.9 dB at code 0 (ss 16.11, tt 16.83, ff 16.98 dB) and ten mismatch samples another 0.7 dB, so no target could keep every part off codes 0 and 7. Three changes make it trim:
+
+- The DAC's reach is wider. The reference is 8 units and the base leg 4, so PD carries (4 + BIAS) / 8 of IREF and M1 3.0 mA at code 0 to 8.25 mA at code 7 (6.0 mA at code 4), where it was (8 + BIAS) / 12 of IREF, 4.3 to 8.1 mA.
+- The replica tracks M1 over the corners (next entry).
+- The target (arophase.trim.BIAS_TARGET_DB) sits between the highest code-0 gain and the lowest code-6 gain. On the extracted macro at 27 C and 1.8 V the max-mode gain at 2.45 GHz runs from 15.17 to 17.93 dB over the codes at tt, 14.58 to 17.33 dB at ss and 15.26 to 18.11 dB at ff (the re-centred sizes of the extraction entry, with the exploration deck), so the target is 16.3 dB, 1.0 dB above ff's code 0 and 0.9 dB below ss's code 6.
+
+A part that cannot reach the target at code 7 now fails the trim with a message and a non-zero exit, where it silently got code 7 before.
+
+| Corner | Codes before (BIAS, CAP1 to 3), schematic | NF before (dB), schematic | Codes after, extracted | NF after (dB), extracted |
+|---|---|---|---|---|
+| tt | 0, 4, 4, 4 | 3.13 | 2, 4, 1, 4 | 3.44 |
+| ss_hot | 0, 5, 2, 2 | 4.11 | 3, 5, 5, 5 | 4.37 |
+| ss_cold | 0, 5, 2, 2 | 2.63 | 3, 5, 5, 5 | 2.80 |
+| ff_cold | 0, 4, 1, 1 | 2.41 | 2, 4, 1, 1 | 2.73 |
+
+The after column is from `signoff sim signoff/arophase.toml rf --corner NAME` on the extracted macro. NF rises although the core now runs at 4.5 to 5.0 mA instead of 3.7 to 4.6 mA, because the drawn gate, source and drain add 3.55 ohm of estimated resistance. The mismatch samples' codes are in the mismatch record below.
+
+## The replica drifted against M1 with the corner
+
+The first replica was one finger of M1 (W = 5 um) at 40 to 1, diode-connected at V_DS = V_GS while M1 sits at VCAS - V_GS2. With M1 split into 2.5 um fingers and the replica into two (W = 5 um, nf = 2), M1 carried 45, 42, 37 and 59 times the replica's current at tt, ss_hot, ss_cold and ff_cold (code 0, each corner at its own supply and temperature, schematic). The kit's models do not scale the small device like the large one: at the same V_GS and V_DS, one finger of a W = 5 um, nf = 2 device carried 61.8 uA against 74.9 uA for a finger of M1 at tt, while W = 7.5, 10 and 20 um devices with 2.5 um fingers matched M1 within 1.5% at tt, ss and ff. The cause inside the models was not isolated. The replica is now four fingers (W = 10 um, 20 to 1) under MR2, a replica of M2 at M2's current density with its gate on VCR, so the replica's drain sits near M1's. The pfet mirror gives 3 times PD into the replica. The ratio became 20.1 to 21.2 at code 4 over the corners on the schematic, and 18.6 to 20.9 on the extracted blocks (lna_bias's own rows, with the core's estimated source and drain resistance).
+
+## Load step over corners, again
+
+The bank's res_high_po follows its corner and the lumped tank's loss does not, so the step spans about 2.8 dB over the corners whatever the bank's value, and only its centre can be set. On the schematic, 68 ohm (segments of 2.3 um) gave 7.05 to 9.89 dB, 2.6 um gave 6.80 to 9.60 dB, and 2.8 um (77 ohm) gave 6.64 to 9.41 dB. The extracted lna_load then added 8.9 ohm of switch contacts to the bank's path and moved the tank, and with 2.2 um segments the extracted macro gave 6.80 dB (ss_cold) to 9.64 dB (ff_cold), 0.36 dB under the limit. With 2.4 um segments it gives 6.64 to 9.45 dB, 0.64 and 0.55 dB inside. The bank path's resistance in spice/arophase.spice is the tt estimate (8.9 ohm) at every corner, and the kit's high and low values (13.4 and 5.2 ohm) would widen the span by about 0.15 dB at each end.
+
+## Extraction moved the input loop and the tank below the band
+
+With the four blocks extracted and the estimated resistances in place, max mode at tt peaked at 2.35 GHz, S11 reached -7.9 dB at 2.50 GHz, and the trim failed at ss because max mode no longer reached 16.9 dB at any code. The extracted core adds 37 fF from GATE to SRC beside Cex, 36 fF from GATE to VSS and 19 fF from GATE to M1D, and RSRC (0.78 ohm) appears at the input as a capacitive reactance of about R_src x omega_T / omega. The load adds about 56 fF at D. A scan on the extracted macro at tt (BIAS 2, exploration deck) gave:
+
+| Tank (um) | Cex (um) | Cb (um) | S21 peak | S11 at 2.40, 2.44, 2.50 GHz (dB) |
+|---|---|---|---|---|
+| 14 | 10 | 17 | 16.04 dB at 2.35 GHz | -15.3, -11.5, -7.9 |
+| 12.5 | 9 | 16 | 16.27 dB at 2.42 GHz | -15.8, -15.8, -10.8 |
+| 12 | 8.5 | 15.5 | 16.37 dB at 2.44 GHz | -13.9, -16.1, -12.0 |
+| 12 | 8 | 16 | 16.55 dB at 2.44 GHz | -13.8, -16.6, -12.6 |
+
+The last row was taken. C_max and the bank bits keep their sizes, so that code 4 still equals C_max, and Cb carries the loop's change. The trim target moved to 16.3 dB with it (first entry).
+
+## M1's gate resistance is 1.67 ohm, not 1 ohm
+
+Contacting the 80 fingers of 2.5 um at both ends brings the fingers themselves to 0.84 ohm, as planned, but the licons on poly, the short necks between finger and bar and the metal1 bars add 0.83 ohm more. The value is placed as RGATE in spice/arophase.spice. In lna_core's own bench, RGATE, RSRC and RD together take 0.57 dB off the core's gain at tt.
+
+## Problems met while drawing
+
+- lna_core: for L under 0.26 um the nfet generator contacts the gates at alternate ends, so the script asks for heads on every finger (min_allc 0) and merges them into bars. The MIM generator always draws a bottom-plate via3 to metal4, so Cex is turned to keep it off the GATE link. Wide metal4 needs 0.4 um to other wide metal4 (met4.5b). Dummy poly first left floating nodes and is now part of the gate.
+- lna_core: with metal2 over the full length of every strip, SRC to M1D was 56 fF and D to M1D 41 fF. Lifting each strip to metal2 only on its exit half brought them to 39 and 29 fF.
+- lna_load and lna_core: a MIM's bottom-plate metal3 needs 1.2 um to other metal3 (capm.2b_a) and capm 1.34 um to unrelated metal3 (capm.11). Each resize of a MIM had to move the shapes around it.
+- lna_bias: the resistors first landed near x = -2350 um because the script had not set `units microns`. Metal2 stubs flush with their via1 lacked end enclosure (met2.5).
+- lna_decap: the first bench fed VDDA through 1 nH and 0.5 ohm, which made the 10 MHz capacitance reading meaningless (down to -40.6 pF), and a probe behind RBUSF read about 5% low. Both decap benches now feed VDDA from the source through RBUSA and probe the block's own VDDF pin.
+- mk/layout.mk first named every block's target with one pattern holding two %, which make expands only once, so `make layout` failed after writing the GDS. Each block now gets its own rule.
+
+## Observations on the bias block
+
+MQC runs in triode at every corner: VCR sits 16 to 280 mV below VDDF and the diode stack takes 20 to 28 uA at tt and about 6 uA at ss_cold instead of half of PD's current, so VCAS follows VDDF at DC. A stack of two 40 um diodes brings VCR to 1.36 to 1.51 V but still leaves MQC in triode at ss_cold (VDDF 1.59 V), so the fix needs another VCAS generator. At code 7 PD falls to 0.43 V at tt and 0.18 V at ss_cold, and the nfet legs lose about 12% of their current at ss_cold. pfet mirror devices of L = 0.5 um raise PD to 0.28 V there. Neither is changed: every row holds at every corner and crossing, and the trim uses codes 2 and 3.
