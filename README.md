@@ -30,35 +30,35 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
 
 ## Results
 
-Each locked row of the specification, with its typical value. Every value comes from `signoff run signoff/arophase.toml` on the schematic (tag: schematic), the tt column of doc/datasheet.md, where the other corners are too. Rows whose part is not built yet are open in signoff/pending.
+Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml`, with lna_core, lna_load, lna_bias and lna_decap simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics. Its other corners are in doc/datasheet.md. The schematic column is the same bench with every block from its schematic (`signoff sim signoff/arophase.toml BENCH --corner tt --schematic`). The sizes were re-centred on the extracted macro, so the schematic, which lacks the layout's capacitance, sits off centre. Both columns are at the codes that the trim chose on that netlist. Rows whose part is not built yet are open in signoff/pending.
 
-| Row | Limit | Typical (tt) | Run | Tag |
+| Row | Limit | tt, extracted | tt, schematic | Run |
 |---|---|---|---|---|
-| s21_max | at least 11 dB | 16.78 dB | rf | schematic |
-| nf_max | at most 5 dB | 3.13 dB | rf | schematic |
-| s11_max | at most -7 dB | -13.46 dB | rf | schematic |
-| psrr | at least 20 dB | 39.9 dB | rf | schematic |
-| gain_step_min | at least 6 dB | 7.91 dB | rf | schematic |
-| gain_step_max | at most 10 dB | 8.47 dB | rf | schematic |
-| phase_spread | at most 20 deg | 8.29 deg | rf | schematic |
-| phase_spread_mismatch | at most 20 deg, 10 samples | 8.54 deg (worst sample) | rf | schematic |
-| idd_max | at most 9 mA | 4.12 mA | tran | schematic |
-| stability_k | at least 1 | 6.21 | rf | schematic |
-| stability_delta | at most 1 | 0.958 | rf | schematic |
-| mode_settle | at most 20 ns | 4.98 ns | tran | schematic |
-| main_function | at most 2 dB | 0.40 dB | tran | schematic |
-| main_function_typical | at most 20 deg | 2.80 deg | tran | schematic |
-| vdda_drop | at most 50 mV | 27.9 mV | decap | schematic |
-| vdda_decap | at least 50 pF | 60.8 pF | decap | schematic |
-| model_agreement | at most 1 dB | not built | model | open |
-| logic_bench | 0 failures | not built | logic | open |
-| logic_route | 0 violations | not built | flow | open |
-| logic_slack_slow | at least 0 ns | not built | flow | open |
-| logic_slack_fast | at least 0 ns | not built | flow | open |
-| nf_typical_stretch (stretch) | at most 3 dB | 3.13 dB, missed | rf | schematic |
-| phase_untrimmed_stretch (stretch) | at most 30 deg | 7.31 deg | rf | schematic |
+| s21_max | at least 11 dB | 16.37 dB | 15.43 dB | rf |
+| nf_max | at most 5 dB | 3.44 dB | 3.63 dB | rf |
+| s11_max | at most -7 dB | -12.92 dB | -5.73 dB | rf |
+| psrr | at least 20 dB | 40.1 dB | 39.2 dB | rf |
+| gain_step_min | at least 6 dB | 7.56 dB | 7.05 dB | rf |
+| gain_step_max | at most 10 dB | 8.52 dB | 8.92 dB | rf |
+| phase_spread | at most 20 deg | 10.00 deg | 10.11 deg | rf |
+| phase_spread_mismatch | at most 20 deg, 10 samples | 10.16 deg (worst sample) | not run | rf |
+| idd_max | at most 9 mA | 4.56 mA | 4.56 mA | tran |
+| stability_k | at least 1 | 4.79 | 5.45 | rf |
+| stability_delta | at most 1 | 0.959 | 0.958 | rf |
+| mode_settle | at most 20 ns | 5.10 ns | 5.19 ns | tran |
+| main_function | at most 2 dB | 0.45 dB | 0.79 dB | tran |
+| main_function_typical | at most 20 deg | 8.67 deg | 8.33 deg | tran |
+| vdda_drop | at most 50 mV | 29.4 mV | 29.4 mV | decap |
+| vdda_decap | at least 50 pF | 64.2 pF | 60.8 pF | decap |
+| model_agreement | at most 1 dB | not built | | model |
+| logic_bench | 0 failures | not built | | logic |
+| logic_route | 0 violations | not built | | flow |
+| logic_slack_slow | at least 0 ns | not built | | flow |
+| logic_slack_fast | at least 0 ns | not built | | flow |
+| nf_typical_stretch (stretch) | at most 3 dB | 3.44 dB, missed | 3.63 dB, missed | rf |
+| phase_untrimmed_stretch (stretch) | at most 30 deg | 9.61 deg | 20.03 deg | rf |
 
-The worst corner of each binding row is in doc/datasheet.md. All of them hold at every corner on the schematic.
+Every binding row with a bench holds at every corner on the extracted macro. Each drawn block also has its own configuration (signoff/lna_core.toml, lna_load.toml, lna_bias.toml and lna_decap.toml) with DRC, LVS, extraction and a row on the block alone.
 
 ## Sign-off
 
@@ -66,17 +66,18 @@ The project is judged by `signoff`, a tool that the project needs and that is in
 
 ## Set-up
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Yosys with read_slang, Icarus Verilog, `signoff`, and the Python packages pinned in requirements.txt (`python3 -m pip install -r requirements.txt`).
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, `signoff`, and the Python packages pinned in requirements.txt (`python3 -m pip install -r requirements.txt`).
 
 ```
 make sim     # rf and tran benches at the typical corner, with their figures
-make test    # unit tests of the trim, the measurements, the schematics and the logic
+make test    # unit tests of the trim, the measurements, the records and the logic
+make layout  # draw the four blocks into build/layout with Magic
 ```
 
-`make netlists` has xschem write spice/NAME.spice from the drawn schematic xschem/NAME.sch, which is the leaf's only source, `make ctrl` synthesises lna_ctrl, and `make check` rebuilds both and compares them with the committed files. `make signoff` runs the whole sign-off, as CI does in `.ci/run`.
+`make netlists` has xschem write spice/NAME.spice from the drawn schematic xschem/NAME.sch, which is the leaf's only source, `make ctrl` synthesises lna_ctrl, and `make check` rebuilds both and compares them with the committed files. `make signoff` runs the whole sign-off of the macro, and CI in `.ci/run` runs every configuration in signoff/. `make mismatch` (30 fixed-seed samples at tt and ff_cold) and `make crossings` (each block's bench at the crossings of the ranges, configurations in crossings/) are longer records kept outside CI. `make layout-plots` redraws the layout pictures and needs $PYTHON_EXE, which has the klayout module.
 
 ## Trim
 
-`python3 -m arophase.trim TABLE` reads a tester table (CSV with the header `mode,bias,cap,freq_ghz,s21_db,phase_deg`, taken at 27 C and 1.8 V at 2.40, 2.45 and 2.50 GHz) and prints the BIAS and CAP codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz is at least 16 dB, else 7. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, with ties going to lower codes. Phase is compared as the angle of S21 of a mode times the conjugate of S21 of max mode, so the wrap at plus and minus 180 degrees never enters. A missing mode, code or frequency, a value that is not a finite number, a repeated key, or a row off the grid stops the trim with a message that names the row.
+`python3 -m arophase.trim TABLE` reads a tester table (CSV with the header `mode,bias,cap,freq_ghz,s21_db,phase_deg`, taken at 27 C and 1.8 V at 2.40, 2.45 and 2.50 GHz) and prints the BIAS and CAP codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz is at least 16.3 dB. A part that does not reach it at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, with ties going to lower codes. Phase is compared as the angle of S21 of a mode times the conjugate of S21 of max mode, so the wrap at plus and minus 180 degrees never enters. A missing mode, code or frequency, a value that is not a finite number, a repeated key, or a row off the grid stops the trim with a message that names the row.
 
-More is in doc/datasheet.md (figures and plots), doc/review.md (the plan's review findings and their runs), doc/design_review.rst (later review cases) and doc/design-notes.md (design failures and their fixes).
+More is in doc/datasheet.md (figures and plots), doc/layout.md (the drawn blocks), doc/design_review.rst (the review cases and their runs) and doc/design-notes.md (design failures, their fixes, and the mismatch and crossing records).

@@ -136,3 +136,120 @@ Contacting the 80 fingers of 2.5 um at both ends brings the fingers themselves t
 ## Observations on the bias block
 
 MQC runs in triode at every corner: VCR sits 16 to 280 mV below VDDF and the diode stack takes 20 to 28 uA at tt and about 6 uA at ss_cold instead of half of PD's current, so VCAS follows VDDF at DC. A stack of two 40 um diodes brings VCR to 1.36 to 1.51 V but still leaves MQC in triode at ss_cold (VDDF 1.59 V), so the fix needs another VCAS generator. At code 7 PD falls to 0.43 V at tt and 0.18 V at ss_cold, and the nfet legs lose about 12% of their current at ss_cold. pfet mirror devices of L = 0.5 um raise PD to 0.28 V there. Neither is changed: every row holds at every corner and crossing, and the trim uses codes 2 and 3.
+
+## Crossings of the ranges
+
+`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. Every binding row and every block row holds at every crossing, and no block stops working. The closest one is NF at ss with low R and C at 1.62 V and 105 C, 4.89 dB against 5 dB, where slow transistors run hot at low supply. That crossing also trims to the highest code of any run (BIAS 4). The NF stretch row is missed at both hot crossings (4.59 and 4.89 dB), as it is at ss_hot.
+
+| Crossing | Core gain (dB) | Load step (dB) | M1 at codes 0 and 7 (mA) | Decap drop (mV), capacitance (pF) | Macro S21, NF, S11 (dB) | Macro steps (dB) | Phase spread (deg) | Codes (BIAS, CAP1 to 3) |
+|---|---|---|---|---|---|---|---|---|
+| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 16.02 | 6.30 | 2.70, 6.69 | 32.5, 71.7 | 16.36, 2.80, -9.72 | 6.64 to 8.56 | 6.74 | 3, 5, 5, 5 |
+| x_fast_hot_low (ff, 1.62 V, 105 C, low R and C) | 17.14 | 8.13 | 2.94, 7.35 | 26.3, 57.1 | 14.15, 4.59, -9.92 | 7.66 to 8.77 | 7.26 | 2, 4, 1, 1 |
+| x_ss_low_rc (ss, 1.62 V, 105 C, low R and C) | 16.46 | 7.73 | 2.82, 7.17 | 26.2, 57.1 | 14.44, 4.89, -8.12 | 7.58 to 8.73 | 10.09 | 4, 4, 1, 1 |
+| x_ff_high_rc (ff, 1.98 V, -40 C, high R and C) | 17.55 | 6.84 | 3.11, 7.86 | 32.6, 71.7 | 17.33, 2.34, -10.78 | 6.83 to 8.47 | 6.26 | 2, 5, 5, 5 |
+
+The load step here is lna_load's own bench, whose tank has no core on D (its row allows 5.4 to 9.3 dB), and the macro's steps are the rf bench's (6 to 10 dB).
+
+## Mismatch record
+
+`make mismatch` runs the rf bench with 30 fixed seeds at tt and at ff_cold on the extracted macro. Each sample's table is taken at 27 C and 1.8 V and trimmed by arophase.trim, as in production, and the same draw is then verified at the corner. tt has the largest phase spread of the four corners and ff_cold the largest untrimmed spread. CI keeps its ten samples at tt. The record below is the target's output (build/mismatch/record.md), copied as it was written.
+
+### tt, 30 samples
+
+| Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Result |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 2 | 4 | 1 | 4 | 10.02 | 9.58 | 16.43 | met |
+| 2 | 2 | 4 | 1 | 4 | 10.06 | 9.46 | 16.50 | met |
+| 3 | 3 | 4 | 1 | 4 | 10.11 | 9.80 | 16.57 | met |
+| 4 | 2 | 4 | 1 | 4 | 10.04 | 9.52 | 16.45 | met |
+| 5 | 3 | 4 | 1 | 4 | 10.06 | 9.86 | 16.56 | met |
+| 6 | 2 | 4 | 1 | 4 | 10.06 | 9.56 | 16.44 | met |
+| 7 | 2 | 4 | 1 | 4 | 9.97 | 9.74 | 16.19 | met |
+| 8 | 2 | 4 | 1 | 4 | 10.03 | 9.60 | 16.40 | met |
+| 9 | 2 | 4 | 1 | 4 | 10.16 | 9.42 | 16.51 | met |
+| 10 | 2 | 4 | 1 | 4 | 9.94 | 9.73 | 16.16 | met |
+| 11 | 2 | 4 | 1 | 4 | 10.00 | 9.62 | 16.33 | met |
+| 12 | 2 | 4 | 1 | 4 | 9.87 | 9.80 | 16.18 | met |
+| 13 | 2 | 4 | 1 | 4 | 10.03 | 9.62 | 16.30 | met |
+| 14 | 2 | 4 | 1 | 4 | 10.07 | 9.52 | 16.35 | met |
+| 15 | 2 | 4 | 1 | 4 | 9.95 | 9.72 | 16.25 | met |
+| 16 | 2 | 4 | 1 | 4 | 9.91 | 9.82 | 16.16 | met |
+| 17 | 2 | 4 | 1 | 4 | 9.99 | 9.67 | 16.34 | met |
+| 18 | 2 | 4 | 1 | 4 | 9.91 | 9.75 | 16.13 | met |
+| 19 | 2 | 4 | 1 | 4 | 9.99 | 9.70 | 16.31 | met |
+| 20 | 2 | 4 | 1 | 4 | 9.95 | 9.68 | 16.30 | met |
+| 21 | 2 | 4 | 1 | 4 | 9.98 | 9.72 | 16.19 | met |
+| 22 | 3 | 4 | 1 | 4 | 10.09 | 9.85 | 16.55 | met |
+| 23 | 2 | 4 | 1 | 4 | 9.98 | 9.61 | 16.36 | met |
+| 24 | 2 | 4 | 1 | 4 | 9.95 | 9.72 | 16.24 | met |
+| 25 | 2 | 4 | 1 | 4 | 9.95 | 9.74 | 16.26 | met |
+| 26 | 2 | 4 | 1 | 4 | 10.03 | 9.51 | 16.40 | met |
+| 27 | 1 | 4 | 1 | 4 | 9.88 | 9.38 | 16.10 | met |
+| 28 | 2 | 4 | 1 | 4 | 10.03 | 9.55 | 16.40 | met |
+| 29 | 2 | 4 | 1 | 4 | 10.08 | 9.49 | 16.58 | met |
+| 30 | 1 | 4 | 1 | 4 | 9.90 | 9.28 | 16.15 | met |
+
+Spread after trim 9.87 to 10.16 (mean 10.00, sigma 0.07) deg, untrimmed 9.28 to 9.86 (mean 9.63, sigma 0.14) deg. BIAS codes chosen: 1, 2, 3; on code 0 or 7: 0. Samples over 20 deg: 0. Failed runs: 0.
+
+### ff_cold, 30 samples
+
+| Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Result |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 2 | 4 | 1 | 1 | 10.02 | 15.69 | 17.30 | met |
+| 2 | 2 | 4 | 1 | 1 | 10.08 | 15.41 | 17.37 | met |
+| 3 | 2 | 4 | 1 | 1 | 9.33 | 16.21 | 16.91 | met |
+| 4 | 2 | 4 | 1 | 1 | 9.97 | 15.61 | 17.31 | met |
+| 5 | 2 | 4 | 1 | 1 | 9.18 | 16.37 | 16.90 | met |
+| 6 | 2 | 4 | 1 | 1 | 10.02 | 15.68 | 17.32 | met |
+| 7 | 2 | 4 | 1 | 1 | 9.55 | 16.12 | 17.02 | met |
+| 8 | 2 | 4 | 1 | 1 | 9.83 | 15.81 | 17.26 | met |
+| 9 | 2 | 4 | 1 | 1 | 10.26 | 15.46 | 17.40 | met |
+| 10 | 2 | 4 | 1 | 1 | 9.55 | 16.14 | 16.96 | met |
+| 11 | 2 | 4 | 1 | 1 | 9.89 | 15.81 | 17.19 | met |
+| 12 | 2 | 4 | 1 | 1 | 9.39 | 16.16 | 17.00 | met |
+| 13 | 2 | 4 | 1 | 1 | 9.85 | 15.86 | 17.15 | met |
+| 14 | 2 | 4 | 1 | 1 | 9.81 | 15.70 | 17.20 | met |
+| 15 | 2 | 4 | 1 | 1 | 9.67 | 15.99 | 17.09 | met |
+| 16 | 2 | 4 | 1 | 1 | 9.48 | 16.21 | 17.00 | met |
+| 17 | 2 | 4 | 1 | 1 | 9.66 | 15.96 | 17.18 | met |
+| 18 | 2 | 4 | 1 | 1 | 9.43 | 16.14 | 16.94 | met |
+| 19 | 2 | 4 | 1 | 1 | 9.71 | 16.05 | 17.14 | met |
+| 20 | 2 | 4 | 1 | 1 | 9.63 | 15.93 | 17.13 | met |
+| 21 | 2 | 4 | 1 | 1 | 9.63 | 16.07 | 17.02 | met |
+| 22 | 2 | 4 | 1 | 1 | 9.31 | 16.35 | 16.88 | met |
+| 23 | 2 | 4 | 1 | 1 | 9.72 | 15.82 | 17.20 | met |
+| 24 | 2 | 4 | 1 | 1 | 9.53 | 16.08 | 17.07 | met |
+| 25 | 2 | 4 | 1 | 1 | 9.61 | 16.07 | 17.08 | met |
+| 26 | 2 | 4 | 1 | 1 | 9.84 | 15.62 | 17.26 | met |
+| 27 | 1 | 4 | 1 | 1 | 9.33 | 15.36 | 16.96 | met |
+| 28 | 2 | 4 | 1 | 1 | 9.87 | 15.68 | 17.25 | met |
+| 29 | 1 | 4 | 1 | 1 | 9.18 | 15.49 | 16.90 | met |
+| 30 | 1 | 4 | 1 | 1 | 9.37 | 15.10 | 16.99 | met |
+
+Spread after trim 9.18 to 10.26 (mean 9.66, sigma 0.27) deg, untrimmed 15.10 to 16.37 (mean 15.87, sigma 0.31) deg. BIAS codes chosen: 1, 2; on code 0 or 7: 0. Samples over 20 deg: 0. Failed runs: 0.
+
+## Every row, schematic and extracted
+
+The extracted columns are from `signoff run signoff/arophase.toml` (lna_core, lna_load, lna_bias and lna_decap extracted with their estimated wiring resistance, the other blocks from their schematics). The schematic columns are from `signoff sim signoff/arophase.toml BENCH --corner NAME --schematic` with the same sizes and the same estimated resistances in spice/arophase.spice, but no layout capacitance, because the drawn blocks carry no wire loads in their schematics. Each column uses the codes that the trim chose on its own netlist. The model, logic and flow rows have no bench yet and are open in signoff/pending.
+
+| Row | tt extracted | tt schematic | ss_hot extracted | ss_hot schematic | ss_cold extracted | ss_cold schematic | ff_cold extracted | ff_cold schematic |
+|---|---|---|---|---|---|---|---|---|
+| Trimmed BIAS, CAP1 to 3 | 2, 4, 1, 4 | 2, 4, 0, 1 | 3, 5, 5, 5 | 2, 4, 1, 1 | 3, 5, 5, 5 | 2, 4, 1, 1 | 2, 4, 1, 1 | 4, 4, 0, 0 |
+| s21_max (dB) | 16.37 | 15.43 | 14.84 | 14.77 | 16.36 | 16.65 | 17.23 | 16.35 |
+| nf_max (dB) | 3.44 | 3.63 | 4.37 | 4.49 | 2.80 | 2.83 | 2.73 | 2.84 |
+| s11_max (dB) | -12.92 | -5.73 (missed) | -9.83 | -7.70 | -9.72 | -7.88 | -8.96 | -4.18 (missed) |
+| psrr (dB) | 40.1 | 39.2 | 40.3 | 39.4 | 41.7 | 41.0 | 40.3 | 39.6 |
+| gain_step_min (dB) | 7.56 | 7.05 | 6.69 | 6.86 | 6.64 | 6.91 | 7.92 | 7.52 |
+| gain_step_max (dB) | 8.52 | 8.92 | 8.80 | 8.62 | 8.56 | 8.29 | 9.45 | 10.35 (missed) |
+| phase_spread (deg) | 10.00 | 10.11 | 7.93 | 5.98 | 6.74 | 6.65 | 9.79 | 8.23 |
+| stability_k | 4.79 | 5.45 | 8.04 | 9.85 | 6.37 | 7.50 | 3.06 | 3.37 |
+| stability_delta | 0.959 | 0.958 | 0.961 | 0.961 | 0.960 | 0.959 | 0.955 | 0.955 |
+| idd_max (mA, tt row) | 4.56 | 4.56 | 5.06 | 4.41 | 4.79 | 4.20 | 4.86 | 6.25 |
+| mode_settle (ns) | 5.10 | 5.19 | 5.95 | 5.97 | 5.62 | 5.53 | 4.75 | 5.11 |
+| main_function (dB) | 0.45 | 0.79 | 1.23 | 1.06 | 1.24 | 0.92 | 1.26 | 2.31 (missed) |
+| main_function_typical (deg, tt row) | 8.67 | 8.33 | 2.20 | 1.94 | 2.55 | 3.45 | 5.56 | 4.53 |
+| vdda_drop (mV) | 29.4 | 29.4 | 34.1 | 34.1 | 32.5 | 32.5 | 25.1 | 25.1 |
+| vdda_decap (pF) | 64.2 | 60.8 | 71.7 | 68.3 | 71.7 | 68.3 | 57.1 | 53.7 |
+| phase_untrimmed_stretch (deg) | 9.61 | 20.03 | 7.55 | 14.62 | 8.75 | 12.22 | 15.81 | 26.58 |
+
+The sizes were re-centred on the extracted macro (tank 12 um, Cex 8 um, Cb 16 um, bank segments 2.4 um), so the schematic is now off centre: without the 37 fF beside Cex, the 56 fF at D and the rest of the layout's capacitance, its input loop and tank sit above the band, and S11 misses at tt and ff_cold, the load step at ff_cold and the transient step at ff_cold. Every row holds on the extracted macro, which is what the sign-off simulates. Before the layout, with the first sizes (tank 14 um, Cex 10 um, Cb 17 um, segments 2.8 um, no estimated resistance), the schematic's load step spanned 6.64 dB at ss_hot to 9.41 dB at ff_cold in the rf bench at those two corners.
