@@ -11,9 +11,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl/lna_ctrl.sv"
-BENCH = ROOT / "tests/cases/ctrl_tb.sv"
+BENCH = ROOT / "benches/lna_ctrl_tb.sv"
 NETLIST = ROOT / "spice/lna_ctrl.spice"
 FRAGMENT = ROOT / "mk/ctrl.mk"
+PASSED = "SUMMARY lna_ctrl_tb mismatches=0 unknown=0 vectors=2048 reset=pass"
 
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -77,7 +78,7 @@ def expected(mode, cap1, cap2, cap3):
 
 def run_bench(sources, folder):
     require("iverilog", "vvp")
-    image = folder / "ctrl_tb.vvp"
+    image = folder / "lna_ctrl_tb.vvp"
     print(f"compiling {BENCH.name} with {', '.join(Path(s).name for s in sources)}")
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH), *map(str, sources)],
                    check=True, cwd=folder)
@@ -101,8 +102,8 @@ def regenerated(tmp_path_factory):
 def test_rtl_bench(tmp_path):
     result = run_bench([RTL], tmp_path)
     assert result.returncode == 0
-    assert "PASS ctrl_tb 2048 vectors" in result.stdout
-    assert "FAIL" not in result.stdout
+    assert PASSED in result.stdout
+    assert "MISMATCH" not in result.stdout
 
 
 @pytest.mark.parametrize("fault", ["flip", "float"])
@@ -124,8 +125,8 @@ endmodule
     source = tmp_path / "lna_ctrl_fault.sv"
     source.write_text(core + wrapper)
     result = run_bench([source], tmp_path)
-    assert "FAIL ctrl_tb" in result.stdout
-    assert "PASS" not in result.stdout
+    assert "SUMMARY lna_ctrl_tb" in result.stdout
+    assert PASSED not in result.stdout
 
 
 def test_check_ctrl(regenerated):
@@ -162,7 +163,7 @@ def test_gate_bench(regenerated, tmp_path):
                    capture_output=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=tmp_path)
     print(result.stdout)
-    assert "PASS ctrl_tb 2048 vectors" in result.stdout
+    assert PASSED in result.stdout
 
 
 def test_netlist_header():
