@@ -187,13 +187,18 @@ def sp_point(codes, high_v, out, sweep="lin 11 2.4g 2.5g"):
 
 def run(corner, name, lines, timeout_s=1800):
     """Run a deck in the corner's folder and fail on any ngspice error."""
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
+    return run_in(corner.folder, name, lines, timeout_s)
+
+
+def run_in(folder, name, lines, timeout_s=1800):
+    folder = Path(folder).resolve()
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
     path.write_text("\n".join(lines) + "\n")
     print(f"{name}: ngspice {path.name}", flush=True)
     try:
         result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                                cwd=corner.folder, timeout=timeout_s)
+                                cwd=folder, timeout=timeout_s)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:

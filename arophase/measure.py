@@ -12,6 +12,7 @@ REFERENCE_TEMP_K = 290.0
 Z0_OHM = 50.0
 MIN_POINTS_PER_CYCLE = 32
 SPARAMETER_NAMES = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
+SIGNAL_GROUPS = ("xin", "xamp", "xout")
 
 
 class MeasureError(Exception):
@@ -548,11 +549,11 @@ def read_raw_ascii(path):
 def noise_group(name):
     """Instance path of a device's total noise vector, or None for one of its parts.
 
-    ngspice names a MOS total onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8,
+    ngspice names a MOS total onoise.m.xdut.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8,
     with its parts (.id, .1overf, .rg and so on) after the model name, and a
-    resistor onoise_r.xdut.xcore.xrb.x0.rbody, with _thermal and _1overf parts.
-    The path inside the macro is kept to two levels (xcore_xm1); a bench element
-    keeps its own name (onoise_rlg gives rlg).
+    resistor onoise_r.xdut.xamp.xcore.xrb.x0.rbody, with _thermal and _1overf parts.
+    The path below the macro's signal groups (xin, xamp, xout) is kept to two
+    levels (xcore_xm1); a bench element keeps its own name (onoise_rlg gives rlg).
     """
     if not name.startswith("onoise") or name in ("onoise_spectrum", "onoise_total"):
         return None
@@ -565,4 +566,6 @@ def noise_group(name):
     if "xdut" not in parts:
         return body
     inner = parts[parts.index("xdut") + 1:]
+    if inner and inner[0] in SIGNAL_GROUPS:
+        inner = inner[1:]
     return "_".join(inner[:2])

@@ -528,6 +528,11 @@ def test_noise_group_names():
     assert measure.noise_group("onoise_r.xdut.xcore.xrb.x0.rbody_thermal") is None
     assert measure.noise_group("onoise_spectrum") is None
 
+    # drop the signal group level, keep two below it
+    assert measure.noise_group("onoise.m.xdut.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8") == "xcore_xm1"
+    assert measure.noise_group("onoise_r.xdut.xin.xinput.xrgbyp.x0.rbody") == "xinput_xrgbyp"
+    assert measure.noise_group("onoise.m.xdut.xctrl.x12.msky130_fd_pr__pfet_01v8_hvt") == "xctrl_x12"
+
 
 def test_bad_raw_files(tmp_path):
     with pytest.raises(MeasureError):

@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+"""Arophase model bench."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from arophase import fit, measure, model, trim  # noqa: E402
+from arophase.bench import (BenchError, F0_HZ, LG_H, LG_Q, PAD_F, PIN_OHM, IREF_A, ROOT, alter_pins,  # noqa: E402
+                            clear, control, corner_from_environment, deck, fail, figure, kit_cells, pin_names,
+                            pin_source, run, sp_point)
+
+SWEEP = "lin 11 2.4g 2.5g"
+TRIM_SWEEP = "lin 3 2.4g 2.5g"
+BLOCK_CAP_F = 100e-9
+MODEL_DECK_TEMP_C = 27.0
+COMPRESSION = ROOT / "model/compression.csv"
+CTRL_PINS = ("MODE[1] MODE[0] CAP1[2] CAP1[1] CAP1[0] CAP2[2] CAP2[1] CAP2[0] CAP3[2] CAP3[1] CAP3[0] "
+             "IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0] EN3[2] EN3[1] EN3[0] "
+             "LOAD_ONB OUT_BYP OUT_PAD OUT_CX")
+IN_PINS = "IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0] EN3[2] EN3[1] EN3[0]"
+
+
+def board():
+    return fit.Board(pad_f=PAD_F, lg_h=LG_H, lg_ohm=2 * math.pi * F0_HZ * LG_H / LG_Q)
+
+
+def block_deck(title, corner, body, ctrl_supply=None):
+    """Kit, cells and pins for a block run; ctrl_supply feeds lna_ctrl from a source, else from VDDF."""
+    lines = [
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice/lna_ctrl.spice'}",
+        f".include {kit_cells()}",
+        f".include {ROOT / 'spice/arophase.spice'}",
+        "",
+        f"* pins through {PIN_OHM} ohm",
+    ]
+    for pin in pin_names():
+        source = pin_source(pin)
+        lines += [f"{source} P{source[1:]} 0 dc 0", f"R{source[1:]} P{source[1:]} {pin} {PIN_OHM}"]
+    if ctrl_supply is not None:
+        lines += ["", "* decoder supply at the amplifier's VDDF", f"VCTRL VDDF 0 dc {ctrl_supply:.6g}"]
+    lines += ["", "XCTRL " + CTRL_PINS + " VDDF 0 lna_ctrl", ""] + body
+    return lines
+
+
+def supply_feed(corner):
+    return [
+        "* supply fed through 1 nH and 0.5 ohm, reference current",
+        f"VSUP SUP 0 dc {corner.vdd:g} ac 0",
+        "LSUP SUP SUP1 1n",
+        "RSUP SUP1 VDDA 0.5",
+        f"VREFSUP REFSUP 0 dc {corner.vdd:g}",
+        f"IREF REFSUP IREF {IREF_A:g}",
+    ]
+
+
+def two_ports(first, second, first_dc=0.0, second_dc=0.0):
+    """ngspice ports; a DC level holds a block's pin where the macro biases it."""
+    return [f"VP1 {first} 0 dc {first_dc:.6g} ac 1 portnum 1 z0 50",
+            f"VP2 {second} 0 dc {second_dc:.6g} ac 0 portnum 2 z0 50"]
+
+
+def amp_run(corner):
+    """Core with load, bias and supply filter, GATE to D, at every BIAS with the load off and on."""
+    body = supply_feed(corner) + [
+        "XAMP GATE SRC D VDDA VDDF 0 IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
+        "* DC blocks in the port leads, 0.7 milliohm at 2.44 GHz",
+        f"CBLOCK1 PG GATE {BLOCK_CAP_F:g}",
+        f"CBLOCK2 PD D {BLOCK_CAP_F:g}",
+    ] + two_ports("PG", "PD")
+    lines = []
+    for load, mode in (("off", 0), ("on", 2)):
+        for bias in fit.CODES:
+            state = f"b{bias}{load}"
+            lines += alter_pins({"MODE": mode, "BIAS": bias}, corner.vdd) + [
+                "destroy all",
+                "op",
+                "let vddf_now = v(VDDF)",
+                "let idd_now = -i(VSUP)",
+                "let gate_now = v(GATE)",
+                "let d_now = v(D)",
+                f"echo op {state} $&vddf_now $&idd_now $&gate_now $&d_now",
+                "destroy all",
+                f"sp {SWEEP}",
+                f"wrdata amp_{state}.txt S_1_1 S_2_1 S_1_2 S_2_2",
+            ]
+    log = run(corner, "amp", block_deck("amp block run", corner, body) + control(lines))
+    operating = {}
+    for line in log.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 6 and fields[0] == "op":
+            operating[fields[1]] = tuple(float(field) for field in fields[2:])
+    missing = [state for state in fit.EXPECTED_STATES["amp"] if state not in operating]
+    if missing:
+        raise BenchError(f"amp run printed no operating point for {', '.join(missing)}")
+    networks = {state: measure.read_sparameters(corner.folder / f"amp_{state}.txt")
+                for state in fit.EXPECTED_STATES["amp"]}
+    return networks, operating
+
+
+def input_run(corner, vddf, gate_v):
+    # LGA sits at the gate's DC level through Lg, and the MIMs on it are biased by it
+    body = [f"XIN RFIN LGA {IN_PINS} 0 arophase_in"] + two_ports("RFIN", "LGA", second_dc=gate_v)
+    lines = []
+    for state in fit.EXPECTED_STATES["input"]:
+        mode = int(state[1])
+        codes = {"MODE": mode} if mode == 0 else {"MODE": mode, f"CAP{mode}": int(state[3])}
+        lines += sp_point(codes, vddf, f"input_{state}.txt", SWEEP)
+    run(corner, "input", block_deck("input block run", corner, body, ctrl_supply=vddf) + control(lines))
+    return {state: measure.read_sparameters(corner.folder / f"input_{state}.txt")
+            for state in fit.EXPECTED_STATES["input"]}
+
+
+def output_run(corner, vddf, d_v):
+    body = ["XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX 0 arophase_out"] + two_ports("D", "RFOUT", first_dc=d_v)
+    lines = []
+    for mode in fit.MODES:
+        lines += sp_point({"MODE": mode}, vddf, f"output_m{mode}.txt", SWEEP)
+    run(corner, "output", block_deck("output block run", corner, body, ctrl_supply=vddf) + control(lines))
+    return {f"m{mode}": measure.read_sparameters(corner.folder / f"output_m{mode}.txt") for mode in fit.MODES}
+
+
+def source_network(impedance, temp_c):
+    """The input side's impedance at f0 as a 290 K resistor and a lossless reactance."""
+    reactance = impedance.imag
+    lines = ["VS SRC50 0 dc 0 ac 1",
+             f"RS SRC50 ZS1 {impedance.real:.6g} dtemp={16.85 - temp_c:g}"]
+    if reactance >= 0:
+        lines.append(f"LZS ZS1 ZS2 {reactance / (2 * math.pi * F0_HZ):.6g}")
+    else:
+        lines.append(f"CZS ZS1 ZS2 {-1 / (2 * math.pi * F0_HZ * reactance):.6g}")
+    lines.append(f"CBLOCK ZS2 GATE {BLOCK_CAP_F:g}")
+    return lines
+
+
+def noise_run(corner, blocks, mode, codes):
+    """Amplifier and output block in one mode, driven from the input side's impedance."""
+    cap = None if mode == 0 else codes[f"CAP{mode}"]
+    impedance = fit.source_impedance(blocks, board(), mode, cap)
+    body = supply_feed(corner) + [
+        "XAMP GATE SRC D VDDA VDDF 0 IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
+        "XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX 0 arophase_out",
+        f"CPRFOUT RFOUT 0 {PAD_F:g}",
+        "RL RFOUT 0 50 noisy=0",
+    ] + source_network(impedance, corner.temp)
+    name = f"noise_m{mode}"
+    lines = alter_pins(dict(codes, MODE=mode), corner.vdd) + [
+        "op",
+        "let idd_now = -i(VSUP)",
+        "echo op idd $&idd_now",
+        "destroy all",
+        "noise v(RFOUT) VS lin 1 2.44g 2.44g",
+        "setplot noise1",
+        f"wrdata {name}_density.txt inoise_spectrum",
+        "destroy all",
+        "alter @VS[acmag]=0",
+        "alter @VSUP[acmag]=1",
+        "ac lin 1 2.44g 2.44g",
+        "let supply_out = v(RFOUT)",
+        "let supply_pin = v(VDDA)",
+        "let supply_current = (v(SUP1) - v(VDDA)) / 0.5",
+        f"wrdata {name}_supply.txt supply_out supply_pin supply_current",
+    ]
+    log = run(corner, name, block_deck(f"noise and supply run, mode {mode}", corner, body) + control(lines))
+    idd = [float(line.split()[2]) for line in log.read_text().splitlines() if line.startswith("op idd ")]
+    if len(idd) != 1:
+        raise BenchError(f"{name}: no idle current in the log")
+    density = measure.read_wrdata(corner.folder / f"{name}_density.txt")["inoise_spectrum"]
+    supply = measure.read_wrdata(corner.folder / f"{name}_supply.txt")
+    out, pin, current = (complex(supply[key][0]) for key in ("supply_out", "supply_pin", "supply_current"))
+    return {
+        f"amp_noise_factor_m{mode}": float(measure.noise_factor(density, impedance.real)[0]),
+        f"supply_gain_m{mode}_re": (out / pin).real,
+        f"supply_gain_m{mode}_im": (out / pin).imag,
+        f"cap_m{mode}": float(cap if cap is not None else 0),
+        "_idd": idd[0], "_yvdd": current / pin,
+    }
+
+
+def model_table(folder, model_fit):
+    """Tester table of the compiled model at the trim frequencies, and its trim."""
+    states = [(0, (0, 0, 0), bias) for bias in fit.CODES]
+    rows = []
+    _, s21 = model.s21_of_states(folder, "model_max", model_fit.spice(), states, TRIM_SWEEP)
+    for (mode, _, bias), values in zip(states, s21):
+        rows += [(0, bias, None, f, 20 * np.log10(abs(v)), np.degrees(np.angle(v)))
+                 for f, v in zip(trim.FREQS_GHZ, values)]
+    trim.write_table(folder / "model_table.csv", rows)
+    bias = trim.choose_bias(trim.read_table(folder / "model_table.csv", attenuated=False))
+
+    states = [(mode, tuple(cap if bank == mode else 0 for bank in (1, 2, 3)), bias)
+              for mode in fit.BANK_MODES for cap in fit.CODES]
+    _, s21 = model.s21_of_states(folder, "model_banks", model_fit.spice(), states, TRIM_SWEEP)
+    for (mode, caps, _), values in zip(states, s21):
+        rows += [(mode, bias, caps[mode - 1], f, 20 * np.log10(abs(v)), np.degrees(np.angle(v)))
+                 for f, v in zip(trim.FREQS_GHZ, values)]
+    trim.write_table(folder / "model_table.csv", rows)
+    return trim.trim(trim.read_table(folder / "model_table.csv"))
+
+
+def model_figures(folder, model_fit, codes):
+    """Band, noise and supply rejection of the compiled model at the trimmed codes."""
+    caps = (codes["CAP1"], codes["CAP2"], codes["CAP3"])
+    states = [(mode, caps, codes["BIAS"]) for mode in fit.MODES]
+    frequency, s21 = model.s21_of_states(folder, "model_band", model_fit.spice(), states, SWEEP)
+    index = int(np.argmin(np.abs(frequency - F0_HZ)))
+
+    # noise against a 290 K source, and supply rejection, in max mode
+    lines = ["* model noise and supply", ".control", f"pre_osdi {model.osdi_path()}", ".endc",
+             model_fit.spice().rstrip(),
+             "VSUP SUP 0 dc 1.8 ac 0", "LSUP SUP SUP1 1n", "RSUP SUP1 VDDA 0.5",
+             "VS SRC50 0 dc 0 ac 1", f"RS SRC50 IN0 50 dtemp={16.85 - MODEL_DECK_TEMP_C:g}",
+             f"NDUT IN0 OUT0 VDDA 0 {model.MODEL_NAME} mode=0 cap1={caps[0]} cap2={caps[1]} cap3={caps[2]} "
+             f"bias={codes['BIAS']}",
+             "RL OUT0 0 50 noisy=0",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "noise v(OUT0) VS lin 1 2.44g 2.44g", "setplot noise1", "wrdata model_noise.txt inoise_spectrum",
+             "destroy all", "alter @VS[acmag]=0", "alter @VSUP[acmag]=1", "ac lin 1 2.44g 2.44g",
+             "let supply_gain = v(OUT0)", "wrdata model_supply.txt supply_gain", ".endc", ".end"]
+    model.run_deck(folder, "model_noise", lines)
+    density = measure.read_wrdata(folder / "model_noise.txt")["inoise_spectrum"]
+    supply = measure.read_wrdata(folder / "model_supply.txt")["supply_gain"]
+
+    s21_db = [20 * np.log10(np.abs(values)) for values in s21]
+    relative = np.array([np.degrees(np.angle(values * np.conj(s21[0]))) for values in s21])
+    return {
+        "s21_f0": s21[0][index],
+        "s21_max_db": float(np.min(s21_db[0])),
+        "s11_db": float(20 * np.log10(abs(model_fit.s11(0, F0_HZ)))),
+        "steps_db": [float(s21_db[mode - 1][index] - s21_db[mode][index]) for mode in (1, 2, 3)],
+        "phase_spread_deg": float(np.max(relative.max(axis=0) - relative.min(axis=0))),
+        "nf_db": float(measure.noise_figure_db(density)[0]),
+        "psrr_db": float(measure.psrr_db(s21_db[0][index], supply[0])),
+    }
+
+
+def macro_max_mode(corner, codes):
+    """S21 of the whole transistor macro in max mode at the trimmed codes."""
+    clear(corner.folder, "macro_*.txt")
+    lines = sp_point(dict(codes, MODE=0), corner.vdd, "macro_max.txt", SWEEP)
+    run(corner, "macro", deck("macro in max mode", corner, "sp") + control(lines))
+    network = measure.read_sparameters(corner.folder / "macro_max.txt")
+    return network.s[int(np.argmin(np.abs(network.f - F0_HZ))), 1, 0]
+
+
+def main():
+    corner = corner_from_environment()
+    folder = corner.folder
+    model.osdi_path()
+    clear(folder, "*.txt")
+
+    # block runs at the corner
+    amp, operating = amp_run(corner)
+    vddf, _, gate_v, d_v = operating["b4off"]
+    print(f"model: at BIAS 4 in max mode VDDF {vddf:.4f} V feeds the decoder of the input and output runs, "
+          f"and GATE {gate_v:.4f} V and D {d_v:.4f} V bias their ports", flush=True)
+    blocks = {"input": input_run(corner, vddf, gate_v), "amp": amp, "output": output_run(corner, vddf, d_v)}
+    fit.write_blocks(folder / "blocks.csv", blocks)
+    blocks = fit.read_blocks(folder / "blocks.csv")
+
+    # fit S21, trim the model, then fit noise and supply at the trimmed codes
+    model_fit = fit.fit_sparameters(blocks, board())
+    model_fit.write(folder)
+    result = model_table(folder, model_fit)
+    codes = {"BIAS": result.bias, "CAP1": result.cap1, "CAP2": result.cap2, "CAP3": result.cap3}
+    print(f"model: trimmed to BIAS {result.bias} CAP1 {result.cap1} CAP2 {result.cap2} CAP3 {result.cap3}",
+          flush=True)
+    scalars = {}
+    for mode in fit.MODES:
+        values = noise_run(corner, blocks, mode, codes)
+        if mode == 0:
+            scalars.update(idd_a=values["_idd"], yvdd_re=values["_yvdd"].real, yvdd_im=values["_yvdd"].imag)
+        scalars.update({key: value for key, value in values.items() if not key.startswith("_")})
+    fit.write_scalars(folder / "scalars.csv", scalars)
+    fit.fit_noise_supply(model_fit, blocks, board(), fit.read_scalars(folder / "scalars.csv", fit.scalar_names()),
+                         corner.temp)
+    fit.fit_compression(model_fit, fit.read_compression(COMPRESSION))
+    model_fit.write(folder)
+    residuals = fit.fit_residuals(model_fit, blocks, board())
+
+    # compiled model against the transistor macro
+    figures = model_figures(folder, model_fit, codes)
+    macro = macro_max_mode(corner, codes)
+    error_db = abs(20 * math.log10(abs(figures["s21_f0"]) / abs(macro)))
+    error_deg = abs(math.degrees(np.angle(figures["s21_f0"] * np.conj(macro))))
+
+    figure("s21_error_db", error_db)
+    figure("s21_error_deg", error_deg)
+    figure("macro_s21_f0_db", 20 * math.log10(abs(macro)))
+    figure("s21_f0_db", 20 * math.log10(abs(figures["s21_f0"])))
+    figure("s21_max_db", figures["s21_max_db"])
+    figure("s11_f0_db", figures["s11_db"])
+    for mode, step in zip((1, 2, 3), figures["steps_db"]):
+        figure(f"step{mode}_db", step)
+    figure("step_min_db", min(figures["steps_db"]))
+    figure("step_max_db", max(figures["steps_db"]))
+    figure("phase_spread_deg", figures["phase_spread_deg"])
+    figure("table_spread_deg", result.spread_deg)
+    figure("nf_db", figures["nf_db"])
+    figure("psrr_db", figures["psrr_db"])
+    for key in ("BIAS", "CAP1", "CAP2", "CAP3"):
+        figure(f"code_{key.lower()}", codes[key])
+    figure("bias_fit", model_fit.values["bias_fit"])
+    for name, value in residuals.items():
+        figure(f"fit_{name}", value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError, model.ModelRunError, measure.MeasureError, trim.TrimError, OSError) as error:
+        fail(error)
