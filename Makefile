@@ -5,13 +5,14 @@ SIGNOFF ?= signoff
 CONFIG = signoff/arophase.toml
 
 .DEFAULT_GOAL := all
-.PHONY: all sim test check signoff mismatch crossings clean
+.PHONY: all sim test check signoff logic flow mismatch model-mismatch crossings clean
 
-all: netlists ctrl layout
+all: netlists ctrl layout model
 
 include mk/xschem.mk
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/model.mk
 
 # run the rf and tran benches at the typical corner
 sim: netlists
@@ -28,6 +29,14 @@ check: check-netlists check-ctrl
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
+# run the lna_ctrl testbench on the RTL
+logic:
+	$(PYTHON) benches/logic.py --dir build/logic
+
+# place and route lna_ctrl with the stock flow into build/flow
+flow:
+	sh flow/run.sh build/flow
+
 # Longer records, outside CI; failures are recorded, not fatal
 MISMATCH_SAMPLES ?= 30
 MISMATCH_CORNERS ?= tt ff_cold
@@ -43,6 +52,20 @@ mismatch: netlists layout
 	done
 	$(PYTHON) scripts/mismatch_record.py $(MISMATCH_DIR)/runs $(MISMATCH_CORNERS) > $(MISMATCH_DIR)/record.md
 	@echo "mismatch: record in $(MISMATCH_DIR)/record.md"
+	$(PYTHON) scripts/mismatch_spread.py $(MISMATCH_DIR)/runs tt model/mismatch_spread.csv
+	@echo "mismatch: tester-table spread at tt in model/mismatch_spread.csv"
+
+# The model at tt drawn over the spread that make mismatch recorded, each draw trimmed
+MODEL_DRAWS ?= 1000
+MODEL_MISMATCH_DIR = build/model_mismatch
+
+model-mismatch: netlists layout model
+	@rm -rf $(MODEL_MISMATCH_DIR) && mkdir -p $(MODEL_MISMATCH_DIR)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt > $(MODEL_MISMATCH_DIR)/model_tt.log 2>&1
+	cp build/signoff/arophase.sim.model/spec/model/tt/model.json $(MODEL_MISMATCH_DIR)/
+	$(PYTHON) scripts/model_mismatch.py $(MODEL_MISMATCH_DIR)/model.json model/mismatch_spread.csv \
+	  $(MODEL_MISMATCH_DIR) --draws $(MODEL_DRAWS) --command "make model-mismatch"
+	@echo "model-mismatch: record in $(MODEL_MISMATCH_DIR)/record.md"
 
 # Each block's shortest bench once at each crossing of the ranges
 CROSSING_BENCHES ?= lna_core:gain lna_load:impedance lna_bias:mirror lna_decap:filter arophase:rf

@@ -93,15 +93,9 @@ def alter_pins(codes, high_v):
     return [f"alter {pin_source(pin)} dc={level:g}" for pin, level in pin_levels(codes, high_v).items()]
 
 
-def deck(title, corner, ports, pins=None, supply_ac=False):
-    """The macro with its board: supply feed, reference current, pins, pads, Lg and the RF ports.
-
-    ports is "sp" (two ngspice ports), "noise" (a 50 ohm source held at 290 K and a
-    noiseless load) or "tran" (a -40 dBm tone through 50 ohm into a 50 ohm load).
-    pins maps a pin to its source line when a bench drives it with a waveform.
-    """
-    pins = pins or {}
-    lines = [
+def deck_head(title, corner):
+    """Title, the corner's models and cells, the decoder's cells and the top level."""
+    return [
         f"* {title}",
         f".include {corner.header}",
         f".include {corner.netlist}",
@@ -109,6 +103,12 @@ def deck(title, corner, ports, pins=None, supply_ac=False):
         f".include {kit_cells()}",
         f".include {ROOT / 'spice/arophase.spice'}",
         "",
+    ]
+
+
+def supply_lines(corner, supply_ac=False):
+    """The supply fed through 1 nH and 0.5 ohm, and the reference current."""
+    return [
         "* supply fed through 1 nH and 0.5 ohm",
         f"VSUP SUP 0 dc {corner.vdd:g} ac {1 if supply_ac else 0}",
         "LSUP SUP SUP1 1n",
@@ -117,9 +117,18 @@ def deck(title, corner, ports, pins=None, supply_ac=False):
         "* reference current",
         f"VREFSUP REFSUP 0 dc {corner.vdd:g}",
         f"IREF REFSUP IREF {IREF_A:g}",
-        "",
-        f"* pins through {PIN_OHM} ohm",
     ]
+
+
+def deck(title, corner, ports, pins=None, supply_ac=False):
+    """The macro with its board: supply feed, reference current, pins, pads, Lg and the RF ports.
+
+    ports is "sp" (two ngspice ports), "noise" (a 50 ohm source held at 290 K and a
+    noiseless load) or "tran" (a -40 dBm tone through 50 ohm into a 50 ohm load).
+    pins maps a pin to its source line when a bench drives it with a waveform.
+    """
+    pins = pins or {}
+    lines = deck_head(title, corner) + supply_lines(corner, supply_ac) + ["", f"* pins through {PIN_OHM} ohm"]
     for pin in pin_names():
         source = pin_source(pin)
         lines.append(pins.get(pin, f"{source} P{source[1:]} 0 dc 0"))

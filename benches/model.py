@@ -10,9 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from arophase import fit, measure, model, trim  # noqa: E402
-from arophase.bench import (BenchError, F0_HZ, LG_H, LG_Q, PAD_F, PIN_OHM, IREF_A, ROOT, alter_pins,  # noqa: E402
-                            clear, control, corner_from_environment, deck, fail, figure, kit_cells, pin_names,
-                            pin_source, run, sp_point)
+from arophase.bench import (BenchError, F0_HZ, LG_H, LG_Q, PAD_F, PIN_OHM, ROOT, alter_pins, clear,  # noqa: E402
+                            control, corner_from_environment, deck, deck_head, fail, figure, pin_names, pin_source,
+                            run, sp_point, supply_lines)
 
 SWEEP = "lin 11 2.4g 2.5g"
 TRIM_SWEEP = "lin 3 2.4g 2.5g"
@@ -31,16 +31,7 @@ def board():
 
 def block_deck(title, corner, body, ctrl_supply=None):
     """Kit, cells and pins for a block run; ctrl_supply feeds lna_ctrl from a source, else from VDDF."""
-    lines = [
-        f"* {title}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'spice/lna_ctrl.spice'}",
-        f".include {kit_cells()}",
-        f".include {ROOT / 'spice/arophase.spice'}",
-        "",
-        f"* pins through {PIN_OHM} ohm",
-    ]
+    lines = deck_head(title, corner) + [f"* pins through {PIN_OHM} ohm"]
     for pin in pin_names():
         source = pin_source(pin)
         lines += [f"{source} P{source[1:]} 0 dc 0", f"R{source[1:]} P{source[1:]} {pin} {PIN_OHM}"]
@@ -48,17 +39,6 @@ def block_deck(title, corner, body, ctrl_supply=None):
         lines += ["", "* decoder supply at the amplifier's VDDF", f"VCTRL VDDF 0 dc {ctrl_supply:.6g}"]
     lines += ["", "XCTRL " + CTRL_PINS + " VDDF 0 lna_ctrl", ""] + body
     return lines
-
-
-def supply_feed(corner):
-    return [
-        "* supply fed through 1 nH and 0.5 ohm, reference current",
-        f"VSUP SUP 0 dc {corner.vdd:g} ac 0",
-        "LSUP SUP SUP1 1n",
-        "RSUP SUP1 VDDA 0.5",
-        f"VREFSUP REFSUP 0 dc {corner.vdd:g}",
-        f"IREF REFSUP IREF {IREF_A:g}",
-    ]
 
 
 def two_ports(first, second, first_dc=0.0, second_dc=0.0):
@@ -69,7 +49,7 @@ def two_ports(first, second, first_dc=0.0, second_dc=0.0):
 
 def amp_run(corner):
     """Core with load, bias and supply filter, GATE to D, at every BIAS with the load off and on."""
-    body = supply_feed(corner) + [
+    body = supply_lines(corner) + [
         "XAMP GATE SRC D VDDA VDDF 0 IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
         "* DC blocks in the port leads, 0.7 milliohm at 2.44 GHz",
         f"CBLOCK1 PG GATE {BLOCK_CAP_F:g}",
@@ -144,7 +124,7 @@ def noise_run(corner, blocks, mode, codes):
     """Amplifier and output block in one mode, driven from the input side's impedance."""
     cap = None if mode == 0 else codes[f"CAP{mode}"]
     impedance = fit.source_impedance(blocks, board(), mode, cap)
-    body = supply_feed(corner) + [
+    body = supply_lines(corner) + [
         "XAMP GATE SRC D VDDA VDDF 0 IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
         "XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX 0 arophase_out",
         f"CPRFOUT RFOUT 0 {PAD_F:g}",

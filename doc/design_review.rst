@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, and L1 to L6 from the layout and extraction of the four drawn blocks. Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
+Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L7 from the layout and extraction of the four drawn blocks, and M1 to M5 and C1 to C3 from the model, the control logic and its flow. Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,36 @@ Each case below was found by reading the plan, the specification, or the built m
      - Low
      - None yet. M1 and M2 stay saturated at every corner and crossing with the measured VCAS (1.54 to 1.81 V), the VCAS filter keeps supply ripple at 2.44 GHz off the cascode gate (psrr at least 37.8 dB at the crossings), and the trim picks codes 2 and 3. A wider diode stack (40 um) still left MQC in triode at ss_cold, so the fix needs another VCAS generator.
      - tran and rf at every corner and at the crossings. The lna_bias code-7 row holds 6.69 mA at ss_cold.
+   * - M1. The block runs that the model is fitted from would have had to restate the estimated resistors and wire loads of the top level, and a restated value could drift from the macro's.
+     - Medium
+     - The macro's signal path is three subcircuits, arophase_in, arophase_amp and arophase_out, which the macro and the block runs both instantiate.
+     - model at every corner: the cascade of the block runs matches the transistor macro within 0.095 dB (ss_hot) and 0.006 dB elsewhere (model_agreement).
+   * - M2. NF cannot be composed from S-parameters alone, and a 50 ohm source on GATE gives the amplifier the wrong source impedance.
+     - Medium
+     - The noise run drives arophase_amp and arophase_out from the input side's impedance at 2.44 GHz (a 290 K resistor and a lossless reactance), and Friis adds the passive input side's loss at the corner's temperature.
+     - model at tt: 3.48 dB at 2.44 GHz against 3.41 dB from the rf bench at the same frequency and BIAS. tests/test_fit.py checks Friis with a known pad at 16.85 C and 105 C.
+   * - M3. A phase rotation made with d/dt alone bends the band by up to 0.2 dB and 1.4 degrees with the state's phase.
+     - Medium
+     - The rotation is the mean of d/dt over w0 and the resonator's own current, which cancel to second order.
+     - tests/test_fit.py holds the compiled model to its equations within 0.001 dB and 0.01 degrees over the band.
+   * - M4. One band shape per mode cannot follow the eight bank codes, and bank states at a BIAS other than the fitted one are scaled by max mode's ratio.
+     - Low
+     - None. The model is fitted at the BIAS that the trim picks, and the bench prints the residuals (worst 1.09 dB and 3.98 degrees at the band edges, 9.05 degrees at another BIAS at ff_cold).
+     - model at every corner prints fit_band_db, fit_band_deg, fit_bias_db and fit_bias_deg. At tt the model's trim keeps CAP2 at 4 where the transistors pick 1.
+   * - M5. The model's trim runs at the corner's supply and temperature, while production trims at 27 C and 1.8 V.
+     - Low
+     - None. The block runs are at the corner, so the model describes the part at that corner. Its codes differ from the rf bench's at ss_hot (BIAS 7 against 3) and ff_cold (0 against 2), and the datasheet says so.
+     - model at every corner prints its codes beside the rf bench's.
+   * - C1. lna_ctrl has no reset, so a reset test must judge the outputs from time zero.
+     - Medium
+     - The testbench applies the first vector at time zero and fails any unknown or floating output 1 ns later, and on every later vector.
+     - logic: 0 failures. tests/test_logic_bench.py shows that a floating output and an output late at time zero are counted.
+   * - C2. The stock flow reports only the worst slack over both corners, and a combinational block has no clock to time.
+     - Medium
+     - A virtual clock of 2 ns with zero input and output delays times every input-to-output path, and a hook after the final report writes setup and hold per corner.
+     - flow: slack 0.358 ns at the slow corner (setup, MODE[1] to LOAD_ONB) and 0.303 ns at the fast one (hold), with no violation.
+   * - C3. The flow buffers the ports with clkdlybuf4s15 delay cells, which take 1.43 ns of the 1.64 ns worst path at the slow corner.
+     - Low
+     - None. The path meets 2 ns with the 5% derate, and the macro's own benches simulate the synthesised decoder with buf_16 outputs, which settles the switches within 6 ns in the transient.
+     - flow and tran at every corner.
+

@@ -57,15 +57,73 @@ def transient_plot(tran_folder, out):
     print(f"wrote {out / 'mode_switching.png'}")
 
 
+def noise_plot(rf_folder, out):
+    frequency_hz, nf_db = measure.read_noise_figure_db(rf_folder / "noise_nf.txt")
+    figure, axes = plt.subplots(figsize=(4.5, 3), dpi=100)
+    axes.plot(frequency_hz / 1e9, nf_db, marker="o", markersize=3)
+    axes.axhline(5, color="k", linestyle="--", linewidth=0.8, label="limit")
+    axes.set(xlabel="frequency (GHz)", ylabel="NF (dB)", title="max-mode NF, 290 K source", ylim=(0, 6))
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "nf.png")
+    print(f"wrote {out / 'nf.png'}")
+
+
+def model_plot(model_folder, out):
+    """Max-mode S21 of the compiled model and of the transistor macro at the same codes."""
+    macro = measure.read_sparameters(model_folder / "macro_max.txt")
+    band = measure.read_wrdata(model_folder / "model_band.txt")
+    model_s21 = 2 * band["v(out0)"]
+    frequency_ghz = macro.f / 1e9
+    figure, (gain, phase) = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
+    gain.plot(frequency_ghz, measure.s21_db(macro), "o", markersize=4, label="transistors")
+    gain.plot(band.scale / 1e9, 20 * np.log10(np.abs(model_s21)), label="model")
+    phase.plot(frequency_ghz, np.degrees(np.angle(macro.s[:, 1, 0])), "o", markersize=4, label="transistors")
+    phase.plot(band.scale / 1e9, np.degrees(np.angle(model_s21)), label="model")
+    gain.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", title="max mode, model and transistors")
+    phase.set(xlabel="frequency (GHz)", ylabel="S21 phase (degrees)")
+    for axes in (gain, phase):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "model_vs_transistors.png")
+    print(f"wrote {out / 'model_vs_transistors.png'}")
+
+
+def draws_plot(results, out):
+    """Histogram of the phase spread over the model's mismatch draws, trimmed and untrimmed."""
+    lines = Path(results).read_text().splitlines()[1:]
+    rows = [line.split(",") for line in lines if line and not line.split(",")[-1]]
+    trimmed = [float(row[5]) for row in rows]
+    untrimmed = [float(row[6]) for row in rows]
+    figure, axes = plt.subplots(figsize=(4.5, 3), dpi=100)
+    low, high = min(trimmed + untrimmed), max(trimmed + untrimmed)
+    bins = np.linspace(low - 0.05, high + 0.05, 40)
+    axes.hist(untrimmed, bins=bins, histtype="step", linewidth=1.5, label="banks at code 4")
+    axes.hist(trimmed, bins=bins, alpha=0.5, label="after trim")
+    axes.set(xlabel="phase spread at 2.40, 2.45, 2.50 GHz (degrees)", ylabel="draws",
+             title=f"model over {len(lines)} mismatch draws, tt (limit 20)")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "model_draws.png")
+    print(f"wrote {out / 'model_draws.png'}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rf", type=Path, required=True, help="run folder of the rf bench at tt")
     parser.add_argument("--tran", type=Path, required=True, help="run folder of the tran bench at tt")
+    parser.add_argument("--model", type=Path, required=True, help="run folder of the model bench at tt")
+    parser.add_argument("--draws", type=Path, required=True, help="results.csv of make model-mismatch")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
     s_parameter_plots(arguments.rf, arguments.out)
+    noise_plot(arguments.rf, arguments.out)
     transient_plot(arguments.tran, arguments.out)
+    model_plot(arguments.model, arguments.out)
+    draws_plot(arguments.draws, arguments.out)
 
 
 if __name__ == "__main__":

@@ -27,10 +27,12 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
 | lna_input, lna_core, lna_load, lna_output, lna_bias, lna_decap | xschem leaf, netlisted by xschem | xschem/NAME.sch (drawn schematic), spice/NAME.spice (written by xschem) |
 | lna_ctrl | SystemVerilog, synthesised to sky130_fd_sc_hd | rtl/lna_ctrl.sv, spice/lna_ctrl.spice (written by scripts/ctrl_netlist.py) |
 | arophase | hand-written SPICE | spice/arophase.spice |
+| arophase model | Verilog-A, compiled by OpenVAF | model/arophase.va, fitted per corner by arophase/fit.py in benches/model.py |
+| lna_ctrl layout | stock OpenROAD flow, sky130hd | flow/lna_ctrl/config.mk and constraint.sdc, run by flow/run.sh |
 
 ## Results
 
-Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml`, with lna_core, lna_load, lna_bias and lna_decap simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics. Its other corners are in doc/datasheet.md. The schematic column is the same bench with every block from its schematic (`signoff sim signoff/arophase.toml BENCH --corner tt --schematic`). The sizes were re-centred on the extracted macro, so the schematic, which lacks the layout's capacitance, sits off centre. Both columns are at the codes that the trim chose on that netlist. Rows whose part is not built yet are open in signoff/pending.
+Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml`, with lna_core, lna_load, lna_bias and lna_decap simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics. Its other corners are in doc/datasheet.md. The schematic column is the same bench with every block from its schematic (`signoff sim signoff/arophase.toml BENCH --corner tt --schematic`). The sizes were re-centred on the extracted macro, so the schematic, which lacks the layout's capacitance, sits off centre. Both columns are at the codes that the trim chose on that netlist. The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
 
 | Row | Limit | tt, extracted | tt, schematic | Run |
 |---|---|---|---|---|
@@ -41,7 +43,7 @@ Each locked row of the specification at the typical corner. The extracted column
 | gain_step_min | at least 6 dB | 7.56 dB | 7.05 dB | rf |
 | gain_step_max | at most 10 dB | 8.52 dB | 8.92 dB | rf |
 | phase_spread | at most 20 deg | 10.00 deg | 10.11 deg | rf |
-| phase_spread_mismatch | at most 20 deg, 10 samples | 10.16 deg (worst sample) | not run | rf |
+| phase_spread_mismatch | at most 20 deg, 10 samples | 10.11 deg (worst sample) | not run | rf |
 | idd_max | at most 9 mA | 4.56 mA | 4.56 mA | tran |
 | stability_k | at least 1 | 4.79 | 5.45 | rf |
 | stability_delta | at most 1 | 0.959 | 0.958 | rf |
@@ -50,15 +52,15 @@ Each locked row of the specification at the typical corner. The extracted column
 | main_function_typical | at most 20 deg | 8.67 deg | 8.33 deg | tran |
 | vdda_drop | at most 50 mV | 29.4 mV | 29.4 mV | decap |
 | vdda_decap | at least 50 pF | 64.2 pF | 60.8 pF | decap |
-| model_agreement | at most 1 dB | not built | | model |
-| logic_bench | 0 failures | not built | | logic |
-| logic_route | 0 violations | not built | | flow |
-| logic_slack_slow | at least 0 ns | not built | | flow |
-| logic_slack_fast | at least 0 ns | not built | | flow |
+| model_agreement | at most 1 dB | 0.005 dB (model) | not run | model |
+| logic_bench | 0 failures | 0 (RTL) | | logic |
+| logic_route | 0 violations | 0 (routed) | | flow |
+| logic_slack_slow | at least 0 ns | 0.358 ns (routed) | | flow |
+| logic_slack_fast | at least 0 ns | 0.303 ns (routed) | | flow |
 | nf_typical_stretch (stretch) | at most 3 dB | 3.44 dB, missed | 3.63 dB, missed | rf |
 | phase_untrimmed_stretch (stretch) | at most 30 deg | 9.61 deg | 20.03 deg | rf |
 
-Every binding row with a bench holds at every corner on the extracted macro. Each drawn block also has its own configuration (signoff/lna_core.toml, lna_load.toml, lna_bias.toml and lna_decap.toml) with DRC, LVS, extraction and a row on the block alone.
+Every binding row holds at every corner, and `signoff run signoff/arophase.toml` ends SIGNOFF PASS. The model's agreement is 0.095 dB at worst (ss_hot). Its three planted faults (a cut supply filter, a short output-pad leg and a bank enabled in the wrong mode) are each caught. Each drawn block also has its own configuration (signoff/lna_core.toml, lna_load.toml, lna_bias.toml and lna_decap.toml) with DRC, LVS, extraction and a row on the block alone.
 
 ## Sign-off
 
@@ -66,18 +68,19 @@ The project is judged by `signoff`, a tool that the project needs and that is in
 
 ## Set-up
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, `signoff`, and the Python packages pinned in requirements.txt (`python3 -m pip install -r requirements.txt`).
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, `signoff`, and the Python packages pinned in requirements.txt (`python3 -m pip install -r requirements.txt`).
 
 ```
 make sim     # rf and tran benches at the typical corner, with their figures
 make test    # unit tests of the trim, the measurements, the records and the logic
 make layout  # draw the four blocks into build/layout with Magic
+make model   # compile model/arophase.va with OpenVAF into build/model
 ```
 
-`make netlists` has xschem write spice/NAME.spice from the drawn schematic xschem/NAME.sch, which is the leaf's only source, `make ctrl` synthesises lna_ctrl, and `make check` rebuilds both and compares them with the committed files. `make signoff` runs the whole sign-off of the macro, and CI in `.ci/run` runs every configuration in signoff/. `make mismatch` (30 fixed-seed samples at tt and ff_cold) and `make crossings` (each block's bench at the crossings of the ranges, configurations in crossings/) are longer records kept outside CI. `make layout-plots` redraws the layout pictures and needs $PYTHON_EXE, which has the klayout module.
+`make netlists` has xschem write spice/NAME.spice from the drawn schematic xschem/NAME.sch, which is the leaf's only source, `make ctrl` synthesises lna_ctrl, and `make check` rebuilds both and compares them with the committed files. `make signoff` runs the whole sign-off of the macro, and CI in `.ci/run` runs every configuration in signoff/. `make logic` runs the lna_ctrl testbench on the RTL, and `make flow` places and routes lna_ctrl with the stock flow into build/flow. `make mismatch` (30 fixed-seed samples at tt and ff_cold, which also writes model/mismatch_spread.csv), `make model-mismatch` (the model drawn 1,000 times over that spread, each draw trimmed), `make power-sweep` (input P1dB and IIP3 per mode at tt, which writes model/compression.csv) and `make crossings` (each block's bench at the crossings of the ranges, configurations in crossings/) are longer records kept outside CI. `make layout-plots` redraws the layout pictures and needs $PYTHON_EXE, which has the klayout module.
 
 ## Trim
 
 `python3 -m arophase.trim TABLE` reads a tester table (CSV with the header `mode,bias,cap,freq_ghz,s21_db,phase_deg`, taken at 27 C and 1.8 V at 2.40, 2.45 and 2.50 GHz) and prints the BIAS and CAP codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz is at least 16.3 dB. A part that does not reach it at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, with ties going to lower codes. Phase is compared as the angle of S21 of a mode times the conjugate of S21 of max mode, so the wrap at plus and minus 180 degrees never enters. A missing mode, code or frequency, a value that is not a finite number, a repeated key, or a row off the grid stops the trim with a message that names the row.
 
-More is in doc/datasheet.md (figures and plots), doc/layout.md (the drawn blocks), doc/design_review.rst (the review cases and their runs) and doc/design-notes.md (design failures, their fixes, and the mismatch and crossing records).
+More is in doc/datasheet.md (figures, the model, linearity, area and plots), doc/layout.md (the drawn blocks), doc/design_review.rst (the review cases and their runs) and doc/design-notes.md (design failures, their fixes, and the mismatch, model, power-sweep, fault and crossing records).

@@ -1,6 +1,30 @@
 # Arophase datasheet
 
-Arophase is a 2.40 to 2.50 GHz LNA macro with four gain modes 8 dB apart whose insertion phase is held together by one 3-bit series MIM bank per attenuated mode in the input loop. This sheet gives its pins, its operating conditions and its figures. The core, the load bank, the bias mirror and the decoupling are drawn in Magic, and every figure below is tagged extracted: it was simulated with those four blocks extracted (capacitance only) and with the estimated resistance of their drawn wiring, while the input block, the output block and the mode decoder are simulated from their schematics with junction areas and estimated wire loads. No figure comes from the model, which is not built yet.
+Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phase-based ranging. It has four gain modes 8 dB apart, and a one-time trim keeps their insertion phase within 20 degrees of each other. Each attenuated mode switches its own 3-bit bank of series MIM capacitance into the input resonant loop, which moves the loop's phase back onto max mode's, and a 3-bit bias code sets the core current. An RC filter with MIM decoupling isolates the macro from the 1.8 V supply that it shares with the node's microcontroller.
+
+Every figure below carries a tag. Extracted means a transistor simulation with lna_core, lna_load, lna_bias and lna_decap from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics with junction areas and estimated wire loads. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml`, which ended SIGNOFF PASS.
+
+## Block diagram
+
+```
+ RFIN ──┬─[S_byp]─────────┬── X ──┬─[Cb + C_max]──┬── LGA ─┐        off-chip Lg, Q 30
+        └─[8 dB pi pad]───┘       ├─[bank 1, CAP1]┤         │
+                                  ├─[bank 2, CAP2]┤   GATE ─┘
+                                  └─[bank 3, CAP3]┘     │
+                                                  M1 (CS) ── SRC ── Ls, Q 8 ── VSS
+                                                   │
+                                                  M2 (cascode, gate VCAS)
+                                                   │
+ VDDA ─[R_f]── VDDF ─┬─ L_load, Q 8 ───────────── D ──[tank C]── VSS
+                     └─[pfet, LOAD_ONB]─[R bank]── D
+                                                   │
+                                                  [Co + switched Co_x] ── Y ──┬─[S_obyp]──────┬── RFOUT
+                                                                              └─[8 dB pi pad]─┘
+ IREF, BIAS[2:0] ── bias mirror ── VG (RC-filtered, R_b to GATE), VCAS (RC-filtered)
+ MODE[1:0], CAP1..3[2:0] ── lna_ctrl ── switch gates
+```
+
+The netlist groups the signal path as the model sees it: arophase_in (RFIN to LGA), arophase_amp (GATE to D, with the core, the load bank, the bias block, the supply filter and L_load) and arophase_out (D to RFOUT).
 
 ## Pins
 
@@ -18,9 +42,18 @@ Arophase is a 2.40 to 2.50 GHz LNA macro with four gain modes 8 dB apart whose i
 | CAP1[2:0], CAP2[2:0], CAP3[2:0] | in | phase bank codes of modes 1, 2 and 3 |
 | BIAS[2:0] | in | core current, 3.0 mA x (4 + BIAS) / 4 nominal, set by the trim |
 
-Logic pins swing from VSS to the supply. The benches drive them through 200 ohm with 0.5 ns edges.
+## Operating conditions
 
-## Board and test conditions
+| Item | Value |
+|---|---|
+| Band | 2.40 to 2.50 GHz |
+| VDDA | 1.62 to 1.98 V |
+| Junction temperature | -40 to 105 C |
+| IREF | 100 uA |
+| Logic pins | VSS to VDDA, static between mode changes |
+| Corners signed off | tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C), ff_cold (1.98 V, -40 C, low R and C) |
+
+## Board parts and test conditions
 
 | Item | Value |
 |---|---|
@@ -28,63 +61,148 @@ Logic pins swing from VSS to the supply. The benches drive them through 200 ohm 
 | Pad and ESD capacitance | 0.2 pF to ground at each of RFIN, LGA, GATE and RFOUT |
 | Supply feed | 1 nH and 0.5 ohm in series with VDDA |
 | Ports | 50 ohm |
-| Trim | at 27 C and 1.8 V per process corner or mismatch sample, codes held afterwards |
+| Logic drive | through 200 ohm with 0.5 ns edges |
 | Noise reference | 50 ohm source at 290 K, noiseless load |
 
 The input loop was sized with the pads in place, so you must budget at least that capacitance on the board side of each pin, and retune Lg if yours is larger.
 
+## Modes
+
+| MODE | Gain | Input | Load | Output | Bank in the loop |
+|---|---|---|---|---|---|
+| 0 | G0 (max mode) | bypass, C_max in the loop | tank alone | bypass | none |
+| 1 | G0 - 8 dB | 8 dB pi pad | tank alone | bypass | bank 1, CAP1 |
+| 2 | G0 - 16 dB | 8 dB pi pad | bank resistor on | bypass, Co_x on | bank 2, CAP2 |
+| 3 | G0 - 24 dB | 8 dB pi pad | bank resistor on | 8 dB pi pad, Co_x on | bank 3, CAP3 |
+
+The decoder lna_ctrl enables a bank only in its own mode, so the CAP codes of the other modes are ignored. A mode change settles within 6 ns at every corner (tran bench, below).
+
+## Trim
+
+The trim runs once per part at 27 C and 1.8 V. The tester measures |S21| and phase of max mode at every BIAS code and of each attenuated mode at every code of its own bank, at 2.40, 2.45 and 2.50 GHz, and writes one CSV:
+
+```
+mode,bias,cap,freq_ghz,s21_db,phase_deg
+0,0,-,2.4,14.94547861040684,106.70111338264401
+1,2,4,2.45,8.106888264627298,88.02557713665911
+```
+
+These two rows are from the rf bench's table at tt. Max-mode rows carry `-` as their cap. `python3 -m arophase.trim TABLE` prints the codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz reaches 16.3 dB, and the banks must be measured at that BIAS. A part that does not reach the target at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, ties going to lower codes. A missing mode, code or frequency, a value that is not a finite number, a repeated key or a row off the grid stops the trim with a message that names the row.
+
 ## Figures
 
-Each column is one corner of `signoff run signoff/arophase.toml` (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 105 C, high R and C; ss_cold: 1.62 V, -40 C, high R and C; ff_cold: 1.98 V, -40 C, low R and C), tag extracted. Band figures are the worst over 11 points from 2.40 to 2.50 GHz, at the codes that the trim chose for that corner at 27 C and 1.8 V.
+Band figures are the worst over 11 points from 2.40 to 2.50 GHz, at the codes that the trim chose for that corner at 27 C and 1.8 V. The logic and flow rows have no corner of their own (they are printed under tt).
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Trimmed BIAS, CAP1, CAP2, CAP3 | | 2, 4, 1, 4 | 3, 5, 5, 5 | 3, 5, 5, 5 | 2, 4, 1, 1 |
-| Max-mode S21 (dB) | at least 11 | 16.37 | 14.84 | 16.36 | 17.23 |
-| Max-mode NF (dB) | at most 5 (stretch 3 at tt) | 3.44 | 4.37 | 2.80 | 2.73 |
-| Max-mode S11 (dB) | at most -7 | -12.92 | -9.83 | -9.72 | -8.96 |
-| Supply rejection at 2.44 GHz (dB) | at least 20 | 40.1 | 40.3 | 41.7 | 40.3 |
-| Smallest gain step (dB) | at least 6 | 7.56 | 6.69 | 6.64 | 7.92 |
-| Largest gain step (dB) | at most 10 | 8.52 | 8.80 | 8.56 | 9.45 |
-| Phase spread after trim (deg) | at most 20 | 10.00 | 7.93 | 6.74 | 9.79 |
-| Phase spread untrimmed (deg) | stretch 30 | 9.61 | 7.55 | 8.75 | 15.81 |
-| Lowest Rollett K, 0.1 to 10 GHz | at least 1 | 4.79 | 8.04 | 6.37 | 3.06 |
-| Highest \|Delta\| | below 1 | 0.959 | 0.961 | 0.960 | 0.955 |
-| VDDA current, max mode (mA) | at most 9 at tt | 4.56 | 5.06 | 4.79 | 4.86 |
-| VDDA current at BIAS 7 (mA) | | 7.93 | 7.59 | 7.01 | 8.39 |
-| Mode settling, worst edge (ns) | at most 20 | 5.10 | 5.95 | 5.62 | 4.75 |
-| Transient step error (dB) | at most 2 | 0.45 | 1.23 | 1.24 | 1.26 |
-| Transient phase spread (deg) | at most 20 at tt | 8.67 | 2.20 | 2.55 | 5.56 |
-| VDDA filter drop at 9 mA (mV) | at most 50 | 29.4 | 34.1 | 32.5 | 25.1 |
-| Decoupling on VDDF (pF) | at least 50 | 64.2 | 71.7 | 71.7 | 57.1 |
+| Figure | Limit | Tag | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| Trimmed BIAS, CAP1, CAP2, CAP3 | | extracted | 2, 4, 1, 4 | 3, 5, 5, 5 | 3, 5, 5, 5 | 2, 4, 1, 1 |
+| Max-mode S21 (dB) | at least 11 | extracted | 16.37 | 14.83 | 16.36 | 17.23 |
+| Max-mode NF (dB) | at most 5 (stretch 3 at tt) | extracted | 3.44 | 4.37 | 2.80 | 2.73 |
+| Max-mode S11 (dB) | at most -7 | extracted | -12.92 | -9.83 | -9.72 | -8.96 |
+| Supply rejection at 2.44 GHz (dB) | at least 20 | extracted | 40.1 | 40.3 | 41.7 | 40.3 |
+| Smallest gain step (dB) | at least 6 | extracted | 7.56 | 6.69 | 6.64 | 7.92 |
+| Largest gain step (dB) | at most 10 | extracted | 8.52 | 8.80 | 8.56 | 9.45 |
+| Phase spread after trim (deg) | at most 20 | extracted | 10.00 | 7.93 | 6.74 | 9.79 |
+| Phase spread, ten mismatch samples (deg) | at most 20, every sample | extracted | 9.90 to 10.11 | | | |
+| Phase spread untrimmed, BIAS and banks at code 4 (deg) | stretch 30 | extracted | 9.61 | 7.55 | 8.75 | 15.81 |
+| Lowest Rollett K, 0.1 to 10 GHz | at least 1 | extracted | 4.79 | 8.04 | 6.37 | 3.06 |
+| Highest \|Delta\| | below 1 | extracted | 0.959 | 0.961 | 0.960 | 0.955 |
+| VDDA current, max mode (mA) | at most 9 at tt | extracted | 4.56 | 5.06 | 4.79 | 4.86 |
+| VDDA current at BIAS 7 (mA) | | extracted | 7.93 | 7.59 | 7.01 | 8.39 |
+| Mode settling, worst edge (ns) | at most 20 | extracted | 5.10 | 5.95 | 5.62 | 4.75 |
+| Transient step error (dB) | at most 2 | extracted | 0.45 | 1.23 | 1.24 | 1.26 |
+| Transient phase spread (deg) | at most 20 at tt | extracted | 8.67 | 2.20 | 2.55 | 5.56 |
+| VDDA filter drop at 9 mA (mV) | at most 50 | extracted | 29.4 | 34.1 | 32.5 | 25.1 |
+| Decoupling on VDDF (pF) | at least 50 | extracted | 64.2 | 71.7 | 71.7 | 57.1 |
+| \|model - transistors\|, max-mode S21 at 2.44 GHz (dB) | at most 1 | model and extracted | 0.005 | 0.095 | 0.006 | 0.002 |
+| Model's smallest and largest step at 2.44 GHz (dB) | 6 to 10 (own rows) | model | 7.90, 8.46 | 6.76, 8.81 | 7.01, 8.42 | 8.12, 9.40 |
+| Logic bench failures, 2,048 vectors and reset | 0 | RTL | 0 | | | |
+| Routing and DRC violations | 0 | routed | 0 | | | |
+| Worst setup or hold slack, slow Liberty corner (ns) | at least 0 | routed | 0.358 | | | |
+| Worst setup or hold slack, fast Liberty corner (ns) | at least 0 | routed | 0.303 | | | |
 
-The phase spread after trim over the ten mismatch samples of that run at tt is 9.94 to 10.16 degrees, with BIAS 2 in eight samples and 3 in two. `make mismatch` records 30 samples at tt and 30 at ff_cold, and the crossings of the ranges are recorded by `make crossings`; both records are in doc/design-notes.md. NF reaches 4.89 dB at the crossing of slow transistors with low R and C at 1.62 V and 105 C.
+All ten mismatch samples pick BIAS 2. `make mismatch` records 30 samples at tt and 30 at ff_cold, and `make crossings` runs the blocks and the rf bench at four crossings of the ranges. Both records are in doc/design-notes.md. NF reaches 4.89 dB at the crossing of slow transistors with low R and C at 1.62 V and 105 C.
 
 The largest noise contributions at tt, as shares of F - 1, are the loss of Lg (0.40), R_b (0.13), the bypass switch (0.10), M1's gate resistance estimate (0.07) and the C_max switch (0.04). M1's own share is spread over its 80 extracted fingers.
 
 ![S21 and phase against max mode at trimmed codes, tt, extracted](plots/s21_modes.png)
 
-The plot above comes from the rf bench at tt in that run. The right panel is the angle of S21 of each mode times the conjugate of S21 of max mode.
+The plot above comes from the rf bench at tt. The right panel is the angle of S21 of each mode times the conjugate of S21 of max mode.
+
+![Max-mode NF against frequency, tt, extracted](plots/nf.png)
 
 ![Demodulated output in the mode-switching transient, tt, extracted](plots/mode_switching.png)
 
-The transient plot comes from the tran bench at tt in that run. It shows the output over the source EMF, which is S21 less 6 dB, through the sequence 0, 1, 2, 3, 0, 3, 0 with 40 ns dwells.
+The transient plot comes from the tran bench at tt. It shows the output over the source EMF, which is S21 less 6 dB, through the sequence 0, 1, 2, 3, 0, 3, 0 with 40 ns dwells.
 
-## Trim
+## Linearity
 
-The trim runs once per part at 27 C and 1.8 V. The tester measures |S21| and phase of max mode at every BIAS code and of each attenuated mode at every code of its own bank, at 2.40, 2.45 and 2.50 GHz, and `python3 -m arophase.trim TABLE` reads the CSV (header `mode,bias,cap,freq_ghz,s21_db,phase_deg`). BIAS is the lowest code whose max-mode |S21| at 2.45 GHz reaches 16.3 dB. A part that does not reach it at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination with the smallest worst-frequency phase spread, ties going to lower codes. The banks must be measured at the chosen BIAS.
+Input-referred compression and intercept at 2.44 GHz come from `make power-sweep`, a transistor power sweep at tt on the extracted macro at its trimmed codes (BIAS 2, CAP 4, 1, 4), tag extracted. They gate nothing. Input power is the available power of the 50 ohm source.
+
+| Mode | Small-signal gain (dB) | Input P1dB (dBm) | Input IIP3 (dBm) |
+|---|---|---|---|
+| 0 | 16.59 | -15.1 | -3.8 |
+| 1 | 8.15 | -6.6 | 4.3 |
+| 2 | 0.30 | -1.5 | 6.1 |
+| 3 | -7.68 | -1.2 | 6.2 |
+
+The record, with the IM3 slopes and the settling checks, is in doc/design-notes.md.
+
+## Model
+
+model/arophase.va is a Verilog-A two-port with the pins RFIN, RFOUT, VDDA and VSS, and with MODE, CAP1 to CAP3 and BIAS as instance parameters. It covers the macro together with Lg and the pads as the benches place them. `make model` compiles it with OpenVAF into build/model/arophase.osdi, which ngspice loads with `pre_osdi`. Its equations are:
+
+- S21 at 2.44 GHz for the state, a fitted gain and phase per BIAS code in max mode and per bank code in each attenuated mode (fitted at one BIAS, and scaled to another by max mode's ratio),
+- times a second-order band shape per mode, (s wc/Q) / (s^2 + s wc/Q + wc^2), normalised to 1 at 2.44 GHz,
+- an input admittance per mode, fitted at 2.44 GHz, which gives S11, and a matched 50 ohm output,
+- a white input-referred noise source per mode, which gives NF against a 290 K source,
+- a VDDA pin that draws the fitted idle current, with a fitted admittance and a VDDA-to-RFOUT gain per mode at 2.44 GHz,
+- a cubic limiter per mode on the input, whose IIP3 is the power sweep's (its P1dB then sits 9.6 dB below IIP3, so it reads 2.4 to 7.7 dB lower than the transistors' P1dB above).
+
+The model bench fits the parameters at each corner from block runs of arophase_in (25 states), arophase_amp (every BIAS with the load bank off and on) and arophase_out (four modes), cascaded with the board parts, and from a noise and supply run of arophase_amp and arophase_out driven from the input side's impedance. It writes them to model.params and model.json in its run folder, trims the compiled model on its own tester table at the corner's supply and temperature, and compares it with the whole transistor macro in max mode.
+
+| Model figure at its own trimmed codes | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Codes (BIAS, CAP1 to 3) | 2, 4, 4, 4 | 7, 5, 5, 5 | 2, 4, 5, 5 | 0, 4, 1, 1 |
+| Max-mode S21 at 2.44 GHz, transistors (dB) | 16.57 | 16.36 | 16.56 | 16.42 |
+| Max-mode S21 at 2.44 GHz, model (dB) | 16.57 | 16.46 | 16.57 | 16.41 |
+| Max-mode S21, lowest in the band (dB) | 16.17 | 15.71 | 15.80 | 15.60 |
+| Max-mode S11 at 2.44 GHz (dB) | -16.5 | -12.9 | -14.4 | -11.6 |
+| Steps 1, 2, 3 at 2.44 GHz (dB) | 8.46, 7.93, 7.90 | 8.81, 6.76, 7.76 | 8.42, 7.01, 7.94 | 8.12, 9.40, 8.20 |
+| Phase spread after trim (deg) | 10.49 | 6.47 | 6.91 | 9.62 |
+| Max-mode NF at 2.44 GHz (dB) | 3.48 | 4.13 | 2.82 | 2.85 |
+| Supply rejection at 2.44 GHz (dB) | 40.0 | 41.4 | 41.2 | 38.6 |
+
+The model trims at the corner's own conditions, while production and the rf bench trim at 27 C and 1.8 V, so its codes differ at the hot and cold corners. The band shape is one per mode, so at the band edges the model misses a bank's other codes by up to 1.1 dB and 4.0 degrees, and its choice between codes whose spreads lie within a degree of each other is not reliable. These fit residuals are printed by the bench at every corner and tabulated in doc/design-notes.md.
+
+![Max-mode S21 of the model and the transistor macro, tt](plots/model_vs_transistors.png)
+
+## Mismatch
+
+The transistor samples (`make mismatch`, 30 fixed seeds at tt, extracted) trim to a spread of 9.89 to 10.16 degrees, with BIAS 1, 2 or 3 and never 0 or 7. `make model-mismatch` draws the model at tt 1,000 times over the deviations of those samples and applies `python3 -m arophase.trim` to each draw's tester table (tag model). Every draw trims, and the spread at the trim frequencies is 10.49 degrees mean, sigma 0.14, worst 11.05. Its BIAS codes are 1, 2 and 3 in 87, 876 and 37 draws, and its banks stay at code 4 in every draw. The full record is in doc/design-notes.md.
+
+![Phase spread over the model's mismatch draws, tt](plots/model_draws.png)
+
+## Control logic
+
+lna_ctrl is combinational. Its self-checking Icarus testbench (benches/lna_ctrl_tb.sv) applies all 2,048 input vectors against its own reference of the mode table and checks from time zero that no output is unknown or floating. The kit's stock OpenROAD flow (flow/run.sh) places and routes it on sky130hd at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate. A virtual clock of 2 ns times every input-to-output path, which stands for the time in which the switch controls must settle after a MODE edge, with 45 fF on each output. The worst path is MODE[1] to LOAD_ONB at 1.64 ns at the slow corner. The routed block is 50 x 50 um. The transistor benches of the macro simulate the decoder synthesised by Yosys from the same RTL (spice/lna_ctrl.spice), not the routed netlist.
 
 ## Area
 
-| Block | Area (um2) |
-|---|---|
-| lna_core | 1,641 |
-| lna_load | 853 |
-| lna_bias | 4,516 |
-| lna_decap | 40,190 |
-| Drawn blocks | 47,200 |
+| Block | Area (um2) | Source |
+|---|---|---|
+| lna_core | 1,641 | drawn |
+| lna_load | 853 | drawn |
+| lna_bias | 4,516 | drawn |
+| lna_decap | 40,190 | drawn |
+| lna_input | about 8,200 | estimate, twice its devices' area |
+| lna_output | about 2,400 | estimate, twice its devices' area |
+| lna_ctrl | 2,500 | routed die of the stock flow |
+| Macro without inductors | about 60,300 | |
+| Ls and L_load | about 60,000 | reserved in the floorplan |
+| Macro with inductors | about 0.12 mm2 | |
 
-The areas are signoff's figures from each block's own configuration. lna_input, lna_output and lna_ctrl are not drawn, and the plan reserves about 0.06 mm2 more for the on-chip Ls and L_load. The layouts are described in doc/layout.md.
+The drawn areas are signoff's figures from each block's own configuration. The estimates count each MIM with 1.2 um of margin, each resistor with its heads and each transistor with its diffusion, and double the sum for routing and taps. Pads are not included. The layouts are described in doc/layout.md.
 
 ![lna_core](plots/layout_lna_core.png) ![lna_load](plots/layout_lna_load.png)
 
@@ -92,6 +210,9 @@ The areas are signoff's figures from each block's own configuration. lna_input, 
 
 ![lna_decap](plots/layout_lna_decap.png)
 
-## Not covered yet
+## Open items
 
-The Verilog-A model, the logic bench and the OpenROAD flow of lna_ctrl are not built, and signoff/pending lists them. lna_input, lna_output and the inductors are not drawn. The NF stretch of 3 dB at tt is missed (3.44 dB).
+- lna_input, lna_output, the inductors and the macro's top level are not drawn, so their figures are from schematics and estimates.
+- The NF stretch of 3 dB at tt is missed (3.44 dB).
+- The model agrees with the transistors within 0.1 dB at every corner, but its one band shape per mode cannot follow the bank codes to the band edges, and its compression is a cubic fitted to IIP3 at tt alone.
+- The cause of the model's 0.095 dB residual at ss_hot is not found (doc/design-notes.md).

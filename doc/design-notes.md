@@ -152,44 +152,46 @@ The load step here is lna_load's own bench, whose tank has no core on D (its row
 
 ## Mismatch record
 
-`make mismatch` runs the rf bench with 30 fixed seeds at tt and at ff_cold on the extracted macro. Each sample's table is taken at 27 C and 1.8 V and trimmed by arophase.trim, as in production, and the same draw is then verified at the corner. tt has the largest phase spread of the four corners and ff_cold the largest untrimmed spread. CI keeps its ten samples at tt. The record below is the target's output (build/mismatch/record.md), copied as it was written.
+`make mismatch` runs the rf bench with 30 fixed seeds at tt and at ff_cold on the extracted macro. Each sample's table is taken at 27 C and 1.8 V and trimmed by arophase.trim, as in production, and the same draw is then verified at the corner. tt has the largest phase spread of the four corners and ff_cold the largest untrimmed spread. CI keeps its ten samples at tt. The records below are the target's output (build/mismatch/record.md), copied as they were written.
+
+The tt record comes from `make mismatch MISMATCH_CORNERS=tt` after the macro's signal path was grouped into arophase_in, arophase_amp and arophase_out for the model's block runs. The circuit is the same device for device, and the nominal rows of the sign-off run did not move, but ngspice hands out mismatch draws in device order, so each seed now draws a different part. The earlier tt record gave 9.87 to 10.16 degrees after trim (mean 10.00, sigma 0.07), and this one gives 9.89 to 10.16 (mean 10.01, sigma 0.07). The ff_cold record is from the netlist before the grouping and was not rerun. The same run wrote model/mismatch_spread.csv, the tester-table spread that `make model-mismatch` draws from.
 
 ### tt, 30 samples
 
 | Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Result |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 2 | 4 | 1 | 4 | 10.02 | 9.58 | 16.43 | met |
-| 2 | 2 | 4 | 1 | 4 | 10.06 | 9.46 | 16.50 | met |
-| 3 | 3 | 4 | 1 | 4 | 10.11 | 9.80 | 16.57 | met |
-| 4 | 2 | 4 | 1 | 4 | 10.04 | 9.52 | 16.45 | met |
-| 5 | 3 | 4 | 1 | 4 | 10.06 | 9.86 | 16.56 | met |
-| 6 | 2 | 4 | 1 | 4 | 10.06 | 9.56 | 16.44 | met |
-| 7 | 2 | 4 | 1 | 4 | 9.97 | 9.74 | 16.19 | met |
-| 8 | 2 | 4 | 1 | 4 | 10.03 | 9.60 | 16.40 | met |
-| 9 | 2 | 4 | 1 | 4 | 10.16 | 9.42 | 16.51 | met |
-| 10 | 2 | 4 | 1 | 4 | 9.94 | 9.73 | 16.16 | met |
-| 11 | 2 | 4 | 1 | 4 | 10.00 | 9.62 | 16.33 | met |
-| 12 | 2 | 4 | 1 | 4 | 9.87 | 9.80 | 16.18 | met |
-| 13 | 2 | 4 | 1 | 4 | 10.03 | 9.62 | 16.30 | met |
-| 14 | 2 | 4 | 1 | 4 | 10.07 | 9.52 | 16.35 | met |
-| 15 | 2 | 4 | 1 | 4 | 9.95 | 9.72 | 16.25 | met |
-| 16 | 2 | 4 | 1 | 4 | 9.91 | 9.82 | 16.16 | met |
-| 17 | 2 | 4 | 1 | 4 | 9.99 | 9.67 | 16.34 | met |
-| 18 | 2 | 4 | 1 | 4 | 9.91 | 9.75 | 16.13 | met |
-| 19 | 2 | 4 | 1 | 4 | 9.99 | 9.70 | 16.31 | met |
-| 20 | 2 | 4 | 1 | 4 | 9.95 | 9.68 | 16.30 | met |
-| 21 | 2 | 4 | 1 | 4 | 9.98 | 9.72 | 16.19 | met |
-| 22 | 3 | 4 | 1 | 4 | 10.09 | 9.85 | 16.55 | met |
-| 23 | 2 | 4 | 1 | 4 | 9.98 | 9.61 | 16.36 | met |
-| 24 | 2 | 4 | 1 | 4 | 9.95 | 9.72 | 16.24 | met |
-| 25 | 2 | 4 | 1 | 4 | 9.95 | 9.74 | 16.26 | met |
-| 26 | 2 | 4 | 1 | 4 | 10.03 | 9.51 | 16.40 | met |
-| 27 | 1 | 4 | 1 | 4 | 9.88 | 9.38 | 16.10 | met |
-| 28 | 2 | 4 | 1 | 4 | 10.03 | 9.55 | 16.40 | met |
-| 29 | 2 | 4 | 1 | 4 | 10.08 | 9.49 | 16.58 | met |
-| 30 | 1 | 4 | 1 | 4 | 9.90 | 9.28 | 16.15 | met |
+| 1 | 2 | 4 | 1 | 4 | 9.90 | 9.76 | 16.17 | met |
+| 2 | 2 | 4 | 1 | 4 | 10.11 | 9.43 | 16.58 | met |
+| 3 | 2 | 4 | 1 | 4 | 10.02 | 9.54 | 16.48 | met |
+| 4 | 2 | 4 | 1 | 4 | 10.07 | 9.53 | 16.43 | met |
+| 5 | 2 | 4 | 1 | 4 | 9.92 | 9.77 | 16.12 | met |
+| 6 | 2 | 4 | 1 | 4 | 10.00 | 9.65 | 16.31 | met |
+| 7 | 2 | 4 | 1 | 4 | 10.04 | 9.57 | 16.32 | met |
+| 8 | 2 | 4 | 1 | 4 | 9.93 | 9.73 | 16.18 | met |
+| 9 | 2 | 4 | 1 | 4 | 10.01 | 9.58 | 16.28 | met |
+| 10 | 2 | 4 | 1 | 4 | 9.96 | 9.74 | 16.26 | met |
+| 11 | 2 | 4 | 1 | 4 | 10.03 | 9.55 | 16.51 | met |
+| 12 | 2 | 4 | 1 | 4 | 10.05 | 9.55 | 16.47 | met |
+| 13 | 2 | 4 | 1 | 4 | 10.08 | 9.46 | 16.58 | met |
+| 14 | 2 | 4 | 1 | 4 | 9.95 | 9.73 | 16.16 | met |
+| 15 | 2 | 4 | 1 | 4 | 10.05 | 9.53 | 16.46 | met |
+| 16 | 2 | 4 | 1 | 4 | 10.08 | 9.45 | 16.59 | met |
+| 17 | 1 | 4 | 1 | 4 | 9.91 | 9.33 | 16.11 | met |
+| 18 | 2 | 4 | 1 | 4 | 10.01 | 9.60 | 16.32 | met |
+| 19 | 2 | 4 | 1 | 4 | 10.04 | 9.54 | 16.39 | met |
+| 20 | 2 | 4 | 1 | 4 | 10.09 | 9.43 | 16.57 | met |
+| 21 | 2 | 4 | 1 | 4 | 10.03 | 9.59 | 16.44 | met |
+| 22 | 2 | 4 | 1 | 4 | 10.05 | 9.53 | 16.45 | met |
+| 23 | 3 | 4 | 1 | 4 | 10.12 | 9.81 | 16.56 | met |
+| 24 | 3 | 4 | 1 | 4 | 10.16 | 9.76 | 16.57 | met |
+| 25 | 2 | 4 | 1 | 4 | 9.94 | 9.76 | 16.22 | met |
+| 26 | 2 | 4 | 1 | 4 | 9.89 | 9.79 | 16.16 | met |
+| 27 | 2 | 4 | 1 | 4 | 9.93 | 9.75 | 16.19 | met |
+| 28 | 2 | 4 | 1 | 4 | 10.08 | 9.51 | 16.59 | met |
+| 29 | 2 | 4 | 1 | 4 | 9.98 | 9.58 | 16.37 | met |
+| 30 | 2 | 4 | 1 | 4 | 9.91 | 9.81 | 16.13 | met |
 
-Spread after trim 9.87 to 10.16 (mean 10.00, sigma 0.07) deg, untrimmed 9.28 to 9.86 (mean 9.63, sigma 0.14) deg. BIAS codes chosen: 1, 2, 3; on code 0 or 7: 0. Samples over 20 deg: 0. Failed runs: 0.
+Spread after trim 9.89 to 10.16 (mean 10.01, sigma 0.07) deg, untrimmed 9.33 to 9.81 (mean 9.61, sigma 0.13) deg. BIAS codes chosen: 1, 2, 3; on code 0 or 7: 0. Samples over 20 deg: 0. Failed runs: 0.
 
 ### ff_cold, 30 samples
 
@@ -228,9 +230,66 @@ Spread after trim 9.87 to 10.16 (mean 10.00, sigma 0.07) deg, untrimmed 9.28 to 
 
 Spread after trim 9.18 to 10.26 (mean 9.66, sigma 0.27) deg, untrimmed 15.10 to 16.37 (mean 15.87, sigma 0.31) deg. BIAS codes chosen: 1, 2; on code 0 or 7: 0. Samples over 20 deg: 0. Failed runs: 0.
 
+## Problems met while building the model
+
+- OpenVAF makes every Verilog-A parameter a model parameter, so ngspice stopped at `mode=` on an instance with "unknown parameter (mode)". The mode and code parameters now carry `(*type="instance"*)`, which lets one deck hold many states of one fitted card.
+- A first form of the model turned the fitted phase with d/dt over w0 alone. That is j w/w0 rather than j, so two states with the same band and different phases at 2.44 GHz would have had band shapes up to 0.2 dB and 1.4 degrees apart at the band edges. This was found in the derivation before the first fit. The model now takes the mean of d/dt over w0 and the resonator's own inductor current. Each is j at w0, and their errors cancel to second order (3e-4 at the band edges). tests/test_fit.py holds the compiled model to the Python form of its equations within 0.001 dB and 0.01 degrees.
+- The first `make model-mismatch` stopped at its first ngspice batch, because the deck runner handed ngspice a path relative to the project while starting it in the run folder. The runner resolves the folder now.
+- The model tracks the transistor macro within 0.006 dB at tt, ss_cold and ff_cold, but only within 0.095 dB and 0.81 degrees at ss_hot, and S11 of the cascade is 0.02 from the macro's there at every BIAS. The error belongs to the cascade of the block runs, not to the fit, because the cascade alone is as far from the macro. Holding LGA and D at the macro's DC levels in the input and output runs changed nothing, and feeding the macro's decoder from an ideal source at the block runs' VDDF moved it by 0.003 dB. The cause is not found. It is a tenth of the 1 dB limit. Note that these checks must run with signoff's .spiceinit (ngbehavior=hsa), because a plain ngspice run of the same deck gives S11 of the input block about 0.004 apart.
+
+## Model fit
+
+`signoff run signoff/arophase.toml` runs the model bench at each corner on the extracted macro. The fit holds each mode's band shape in common over its eight codes and scales the bank states to another BIAS by max mode's ratio. The residuals below are its printed fit_* figures, the worst departure of the model from the block cascade.
+
+| Corner | Fitted BIAS | Band, worst over every state (dB, deg) | Other BIAS codes, bank states at 2.44 GHz (dB, deg) | Model's codes (BIAS, CAP1 to 3) | Transistor rf bench's codes |
+|---|---|---|---|---|---|
+| tt | 2 | 0.68, 3.76 | 0.30, 2.39 | 2, 4, 4, 4 | 2, 4, 1, 4 |
+| ss_hot | 7 | 0.44, 3.51 | 0.44, 1.31 | 7, 5, 5, 5 | 3, 5, 5, 5 |
+| ss_cold | 2 | 0.46, 3.98 | 0.33, 0.89 | 2, 4, 5, 5 | 3, 5, 5, 5 |
+| ff_cold | 0 | 1.09, 2.79 | 0.27, 9.05 | 0, 4, 1, 1 | 2, 4, 1, 1 |
+
+The band residual peaks at code 0 at 2.50 GHz, because a bank code moves the input loop's resonance and the mode's one band shape cannot follow it. The model trims at the corner's own supply and temperature, where its block runs are, while the rf bench trims at 27 C and 1.8 V, so the BIAS codes differ most at the hot and cold corners.
+
+## Model mismatch record
+
+`make model-mismatch` fits the model at tt (`signoff sim signoff/arophase.toml model --corner tt`), draws it 1,000 times with seed 1 over the per-sample deviations in model/mismatch_spread.csv, writes each draw's tester table from the compiled model, and applies `python3 -m arophase.trim` to it. A draw moves max mode at each BIAS and each bank state's ratio to max mode by a sum of the 30 samples' deviations weighted by independent normals over the square root of 29, so the draws keep the samples' covariance. The record below is build/model_mismatch/record.md, copied as it was written. The run took 2 minutes 18 seconds on 4 workers.
+
+Model draws: 1000, seed 1, over the deviations of 30 transistor samples. Command: `make model-mismatch`.
+
+| Spread at 2.40, 2.45, 2.50 GHz (deg) | Mean | Sigma | Median | 99th percentile | Worst | Over 20 |
+|---|---|---|---|---|---|---|
+| after trim | 10.49 | 0.14 | 10.49 | 10.85 | 11.05 | 0 |
+| untrimmed, codes 4, 4, 4 | 10.49 | 0.14 | 10.49 | 10.85 | 11.05 | 0 |
+
+Trim failures: 0 of 1000.
+
+| Code | Value: draws |
+|---|---|
+| BIAS | 1: 87, 2: 876, 3: 37 |
+| CAP1 | 4: 1000 |
+| CAP2 | 4: 1000 |
+| CAP3 | 4: 1000 |
+
+Yield (trim succeeds and spread at most 20 deg): 100.0%.
+
+At tt the model's trim never moves a bank off code 4, while every transistor sample picks CAP2 = 1. The model's band shape misses the band edges of the other codes by up to 3.8 degrees, which is more than the difference between the two codes' spreads (under 1 degree), so the model's choice between them is not to be trusted. Its spread after trim is 0.5 degrees wider than the transistor samples' (10.49 against 10.01 degrees mean), and its BIAS codes (1, 2, 3 in 8.7, 87.6 and 3.7% of the draws) follow the samples' (1, 2, 3 in 1, 27 and 2 of 30).
+
+## Planted faults
+
+Each [[fault]] is a patch to a copy, and `signoff run` reruns the named row at every corner. The figures are from the run that gave the datasheet's figures.
+
+| Fault | Configuration | Kind | Row | Clean | With the fault |
+|---|---|---|---|---|---|
+| decap_short_rf (R_f cut to 30 segments in the schematic and the layout) | arophase | circuit | vdda_drop | 25.1 to 34.1 mV | 48.6 to 66.7 mV, 3 of 4 corners over 50 |
+| output_pad_half_series (output pad series leg drawn as two of its four segments) | arophase | circuit, reaches the model | model_step_max | 8.42 to 9.40 dB | 10.55 to 10.81 dB, 4 of 4 corners over 10 |
+| ctrl_bank2_in_mode3 (bank 2 also enabled in mode 3) | arophase | logic | logic_bench | 0 failures | 448 failures |
+| lna_decap_open_via (missing via4 in the VDDF stacks) | lna_decap | layout | lvs | match | mismatch |
+
+The output pad fault moves the model's mode-3 step, which the fit takes from the output block's run: at tt it goes from 7.90 to 10.63 dB (`signoff sim signoff/arophase.toml model --corner tt` on a patched copy), and the model's trim moves CAP3 from 4 to 1 to recover the phase. The other two steps move by under 0.01 dB.
+
 ## Every row, schematic and extracted
 
-The extracted columns are from `signoff run signoff/arophase.toml` (lna_core, lna_load, lna_bias and lna_decap extracted with their estimated wiring resistance, the other blocks from their schematics). The schematic columns are from `signoff sim signoff/arophase.toml BENCH --corner NAME --schematic` with the same sizes and the same estimated resistances in spice/arophase.spice, but no layout capacitance, because the drawn blocks carry no wire loads in their schematics. Each column uses the codes that the trim chose on its own netlist. The model, logic and flow rows have no bench yet and are open in signoff/pending.
+The extracted columns are from `signoff run signoff/arophase.toml` (lna_core, lna_load, lna_bias and lna_decap extracted with their estimated wiring resistance, the other blocks from their schematics). The schematic columns are from `signoff sim signoff/arophase.toml BENCH --corner NAME --schematic` with the same sizes and the same estimated resistances in spice/arophase.spice, but no layout capacitance, because the drawn blocks carry no wire loads in their schematics. Each column uses the codes that the trim chose on its own netlist. The model, logic and flow rows are in the datasheet, and have no schematic column.
 
 | Row | tt extracted | tt schematic | ss_hot extracted | ss_hot schematic | ss_cold extracted | ss_cold schematic | ff_cold extracted | ff_cold schematic |
 |---|---|---|---|---|---|---|---|---|
