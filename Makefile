@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/arophase.toml
 
 .DEFAULT_GOAL := all
-.PHONY: all sim test check signoff logic flow mismatch model-mismatch crossings clean
+.PHONY: all sim test check signoff logic flow mismatch model-mismatch power-sweep crossings clean
 
 all: netlists ctrl layout model
 
@@ -66,6 +66,19 @@ model-mismatch: netlists layout model
 	$(PYTHON) scripts/model_mismatch.py $(MODEL_MISMATCH_DIR)/model.json model/mismatch_spread.csv \
 	  $(MODEL_MISMATCH_DIR) --draws $(MODEL_DRAWS) --command "make model-mismatch"
 	@echo "model-mismatch: record in $(MODEL_MISMATCH_DIR)/record.md"
+
+# Input P1dB and IIP3 of every mode at tt; a failed run is recorded, then fails the target
+POWER_DIR = build/power
+POWER_RUN = build/signoff/power-arophase.sim.power/spec/power/tt
+
+power-sweep: netlists layout
+	@rm -rf $(POWER_DIR)/run $(POWER_RUN) && mkdir -p $(POWER_DIR)
+	@echo "power-sweep: signoff sim sweeps/power.toml power --corner tt"
+	@$(SIGNOFF) sim sweeps/power.toml power --corner tt > $(POWER_DIR)/sim.log 2>&1; \
+	  status=$$?; echo "power-sweep: signoff sim ended with exit $$status"; \
+	  if [ -d $(POWER_RUN) ]; then cp -r $(POWER_RUN) $(POWER_DIR)/run; fi; \
+	  $(PYTHON) scripts/power_record.py $(POWER_DIR)/run/command.log $$status \
+	    --record $(POWER_DIR)/record.md --csv model/compression.csv
 
 # Each block's shortest bench once at each crossing of the ranges
 CROSSING_BENCHES ?= lna_core:gain lna_load:impedance lna_bias:mirror lna_decap:filter arophase:rf

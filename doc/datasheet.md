@@ -143,10 +143,10 @@ Input-referred compression and intercept at 2.44 GHz come from `make power-sweep
 |---|---|---|---|
 | 0 | 16.59 | -15.1 | -3.8 |
 | 1 | 8.15 | -6.6 | 4.3 |
-| 2 | 0.30 | -1.5 | 6.1 |
+| 2 | 0.30 | -1.5 | 6.2 |
 | 3 | -7.68 | -1.2 | 6.2 |
 
-The record, with the IM3 slopes and the settling checks, is in doc/design-notes.md.
+The modes add up: mode 2 keeps the input pad and adds the switched load, and mode 3 adds the output pad. The record, with the IM3 slopes and the settling checks, is in doc/design-notes.md.
 
 ## Model
 
@@ -157,7 +157,7 @@ model/arophase.va is a Verilog-A two-port with the pins RFIN, RFOUT, VDDA and VS
 - an input admittance per mode, fitted at 2.44 GHz, which gives S11, and a matched 50 ohm output,
 - a white input-referred noise source per mode, which gives NF against a 290 K source,
 - a VDDA pin that draws the fitted idle current, with a fitted admittance and a VDDA-to-RFOUT gain per mode at 2.44 GHz,
-- a cubic limiter per mode on the input, whose IIP3 is the power sweep's (its P1dB then sits 9.6 dB below IIP3, so it reads 2.4 to 7.7 dB lower than the transistors' P1dB above).
+- a cubic limiter per mode on the input, whose IIP3 is the power sweep's at tt at every corner. Its P1dB then sits 9.6 dB below its IIP3, 1.2 to 1.7 dB above the transistors' P1dB in modes 0 and 1 and 2.0 to 2.2 dB below it in modes 2 and 3.
 
 The model bench fits the parameters at each corner from block runs of arophase_in (25 states), arophase_amp (every BIAS with the load bank off and on) and arophase_out (four modes), cascaded with the board parts, and from a noise and supply run of arophase_amp and arophase_out driven from the input side's impedance. It writes them to model.params and model.json in its run folder, trims the compiled model on its own tester table at the corner's supply and temperature, and compares it with the whole transistor macro in max mode.
 

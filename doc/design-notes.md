@@ -274,6 +274,52 @@ Yield (trim succeeds and spread at most 20 deg): 100.0%.
 
 At tt the model's trim never moves a bank off code 4, while every transistor sample picks CAP2 = 1. The model's band shape misses the band edges of the other codes by up to 3.8 degrees, which is more than the difference between the two codes' spreads (under 1 degree), so the model's choice between them is not to be trusted. Its spread after trim is 0.5 degrees wider than the transistor samples' (10.49 against 10.01 degrees mean), and its BIAS codes (1, 2, 3 in 8.7, 87.6 and 3.7% of the draws) follow the samples' (1, 2, 3 in 1, 27 and 2 of 30).
 
+## Power sweep record
+
+`make power-sweep` trims the extracted macro at tt and runs, for each mode at its trimmed codes, a single-tone transient that steps the available input power from -40 dBm and then -25 to +5 dBm in 3 dB steps, and a two-tone transient at two levels well below compression. The record below is build/power/record.md, copied as it was written. The run took 24 minutes 31 seconds at two ngspice processes. model/compression.csv holds the same figures for the model's fit.
+
+Run of `signoff sim sweeps/power.toml power --corner tt` (extracted, tt) from the work tree at commit 01543bd with local changes, written by scripts/power_record.py.
+Input power is the available power of the 50 ohm source at 2.44 GHz. The two-tone test uses equal tones at 2.43 and 2.45 GHz. The IIP3 of a level is the mean of those found from the IM3 products at 2.41 and 2.47 GHz, and the IIP3 of a mode is the mean over its levels.
+
+### Result: complete
+
+Trimmed codes: BIAS 2 CAP1 4 CAP2 1 CAP3 4.
+
+| MODE | Mode | Gain (dB) | Input P1dB (dBm) | Input IIP3 (dBm) | IM3 slope (dB/dB) |
+|---|---|---|---|---|---|
+| 0 | max gain | 16.59 | -15.08 | -3.80 | 3.09 |
+| 1 | input pad | 8.15 | -6.57 | 4.26 | 3.02 |
+| 2 | input pad, switched load | 0.30 | -1.49 | 6.16 | 2.91 |
+| 3 | input pad, switched load, output pad | -7.68 | -1.23 | 6.19 | 2.92 |
+
+### Two-tone levels
+
+| MODE | Input per tone (dBm) | IIP3 (dBm) |
+|---|---|---|
+| 0 | -36.0 | -3.64 |
+| 0 | -30.0 | -3.95 |
+| 1 | -28.0 | 4.29 |
+| 1 | -22.0 | 4.23 |
+| 2 | -22.0 | 6.04 |
+| 2 | -16.0 | 6.27 |
+| 3 | -22.0 | 6.10 |
+| 3 | -16.0 | 6.28 |
+
+### Settling
+
+Each single-tone level is read over a window of whole cycles at the end of its dwell and compared with an equal window just before it. Each two-tone level is read over the last 100 ns of its dwell and compared with a window that starts half the settling time earlier.
+
+| MODE | Single-tone drift (dB) | Two-tone tone drift (dB) | Two-tone IM3 drift (dB) |
+|---|---|---|---|
+| 0 | 0.0017 | 0.0000 | 0.016 |
+| 1 | 0.0019 | 0.0000 | 0.010 |
+| 2 | 0.0033 | 0.0001 | 0.006 |
+| 3 | 0.0034 | 0.0001 | 0.006 |
+
+Mode 1's P1dB sits 8.5 dB above max mode's, the loss of its input pad, and RFIN swings only about 0.15 V there, so the core still sets its compression. From mode 1 to mode 2 the gain falls 7.8 dB but P1dB rises only 5.1 dB, and the gap between IIP3 and P1dB shrinks from about 11 to 7.5 dB. Mode 3 is almost the same as mode 2, so the output pad is not the limit. The switched load's pfet and the input switches are the likely causes, and neither was isolated. The model's cubic limiter is fitted to IIP3, so its P1dB sits 9.6 dB below IIP3: 1.2 to 1.7 dB above the transistors' P1dB in modes 0 and 1, and 2.0 to 2.2 dB below it in modes 2 and 3.
+
+A first run with 8-cycle windows and three two-tone levels took 27 minutes 9 seconds. The windows were cut to 6 cycles and the two-tone levels to two, and P1dB then agreed within 0.005 dB and IIP3 within 0.02 dB. A second attempt would have cut the last window off every mode, because the transient's stop time was printed to 9 digits. It was stopped, and it showed the record's failed path (a failed record and a non-zero exit).
+
 ## Planted faults
 
 Each [[fault]] is a patch to a copy, and `signoff run` reruns the named row at every corner. The figures are from the run that gave the datasheet's figures.
