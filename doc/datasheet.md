@@ -131,6 +131,8 @@ The plot above comes from the rf bench at tt. The right panel is the angle of S2
 
 ![Max-mode NF against frequency, tt, extracted](plots/nf.png)
 
+The NF plot comes from the rf bench's noise run at tt.
+
 ![Demodulated output in the mode-switching transient, tt, extracted](plots/mode_switching.png)
 
 The transient plot comes from the tran bench at tt. It shows the output over the source EMF, which is S21 less 6 dB, through the sequence 0, 1, 2, 3, 0, 3, 0 with 40 ns dwells.
@@ -177,11 +179,17 @@ The model trims at the corner's own conditions, while production and the rf benc
 
 ![Max-mode S21 of the model and the transistor macro, tt](plots/model_vs_transistors.png)
 
+This plot comes from the model bench at tt, which simulates both at the model's trimmed codes (BIAS 2).
+
 ## Mismatch
 
 The transistor samples (`make mismatch`, 30 fixed seeds at tt, extracted) trim to a spread of 9.89 to 10.16 degrees, with BIAS 1, 2 or 3 and never 0 or 7. `make model-mismatch` draws the model at tt 1,000 times over the deviations of those samples and applies `python3 -m arophase.trim` to each draw's tester table (tag model). Every draw trims, and the spread at the trim frequencies is 10.49 degrees mean, sigma 0.14, worst 11.05. Its BIAS codes are 1, 2 and 3 in 87, 876 and 37 draws, and its banks stay at code 4 in every draw. The full record is in doc/design-notes.md.
 
 ![Phase spread over the model's mismatch draws, tt](plots/model_draws.png)
+
+This plot comes from build/model_mismatch/results.csv of `make model-mismatch`. The two histograms coincide because the trim keeps every bank at code 4.
+
+`python3 scripts/plots.py --rf RUN/rf/tt --tran RUN/tran/tt --model RUN/model/tt --draws build/model_mismatch/results.csv` draws the curves above from the run folders of the sign-off run (RUN is build/signoff/arophase/spec), and `make layout-plots` draws the layouts below.
 
 ## Control logic
 
