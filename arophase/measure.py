@@ -29,6 +29,8 @@ class Waveforms:
     vectors: dict
 
     def __getitem__(self, name):
+        if name in self.vectors:
+            return self.vectors[name]
         for key, values in self.vectors.items():
             if key.lower() == name.lower():
                 return values

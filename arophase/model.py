@@ -56,4 +56,4 @@ def s21_of_instances(folder, name, model_cards, instances, sweep, osdi=None):
               f"ac {sweep}", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     run_deck(folder, name, lines)
     waveforms = measure.read_wrdata(Path(folder) / f"{name}.txt")
-    return waveforms.scale, [2 * np.asarray(waveforms[f"v(out{index})"]) for index in range(len(instances))]
+    return waveforms.scale, [2 * np.asarray(waveforms[f"v(OUT{index})"]) for index in range(len(instances))]
