@@ -238,6 +238,19 @@ def read_noise_figure_db(path, source_ohm=Z0_OHM):
 
 # Supply rejection
 
+def pin_gain(output_v, pin_v):
+    """Gain from a pin to an output, both complex phasors of one AC run."""
+    output_v = np.asarray(output_v, dtype=complex)
+    pin_v = np.asarray(pin_v, dtype=complex)
+    if output_v.shape != pin_v.shape:
+        raise MeasureError(f"output and pin have {output_v.size} and {pin_v.size} points")
+    if not (np.all(np.isfinite(output_v)) and np.all(np.isfinite(pin_v))):
+        raise MeasureError("output and pin voltages must be finite")
+    if np.any(pin_v == 0):
+        raise MeasureError("pin voltage must be non-zero")
+    return output_v / pin_v
+
+
 def psrr_db(s21_db_value, supply_gain_v_per_v):
     """S21 in dB over the gain from a 1 V AC supply source to RFOUT."""
     gain = np.abs(np.asarray(supply_gain_v_per_v))

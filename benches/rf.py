@@ -101,8 +101,9 @@ def noise_and_supply(corner, trimmed):
         "alter @VS[acmag]=0",
         "alter @VSUP[acmag]=1",
         "ac lin 1 2.44g 2.44g",
-        "let supply_gain=v(RFOUT)",
-        "wrdata noise_supply.txt supply_gain",
+        "let supply_out=v(RFOUT)",
+        "let supply_pin=v(VDDA)",
+        "wrdata noise_supply.txt supply_out supply_pin",
     ]
     run(corner, "noise", deck("rf noise and supply", corner, "noise") + control(lines))
 
@@ -189,8 +190,10 @@ def main():
     frequency_hz, nf_db = measure.read_noise_figure_db(folder / "noise_nf.txt")
     figure("nf_max_db", float(np.max(nf_db)))
     figure("nf_f0_db", float(np.interp(F0_HZ, frequency_hz, nf_db)))
-    supply = measure.read_wrdata(folder / "noise_supply.txt")["supply_gain"]
-    figure("psrr_db", float(measure.psrr_db(20 * np.log10(abs(reference)), supply[0])))
+    supply = measure.read_wrdata(folder / "noise_supply.txt")
+    s21_f0_db = 20 * np.log10(abs(reference))
+    figure("psrr_db", float(measure.psrr_db(s21_f0_db, measure.pin_gain(supply["supply_out"], supply["supply_pin"])[0])))
+    figure("psrr_source_db", float(measure.psrr_db(s21_f0_db, supply["supply_out"][0])))
     contributions = measure.read_raw_ascii(folder / "noise_contributions.raw")
     figure("nf_source_temp_k", source_temperature_k(contributions))
     figure("pad_cap_pf", PAD_F * 1e12)

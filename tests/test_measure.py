@@ -235,6 +235,26 @@ def test_psrr():
         measure.psrr_db(12.0, 0.0)
 
 
+def test_pin_gain():
+    # A pin at 0.25 V under a 1 V feed, and 5 mV at the output: 0.02 from the pin
+    gain = measure.pin_gain(0.005 + 0j, 0.25 + 0j)
+    assert abs(gain) == pytest.approx(0.02, rel=1e-9)
+    assert measure.psrr_db(12.0, gain) == pytest.approx(12.0 + 33.9794, abs=1e-4)
+
+    # Output and pin swapped must not give the same figure
+    assert abs(measure.pin_gain(0.25 + 0j, 0.005 + 0j)) == pytest.approx(50.0)
+
+    # Phase follows output over pin
+    gain = measure.pin_gain([1j], [1.0])
+    assert np.degrees(np.angle(gain[0])) == pytest.approx(90.0)
+
+
+@pytest.mark.parametrize("output, pin", [(1.0, 0.0), (np.nan, 1.0), (1.0, np.inf), ([1.0, 2.0], [1.0])])
+def test_pin_gain_rejects_bad_input(output, pin):
+    with pytest.raises(MeasureError):
+        measure.pin_gain(output, pin)
+
+
 # Transient tone
 
 @dataclass
