@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/arophase.toml
 
 .DEFAULT_GOAL := all
-.PHONY: all sim test check signoff logic flow mismatch model-mismatch power-sweep crossings clean
+.PHONY: all sim test check signoff logic flow mismatch model-mismatch power-sweep crossings ground-sweep clean
 
 all: netlists ctrl layout model
 
@@ -96,6 +96,24 @@ crossings: netlists layout
 	    grep -E "^(row|$$bench )" $(CROSSING_DIR)/$$config.$$corner.log | sed 's/^/  /'; \
 	  done; \
 	done | tee $(CROSSING_DIR)/record.txt
+
+# K and S11 of the rf bench against the inductance from VSS to the board, every corner
+GROUND_NH ?= 0,0.1,0.2,0.5,1
+GROUND_CORNERS ?= tt ss_hot ss_cold ff_cold
+GROUND_JOBS ?= 5
+GROUND_DIR = build/ground
+
+ground-sweep: netlists layout
+	@rm -rf $(GROUND_DIR) && mkdir -p $(GROUND_DIR)/runs
+	@for corner in $(GROUND_CORNERS); do \
+	  echo "ground-sweep: rf at $$corner, ground_nh = $(GROUND_NH)"; \
+	  $(SIGNOFF) sim $(CONFIG) rf --corner $$corner --samples 0 -j $(GROUND_JOBS) --at ground_nh=$(GROUND_NH) \
+	    --out $(GROUND_DIR)/$$corner > $(GROUND_DIR)/$$corner.log 2>&1; \
+	  echo "ground-sweep: signoff sim ended with exit $$? at $$corner"; \
+	  cp -r $(GROUND_DIR)/$$corner/spec/rf/. $(GROUND_DIR)/runs/; \
+	done
+	$(PYTHON) scripts/ground_record.py $(GROUND_DIR)/runs > $(GROUND_DIR)/record.md
+	@echo "ground-sweep: record in $(GROUND_DIR)/record.md"
 
 clean:
 	rm -rf build

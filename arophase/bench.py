@@ -20,6 +20,7 @@ LG_Q = 30
 TABLE_VDD = 1.8
 TABLE_TEMP = 27.0
 PIN_OHM = 200
+GROUND_NH = {"VSS": 0.1, "VSSC": 0.1, "VSSO": 0.1}
 IREF_A = 100e-6
 BUSES = (("MODE", 2), ("CAP1", 3), ("CAP2", 3), ("CAP3", 3), ("BIAS", 3))
 
@@ -67,6 +68,67 @@ def kit_cells():
     if not path.is_file():
         raise BenchError(f"no kit cell netlist at {path}")
     return path
+
+
+# Ground pins of the macro, the inductor that returns each to the board, and
+# the signoff parameter that a sweep sets it from
+GROUND_PINS = (("VSS", "LGND", "ground_nh"), ("VSSC", "LGNDC", "ground_core_nh"), ("VSSO", "LGNDO", "ground_out_nh"))
+
+
+def ground_nh(pin):
+    """Inductance from a ground pin to the board: the board's, or a sweep's value."""
+    parameter = {name: parameter for name, _, parameter in GROUND_PINS}[pin]
+    key = "SIGNOFF_" + parameter.upper()
+    text = os.environ.get(key)
+    if text is None:
+        return GROUND_NH[pin]
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{key} is not a number: {text!r}") from None
+    if not np.isfinite(value) or value < 0:
+        raise BenchError(f"{key} must be a finite inductance of 0 nH or more, not {text!r}")
+    return value
+
+
+def ground_lines():
+    """Each ground pin of the macro to the board's ground through its down-bonds.
+
+    A sweep's 0 nH is drawn as 1 fH, so that the deck keeps the same elements.
+    """
+    lines = ["* board ground: VSS, VSSC and VSSO, each through its own down-bonds"]
+    for pin, inductor, _ in GROUND_PINS:
+        lines.append(f"{inductor} {pin}_DIE 0 {max(ground_nh(pin), 1e-6):g}n")
+    return lines
+
+
+def inductance_nh(lines, name, node):
+    """Value in nH of the inductor NAME from NODE to the board's ground in a deck."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].upper() != name.upper():
+            continue
+        if len(words) != 4 or {words[1].upper(), words[2]} != {node.upper(), "0"}:
+            raise BenchError(f"{name} is not an inductor from {node} to ground: {line!r}")
+        text = words[3].lower()
+        if not text.endswith("n"):
+            raise BenchError(f"{name} is not given in nH: {line!r}")
+        try:
+            value = float(text[:-1])
+        except ValueError:
+            raise BenchError(f"{name} has no value: {line!r}") from None
+        found.append(value)
+    if len(found) != 1:
+        raise BenchError(f"the deck has {len(found)} inductors named {name}, expected one")
+    return found[0]
+
+
+def print_ground(deck_path):
+    """Print the ground inductances of a deck that was run, as figures."""
+    lines = Path(deck_path).read_text().splitlines()
+    for pin, inductor, parameter in GROUND_PINS:
+        figure(parameter, inductance_nh(lines, inductor, f"{pin}_DIE"))
 
 
 def pin_names():
@@ -143,9 +205,9 @@ def deck(title, corner, ports, pins=None, supply_ac=False):
         f"LG LGA LG1 {LG_H:g}",
         f"RLG LG1 GATE {2 * 3.141592653589793 * F0_HZ * LG_H / LG_Q:.4g}",
         "",
-        "XDUT RFIN LGA GATE SRC RFOUT VDDA 0 IREF " + " ".join(pin_names()) + " arophase",
+        "XDUT RFIN LGA GATE SRC RFOUT VDDA VSS_DIE VSSC_DIE VSSO_DIE IREF " + " ".join(pin_names()) + " arophase",
         "",
-    ]
+    ] + ground_lines() + [""]
     if ports == "sp":
         lines += [
             "VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50",

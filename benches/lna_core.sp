@@ -1,14 +1,23 @@
 * lna_core gain bench
 
-* core under test, with the estimated series resistance of its RF wiring
-XDUT GATE_CORE SRC_CORE D_CORE VG VCAS 0 lna_core
+* core under test, with the estimated series resistance of its RF wiring,
+* its VSS on the macro's VSSC, which reaches the board through 0.1 nH of
+* down-bonds
+XDUT GATE_CORE SRC_CORE D_CORE VG VCAS VSSC lna_core
+LGNDC VSSC 0 0.1n
 
 * Sheet and contact resistances are the tt values of sky130A.tech: poly 48.2
 * ohm/sq, licon 152 ohm on poly and 185 ohm on n+ diffusion, mcon 9.3 ohm,
 * via1 4.5 ohm, via2 and via3 3.41 ohm, via4 0.38 ohm, metal1 and metal2
 * 0.125 ohm/sq, metal3 and metal4 0.047 ohm/sq, metal5 0.0285 ohm/sq. Cut
-* counts are those of the built GDS. The diffusion licons are counted on top
-* of the model's rdsw, as Magic's resistance extraction would count them.
+* counts are those of the built GDS. The nfet model's rdsw (66.0 ohm um at tt
+* for M1's and M2's bin, source and drain together, wr = 1, read with
+* showmod) holds one row of diffusion licons (185 / 7 cuts on a 2.5 um finger
+* is 66 ohm um), and a finger has two rows, so half of the licons on SRC and
+* D stay in the estimate, scaled by the kit's sw_rcn. Each part
+* follows the corner through the kit's own parameter (sw_rp1, sw_rcp1,
+* sw_rcl1, sw_rcvia, sw_rcvia2 and the metal sheets) and its temperature
+* coefficient.
 
 * Gate, from the GATE pin to the 80 fingers of M1
 *   fingers, contacted at both ends: 48.2 x 2.5 / 0.15 / 12 / 80 = 0.837
@@ -24,45 +33,57 @@ XDUT GATE_CORE SRC_CORE D_CORE VG VCAS 0 lna_core
 *   metal4 link, 5.5 um tall, 19.85 um from the pin to each strap:
 *     0.047 x 19.85 / 5.5 / 2 = 0.085
 *   total 1.67 ohm
-RGATE G GATE_CORE 1.67
+RGATEP G G1 {0.988*sw_rp1/48.2} tc1=8.916e-4
+RGATEC G1 G2 {0.379*sw_rcp1/145+0.021*sw_rcl1/9.3} tc1=1.249e-3
+RGATEM G2 GATE_CORE {0.199*sw_sky130_fd_pr__res_generic_m1_rs/0.124+0.085*sw_sky130_fd_pr__res_generic_m4_rs/0.046} tc1=3.2e-3
 
 * SRC, from M1's 41 source strips (39 carry two fingers, 2 carry one, so a
 * strip resistance R counts as R x 0.0247) to the metal5 plate
-*   licon, 7 cuts a strip: 185 / 7 x 0.0247 = 0.652
-*   mcon, 7, and via1, 3 a strip: (9.3 / 7 + 4.5 / 3) x 0.0247 = 0.070
+*   licon, 7 cuts a strip, half of it: 185 / 7 x 0.0247 / 2 = 0.326
+*   mcon, 7, and via1, 3 a strip: 9.3 / 7 x 0.0247 = 0.033, 4.5 / 3 x 0.0247 = 0.037
 *   metal1 in the strip (about 0.25), and 2.2 um of metal2 strip to the bus:
 *     (0.25 + 0.125 x 2.2 / 0.29) x 0.0247 = 0.029
 *   bus: 873 via2, 864 via3, 48 via4: 0.004 + 0.004 + 0.008 = 0.016
 *   metal2 to metal5 in parallel (0.0107 ohm/sq), 38.9 x 4 um, collected at
 *     its centre: 0.0107 x 19.45 / 4 / 3 / 2 = 0.009
-*   total 0.78 ohm (0.13 without the diffusion licons)
-RSRC SRC_CORE SRC 0.78
+*   total 0.46 ohm (cuts 0.412, metal 0.038)
+RSRCC SRC_CORE SRC1 {0.326*sw_rcn/182+0.033*sw_rcl1/9.3+0.037*sw_rcvia/4.5+0.016*sw_rcvia2/3.41} tc1=1.5e-3
+RSRCM SRC1 SRC {0.038*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
 
 * D, from M2's 15 drain strips, each carrying 1/15 of the current, to the
 * metal5 bus
-*   licon, 14 cuts a strip: 185 / 14 / 15 = 0.881
-*   mcon, 14, and via1, 7 a strip: (9.3 / 14 + 4.5 / 7) / 15 = 0.087
+*   licon, 14 cuts a strip, half of it: 185 / 14 / 15 / 2 = 0.441
+*   mcon, 14, and via1, 7 a strip: 9.3 / 14 / 15 = 0.044, 4.5 / 7 / 15 = 0.043
 *   metal1 in the strip (about 0.4), and 2.4 um of 0.6 um metal2 to the bus:
 *     (0.4 + 0.125 x 2.4 / 0.6) / 15 = 0.060
 *   bus: 259 via2, 259 via3, 9 via4: 0.013 + 0.013 + 0.042 = 0.068
 *   bus metal, 15 x 3 um, collected at its centre: 0.0107 x 7.5 / 3 / 3 / 2 = 0.004
-*   total 1.10 ohm (0.22 without the diffusion licons)
-RD D_CORE D 1.10
+*   total 0.66 ohm (cuts 0.596, metal 0.064)
+RDC D_CORE D1 {0.441*sw_rcn/182+0.044*sw_rcl1/9.3+0.043*sw_rcvia/4.5+0.068*sw_rcvia2/3.41} tc1=1.5e-3
+RDM D1 D {0.064*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
 
-* M1D lies inside the cell, so its estimate cannot be placed here: 1.77 ohm
-* (licons 185 / 7 / 40 = 0.661 on M1's 40 drain strips and 185 / 14 x 0.0644
-* = 0.851 on M2's 16 source strips, plus 0.25 of mcon, via1, metal2 strips and
-* bus), in series with the 20 ohm that M2's source presents.
+* M1D lies inside the cell, so its estimate cannot be placed here: 1.0 ohm
+* (half of the licons, 185 / 7 / 40 / 2 = 0.331 on M1's 40 drain strips and
+* 185 / 14 x 0.0644 / 2 = 0.426 on M2's 16 source strips, plus 0.25 of mcon,
+* via1, metal2 strips and bus), in series with the 20 ohm that M2's source
+* presents.
 
 * input through 50 ohm and a DC block
 VIN IN 0 dc 0 ac 1
 RIN IN INS 50
 XCB INS G sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
-* degeneration, 0.3 nH with Q 8 at 2.44 GHz, and the current probe
-LS SRC SRCL 0.3n
-RLS SRCL SRCP 0.575
-VIS SRCP 0 0
+* degeneration as in the macro: route to Ls 0.0155 nH and 0.057 ohm, Ls
+* 0.15 nH with Q 8 at 2.44 GHz (0.287 ohm), and return to the VSSC pad
+* 0.0277 nH and 0.086 ohm (arithmetic in spice/arophase.spice), with the
+* current probe at the pad
+LSRCW SRC LSA 0.0155n
+RSRCW LSA LSB 0.057
+LS LSB LSC 0.15n
+RLS LSC LSD 0.287
+LLSRET LSD LSE 0.0277n
+RLSRET LSE SRCP 0.086
+VIS SRCP VSSC 0
 
 * load tank, 4 nH with Q 8, the MIM tank capacitor, and Co into 50 ohm
 VDDF VDDF 0 {vdd}

@@ -1,31 +1,40 @@
 * lna_load impedance step bench
 
 * Load bank off (LOAD_ONB to VDDF) and on (LOAD_ONB to VSS), through 200 ohm
-XOFF D_OFF ONB_OFF VDDF_OFF 0 lna_load
-XON D_ON ONB_ON VDDF_ON 0 lna_load
+XOFF D_OFF ONB_OFF VDDF_OFF VSS_DIE lna_load
+XON D_ON ONB_ON VDDF_ON VSS_DIE lna_load
+LGND VSS_DIE 0 0.1n
 VDDF VDDF 0 {vdd}
 RONB_OFF VDDF ONB_OFF 200
 RONB_ON 0 ONB_ON 200
 
 * Wiring of the drawn block in the bank's path, from layout/lna_load.tcl, lumped
 * at the VDDF pin because D, the bank, NL and the switch form one series loop.
-* rwire is set per corner from the tt, high and low values of sky130A.tech
-* (tt: licon on p+ 585, mcon 9.3, via1 4.5, via2 and via3 3.41 ohm per cut,
-* metal1 and metal2 0.125, metal3 and metal4 0.047 ohm/sq). Cut counts are
-* those of the built GDS, and the diffusion licons are counted on top of the
-* model's rdsw, as Magic's resistance extraction would count them.
-* Switch strips, 14 licons, 14 mcons and 6 via1 each. The 10 drain strips carry
-* a tenth of the current each (weight 0.1), the 11 source strips a tenth or a
+* Values are at tt from sky130A.tech (mcon 9.3, via1 4.5, via2 and via3 3.41
+* ohm per cut, metal1 and metal2 0.125, metal3 and metal4 0.047 ohm/sq), with
+* cut counts from the built GDS. The switch's diffusion licons (585 ohm a cut,
+* 14 on a 5 um finger, 209 ohm um a row) are left out, because the pfet
+* model's rdsw (547.9 ohm um at tt for the switch's bin, source and drain
+* together, wr = 1, read with showmod) already holds both rows.
+* Switch strips, 14 mcons and 6 via1 each. The 10 drain strips carry a tenth
+* of the current each (weight 0.1), the 11 source strips a tenth or a
 * twentieth (weight 9 x 0.01 + 2 x 0.0025 = 0.095):
-*   drain: 585 / 14 + 9.3 / 14 + 0.4 (metal1) + 4.5 / 6 + 0.125 x 1.9 / 0.29 = 44.4
-*   source: the same with 2.2 um of metal2 to the bus = 44.5
-*   0.1 x 44.4 + 0.095 x 44.5 = 8.67 (0.52 without the diffusion licons)
-* VDDF bus, metal2 and metal3 1.65 um tall, 81 via2: 0.06
+*   drain: 9.3 / 14 + 0.4 (metal1) + 4.5 / 6 + 0.125 x 1.9 / 0.29 = 2.63
+*   source: the same with 2.2 um of metal2 to the bus = 2.73
+*   0.1 x 2.63 + 0.095 x 2.73 = 0.52 (mcons 0.129, via1 0.146, metal 0.245)
+* VDDF bus, metal2 and metal3 1.65 um tall, 81 via2: 0.06 (vias 0.042)
 * NL, 255 via1 and 288 mcon on the bank's ends, metal2 to the outer ends: 0.07
-* D, 255 via1, 176 via2 and via3, 288 mcon, metal4 bar: 0.12
-* total 8.9 ohm at tt, 13.4 high and 5.2 low
-RWIRE_OFF VDDF VDDF_OFF {rwire}
-RWIRE_ON VDDF VDDF_ON {rwire}
+*   (mcons 0.032, via1 0.018)
+* D, 255 via1, 176 via2 and via3, 288 mcon, metal4 bar: 0.12 (mcons 0.032,
+*   vias 0.057)
+* total 0.77 ohm at tt: mcons 0.193, vias 0.263, metal 0.314. Each part follows
+* the corner through the kit's sw_rcl1, sw_rcvia and metal1 sheet, with tc1
+* 1.5e-3 for the cuts (between the kit's mcon and via values) and the kit's
+* 3.18e-3 for metal.
+RWIREC_OFF VDDF VDDF_OFF1 {0.193*sw_rcl1/9.3+0.263*sw_rcvia/4.5} tc1=1.5e-3
+RWIREM_OFF VDDF_OFF1 VDDF_OFF {0.314*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
+RWIREC_ON VDDF VDDF_ON1 {0.193*sw_rcl1/9.3+0.263*sw_rcvia/4.5} tc1=1.5e-3
+RWIREM_ON VDDF_ON1 VDDF_ON {0.314*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
 
 * Load inductor, 4 nH with Q 8 at 2.44 GHz: 2 pi x 2.44G x 4n / 8 = 7.665 ohm
 LLOAD_OFF VDDF TANK_OFF 4n

@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from arophase import fit, measure, model, trim  # noqa: E402
 from arophase.bench import (BenchError, F0_HZ, LG_H, LG_Q, PAD_F, PIN_OHM, ROOT, alter_pins, clear,  # noqa: E402
-                            control, corner_from_environment, deck, deck_head, fail, figure, pin_names, pin_source,
-                            run, sp_point, supply_lines)
+                            control, corner_from_environment, deck, deck_head, fail, figure, ground_lines, pin_names,
+                            pin_source, print_ground, run, sp_point, supply_lines)
 
 SWEEP = "lin 11 2.4g 2.5g"
 TRIM_SWEEP = "lin 3 2.4g 2.5g"
@@ -37,7 +37,7 @@ def block_deck(title, corner, body, ctrl_supply=None):
         lines += [f"{source} P{source[1:]} 0 dc 0", f"R{source[1:]} P{source[1:]} {pin} {PIN_OHM}"]
     if ctrl_supply is not None:
         lines += ["", "* decoder supply at the amplifier's VDDF", f"VCTRL VDDF 0 dc {ctrl_supply:.6g}"]
-    lines += ["", "XCTRL " + CTRL_PINS + " VDDF 0 lna_ctrl", ""] + body
+    lines += ["", "XCTRL " + CTRL_PINS + " VDDF VSS_DIE lna_ctrl", ""] + ground_lines() + [""] + body
     return lines
 
 
@@ -50,7 +50,7 @@ def two_ports(first, second, first_dc=0.0, second_dc=0.0):
 def amp_run(corner):
     """Core with load, bias and supply filter, GATE to D, at every BIAS with the load off and on."""
     body = supply_lines(corner) + [
-        "XAMP GATE SRC D VDDA VDDF 0 IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
+        "XAMP GATE SRC D VDDA VDDF VSSC_DIE VSSO_DIE IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
         "* DC blocks in the port leads, 0.7 milliohm at 2.44 GHz",
         f"CBLOCK1 PG GATE {BLOCK_CAP_F:g}",
         f"CBLOCK2 PD D {BLOCK_CAP_F:g}",
@@ -87,7 +87,7 @@ def amp_run(corner):
 
 def input_run(corner, vddf, gate_v):
     # LGA sits at the gate's DC level through Lg, and the MIMs on it are biased by it
-    body = [f"XIN RFIN LGA {IN_PINS} 0 arophase_in"] + two_ports("RFIN", "LGA", second_dc=gate_v)
+    body = [f"XIN RFIN LGA {IN_PINS} VSS_DIE arophase_in"] + two_ports("RFIN", "LGA", second_dc=gate_v)
     lines = []
     for state in fit.EXPECTED_STATES["input"]:
         mode = int(state[1])
@@ -99,7 +99,7 @@ def input_run(corner, vddf, gate_v):
 
 
 def output_run(corner, vddf, d_v):
-    body = ["XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX 0 arophase_out"] + two_ports("D", "RFOUT", first_dc=d_v)
+    body = ["XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSSO_DIE arophase_out"] + two_ports("D", "RFOUT", first_dc=d_v)
     lines = []
     for mode in fit.MODES:
         lines += sp_point({"MODE": mode}, vddf, f"output_m{mode}.txt", SWEEP)
@@ -125,8 +125,8 @@ def noise_run(corner, blocks, mode, codes):
     cap = None if mode == 0 else codes[f"CAP{mode}"]
     impedance = fit.source_impedance(blocks, board(), mode, cap)
     body = supply_lines(corner) + [
-        "XAMP GATE SRC D VDDA VDDF 0 IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
-        "XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX 0 arophase_out",
+        "XAMP GATE SRC D VDDA VDDF VSSC_DIE VSSO_DIE IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
+        "XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSSO_DIE arophase_out",
         f"CPRFOUT RFOUT 0 {PAD_F:g}",
         "RL RFOUT 0 50 noisy=0",
     ] + source_network(impedance, corner.temp)
@@ -203,10 +203,12 @@ def model_figures(folder, model_fit, codes):
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "noise v(OUT0) VS lin 1 2.44g 2.44g", "setplot noise1", "wrdata model_noise.txt inoise_spectrum",
              "destroy all", "alter @VS[acmag]=0", "alter @VSUP[acmag]=1", "ac lin 1 2.44g 2.44g",
-             "let supply_gain = v(OUT0)", "wrdata model_supply.txt supply_gain", ".endc", ".end"]
+             "let supply_out = v(OUT0)", "let supply_pin = v(VDDA)", "wrdata model_supply.txt supply_out supply_pin",
+             ".endc", ".end"]
     model.run_deck(folder, "model_noise", lines)
     density = measure.read_wrdata(folder / "model_noise.txt")["inoise_spectrum"]
-    supply = measure.read_wrdata(folder / "model_supply.txt")["supply_gain"]
+    supply = measure.read_wrdata(folder / "model_supply.txt")
+    supply = measure.pin_gain(supply["supply_out"], supply["supply_pin"])
 
     s21_db = [20 * np.log10(np.abs(values)) for values in s21]
     relative = np.array([np.degrees(np.angle(values * np.conj(s21[0]))) for values in s21])
@@ -285,6 +287,7 @@ def main():
     figure("table_spread_deg", result.spread_deg)
     figure("nf_db", figures["nf_db"])
     figure("psrr_db", figures["psrr_db"])
+    print_ground(folder / "macro.sp")
     for key in ("BIAS", "CAP1", "CAP2", "CAP3"):
         figure(f"code_{key.lower()}", codes[key])
     figure("bias_fit", model_fit.values["bias_fit"])

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from arophase import measure, trim  # noqa: E402
 from arophase.bench import (BAND_GHZ, BenchError, F0_HZ, PAD_F, TABLE_TEMP, TABLE_VDD, alter_pins,  # noqa: E402
                             clear, control, corner_from_environment, deck, fail, figure, measure_trim,
-                            run, sp_point, trimmed_codes)
+                            print_ground, run, sp_point, trimmed_codes)
 from arophase.trim import TrimError  # noqa: E402
 
 STABILITY_SWEEP = "dec 20 0.1g 10g"
@@ -46,6 +46,10 @@ def spread_over_band(networks):
     return float(np.max(relative.max(axis=0) - relative.min(axis=0)))
 
 
+def stability_name(mode, bias, cap):
+    return f"verify_k_m{mode}_b{bias}_c{cap if cap is not None else 'x'}.txt"
+
+
 def verify(corner, trimmed):
     """S-parameters at the corner's supply and temperature with the codes held."""
     folder = corner.folder
@@ -73,7 +77,7 @@ def verify(corner, trimmed):
                 codes = dict(mode_codes(trimmed, mode), BIAS=bias)
                 if cap is not None:
                     codes[f"CAP{mode}"] = cap
-                name = f"verify_k_m{mode}_b{bias}_c{cap if cap is not None else 'x'}.txt"
+                name = stability_name(mode, bias, cap)
                 lines += sp_point(codes, corner.vdd, name, STABILITY_SWEEP)
                 stability_points.append(name)
 
@@ -166,13 +170,20 @@ def main():
         figure(f"reach_m{mode}_up_deg", phases[0] - phases[4])
         figure(f"reach_m{mode}_down_deg", phases[4] - phases[7])
 
-    # stability
-    k_min, delta_max = np.inf, -np.inf
+    # stability, and apart from it every mode at its trimmed codes alone
+    k_min, delta_max, k_trimmed_min = np.inf, -np.inf, np.inf
+    trimmed_points = {stability_name(mode, trimmed["BIAS"], None if mode == 0 else trimmed[f"CAP{mode}"])
+                      for mode in range(4)}
     for name in stability_points:
         worst = measure.stability(measure.read_sparameters(folder / name))
         k_min, delta_max = min(k_min, worst.k_min), max(delta_max, worst.delta_max)
+        if name in trimmed_points:
+            k_trimmed_min = min(k_trimmed_min, worst.k_min)
+    if not trimmed_points <= set(stability_points):
+        raise BenchError("the stability sweep lacks a mode at its trimmed codes")
     figure("k_min", k_min)
     figure("delta_max", delta_max)
+    figure("k_trimmed_min", k_trimmed_min)
 
     # the draw did not move between runs
     again = measure.read_sparameters(folder / "verify_remeasure.txt")
@@ -197,6 +208,7 @@ def main():
     contributions = measure.read_raw_ascii(folder / "noise_contributions.raw")
     figure("nf_source_temp_k", source_temperature_k(contributions))
     figure("pad_cap_pf", PAD_F * 1e12)
+    print_ground(folder / "verify.sp")
     for group, share in noise_shares(contributions)[:NOISE_GROUPS]:
         figure(f"noise_{group}", share)
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from arophase import measure  # noqa: E402
 from arophase.bench import (BenchError, F0_HZ, alter_pins, clear, control, corner_from_environment,  # noqa: E402
-                            deck, fail, figure, measure_trim, pin_source, run, trimmed_codes)
+                            deck, fail, figure, measure_trim, pin_source, print_ground, run, trimmed_codes)
 from arophase.trim import TrimError  # noqa: E402
 
 MODES = (0, 1, 2, 3, 0, 3, 0)
@@ -72,6 +72,7 @@ def main():
         figure(f"code_{key.lower()}", trimmed[key])
 
     transient(corner, trimmed)
+    print_ground(corner.folder / "tran.sp")
     report(corner.folder)
 
 

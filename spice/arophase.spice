@@ -6,7 +6,7 @@ L1 A M {l}
 R1 M B {6.2831853*2.44e9*l/q}
 .ends
 
-.subckt arophase RFIN LGA GATE SRC RFOUT VDDA VSS IREF MODE[1] MODE[0]
+.subckt arophase RFIN LGA GATE SRC RFOUT VDDA VSS VSSC VSSO IREF MODE[1] MODE[0]
 + CAP1[2] CAP1[1] CAP1[0] CAP2[2] CAP2[1] CAP2[0] CAP3[2] CAP3[1] CAP3[0]
 + BIAS[2] BIAS[1] BIAS[0]
 
@@ -18,8 +18,8 @@ XCTRL MODE[1] MODE[0] CAP1[2] CAP1[1] CAP1[0] CAP2[2] CAP2[1] CAP2[0] CAP3[2] CA
 * signal path in the three groups that the model is fitted from
 XIN RFIN LGA IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0] EN3[2] EN3[1] EN3[0] VSS
 + arophase_in
-XAMP GATE SRC D VDDA VDDF VSS IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp
-XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSS arophase_out
+XAMP GATE SRC D VDDA VDDF VSSC VSSO IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp
+XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSSO arophase_out
 .ends
 
 * Input side: bypass, pad, Cb and the three banks
@@ -47,50 +47,85 @@ CWEN30 EN3[0] VSS 30f
 .ends
 
 * Amplifier: core with its load, bias and supply filter
-.subckt arophase_amp GATE SRC D VDDA VDDF VSS IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB
+.subckt arophase_amp GATE SRC D VDDA VDDF VSSC VSSO IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB
+
+* Each stage returns on its own ground pin, so that no RF current shares a
+* down-bond with another stage's: the core, its bias and Ls on VSSC, and the
+* tank, the output network and the supply filter on VSSO. Supply ripple
+* current through the decap then lifts only the output stage's ground, which
+* the tank and the output network follow.
 
 * supply filter
-XDECAP VDDA_BUS VDDF_BUS VSS lna_decap
+XDECAP VDDA_BUS VDDF_BUS VSSO lna_decap
 
 * supply buses of the drawn lna_decap, spread over the 60 R_f segments
 * (arithmetic in benches/decap.sp: 0.099 ohm of VDDA strip and vias, 0.064 ohm of VDDF plane and stacks)
 RBUSA VDDA VDDA_BUS 0.10
 RBUSF VDDF_BUS VDDF 0.065
 
-XCORE GATE_M1 SRC_M1 D_M2 VG VCAS VSS lna_core
+XCORE GATE_M1 SRC_M1 D_M2 VG VCAS VSSC lna_core
 
-* RF wiring of the drawn lna_core, tt sheet and contact values of sky130A.tech
-* (arithmetic in benches/lna_core.sp): gate fingers contacted at both ends 0.84,
-* necks, licons, bars and straps 0.83; SRC licons 0.65 and metal 0.13; D licons
-* 0.88 and metal 0.22. The kit's high values give 2.14, 1.28 and 1.82 ohm.
-RGATE GATE GATE_M1 1.67
-RSRC SRC_M1 SRC 0.78
-RD D_M2 D 1.10
-XLS SRC VSS lumped_l l=0.3n q=8
+* RF wiring of the drawn lna_core (arithmetic in benches/lna_core.sp). Each
+* part is its tt value scaled by the kit's corner parameter, with the kit's
+* temperature coefficient. The nfet model's rdsw (66 ohm um at tt for M1's and
+* M2's bin, source and drain together) holds one of the two drawn rows of
+* diffusion licons (66 ohm um each), so half of each row stays in SRC and D.
+* gate: poly fingers and necks 0.988, poly licons 0.379 and mcons 0.021,
+* metal1 bars and straps 0.199 and the metal4 link 0.085
+RGATEP GATE GATE1 {0.988*sw_rp1/48.2} tc1=8.916e-4
+RGATEC GATE1 GATE2 {0.379*sw_rcp1/145+0.021*sw_rcl1/9.3} tc1=1.249e-3
+RGATEM GATE2 GATE_M1 {0.199*sw_sky130_fd_pr__res_generic_m1_rs/0.124+0.085*sw_sky130_fd_pr__res_generic_m4_rs/0.046} tc1=3.2e-3
+* SRC: half the licons 0.326, mcons 0.033, via1 0.037, via2 to via4 0.016, metal 0.038
+RSRCC SRC_M1 SRC1 {0.326*sw_rcn/182+0.033*sw_rcl1/9.3+0.037*sw_rcvia/4.5+0.016*sw_rcvia2/3.41} tc1=1.5e-3
+RSRCM SRC1 SRC {0.038*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
+* D: half the licons 0.441, mcons 0.044, via1 0.043, via2 to via4 0.068, metal 0.064
+RDC D_M2 D1 {0.441*sw_rcn/182+0.044*sw_rcl1/9.3+0.043*sw_rcvia/4.5+0.068*sw_rcvia2/3.41} tc1=1.5e-3
+RDM D1 D {0.064*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
+
+* Ls sits in a 100 x 100 um area below lna_core's SRC bus and returns to the
+* VSSC pad, so that the tank, pad and decap currents never flow in the input
+* loop. Estimated route inductance, a strip of length l and width w
+* in mm: 0.2 l (ln(2 l / w) + 0.5 + 0.2235 w / l) nH.
+*   SRC bus to Ls, metal5 40 x 20 um: 0.2 x 0.04 x (1.324 + 0.5 + 0.119) = 0.0155 nH,
+*     0.0285 x 40 / 20 = 0.057 ohm
+*   Ls to the VSSC pad, metal5 60 x 20 um: 0.2 x 0.06 x (1.729 + 0.5 + 0.079) = 0.0277 nH,
+*     0.0285 x 60 / 20 = 0.086 ohm
+* Ls is 0.15 nH, so with the pin's 0.1 nH of down-bonds on the board the
+* degeneration stays near 0.3 nH.
+LSRCW SRC LSA 0.0155n
+RSRCW LSA LSB {0.057*sw_sky130_fd_pr__res_generic_m5_rs/0.0275} tc1=3.5e-3
+XLS LSB LSC lumped_l l=0.15n q=8
+LLSRET LSC LSD 0.0277n
+RLSRET LSD VSSC {0.086*sw_sky130_fd_pr__res_generic_m5_rs/0.0275} tc1=3.5e-3
 XLLOAD VDDF D lumped_l l=4n q=8
-XLOAD D LOAD_ONB VDDF_LOAD VSS lna_load
+XLOAD D LOAD_ONB VDDF_LOAD VSSO lna_load
 
 * bank path of the drawn lna_load, lumped at its VDDF pin (arithmetic in
-* benches/lna_load.sp): the switch's diffusion licons 8.15, metal and vias 0.75
-* ohm at tt; the kit's high values give 13.4 and its low values 5.2 ohm
-RLOADW VDDF_LOAD VDDF 8.9
+* benches/lna_load.sp): mcons 0.193, vias 0.263 and metal 0.314 ohm at tt,
+* without the switch's diffusion licons, which the pfet model's rdsw
+* (547.9 ohm um at tt, against 209 ohm um a drawn row) holds.
+* Mixed cuts take tc1 = 1.5e-3, between the kit's mcon and via values.
+RLOADWC VDDF_LOAD VDDF_LOAD1 {0.193*sw_rcl1/9.3+0.263*sw_rcvia/4.5} tc1=1.5e-3
+RLOADWM VDDF_LOAD1 VDDF {0.314*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
 
 * bias
-XBIAS IREF BIAS[2] BIAS[1] BIAS[0] VG VCAS VDDF VSS lna_bias
+XBIAS IREF BIAS[2] BIAS[1] BIAS[0] VG VCAS VDDF VSSC lna_bias
 
 * wire loads between blocks, 0.15 fF/um
-CWGATE GATE VSS 8f
-CWSRC SRC VSS 8f
-CWD D VSS 15f
-CWVG VG VSS 30f
-CWVCAS VCAS VSS 30f
-CWVDDF VDDF VSS 60f
-CWLOADONB LOAD_ONB VSS 40f
+CWGATE GATE VSSC 8f
+CWSRC SRC VSSC 8f
+CWLSB LSB VSSC 6f
+CWLSD LSD VSSC 8f
+CWD D VSSO 15f
+CWVG VG VSSC 30f
+CWVCAS VCAS VSSC 30f
+CWVDDF VDDF VSSO 60f
+CWLOADONB LOAD_ONB VSSO 40f
 
 * trim pins to the bias block, 100 um
-CWBIAS2 BIAS[2] VSS 15f
-CWBIAS1 BIAS[1] VSS 15f
-CWBIAS0 BIAS[0] VSS 15f
+CWBIAS2 BIAS[2] VSSC 15f
+CWBIAS1 BIAS[1] VSSC 15f
+CWBIAS0 BIAS[0] VSSC 15f
 .ends
 
 * Output side: coupling, Co_x and the output pad

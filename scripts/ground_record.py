@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Stability and match of the rf bench against ground inductance."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from mismatch_record import RecordError, read_figures  # noqa: E402
+
+RUN = re.compile(r"^(?P<corner>.+)_ground_nh_(?P<value>[0-9.]+)$")
+FIGURES = ("k_trimmed_min", "k_min", "delta_max", "s11_max_db", "s21_max_db", "code_bias")
+K_MIN = 1.0
+DELTA_MAX = 1.0
+S11_MAX_DB = -7.0
+
+
+def read_runs(folder):
+    """Every CORNER_ground_nh_VALUE run folder: {corner: {value: figures or the reason it has none}}."""
+    runs = {}
+    for path in sorted(Path(folder).iterdir()):
+        match = RUN.match(path.name)
+        if not match or not path.is_dir():
+            continue
+        value = float(match.group("value"))
+        log = path / "command.log"
+        figures = read_figures(log) if log.is_file() else {}
+        missing = [name for name in FIGURES if name not in figures]
+        if not log.is_file():
+            figures = "no command.log"
+        elif missing:
+            failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if "failed" in line]
+            figures = failures[-1] if failures else f"no {', '.join(missing)}"
+        runs.setdefault(match.group("corner"), {})[value] = figures
+    if not runs:
+        raise RecordError(f"{folder}: no CORNER_ground_nh_VALUE run folders")
+    return runs
+
+
+def holds(figures):
+    return (not isinstance(figures, str) and figures["k_min"] >= K_MIN and figures["delta_max"] < DELTA_MAX
+            and figures["s11_max_db"] <= S11_MAX_DB)
+
+
+def largest_holding(runs):
+    """The largest swept inductance up to which every corner holds K, |Delta| and S11 at every value."""
+    values = sorted({value for corner in runs.values() for value in corner})
+    largest = None
+    for value in values:
+        if not all(value in corner and holds(corner[value]) for corner in runs.values()):
+            break
+        largest = value
+    return largest
+
+
+def record(folder):
+    runs = read_runs(folder)
+    lines = ["| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \\|Delta\\| | S11 max (dB) "
+             "| S21 max (dB) | Holds |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in sorted(runs):
+        for value in sorted(runs[corner]):
+            figures = runs[corner][value]
+            if isinstance(figures, str):
+                lines.append(f"| {corner} | {value:g} | | | | | | | failed: {figures} |")
+                continue
+            lines.append(f"| {corner} | {value:g} | {int(figures['code_bias'])} | {figures['k_trimmed_min']:.2f} "
+                         f"| {figures['k_min']:.2f} | {figures['delta_max']:.3f} | {figures['s11_max_db']:.2f} "
+                         f"| {figures['s21_max_db']:.2f} | {'yes' if holds(figures) else 'no'} |")
+    largest = largest_holding(runs)
+    lines += ["", "Largest ground inductance with K at least 1, |Delta| below 1 and S11 at most -7 dB at every "
+              f"corner: {'none' if largest is None else f'{largest:g} nH'}.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tabulate the rf bench against ground inductance.")
+    parser.add_argument("folder", help="the bench's run folder, holding CORNER_ground_nh_VALUE folders")
+    arguments = parser.parse_args(argv)
+    try:
+        print(f"ground_record: reading {arguments.folder}", file=sys.stderr)
+        print(record(arguments.folder))
+    except (RecordError, OSError) as error:
+        print(f"ground_record: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

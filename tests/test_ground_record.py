@@ -1,0 +1,74 @@
+"""Ground sweep record tests."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import ground_record  # noqa: E402
+from mismatch_record import RecordError  # noqa: E402
+
+
+def write_run(folder, corner, value, k=3.0, delta=0.95, s11=-10.0, text=None):
+    path = folder / f"{corner}_ground_nh_{value}"
+    path.mkdir(parents=True)
+    if text is None:
+        text = ("verify: ngspice verify.sp\n"
+                f"code_bias = 2\nk_trimmed_min = {k + 0.5}\nk_min = {k}\ndelta_max = {delta}\n"
+                f"s11_max_db = {s11}\ns21_max_db = 16.5\n")
+    (path / "command.log").write_text(text)
+
+
+def test_known_sweep(tmp_path):
+    # written out of order, so the record must sort by value
+    write_run(tmp_path, "tt", "1.0", k=0.8)
+    write_run(tmp_path, "tt", "0.0", k=4.0)
+    write_run(tmp_path, "tt", "0.5", k=1.2)
+    write_run(tmp_path, "ff_cold", "0.5", k=1.1, s11=-7.5)
+    write_run(tmp_path, "ff_cold", "0.0", k=3.0)
+    write_run(tmp_path, "ff_cold", "1.0", k=2.0)
+    runs = ground_record.read_runs(tmp_path)
+    assert sorted(runs["tt"]) == [0.0, 0.5, 1.0]
+    assert runs["tt"][0.5]["k_min"] == pytest.approx(1.2)
+    assert ground_record.largest_holding(runs) == pytest.approx(0.5)
+    text = ground_record.record(tmp_path)
+    print(text)
+    assert "0.5 nH." in text
+    assert text.index("| ff_cold | 0 |") < text.index("| ff_cold | 0.5 |") < text.index("| ff_cold | 1 |")
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_worst_corner_sets_the_limit_in_either_order(tmp_path, first, second):
+    write_run(tmp_path, first, "0.0")
+    write_run(tmp_path, first, "0.2")
+    write_run(tmp_path, second, "0.0")
+    write_run(tmp_path, second, "0.2", s11=-6.5)
+    assert ground_record.largest_holding(ground_record.read_runs(tmp_path)) == pytest.approx(0.0)
+
+
+def test_delta_at_one_does_not_hold(tmp_path):
+    write_run(tmp_path, "tt", "0.0", delta=1.0)
+    assert ground_record.largest_holding(ground_record.read_runs(tmp_path)) is None
+
+
+def test_failed_run_is_listed_and_does_not_hold(tmp_path):
+    write_run(tmp_path, "tt", "0.0")
+    write_run(tmp_path, "tt", "0.1", text="bench failed: the part fails the trim\n")
+    runs = ground_record.read_runs(tmp_path)
+    assert runs["tt"][0.1] == "bench failed: the part fails the trim"
+    assert ground_record.largest_holding(runs) == pytest.approx(0.0)
+    assert "failed: bench failed" in ground_record.record(tmp_path)
+
+
+def test_garbled_value_fails(tmp_path):
+    write_run(tmp_path, "tt", "0.0", text="k_min = three\n")
+    with pytest.raises(RecordError):
+        ground_record.read_runs(tmp_path)
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(RecordError):
+        ground_record.read_runs(tmp_path)
+    assert ground_record.main([str(tmp_path)]) == 1
