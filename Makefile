@@ -97,21 +97,23 @@ crossings: netlists layout
 	  done; \
 	done | tee $(CROSSING_DIR)/record.txt
 
-# K and S11 of the rf bench against the inductance from VSS to the board, every corner
+# K and S11 of the rf bench against the inductance from each ground pin to the
+# board in turn (VSS, VSSC, VSSO), the others at the board's 0.1 nH, every corner
 GROUND_NH ?= 0,0.1,0.2,0.5,1
+GROUND_PARAMETERS ?= ground_nh ground_core_nh ground_out_nh
 GROUND_CORNERS ?= tt ss_hot ss_cold ff_cold
 GROUND_JOBS ?= 5
 GROUND_DIR = build/ground
 
 ground-sweep: netlists layout
 	@rm -rf $(GROUND_DIR) && mkdir -p $(GROUND_DIR)/runs
-	@for corner in $(GROUND_CORNERS); do \
-	  echo "ground-sweep: rf at $$corner, ground_nh = $(GROUND_NH)"; \
-	  $(SIGNOFF) sim $(CONFIG) rf --corner $$corner --samples 0 -j $(GROUND_JOBS) --at ground_nh=$(GROUND_NH) \
-	    --out $(GROUND_DIR)/$$corner > $(GROUND_DIR)/$$corner.log 2>&1; \
+	@for parameter in $(GROUND_PARAMETERS); do for corner in $(GROUND_CORNERS); do \
+	  echo "ground-sweep: rf at $$corner, $$parameter = $(GROUND_NH)"; \
+	  $(SIGNOFF) sim $(CONFIG) rf --corner $$corner --samples 0 -j $(GROUND_JOBS) --at $$parameter=$(GROUND_NH) \
+	    --out $(GROUND_DIR)/$$parameter.$$corner > $(GROUND_DIR)/$$parameter.$$corner.log 2>&1; \
 	  echo "ground-sweep: signoff sim ended with exit $$? at $$corner"; \
-	  cp -r $(GROUND_DIR)/$$corner/spec/rf/. $(GROUND_DIR)/runs/; \
-	done
+	  cp -r $(GROUND_DIR)/$$parameter.$$corner/spec/rf/. $(GROUND_DIR)/runs/; \
+	done; done
 	$(PYTHON) scripts/ground_record.py $(GROUND_DIR)/runs > $(GROUND_DIR)/record.md
 	@echo "ground-sweep: record in $(GROUND_DIR)/record.md"
 

@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from mismatch_record import RecordError, read_figures  # noqa: E402
 
-RUN = re.compile(r"^(?P<corner>.+)_ground_nh_(?P<value>[0-9.]+)$")
+RUN = re.compile(r"^(?P<corner>.+?)_(?P<pin>ground(?:_core|_out)?_nh)_(?P<value>[0-9.]+)$")
+PINS = {"ground_nh": "VSS", "ground_core_nh": "VSSC", "ground_out_nh": "VSSO"}
 FIGURES = ("k_trimmed_min", "k_min", "delta_max", "s11_max_db", "s21_max_db", "code_bias")
 K_MIN = 1.0
 DELTA_MAX = 1.0
@@ -18,7 +19,7 @@ S11_MAX_DB = -7.0
 
 
 def read_runs(folder):
-    """Every CORNER_ground_nh_VALUE run folder: {corner: {value: figures or the reason it has none}}."""
+    """Every CORNER_PARAMETER_VALUE run folder: {pin: {corner: {value: figures or the reason it has none}}}."""
     runs = {}
     for path in sorted(Path(folder).iterdir()):
         match = RUN.match(path.name)
@@ -33,7 +34,8 @@ def read_runs(folder):
         elif missing:
             failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if "failed" in line]
             figures = failures[-1] if failures else f"no {', '.join(missing)}"
-        runs.setdefault(match.group("corner"), {})[value] = figures
+        pin = PINS[match.group("pin")]
+        runs.setdefault(pin, {}).setdefault(match.group("corner"), {})[value] = figures
     if not runs:
         raise RecordError(f"{folder}: no CORNER_ground_nh_VALUE run folders")
     return runs
@@ -56,8 +58,15 @@ def largest_holding(runs):
 
 
 def record(folder):
-    runs = read_runs(folder)
-    lines = ["| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \\|Delta\\| | S11 max (dB) "
+    lines = []
+    for pin, runs in sorted(read_runs(folder).items()):
+        lines += pin_record(pin, runs)
+    return "\n".join(lines)
+
+
+def pin_record(pin, runs):
+    lines = [f"### Inductance from {pin} to the board", "",
+             "| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \\|Delta\\| | S11 max (dB) "
              "| S21 max (dB) | Holds |",
              "|---|---|---|---|---|---|---|---|---|"]
     for corner in sorted(runs):
@@ -70,9 +79,9 @@ def record(folder):
                          f"| {figures['k_min']:.2f} | {figures['delta_max']:.3f} | {figures['s11_max_db']:.2f} "
                          f"| {figures['s21_max_db']:.2f} | {'yes' if holds(figures) else 'no'} |")
     largest = largest_holding(runs)
-    lines += ["", "Largest ground inductance with K at least 1, |Delta| below 1 and S11 at most -7 dB at every "
+    lines += ["", f"Largest inductance on {pin} with K at least 1, |Delta| below 1 and S11 at most -7 dB at every "
               f"corner: {'none' if largest is None else f'{largest:g} nH'}.", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def main(argv=None):

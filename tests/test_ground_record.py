@@ -11,8 +11,8 @@ import ground_record  # noqa: E402
 from mismatch_record import RecordError  # noqa: E402
 
 
-def write_run(folder, corner, value, k=3.0, delta=0.95, s11=-10.0, text=None):
-    path = folder / f"{corner}_ground_nh_{value}"
+def write_run(folder, corner, value, k=3.0, delta=0.95, s11=-10.0, text=None, parameter="ground_nh"):
+    path = folder / f"{corner}_{parameter}_{value}"
     path.mkdir(parents=True)
     if text is None:
         text = ("verify: ngspice verify.sp\n"
@@ -29,13 +29,13 @@ def test_known_sweep(tmp_path):
     write_run(tmp_path, "ff_cold", "0.5", k=1.1, s11=-7.5)
     write_run(tmp_path, "ff_cold", "0.0", k=3.0)
     write_run(tmp_path, "ff_cold", "1.0", k=2.0)
-    runs = ground_record.read_runs(tmp_path)
+    runs = ground_record.read_runs(tmp_path)["VSS"]
     assert sorted(runs["tt"]) == [0.0, 0.5, 1.0]
     assert runs["tt"][0.5]["k_min"] == pytest.approx(1.2)
     assert ground_record.largest_holding(runs) == pytest.approx(0.5)
     text = ground_record.record(tmp_path)
     print(text)
-    assert "0.5 nH." in text
+    assert "on VSS with" in text and "0.5 nH." in text
     assert text.index("| ff_cold | 0 |") < text.index("| ff_cold | 0.5 |") < text.index("| ff_cold | 1 |")
 
 
@@ -45,18 +45,18 @@ def test_worst_corner_sets_the_limit_in_either_order(tmp_path, first, second):
     write_run(tmp_path, first, "0.2")
     write_run(tmp_path, second, "0.0")
     write_run(tmp_path, second, "0.2", s11=-6.5)
-    assert ground_record.largest_holding(ground_record.read_runs(tmp_path)) == pytest.approx(0.0)
+    assert ground_record.largest_holding(ground_record.read_runs(tmp_path)["VSS"]) == pytest.approx(0.0)
 
 
 def test_delta_at_one_does_not_hold(tmp_path):
     write_run(tmp_path, "tt", "0.0", delta=1.0)
-    assert ground_record.largest_holding(ground_record.read_runs(tmp_path)) is None
+    assert ground_record.largest_holding(ground_record.read_runs(tmp_path)["VSS"]) is None
 
 
 def test_failed_run_is_listed_and_does_not_hold(tmp_path):
     write_run(tmp_path, "tt", "0.0")
     write_run(tmp_path, "tt", "0.1", text="bench failed: the part fails the trim\n")
-    runs = ground_record.read_runs(tmp_path)
+    runs = ground_record.read_runs(tmp_path)["VSS"]
     assert runs["tt"][0.1] == "bench failed: the part fails the trim"
     assert ground_record.largest_holding(runs) == pytest.approx(0.0)
     assert "failed: bench failed" in ground_record.record(tmp_path)
@@ -72,3 +72,15 @@ def test_empty_folder_fails(tmp_path):
     with pytest.raises(RecordError):
         ground_record.read_runs(tmp_path)
     assert ground_record.main([str(tmp_path)]) == 1
+
+
+def test_pins_are_kept_apart(tmp_path):
+    write_run(tmp_path, "ss_hot", "0.5", parameter="ground_out_nh", k=0.5)
+    write_run(tmp_path, "ss_hot", "0.5", parameter="ground_core_nh", k=2.0)
+    write_run(tmp_path, "ss_hot", "0.5", parameter="ground_nh", k=3.0)
+    runs = ground_record.read_runs(tmp_path)
+    assert set(runs) == {"VSS", "VSSC", "VSSO"}
+    assert runs["VSSO"]["ss_hot"][0.5]["k_min"] == pytest.approx(0.5)
+    assert runs["VSSC"]["ss_hot"][0.5]["k_min"] == pytest.approx(2.0)
+    assert ground_record.largest_holding(runs["VSSO"]) is None
+    assert ground_record.largest_holding(runs["VSS"]) == pytest.approx(0.5)
