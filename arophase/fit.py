@@ -336,10 +336,16 @@ def _fit_band(states, networks_of):
     return best.x[0] * 1e9, best.x[1]
 
 
-def fit_sparameters(blocks, board):
-    """Gain and phase per state at f0, band shape and input admittance per mode."""
+def fit_sparameters(blocks, board, bias_fit=None):
+    """Gain and phase per state at f0, band shape and input admittance per mode.
+
+    The banks are fitted at bias_fit, by default the BIAS that the trim picks on the cascade.
+    """
     values = {"f0": F0_HZ, "z0": Z0_OHM}
-    bias_fit = fitted_bias(blocks, board)
+    if bias_fit is None:
+        bias_fit = fitted_bias(blocks, board)
+    elif bias_fit not in CODES:
+        raise FitError(f"no BIAS code {bias_fit} to fit the banks at")
     values["bias_fit"] = bias_fit
 
     for bias in CODES:

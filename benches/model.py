@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Arophase model bench."""
 
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -10,7 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from arophase import fit, measure, model, trim  # noqa: E402
-from arophase.bench import (BenchError, F0_HZ, LG_H, LG_Q, PAD_F, PIN_OHM, ROOT, alter_pins, clear,  # noqa: E402
+from arophase.bench import (BenchError, F0_HZ, LG_H, LG_Q, PAD_F, PIN_OHM, ROOT, TABLE_TEMP, TABLE_VDD,  # noqa: E402
+                            alter_pins, clear,
                             control, corner_from_environment, deck, deck_head, fail, figure, ground_lines, pin_names,
                             pin_source, print_ground, run, sp_point, supply_lines)
 
@@ -47,7 +49,7 @@ def two_ports(first, second, first_dc=0.0, second_dc=0.0):
             f"VP2 {second} 0 dc {second_dc:.6g} ac 0 portnum 2 z0 50"]
 
 
-def amp_run(corner):
+def amp_run(corner, temp=None):
     """Core with load, bias and supply filter, GATE to D, at every BIAS with the load off and on."""
     body = supply_lines(corner) + [
         "XAMP GATE SRC D VDDA VDDF VSSC_DIE VSSO_DIE IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
@@ -71,7 +73,7 @@ def amp_run(corner):
                 f"sp {SWEEP}",
                 f"wrdata amp_{state}.txt S_1_1 S_2_1 S_1_2 S_2_2",
             ]
-    log = run(corner, "amp", block_deck("amp block run", corner, body) + control(lines))
+    log = run(corner, "amp", block_deck("amp block run", corner, body) + control(lines, temp))
     operating = {}
     for line in log.read_text().splitlines():
         fields = line.split()
@@ -85,7 +87,7 @@ def amp_run(corner):
     return networks, operating
 
 
-def input_run(corner, vddf, gate_v):
+def input_run(corner, vddf, gate_v, temp=None):
     # LGA sits at the gate's DC level through Lg, and the MIMs on it are biased by it
     body = [f"XIN RFIN LGA {IN_PINS} VSS_DIE arophase_in"] + two_ports("RFIN", "LGA", second_dc=gate_v)
     lines = []
@@ -93,17 +95,17 @@ def input_run(corner, vddf, gate_v):
         mode = int(state[1])
         codes = {"MODE": mode} if mode == 0 else {"MODE": mode, f"CAP{mode}": int(state[3])}
         lines += sp_point(codes, vddf, f"input_{state}.txt", SWEEP)
-    run(corner, "input", block_deck("input block run", corner, body, ctrl_supply=vddf) + control(lines))
+    run(corner, "input", block_deck("input block run", corner, body, ctrl_supply=vddf) + control(lines, temp))
     return {state: measure.read_sparameters(corner.folder / f"input_{state}.txt")
             for state in fit.EXPECTED_STATES["input"]}
 
 
-def output_run(corner, vddf, d_v):
+def output_run(corner, vddf, d_v, temp=None):
     body = ["XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSSO_DIE arophase_out"] + two_ports("D", "RFOUT", first_dc=d_v)
     lines = []
     for mode in fit.MODES:
         lines += sp_point({"MODE": mode}, vddf, f"output_m{mode}.txt", SWEEP)
-    run(corner, "output", block_deck("output block run", corner, body, ctrl_supply=vddf) + control(lines))
+    run(corner, "output", block_deck("output block run", corner, body, ctrl_supply=vddf) + control(lines, temp))
     return {f"m{mode}": measure.read_sparameters(corner.folder / f"output_m{mode}.txt") for mode in fit.MODES}
 
 
@@ -232,28 +234,39 @@ def macro_max_mode(corner, codes):
     return network.s[int(np.argmin(np.abs(network.f - F0_HZ))), 1, 0]
 
 
+def block_runs(corner, temp=None):
+    """Input, amplifier and output block runs, read back from their files."""
+    amp, operating = amp_run(corner, temp)
+    vddf, _, gate_v, d_v = operating["b4off"]
+    print(f"model: at BIAS 4 in max mode VDDF {vddf:.4f} V feeds the decoder of the input and output runs, "
+          f"and GATE {gate_v:.4f} V and D {d_v:.4f} V bias their ports", flush=True)
+    blocks = {"input": input_run(corner, vddf, gate_v, temp), "amp": amp,
+              "output": output_run(corner, vddf, d_v, temp)}
+    fit.write_blocks(corner.folder / "blocks.csv", blocks)
+    return fit.read_blocks(corner.folder / "blocks.csv")
+
+
 def main():
     corner = corner_from_environment()
     folder = corner.folder
     model.osdi_path()
     clear(folder, "*.txt")
 
-    # block runs at the corner
-    amp, operating = amp_run(corner)
-    vddf, _, gate_v, d_v = operating["b4off"]
-    print(f"model: at BIAS 4 in max mode VDDF {vddf:.4f} V feeds the decoder of the input and output runs, "
-          f"and GATE {gate_v:.4f} V and D {d_v:.4f} V bias their ports", flush=True)
-    blocks = {"input": input_run(corner, vddf, gate_v), "amp": amp, "output": output_run(corner, vddf, d_v)}
-    fit.write_blocks(folder / "blocks.csv", blocks)
-    blocks = fit.read_blocks(folder / "blocks.csv")
-
-    # fit S21, trim the model, then fit noise and supply at the trimmed codes
-    model_fit = fit.fit_sparameters(blocks, board())
-    model_fit.write(folder)
-    result = model_table(folder, model_fit)
+    # trim the model as a part is trimmed, on a fit from block runs at 27 C and 1.8 V
+    table_corner = dataclasses.replace(corner, folder=folder / "table", vdd=TABLE_VDD, temp=TABLE_TEMP)
+    table_corner.folder.mkdir(exist_ok=True)
+    clear(table_corner.folder, "*.txt")
+    table_fit = fit.fit_sparameters(block_runs(table_corner, TABLE_TEMP), board())
+    table_fit.write(table_corner.folder)
+    result = model_table(table_corner.folder, table_fit)
     codes = {"BIAS": result.bias, "CAP1": result.cap1, "CAP2": result.cap2, "CAP3": result.cap3}
-    print(f"model: trimmed to BIAS {result.bias} CAP1 {result.cap1} CAP2 {result.cap2} CAP3 {result.cap3}",
-          flush=True)
+    print(f"model: trimmed at 27 C and 1.8 V to BIAS {result.bias} CAP1 {result.cap1} CAP2 {result.cap2} "
+          f"CAP3 {result.cap3}", flush=True)
+
+    # fit S21 at the corner with the banks at the trimmed BIAS, then noise and supply at the trimmed codes
+    blocks = block_runs(corner)
+    model_fit = fit.fit_sparameters(blocks, board(), bias_fit=result.bias)
+    model_fit.write(folder)
     scalars = {}
     for mode in fit.MODES:
         values = noise_run(corner, blocks, mode, codes)

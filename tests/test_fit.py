@@ -170,3 +170,14 @@ def test_compiled_model_noise(folder, fitted, tmp_path):
         nf_db = 10 * math.log10(density ** 2 / (4 * 1.380649e-23 * 290 * 50))
         print(f"mode {mode}: model NF {nf_db:.4f} dB, parameter {result.values[f'nf{mode}_db']:.4f} dB")
         assert nf_db == pytest.approx(result.values[f"nf{mode}_db"], abs=0.01)
+
+
+def test_banks_fitted_at_a_given_bias(fitted):
+    blocks, default = fitted
+    chosen = 7 if default.values["bias_fit"] != 7 else 0
+    result = fit.fit_sparameters(blocks, BOARD, bias_fit=chosen)
+    assert result.values["bias_fit"] == chosen
+    # max-mode gains do not depend on where the banks are fitted
+    assert result.values["g0b3_db"] == pytest.approx(default.values["g0b3_db"], abs=1e-12)
+    with pytest.raises(fit.FitError):
+        fit.fit_sparameters(blocks, BOARD, bias_fit=8)
