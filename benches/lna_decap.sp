@@ -2,22 +2,24 @@
 XDUT VDDA_PIN VDDF_PIN 0 lna_decap
 VSUP VDDA 0 dc {vdd}
 
-* Bus wiring of the drawn block, from layout/lna_decap.tcl at the high corner
-* of sky130A.tech (met2 0.145, met3 and met4 0.056, met5 0.036 ohm/sq; per cut
-* mcon 23, via1 15, via2 and via3 8, via4 0.891 ohm). Each half of the array
-* carries 4.5 mA and taps it evenly from x = 7.7 to 94.6 um, so its mean drop
-* is r * (7.7 + 86.9 / 3) = r * 36.7 um for r ohm per um of bus, and the two
-* halves in parallel give r * 18.3 um.
-* VDDA: met2 to met4 stack 7.6 um wide, 0.0235 ohm/sq, r = 0.00309 ohm/um.
-*   feeder 11 um: 11 / 7.6 * 0.0235 = 0.034; strip 0.00309 * 18.3 = 0.057;
-*   96 mcon on each of 60 pads 0.004; 7488 via1, 8246 via2 and via3 0.004
-*   total 0.099, taken as 0.10 ohm
+* Bus wiring of the drawn lna_decap (layout/lna_decap.tcl), tt values: metal2
+* 0.124, metal3 and metal4 0.046, metal5 0.0275 ohm/sq; per cut mcon 9.3, via1
+* 4.5, via2 and via3 3.41, via4 0.38 ohm (sky130A.tech). Each part follows its
+* own corner parameter, and the metal's tc1 covers the vias too. Each half of
+* R_f carries 4.5 mA and taps it evenly from x = 7.7 to 82.2 um, so its mean
+* drop is r * (7.7 + 74.5 / 3) = r * 32.5 um for r ohm per um of bus, and the
+* two halves in parallel give r * 16.27 um.
+* VDDA: met2 to met4 stack 7.6 um wide, 0.0194 ohm/sq, r = 0.00255 ohm/um.
+*   feeder 11 um 0.028 and strip 16.27 um 0.0415, metal 0.0696;
+*   96 mcon on each of 52 pads 0.0019; 6668 via1 0.0007; 7200 via2 and via3 0.0009
 * VDDF: met5 plane, counted only over the 14 um height of the resistor rows,
-*   r = 0.036 / 14 = 0.00257 ohm/um, 0.00257 * 18.3 = 0.047;
-*   stack on each of 60 pads (96 mcon, 85 via1, 52 via2, 52 via3, 3 via4)
-*   1.02 / 60 = 0.017; total 0.064, taken as 0.065 ohm
-RBUSA VDDA VDDA_PIN 0.10
-RBUSF VDDF_PIN VDDF 0.065
+*   r = 0.0275 / 14 = 0.00196 ohm/um, 0.00196 * 16.27 = 0.0320;
+*   stack on each of 52 pads (96 mcon, 85 via1, 52 via2, 52 via3, 3 via4)
+*   0.408 / 52: mcon 0.0019, via1 0.0010, via2 and via3 0.0025, via4 0.0024
+RBUSA VDDA VDDA_PIN {0.0696*sw_sky130_fd_pr__res_generic_m3_rs/0.046 + 0.0019*sw_rcl1/9.3 +
++ 0.0007*sw_rcvia/4.5 + 0.0009*sw_rcvia2/3.41} tc1=3.424e-3
+RBUSF VDDF_PIN VDDF {0.0320*sw_sky130_fd_pr__res_generic_m5_rs/0.0275 + 0.0019*sw_rcl1/9.3 +
++ 0.0010*sw_rcvia/4.5 + 0.0025*sw_rcvia2/3.41 + 0.0024*sw_rcvia4/3.41} tc1=3.5e-3
 
 * Load, and the capacitance probe on the block's own pin
 ILOAD VDDF 0 dc 9m

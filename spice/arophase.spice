@@ -52,10 +52,13 @@ CWEN30 EN3[0] VSS 30f
 * supply filter
 XDECAP VDDA_BUS VDDF_BUS VSS lna_decap
 
-* supply buses of the drawn lna_decap, spread over the 60 R_f segments
-* (arithmetic in benches/decap.sp: 0.099 ohm of VDDA strip and vias, 0.064 ohm of VDDF plane and stacks)
-RBUSA VDDA VDDA_BUS 0.10
-RBUSF VDDF_BUS VDDF 0.065
+* supply buses of the drawn lna_decap, spread over the 52 R_f segments, each part
+* at its own corner (arithmetic in benches/decap.sp: 0.073 ohm of VDDA strip and
+* vias, 0.040 ohm of VDDF plane and stacks at tt)
+RBUSA VDDA VDDA_BUS {0.0696*sw_sky130_fd_pr__res_generic_m3_rs/0.046 + 0.0019*sw_rcl1/9.3 +
++ 0.0007*sw_rcvia/4.5 + 0.0009*sw_rcvia2/3.41} tc1=3.424e-3
+RBUSF VDDF_BUS VDDF {0.0320*sw_sky130_fd_pr__res_generic_m5_rs/0.0275 + 0.0019*sw_rcl1/9.3 +
++ 0.0010*sw_rcvia/4.5 + 0.0025*sw_rcvia2/3.41 + 0.0024*sw_rcvia4/3.41} tc1=3.5e-3
 
 XCORE GATE_M1 SRC_M1 D_M2 VG VCAS VSS lna_core
 
