@@ -26,8 +26,18 @@ RB2 B2 BIAS2 200
 RB1 B1 BIAS1 200
 RB0 B0 BIAS0 200
 
+* AC test currents into VG and VCAS for the filters' time constants
+IACG 0 VG dc 0 ac 0
+IACC 0 VCAS dc 0 ac 0
+
 * keep device currents for benches/lna_bias_ratio.py, which finds the replica by its nets
 .options savecurrents
+
+* After each operating point, show writes every MOS's vds and vdsat for
+* benches/lna_bias_margin.py, which finds the devices by their nets. It counts
+* every current source, mirror, cascode and generator of lna_bias and M1.
+* A trim switch that is on works in triode by design, and a leg whose switch
+* is off carries no current, so both are left out, as are the dummies.
 
 .control
 set num_threads=1
@@ -44,6 +54,25 @@ let id_code7_ma = i(vid) * 1000
 let bias_code7_ma = (-i(vddf) - i(vid)) * 1000
 print id_code7_ma bias_code7_ma
 write code7.raw
+show m : id vds vdsat > show7.txt
+
+* Time constants of the VG and VCAS filters, 1 / (2 pi f) at the -3 dB point
+* of the impedance to VSS, taken against its value at 100 kHz. Each ac run
+* is a plot of its own, so each result is kept in a variable.
+alter iacg ac = 1
+ac dec 50 1e5 1e10
+let zg7 = mag(v(vg)) / mag(v(vg)[0])
+meas ac fg7 when zg7 = 0.7071
+let tau = 1e9 / (2 * pi * fg7)
+set vg_tau7 = "$&tau"
+alter iacg ac = 0
+alter iacc ac = 1
+ac dec 50 1e5 1e10
+let zc7 = mag(v(vcas)) / mag(v(vcas)[0])
+meas ac fc7 when zc7 = 0.7071
+let tau = 1e9 / (2 * pi * fc7)
+set vcas_tau7 = "$&tau"
+alter iacc ac = 0
 
 alter vb2 dc = 0
 alter vb1 dc = 0
@@ -56,5 +85,31 @@ end
 let id_code0_ma = i(vid) * 1000
 print id_code0_ma
 write code0.raw
+show m : id vds vdsat > show0.txt
+
+alter iacg ac = 1
+ac dec 50 1e5 1e10
+let zg0 = mag(v(vg)) / mag(v(vg)[0])
+meas ac fg0 when zg0 = 0.7071
+let tau = 1e9 / (2 * pi * fg0)
+set vg_tau0 = "$&tau"
+alter iacg ac = 0
+alter iacc ac = 1
+ac dec 50 1e5 1e10
+let zc0 = mag(v(vcas)) / mag(v(vcas)[0])
+meas ac fc0 when zc0 = 0.7071
+let tau = 1e9 / (2 * pi * fc0)
+set vcas_tau0 = "$&tau"
+
+* Keep the slower code of each
+let vg_tau_ns = $vg_tau7
+if $vg_tau0 > $vg_tau7
+  let vg_tau_ns = $vg_tau0
+end
+let vcas_tau_ns = $vcas_tau7
+if $vcas_tau0 > $vcas_tau7
+  let vcas_tau_ns = $vcas_tau0
+end
+print vg_tau_ns vcas_tau_ns
 .endc
 .end

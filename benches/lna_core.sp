@@ -72,20 +72,26 @@ XCT D 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 XCO D Y sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1 m=1
 RLOADOUT Y 0 50
 
-* VG from a replica of two M1 fingers carrying M1's current over 40
-IREP VDDF VGR dc 162.5u
-XMR VGR VGR 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
-XRG VGR VG 0 sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
-XCG VG 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+* VG from the bias block's replica: four M1 fingers under a copy of M2 (VCR
+* on its gate), carrying M1's mid-code 6.5 mA over 20, through the VG filter.
+* The replica carries no sa, sb or sd, as the extracted M1 of the sign-off
+* run carries none; with --schematic M1's stress is on and its current reads
+* 4 to 13% high here.
+IREP VDDF VGR dc 325u
+XMR2 VGR VCR VRD 0 sky130_fd_pr__nfet_01v8 L=0.15 W=15 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32 nrd=0.019 nrs=0.019 sa=0 sb=0 sd=0 mult=1 m=1
+XMR VRD VGR 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+XRG VGR VG 0 sky130_fd_pr__res_high_po_0p69 L=1 mult=1 m=1
+XCG VG 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2
 
-* VCAS from a diode stack fed by a pfet mirror
-IREF PB 0 dc 100u
-XMP PB PB VDDF VDDF sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0 mult=1 m=1
-XMQC VCR PB VDDF VDDF sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
-XMC1 VCR VCR VCM 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMC2 VCM VCM 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-XRC VCR VCAS 0 sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
-XCC VCAS 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+* VCAS from the bias block's generator: 25 uA folded by MPC into 100 uA from
+* MQC, through MC1 over R_CM to VSS, and the VCAS filter
+IREF PC 0 dc 25u
+XMPC PC PC VDDF VDDF sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+XMQC VCR PC VDDF VDDF sky130_fd_pr__pfet_01v8_lvt L=0.5 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
+XMC1 VCR VCR VCM 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XRCM VCM 0 0 sky130_fd_pr__res_high_po_0p69 L=3.5 mult=1 m=1
+XRC VCR VCAS 0 sky130_fd_pr__res_high_po_0p69 L=1 mult=1 m=1
+XCC VCAS 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
 
 .control
 set num_threads=1

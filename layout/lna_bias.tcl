@@ -65,30 +65,51 @@ proc tap {diff contact x1 y1 x2 y2} {
     }
 }
 
-# Finish a multi-finger replica as lna_core finishes M1: merged gate heads
-# with a poly, li and metal1 bar at each end, dummy poly beyond the diffusion,
-# and odd strips lifted to metal2 on their upper half, even strips on their lower
-proc finish_fet {cell nf w bar} {
+# Finish a replica row in its own cell. The row is one diffusion of nf
+# fingers of M1's shape, and fingers first to last are the device; the rest
+# are dummies, which get gate bars of their own. The heads of the two
+# dummies next to the device are cleared so that the bars can part.
+# Strips listed in up are lifted to metal2 on their upper half, the others on
+# their lower half.
+proc finish_row {cell nf w bar first last up} {
     load $cell
     set pitch 0.48
     set hw [expr {$w / 2.0}]
-    set xl [expr {-($nf - 1) / 2.0 * $pitch - 0.165}]
-    set xr [expr {($nf - 1) / 2.0 * $pitch + 0.165}]
     set diff [expr {$nf / 2.0 * $pitch + 0.145}]
+    set c0 [expr {-($nf - 1) / 2.0 * $pitch}]
+    set left [expr {$c0 + ($first - 1) * $pitch}]
+    set right [expr {$c0 + ($last + 1) * $pitch}]
+    set groups [list \
+        [expr {-$diff - 0.225}] [expr {$left + 0.075}] \
+        [expr {$left + 0.315}] [expr {$right - 0.315}] \
+        [expr {$right - 0.075}] [expr {$diff + 0.225}]]
 
-    # Merge the heads into two rows of contacts at each end
-    foreach s {1 -1} {
-        set y [expr {$s * $hw}]
-        rect poly [expr {-$diff - 0.225}] [expr {$y + $s * 0.075}] [expr {$diff + 0.225}] [expr {$y + $s * 0.78}]
-        rect pc [expr {$xl + 0.08}] [expr {$y + $s * 0.19}] [expr {$xr - 0.08}] [expr {$y + $s * 0.36}]
-        rect pc [expr {$xl + 0.08}] [expr {$y + $s * 0.53}] [expr {$xr - 0.08}] [expr {$y + $s * 0.70}]
-        rect li $xl [expr {$y + $s * 0.19}] $xr [expr {$y + $s * 0.72}]
-        rect mcon [expr {$xl + 0.08}] [expr {$y + $s * 0.19}] [expr {$xr - 0.08}] [expr {$y + $s * 0.36}]
-        rect mcon [expr {$xl + 0.08}] [expr {$y + $s * 0.55}] [expr {$xr - 0.08}] [expr {$y + $s * 0.72}]
-        rect metal1 $xl [expr {$y + $s * 0.16}] $xr [expr {$y + $s * (0.16 + $bar)}]
+    # Clear the heads of the two dummies next to the device
+    foreach x [list $left $right] {
+        foreach s {1 -1} {
+            box values [format %.3fum [expr {$x - 0.17}]] [format %.3fum [expr {$s > 0 ? $hw + 0.105 : -$hw - 0.46}]] \
+                [format %.3fum [expr {$x + 0.17}]] [format %.3fum [expr {$s > 0 ? $hw + 0.46 : -$hw - 0.105}]]
+            foreach layer {metal1 mcon li pc poly} {
+                erase $layer
+            }
+        }
     }
 
-    # Add dummy poly beyond each end of the diffusion, tied to the gate bars
+    # Draw a bar with two rows of contacts at each end of every group
+    foreach {x1 x2} $groups {
+        foreach s {1 -1} {
+            set y [expr {$s * $hw}]
+            rect poly $x1 [expr {$y + $s * 0.075}] $x2 [expr {$y + $s * 0.78}]
+            rect pc [expr {$x1 + 0.08}] [expr {$y + $s * 0.19}] [expr {$x2 - 0.08}] [expr {$y + $s * 0.36}]
+            rect pc [expr {$x1 + 0.08}] [expr {$y + $s * 0.53}] [expr {$x2 - 0.08}] [expr {$y + $s * 0.70}]
+            rect li $x1 [expr {$y + $s * 0.19}] $x2 [expr {$y + $s * 0.72}]
+            rect mcon [expr {$x1 + 0.08}] [expr {$y + $s * 0.19}] [expr {$x2 - 0.08}] [expr {$y + $s * 0.36}]
+            rect mcon [expr {$x1 + 0.08}] [expr {$y + $s * 0.55}] [expr {$x2 - 0.08}] [expr {$y + $s * 0.72}]
+            rect metal1 $x1 [expr {$y + $s * 0.16}] $x2 [expr {$y + $s * (0.16 + $bar)}]
+        }
+    }
+
+    # Add dummy poly beyond each end of the diffusion, tied to the end bars
     foreach s {1 -1} {
         set x [expr {$s * ($diff + 0.075)}]
         rect poly $x [expr {-$hw - 0.78}] [expr {$x + $s * 0.15}] [expr {$hw + 0.78}]
@@ -97,7 +118,7 @@ proc finish_fet {cell nf w bar} {
     # Widen the strips and lift each to metal2 on its own half
     for {set j 0} {$j <= $nf} {incr j} {
         set x [expr {($j - $nf / 2.0) * $pitch}]
-        set s [expr {$j % 2 ? 1 : -1}]
+        set s [expr {$j in $up ? 1 : -1}]
         rect metal1 [expr {$x - 0.145}] -$hw [expr {$x + 0.145}] $hw
         rect metal2 [expr {$x - 0.145}] [expr {$s * 0.1}] [expr {$x + 0.145}] [expr {$s * $hw}]
         rect via1 [expr {$x - 0.13}] [expr {$s * 0.185}] [expr {$x + 0.13}] [expr {$s * ($hw - 0.085)}]
@@ -110,20 +131,31 @@ units microns
 box 0 0 0 0
 
 # Generate the devices. Mirror units are single fingers, so that each leg can
-# be spread over its common-centroid row. The replica and its cascode use
-# M1's finger (2.5 x 0.15 um) in M1's orientation, gates running up the page.
+# be spread over its common-centroid row; the pfet units are LVT. The replica
+# rows use M1's finger (2.5 x 0.15 um) in M1's orientation, gates running up
+# the page, inside diffusions long enough to give M1's and M2's mean stress.
 set nunit [generate sky130_fd_pr__nfet_01v8 w 2 l 1 nf 1 guard 0 topc 1 botc 0]
-set punit [generate sky130_fd_pr__pfet_01v8 w 4 l 1 nf 1 guard 0 topc 0 botc 1]
+set punit [generate sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 1 guard 0 topc 0 botc 1]
 set sw2 [generate sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set sw4 [generate sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 guard 0 topc 0 botc 1]
-set mc1 [generate sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 0 topc 1 botc 0]
-set mc2 [generate sky130_fd_pr__nfet_01v8 w 8 l 0.5 nf 1 guard 0 topc 1 botc 0]
-set mr [generate sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 4 guard 0 min_allc 0]
-set mr2 [generate sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 3 guard 0 min_allc 0]
-set res [generate sky130_fd_pr__res_high_po_0p35 l 20 guard 0]
-set mim [generate sky130_fd_pr__cap_mim_m3_1 w 22 l 22 nx 2]
-finish_fet $mr 4 2.5 0.8
-finish_fet $mr2 3 2.5 0.8
+set pcas [generate sky130_fd_pr__pfet_01v8_lvt w 4 l 0.5 nf 20 guard 0 topc 0 botc 1]
+set mc1 [generate sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 0 topc 1 botc 0]
+set mr [generate sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 30 guard 0 min_allc 0]
+set mr2 [generate sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 14 guard 0 min_allc 0]
+set rfilt [generate sky130_fd_pr__res_high_po_0p69 l 1 guard 0]
+set rcm [generate sky130_fd_pr__res_high_po_0p69 l 3.5 guard 0]
+set cg [generate sky130_fd_pr__cap_mim_m3_1 w 22 l 22 nx 2]
+set cc [generate sky130_fd_pr__cap_mim_m3_1 w 16 l 16]
+
+# MR is fingers 13 to 16 of 30 with its drains on strips 14 and 16. MR2 is
+# fingers 4 to 9 of 14 with its drains on strips 5, 7 and 9; strip 7 also
+# drops, to meet MR's gate.
+finish_row $mr 30 2.5 0.8 13 16 {14 16}
+finish_row $mr2 14 2.5 0.8 4 9 {5 7 9}
+load $mr2
+rect metal2 -0.145 -1.25 0.145 -0.1
+rect via1 -0.13 -1.165 0.13 -0.185
+load lna_bias
 
 # Offsets below are the generators' geometry for these parameters. A unit's
 # source strip is its left one and its drain strip its right one, 0.645 um
@@ -133,9 +165,10 @@ finish_fet $mr2 3 2.5 0.8
 set pitch 2.0
 set drain 0.645
 
-# Place the nfet mirror row: dummies at both ends, every leg centred on unit 10
-set nrow {D A B A T2 A T1 B A T2 T0 T2 A B T1 A T2 A B A D}
-set ntrack {PD {1.75 2.05} T0 {2.35 2.65} T1 {2.95 3.25} T2 {3.55 3.85}}
+# Place the nfet mirror row: dummies at both ends, every trimmed leg centred
+# on unit 10, and the fixed leg of the cascode branch (E) at the right end
+set nrow {D A B A T2 A T1 B A T2 T0 T2 A B T1 A T2 A B A E E D}
+set ntrack {PD {1.75 2.05} T0 {2.35 2.65} T1 {2.95 3.25} T2 {3.55 3.85} PC {1.75 2.05}}
 set k 0
 foreach leg $nrow {
     set x [expr {$k * $pitch}]
@@ -154,7 +187,7 @@ foreach leg $nrow {
             rect metal1 [expr {$xd - 0.145}] 0.845 [expr {$xd + 0.145}] 1.2
         } else {
             # Lift an output drain to its leg track
-            lassign [dict get $ntrack [string map {B PD} $leg]] y1 y2
+            lassign [dict get $ntrack [string map {B PD E PC} $leg]] y1 y2
             cut via1 $xd 0.48
             rect metal2 [expr {$xd - 0.145}] 0.3 [expr {$xd + 0.145}] [expr {$y2 + 0.05}]
             cut via1 $xd [expr {($y1 + $y2) / 2.0}]
@@ -163,17 +196,18 @@ foreach leg $nrow {
     incr k
 }
 
-# Draw the nfet gate bus (IREF) and the leg tracks above it
-rect metal1 1.52 1.005 38.79 1.4
-dict for {net span} $ntrack {
-    lassign $span y1 y2
+# Draw the nfet gate bus (IREF), the leg tracks above it and the PC stub
+rect metal1 1.52 1.005 42.79 1.4
+foreach net {PD T0 T1 T2} {
+    lassign [dict get $ntrack $net] y1 y2
     rect metal1 1.3 $y1 38.8 $y2
 }
+rect metal1 40.4 1.75 43.95 2.05
 
-# Place the pfet mirror row in the same way, centred between units 18 and 19
-set prow [concat D [lrepeat 4 Q P Q Q C Q Q P Q] D]
+# Place the pfet mirror row in the same way, centred between units 16 and 17
+set prow [concat D [lrepeat 4 Q P Q Q Q Q P Q] D]
 set py 15.0
-set ptrack {VGR {11.75 12.05} VCR {11.15 11.45}}
+set ptrack {VGR {11.75 12.05}}
 set k 0
 foreach leg $prow {
     set x [expr {$k * $pitch}]
@@ -192,7 +226,7 @@ foreach leg $prow {
             rect metal1 [expr {$xd - 0.145}] [expr {$py - 2.2}] [expr {$xd + 0.145}] [expr {$py - 1.82}]
         } else {
             # Drop an output drain to its track
-            lassign [dict get $ptrack [string map {Q VGR C VCR} $leg]] y1 y2
+            lassign [dict get $ptrack VGR] y1 y2
             cut via1 $xd [expr {$py - 1.37}]
             rect metal2 [expr {$xd - 0.145}] [expr {$y1 - 0.05}] [expr {$xd + 0.145}] [expr {$py - 1.19}]
             cut via1 $xd [expr {($y1 + $y2) / 2.0}]
@@ -201,17 +235,15 @@ foreach leg $prow {
     incr k
 }
 
-# Draw the pfet gate bus (PD), the VGR and VCR tracks, the well and its tap
-rect metal1 1.52 [expr {$py - 2.65}] 72.48 [expr {$py - 2.025}]
-dict for {net span} $ptrack {
-    lassign $span y1 y2
-    rect metal1 1.3 $y1 80.0 $y2
-}
-rect nwell -1.3 [expr {$py - 2.4}] 75.3 [expr {$py + 3.5}]
-tap nsd nsc -0.79 [expr {$py + 2.5}] 74.79 [expr {$py + 3.3}]
+# Draw the pfet gate bus (PD) and the VGR track. The well and its tap also
+# take in the cascode branch's pfets on the right.
+rect metal1 1.52 [expr {$py - 2.65}] 64.48 [expr {$py - 2.025}]
+rect metal1 1.3 11.75 65.0 12.05
+rect nwell -1.3 [expr {$py - 2.4}] 85.0 [expr {$py + 3.5}]
+tap nsd nsc -0.79 [expr {$py + 2.5}] 84.5 [expr {$py + 3.3}]
 
 # Draw the substrate tap and VSS bus along the bottom
-tap psd psc -1.5 -2.5 97.5 -1.7
+tap psd psc -1.5 -2.5 85.0 -1.7
 
 # Place the trim switches above the leg tracks, gate contacts down. ST2 is
 # drawn as two W = 4 um halves.
@@ -250,136 +282,162 @@ cut via1 11.645 1.9
 rect metal2 11.5 1.7 11.79 [expr {$py - 2.1}]
 cut via1 11.645 [expr {$py - 2.3}]
 
-# Place the replica MR with its cascode MR2 above it, as M1 and M2 are drawn,
-# with the VRD bus between them
-set rx 47.6
+# Place the replica MR with its cascode MR2 above it, as M1 and M2 are drawn.
+# The VRD bus runs between them on metal2, and MR's gate crosses it on a
+# metal1 column into MR2's strip 7.
+set rx 55.0
 set ry 1.0
-set r2y 5.71
+set r2y 7.5
 place XMR $mr $rx $ry
 place XMR2 $mr2 $rx $r2y
 
-# Run MR's sources down to the VSS bus and its drains up to the VRD bus
-foreach j {0 1 2 3 4} {
-    set x [expr {$rx + ($j - 2) * 0.48}]
-    if {$j % 2} {
-        rect metal2 [expr {$x - 0.145}] [expr {$ry + 1.2}] [expr {$x + 0.145}] 3.6
+# Drop MR's source and dummy strips to the VSS bus, and tie its dummy bars to it
+for {set j 0} {$j <= 30} {incr j} {
+    set x [expr {$rx + ($j - 15) * 0.48}]
+    if {$j in {14 16}} {
+        rect metal2 [expr {$x - 0.145}] [expr {$ry + 1.2}] [expr {$x + 0.145}] 4.2
     } else {
         rect metal2 [expr {$x - 0.145}] [expr {$ry - 1.2}] [expr {$x + 0.145}] -2.4
         rect via1 [expr {$x - 0.13}] -2.3 [expr {$x + 0.13}] -1.9
     }
 }
-rect metal2 [expr {$rx - 1.2}] 3.0 [expr {$rx + 1.2}] 3.6
+foreach {x1 x2} {-7.57 -1.125 1.125 7.57} {
+    rect metal1 [expr {$rx + $x1}] -1.7 [expr {$rx + $x2}] [expr {$ry - 2.21}]
+}
 
-# Run MR2's sources down to the VRD bus and its drains up to the VGR bus
-foreach j {0 1 2 3} {
-    set x [expr {$rx + ($j - 1.5) * 0.48}]
-    if {$j % 2} {
-        rect metal2 [expr {$x - 0.145}] [expr {$r2y + 1.2}] [expr {$x + 0.145}] 8.5
+# Drop MR2's source and dummy strips to the VRD bus, and lift its drains to
+# the VGR bus above it
+for {set j 0} {$j <= 14} {incr j} {
+    set x [expr {$rx + ($j - 7) * 0.48}]
+    if {$j in {5 7 9}} {
+        rect metal2 [expr {$x - 0.145}] [expr {$r2y + 1.2}] [expr {$x + 0.145}] 10.3
     } else {
-        rect metal2 [expr {$x - 0.145}] [expr {$r2y - 1.2}] [expr {$x + 0.145}] 3.0
+        rect metal2 [expr {$x - 0.145}] 3.7 [expr {$x + 0.145}] [expr {$r2y - 1.2}]
     }
 }
-rect metal2 [expr {$rx - 2.1}] 8.0 [expr {$rx + 1.0}] 8.5
+rect metal2 [expr {$rx - 3.5}] 3.7 [expr {$rx + 3.5}] 4.2
+rect metal2 45.65 9.95 [expr {$rx + 1.105}] 10.3
 
-# Strap MR's gate bars on the left and lift them to the VGR track
-rect metal1 [expr {$rx - 2.1}] [expr {$ry - 2.21}] [expr {$rx - 0.885}] [expr {$ry - 1.41}]
-rect metal1 [expr {$rx - 2.1}] [expr {$ry + 1.41}] [expr {$rx - 0.885}] [expr {$ry + 2.21}]
-rect metal1 [expr {$rx - 2.1}] [expr {$ry - 2.21}] [expr {$rx - 1.6}] [expr {$ry + 2.21}]
-cut via1 [expr {$rx - 1.95}] [expr {$ry + 1.66}]
-rect metal2 [expr {$rx - 2.1}] [expr {$ry + 1.45}] [expr {$rx - 1.8}] 12.1
-cut via1 [expr {$rx - 1.95}] 11.9
+# Tie MR2's dummy bars to the VRD bus, the net of the dummies' own strips
+foreach x {-2.3 2.3} {
+    rect metal1 [expr {$rx + $x - 0.3}] 3.6 [expr {$rx + $x + 0.3}] [expr {$r2y - 2.21}]
+    cut via1 [expr {$rx + $x}] 3.95
+}
 
-# Strap MR2's gate bars on the right and lift them to the VCR track
-rect metal1 [expr {$rx + 0.645}] [expr {$r2y - 2.21}] [expr {$rx + 1.9}] [expr {$r2y - 1.41}]
-rect metal1 [expr {$rx + 0.645}] [expr {$r2y + 1.41}] [expr {$rx + 1.9}] [expr {$r2y + 2.21}]
-rect metal1 [expr {$rx + 1.4}] [expr {$r2y - 2.21}] [expr {$rx + 1.9}] [expr {$r2y + 2.21}]
-cut via1 [expr {$rx + 1.65}] [expr {$r2y + 1.66}]
-rect metal2 [expr {$rx + 1.5}] [expr {$r2y + 1.45}] [expr {$rx + 1.8}] 11.5
-cut via1 [expr {$rx + 1.65}] 11.3
+# Lift MR's gate bar on a metal1 column past the VRD bus and into MR2's strip 7
+rect metal1 [expr {$rx - 0.15}] [expr {$ry + 2.21}] [expr {$rx + 0.15}] 5.0
+cut via1 $rx 4.8
+rect metal2 [expr {$rx - 0.145}] 4.6 [expr {$rx + 0.145}] [expr {$r2y - 1.2}]
 
-# Place the cascode diodes, MC2 on the VSS bus and MC1 on top of it
-set c2x 50.6
-set c1x 52.2
-place XMC2 $mc2 $c2x 3.0
-place XMC1 $mc1 $c1x 6.0
+# Lift MR2's gate bar (VCR) on a metal1 column past the VGR bus and onto the
+# VCR bus, which runs right to the generator
+rect metal1 [expr {$rx + 0.33}] [expr {$r2y + 2.21}] [expr {$rx + 0.63}] 11.05
+cut via1 [expr {$rx + 0.48}] 10.8
+rect metal2 [expr {$rx + 0.335}] 10.6 [expr {$rx + 0.625}] 11.4
+rect metal2 [expr {$rx + 0.335}] 10.9 84.0 11.4
 
-# Join MC2's drain to its gate and to MC1's source (VCM), and MC1's drain to
-# its gate (VCR), then lift VCR to its track
-rect metal1 [expr {$c2x - 0.51}] -1.7 [expr {$c2x - 0.28}] -1.155
-rect metal1 $c2x 6.845 [expr {$c2x + 0.51}] 7.235
-rect metal1 [expr {$c2x + 0.28}] 4.5 [expr {$c1x - 0.28}] 4.9
-rect metal1 [expr {$c1x - 0.05}] 6.845 [expr {$c1x + 0.51}] 7.6
-cut via1 [expr {$c1x + 0.23}] 7.4
-rect metal2 [expr {$c1x + 0.08}] 7.2 [expr {$c1x + 0.38}] 11.5
-cut via1 [expr {$c1x + 0.23}] 11.3
+# Join the VGR bus to the pfet row's VGR track
+rect metal2 [expr {$rx - 1.645}] 9.95 [expr {$rx - 1.355}] 12.1
+cut via1 [expr {$rx - 1.5}] 11.9
 
-# Place the filter resistors across the page, RG (VGR to VG) below RC (VCR to VCAS)
-set resx 66.6
-place XRG $res $resx 1.0 90
-place XRC $res $resx 3.5 90
+# Place RG left of the replica: VGR from the bus onto its top, VG from its
+# bottom down over the VSS bus to the CG bar
+place XRG $rfilt 45.8 6.5
+rect metal2 45.65 8.5 45.95 10.3
+cut via1 45.8 8.7
+cut via1 45.8 4.4
+rect metal2 45.65 -2.65 45.95 4.6
+stack24 45.8 -3.0
+rect metal4 45.45 -3.5 46.15 -3.0
 
-# Widen the end pads, and lift VGR and VCR to their tracks
-foreach y {1.0 3.5} {
-    foreach s {-1 1} {
-        rect metal1 [expr {$resx + $s * 9.945}] [expr {$y - 0.16}] [expr {$resx + $s * 12.05}] [expr {$y + 0.16}]
+# Place the cascode branch's pfets (MPC, fingers 9 and 10, in the middle of
+# MQC's 16) at the right end of the pfet well. Sources rise to the VDDF tap,
+# MPC's drains join the gate bar (PC), MQC's drop on metal2 to the VCR bus.
+set pcx 76.3
+place XPC $pcas $pcx $py
+rect metal1 [expr {$pcx - 8.0}] [expr {$py - 2.255}] [expr {$pcx + 8.0}] [expr {$py - 2.025}]
+for {set j 0} {$j <= 20} {incr j} {
+    set x [expr {$pcx + ($j - 10) * 0.79}]
+    if {$j % 2 == 0} {
+        rect metal1 [expr {$x - 0.115}] [expr {$py + 2.18}] [expr {$x + 0.115}] [expr {$py + 2.6}]
+    } elseif {$j in {9 11}} {
+        rect metal1 [expr {$x - 0.115}] [expr {$py - 2.1}] [expr {$x + 0.115}] [expr {$py - 1.82}]
+    } else {
+        rect metal1 [expr {$x - 0.145}] [expr {$py - 1.82}] [expr {$x + 0.145}] [expr {$py - 0.9}]
+        cut via1 $x [expr {$py - 1.4}]
+        rect metal2 [expr {$x - 0.145}] 10.9 [expr {$x + 0.145}] [expr {$py - 1.2}]
     }
 }
-cut via1 55.645 1.0
-rect metal2 55.5 0.8 55.79 12.1
-cut via1 55.645 11.9
-cut via1 56.45 3.5
-rect metal2 56.3 3.3 56.6 11.5
-cut via1 56.45 11.3
 
-# Place the filter MIMs below the VSS bus, CC on the left and CG on the right.
-# The pairs keep the 1.2 um gap that the generator leaves between its own
-# units, because a MIM needs 1.34 um to metal3 that it does not touch.
-set my -15.8
-set ccx 22.96
-set cgx 73.08
-place XCC $mim $ccx $my
-place XCG $mim $cgx $my
+# Run PC from the fixed leg's stub on metal3, up past the replica and along
+# under the pfet row, and drop it onto MPC's gate bar
+rect metal1 43.25 1.6 43.95 2.2
+cut via1 43.6 1.9
+rect metal2 43.25 1.55 43.95 2.25
+cut via2 43.6 1.9 0.4
+rect metal3 43.3 1.55 43.9 11.3
+rect metal3 43.3 10.9 [expr {$pcx + 0.35}] 11.3
+rect metal3 [expr {$pcx - 0.35}] 10.9 [expr {$pcx + 0.35}] 12.95
+rect metal1 [expr {$pcx - 0.35}] 12.3 [expr {$pcx + 0.35}] [expr {$py - 2.025}]
+cut via1 $pcx 12.55
+rect metal2 [expr {$pcx - 0.35}] 12.25 [expr {$pcx + 0.35}] 12.95
+cut via2 $pcx 12.6 0.4
 
-# Join each pair of top plates with a metal4 bar above the array
-foreach cx [list $ccx $cgx] {
-    rect metal4 [expr {$cx - 24.06}] -4.3 [expr {$cx + 22.6}] -3.5
-    rect metal4 [expr {$cx - 23.0}] -5.4 [expr {$cx - 3.5}] -4.3
-    rect metal4 [expr {$cx + 2.0}] -5.4 [expr {$cx + 21.6}] -4.3
-}
+# Place MC1 with R_CM on its left and RC on its right. MC1's drain joins its
+# gate (VCR) and rises to the VCR bus; its source (VCM) meets R_CM's top.
+place XMC1 $mc1 71.0 6.0
+place XRCM $rcm 67.8 3.6
+place XRC $rfilt 74.5 4.5
+rect metal1 70.7 8.0 71.76 8.6
+rect metal1 71.53 7.845 71.76 8.6
+cut via1 71.2 8.3
+rect metal2 71.055 8.1 71.345 11.4
+rect metal1 67.8 6.4 70.47 6.8
+rect metal1 67.505 -1.7 68.095 0.0
 
-# Bridge the bottom plates of each pair
-foreach cx [list $ccx $cgx] {
-    rect metal3 [expr {$cx - 0.6}] -11.0 [expr {$cx + 0.6}] -5.0
-}
+# Feed RC's top from the VCR bus, and take VCAS from its bottom down to the CC bar
+rect metal2 74.355 6.6 74.645 11.4
+cut via1 74.5 6.8
+cut via1 74.5 2.3
+rect metal2 74.355 -2.65 74.645 2.5
+stack24 74.5 -3.0
+rect metal4 74.15 -3.5 74.85 -3.0
 
-# Tie the bottom plates to the VSS bus through metal3 straps
-foreach x {8.0 88.0} {
+# Place the filter MIMs below the VSS bus, the CG pair on the left and CC on
+# the right. The pair keeps the 1.2 um gap that the generator leaves between
+# its units, because a MIM needs 1.34 um to metal3 that it does not touch.
+set cgx 24.0
+set ccx 60.0
+place XCG $cg $cgx -15.8
+place XCC $cc $ccx -12.8
+
+# Join each top plate to a metal4 bar above the array
+rect metal4 [expr {$cgx - 24.06}] -4.3 [expr {$cgx + 22.6}] -3.5
+rect metal4 [expr {$cgx - 23.0}] -5.4 [expr {$cgx - 3.5}] -4.3
+rect metal4 [expr {$cgx + 2.0}] -5.4 [expr {$cgx + 21.6}] -4.3
+rect metal4 [expr {$ccx - 8.5}] -4.3 76.0 -3.5
+rect metal4 [expr {$ccx - 8.0}] -5.4 [expr {$ccx + 6.5}] -4.3
+
+# Bridge the bottom plates of the pair, and tie the bottom plates to the VSS
+# bus through metal3 straps
+rect metal3 [expr {$cgx - 0.6}] -11.0 [expr {$cgx + 0.6}] -5.0
+foreach x {3.0 64.0} {
     rect metal3 $x -4.7 [expr {$x + 4.0}] -1.7
     rect metal2 $x -2.5 [expr {$x + 4.0}] -1.7
     rect via2 [expr {$x + 0.1}] -2.4 [expr {$x + 3.9}] -1.8
     rect via1 [expr {$x + 0.1}] -2.4 [expr {$x + 3.9}] -1.8
 }
 
-# Drop VG onto the CG bar, and VCAS onto a metal4 link to the CC bar
-cut via1 78.3 1.0
-rect metal2 78.15 -3.1 78.45 1.2
-stack24 78.3 -3.1
-rect metal4 77.95 -3.5 78.65 -3.1
-cut via1 77.0 3.5
-rect metal2 76.85 -2.6 77.15 3.7
-stack24 77.0 -2.6
-rect metal4 40.0 -3.1 77.35 -2.7
-rect metal4 40.0 -4.3 40.8 -2.7
-
 # Label the ports
 pin IREF metal1 1 19.0 1.005 20.0 1.4
 pin BIAS\[2\] metal1 2 -1.5 4.3 -0.9 4.6
 pin BIAS\[1\] metal1 3 -1.5 4.9 -0.9 5.2
 pin BIAS\[0\] metal1 4 -1.5 5.5 -0.9 5.8
-pin VG metal4 5 94.0 -4.3 95.0 -3.5
-pin VCAS metal4 6 -1.0 -4.3 0.0 -3.5
+pin VG metal4 5 44.0 -4.3 45.0 -3.5
+pin VCAS metal4 6 75.0 -4.3 76.0 -3.5
 pin VDDF metal1 7 36.0 [expr {$py + 2.5}] 38.0 [expr {$py + 3.3}]
 pin VSS metal1 8 -1.5 -2.5 0.5 -1.7
 
+cellname delete (UNNAMED)
 writeall force
 quit -noprompt

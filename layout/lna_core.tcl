@@ -32,6 +32,17 @@ proc place {name cell x y {turn 0}} {
     }
 }
 
+# Stack metal pads and vias from metal1 up to metal4 at (x, y)
+proc stack14 {x y} {
+    foreach layer {metal2 metal3 metal4} {
+        rect $layer [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach via {via2 via3} {
+        rect $via [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
 # Label a port on metal
 proc pin {name layer index x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -91,6 +102,7 @@ set m1 [generate sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 80 guard 0 min_allc 0]
 set m2 [generate sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 30 guard 0 min_allc 0]
 set cex [generate sky130_fd_pr__cap_mim_m3_1 w 8 l 8]
 set rb [generate sky130_fd_pr__res_high_po_0p69 l 9.4 guard 0]
+set cbyp [generate sky130_fd_pr__cap_mim_m3_1 w 10 l 9]
 finish_fet $m1 0 0 80 2.5 1.2 0.29
 finish_fet $m2 0 0 30 5 0.8 0.6
 
@@ -160,14 +172,21 @@ rect metal3 -4.2 -7.0 4.2 -6.85
 
 # Join both M1 gate bars at each end with a metal1 to metal4 strap, and join
 # the straps under the SRC bus with a metal4 link over the top plate of Cex, so
-# that every bar is fed from both ends
+# that every bar is fed from both ends. Each strap leaves a gap in its metal1
+# for the tap strap below the SRC bus, and bridges it on metal2 to metal4.
 foreach s {1 -1} {
     rect metal1 [expr {$s * 19.0}] 1.41 [expr {$s * 19.85}] 2.61
     rect metal1 [expr {$s * 19.0}] -1.41 [expr {$s * 19.85}] -2.61
-    foreach layer {metal1 metal2 metal3 metal4} {
+    foreach {y1 y2} {-11.25 -5.5 -4.2 2.61} {
+        rect metal1 [expr {$s * 19.85}] $y1 [expr {$s * 21.85}] $y2
+    }
+    foreach layer {metal2 metal3 metal4} {
         rect $layer [expr {$s * 19.85}] -11.25 [expr {$s * 21.85}] 2.61
     }
-    foreach via {via1 via2 via3} {
+    foreach {y1 y2} {-11.15 -5.6 -4.1 2.51} {
+        rect via1 [expr {$s * 19.95}] $y1 [expr {$s * 21.75}] $y2
+    }
+    foreach via {via2 via3} {
         rect $via [expr {$s * 19.95}] -11.15 [expr {$s * 21.75}] 2.51
     }
 }
@@ -211,6 +230,32 @@ foreach contact {psc mcon} {
 rect psd -$ring_x -5.15 $ring_x -4.55
 rect li -$ring_x -5.0 $ring_x -4.7
 rect psc -22.2 -4.935 22.2 -4.765
+
+# Strap the tap strip in metal1 into both sides of the ring, through the gaps
+# in the gate straps, so that the substrate under M1's centre is tied at a few ohms
+rect mcon -22.2 -4.935 22.2 -4.765
+rect metal1 [expr {-$ring_x - 0.8}] -5.05 [expr {$ring_x + 0.8}] -4.65
+
+# Place the VCAS bypass on both sides of M2, each MIM with its bottom-plate
+# contact facing the ring. Its capm keeps 1.34 um from the M1D bus and from
+# the via stack, which are unrelated metal3.
+set byp_x 15.63
+set byp_y 11.26
+getcell $cbyp child 0 0 parent ${byp_x}um ${byp_y}um
+identify XCBYP0
+getcell $cbyp h child 0 0 parent -${byp_x}um ${byp_y}um
+identify XCBYP1
+foreach s {1 -1} {
+    # Join the top plate to the M2 gate strap
+    rect metal4 [expr {$s * 7.8}] 5.85 [expr {$s * 10.6}] 7.5
+    stack14 [expr {$s * 8.15}] 6.2
+
+    # Run the bottom plate over the ring and drop it to the ring's metal1
+    rect metal3 [expr {$s * 21.5}] 6.8 [expr {$s * 23.1}] 15.7
+    rect metal2 [expr {$s * 22.4}] 6.8 [expr {$s * 23.1}] 15.7
+    rect via2 [expr {$s * 22.5}] 6.9 [expr {$s * 23.0}] 15.6
+    rect via1 [expr {$s * 22.5}] 6.9 [expr {$s * 23.0}] 15.6
+}
 
 # Label the ports
 pin GATE metal4 1 -1.0 -9.65 1.0 -8.65

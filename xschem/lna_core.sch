@@ -27,15 +27,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
+sa=0.31
+sb=0.31
+sd=0.33
 model=nfet_01v8
 spiceprefix=X}
 N 820 200 900 200 {lab=VSS}
 C {devices/lab_pin.sym} 900 200 0 1 {name=l1 sig_type=std_logic lab=VSS}
 T {gm near 60 mS at 6.5 mA. 2.5 um fingers contacted
-at both ends keep the gate under 1 ohm} 850 225 0 0 0.25 0.25 {}
+at both ends keep the gate under 1 ohm. sa, sb, sd as
+drawn (0.31 um end diffusion, 0.33 um between fingers)
+turn on the kit's diffusion stress, matched in MR} 850 225 0 0 0.25 0.25 {}
 N 820 230 820 340 {lab=SRC}
 N 500 340 820 340 {lab=SRC}
 N 820 340 1100 340 {lab=SRC}
@@ -53,16 +55,29 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
+sa=0.31
+sb=0.31
+sd=0.33
 model=nfet_01v8
 spiceprefix=X}
-N 0 0 780 0 {lab=VCAS}
+N 0 0 650 0 {lab=VCAS}
+N 650 0 780 0 {lab=VCAS}
 N 820 0 900 0 {lab=VSS}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 T {cascode, its Cgs at M1D kept
-under M1's Cgd Miller limit} 850 25 0 0 0.25 0.25 {}
+under M1's Cgd Miller limit.
+sa, sb, sd as drawn, matched in MR2} 850 25 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 60 0 0 {name=CBYP
+model=cap_mim_m3_1
+W=10
+L=9
+MF=2
+spiceprefix=X}
+N 650 0 650 30 {lab=VCAS}
+N 650 90 650 110 {lab=VSS}
+C {devices/gnd.sym} 650 110 0 0 {name=l5 lab=VSS global=false}
+T {VCAS bypass, 0.37 pF, two
+10 x 9 um MIMs beside M2} 470 125 0 0 0.25 0.25 {}
 N 820 -30 820 -100 {lab=D}
 N 820 -100 1100 -100 {lab=D}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 270 0 0 {name=CEX

@@ -6,17 +6,19 @@ Each block has its own configuration, signoff/NAME.toml, with tt and three extre
 
 | Block | Area (um2) | Wiring capacitance (fF) | Own row | Configuration |
 |---|---|---|---|---|
-| lna_core | 1641 | 212 | core_gain, at least 11.6 dB from GATE to D | signoff/lna_core.toml |
+| lna_core | 1641 | 239 | core_gain, at least 11.6 dB from GATE to D | signoff/lna_core.toml |
 | lna_load | 853 | 72 | load_step, 5.4 to 9.3 dB of Z_D | signoff/lna_load.toml |
-| lna_bias | 4516 | 401 | m1_code0 (2.5 to 3.5 mA) and m1_code7 (6.0 to 8.4 mA) | signoff/lna_bias.toml |
+| lna_bias | 3947 | 352 | m1_code0 (2.5 to 3.5 mA), m1_code7 (6.0 to 8.3 mA), saturation_margin (at least 50 mV), vg_filter_tau and vcas_filter_tau (at most 8 ns) | signoff/lna_bias.toml |
 | lna_decap | 40190 | 3422 | drop (at most 45 mV) and capacitance (at least 52 pF) | signoff/lna_decap.toml |
-| Total drawn | 47200 | | | |
+| Total drawn | 46631 | | | |
 
 The areas and capacitances are signoff's lna_NAME.area_um2 and lna_NAME.wiring_fF from `signoff run signoff/NAME.toml`. The plan reserves about 0.06 mm2 more for the on-chip Ls and L_load.
 
 ## lna_core
 
-lna_core is the cascode core: M1 (nfet_01v8, 80 fingers of 2.5 x 0.15 um) from GATE to M1D with its source on SRC, M2 (30 fingers of 5 x 0.15 um) from M1D to D with its gate on VCAS, Cex (cap_mim_m3_1, 8 x 8 um) from GATE to SRC, and R_b (res_high_po_0p69, L = 9.4 um, about 5 kohm) from VG to GATE. layout/lna_core.tcl draws it with the kit's Magic generators, and `make layout` writes build/layout/lna_core/lna_core.mag, its four generated cells, and lna_core.gds.
+lna_core is the cascode core: M1 (nfet_01v8, 80 fingers of 2.5 x 0.15 um) from GATE to M1D with its source on SRC, M2 (30 fingers of 5 x 0.15 um) from M1D to D with its gate on VCAS, Cex (cap_mim_m3_1, 8 x 8 um) from GATE to SRC, R_b (res_high_po_0p69, L = 9.4 um, about 5 kohm) from VG to GATE, and the VCAS bypass CBYP (two cap_mim_m3_1 of 10 x 9 um, 0.37 pF) from VCAS to VSS. layout/lna_core.tcl draws it with the kit's Magic generators, and `make layout` writes build/layout/lna_core/lna_core.mag, its five generated cells, and lna_core.gds.
+
+The schematic passes M1's and M2's drawn diffusion geometry to the kit's model: sa = sb = 0.31 um (the diffusion beyond the outer fingers) and sd = 0.33 um (between fingers). With sa = sb = sd = 0 the model leaves the length-of-diffusion stress out, and the replica in lna_bias is drawn to match M1's mean stress (see Replica and M1 under lna_bias).
 
 ### Floorplan
 
@@ -35,11 +37,15 @@ M2 cannot share M1's diffusion, because 80 fingers of 2.5 um and 30 fingers of 5
 | VCAS | metal2 | pad on the left M2 strap |
 | VSS | metal1 | substrate tap ring (p+ tap, li and metal1, 0.8 um wide), plus a tap strip under the SRC bus that keeps every part of M1 within 15 um of a tap (LU.2) |
 
+The tap strip under the SRC bus carries a row of licon and a row of mcon along its whole length, and a metal1 strap 0.4 um wide that runs into the ring on both sides. The gate straps leave a 1.3 um gap in their metal1 where the strap passes, and bridge it on metal2 to metal4. From the strip's middle to the ring the strap is 0.125 x 22.35 / 0.4 / 2 = 3.5 ohm, where the li alone was about 477 ohm.
+
+The VCAS bypass fills the free corners on either side of M2, above the M1D bus. Each MIM has its bottom-plate contact towards the ring, and its metal3 bottom plate runs over the ring and drops to it through via2 and via1. A metal4 link and a via stack join each top plate to the nearer M2 gate strap. The capm keeps 1.34 um from the M1D bus and from the stack, which are unrelated metal3 (capm.11). No metal1, li, poly or diffusion edge lies under a capm (capm.10). The two MIMs give 0.37 pF, about 175 ohm at 2.44 GHz, and the 0.5 pF of lna_bias's VCAS filter lies in parallel across the route.
+
 Cex sits under the SRC bus, turned by 90 degrees so that the bottom-plate contact that the generator always draws on metal4 faces away from the GATE link. Its metal3 bottom plate joins the SRC bus directly. R_b lies along the bottom left, with its GATE end on the left gate strap.
 
 At 9 mA the kit's current density limits (2.8 mA/um on metal1 and metal2, 6.8 mA/um on metal3 and metal4, at Tj = 90 C, from the sky130_fd_sc_hd technology LEF) ask for 3.2 um of metal2 or 1.3 um of metal3. The 4 um SRC and 3 um D buses, stacked to metal5, are therefore set by resistance, not by current. Each M1 strip carries at most 0.23 mA on 0.29 um of metal2 (0.8 mA/um) through 3 via1 cuts (0.08 mA a cut, against 0.29 mA). Each M2 strip carries 0.6 mA, so its metal2 is 0.6 um wide (1.0 mA/um) with 7 via1 cuts (0.09 mA a cut). These limits hold at 90 C, and the margins are kept wide because ss_hot runs at 105 C.
 
-The block measures 46.55 x 35.25 um (1641 um2, signoff's lna_core.area_um2). Magic extracts 212 fF of wiring capacitance (lna_core.wiring_fF). The largest parts are GATE to SRC 37 fF (in parallel with Cex), SRC to M1D 39 fF, GATE to VSS 36 fF, D to M1D 32 fF and GATE to M1D 19 fF. Cex was first 10 x 10 um. After the whole macro was extracted, the input loop resonated at 2.36 GHz, and Cex went to 8 x 8 um (see the design notes).
+The block measures 46.55 x 35.25 um (1641 um2, signoff's lna_core.area_um2). Magic extracts 239 fF of wiring capacitance (lna_core.wiring_fF). The largest parts are SRC to M1D 39 fF, GATE to SRC 37 fF (in parallel with Cex), GATE to VSS 37 fF, D to M1D 32 fF, VCAS to VSS 29 fF (the bypass wiring, in parallel with CBYP) and GATE to M1D 19 fF. Cex was first 10 x 10 um. After the whole macro was extracted, the input loop resonated at 2.36 GHz, and Cex went to 8 x 8 um (see the design notes).
 
 ![lna_core layout](plots/layout_lna_core.png)
 
@@ -73,20 +79,22 @@ The finger term alone is 0.84 ohm, as planned, but the licons on poly, the short
 
 ### Gain bench
 
-benches/lna_core.sp loads the core as the macro does. D sees 4 nH with 7.665 ohm in series (Q 8 at 2.44 GHz) from VDDF = {vdd}, the 14 x 14 um MIM tank capacitor, and the 18 x 18 um MIM Co into 50 ohm. SRC goes to VSS through 0.3 nH with 0.575 ohm. GATE is fed from 50 ohm through a 30 x 30 um MIM DC block. VG comes from a replica of two M1 fingers (W = 5 um, nf = 2) that carries 162.5 uA, M1's mid-code 6.5 mA over 40, through the bias block's res_high_po filter and a 22 x 22 um MIM. VCAS comes from the bias block's diode stack (L = 0.5 um, W = 2 over W = 8 um), fed with 50 uA by a pfet mirror. The bench prints M1's current and the voltage gain from the source side of RGATE to the tank side of RD at 2.44 GHz.
+benches/lna_core.sp loads the core as the macro does. D sees 4 nH with 7.665 ohm in series (Q 8 at 2.44 GHz) from VDDF = {vdd}, the 14 x 14 um MIM tank capacitor, and the 18 x 18 um MIM Co into 50 ohm. SRC goes to VSS through 0.3 nH with 0.575 ohm. GATE is fed from 50 ohm through a 30 x 30 um MIM DC block. VG comes from a copy of lna_bias's replica (MR under MR2, four and six fingers of M1's shape) that carries 325 uA, M1's mid-code 6.5 mA over 20, through the bias block's VG filter (1 kohm, 2 pF). VCAS comes from a copy of the bias block's generator: 25 uA folded by MPC and MQC into 100 uA through MC1 over R_CM, and the VCAS filter (1 kohm, 0.5 pF). The copy's replica carries no sa, sb or sd, as the extracted M1 carries none. The bench prints M1's current and the voltage gain from the source side of RGATE to the tank side of RD at 2.44 GHz.
 
 The row core_gain asks for at least 11.6 dB at every corner. The S21 budget asks for 13 dB at ss_hot, the input loop (Q_in about 1.3) puts 1.3 times the source EMF on GATE, and Co into 50 ohm passes 0.45 of v(D) to RFOUT. So S21 = 2 x 1.3 x 0.45 x the core's gain, and the core must give 13 - 20 log10(1.17) = 11.6 dB.
 
-`signoff run signoff/lna_core.toml` (extracted, C only) ends with SIGNOFF PASS in about 5 s. The bench's VG replica is its own (two M1 fingers at 162.5 uA), so the core's current here is not the macro's, which lna_bias sets. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, and LVS matches the 4 devices (112 extracted: 80 and 30 fingers, Cex and R_b) and 6 ports. The configuration points at build/layout/lna_core/lna_core.mag with its folder in mag_path, because signoff writes the GDS from it afresh and both its DRC and LVS accept that cleanly.
+`signoff run signoff/lna_core.toml -j 2` (extracted, C only) ends with SIGNOFF PASS in about 6 s. The bench's bias is its own copy at a fixed 325 uA, so the core's current here is not the macro's, which lna_bias sets. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, and LVS matches the 5 devices (114 extracted: 80 and 30 fingers, Cex, R_b and the two bypass MIMs) and 6 ports. The configuration points at build/layout/lna_core/lna_core.mag with its folder in mag_path, because signoff writes the GDS from it afresh and both its DRC and LVS accept that cleanly.
 
-| Corner | M1 current (mA), extracted | Gain (dB), extracted | Gain (dB), schematic |
-|---|---|---|---|
-| tt, 1.8 V, 27 C | 5.75 | 17.10 | 16.81 |
-| ss_hot, 1.62 V, 105 C, R and C high | 5.38 | 14.54 | 14.49 |
-| ss_cold, 1.62 V, -40 C, R and C high | 5.03 | 16.02 | 15.97 |
-| ff_cold, 1.98 V, -40 C, R and C low | 6.38 | 19.33 | 18.75 |
+| Corner | M1 current (mA), extracted | Gain (dB), extracted | M1 current (mA), schematic | Gain (dB), schematic | VCAS (V) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 6.10 | 16.83 | 6.58 | 16.77 | 1.30 |
+| ss_hot, 1.62 V, 105 C, R and C high | 5.88 | 14.39 | 6.52 | 14.46 | 1.33 |
+| ss_cold, 1.62 V, -40 C, R and C high | 5.80 | 15.86 | 6.56 | 15.91 | 1.24 |
+| ff_cold, 1.98 V, -40 C, R and C low | 6.56 | 18.90 | 6.82 | 18.63 | 1.25 |
 
-The extracted columns are from the run with Cex at 8 x 8 um. The schematic column is from the first drawing (Cex 10 x 10 um), from `signoff sim signoff/lna_core.toml gain --corner NAME --schematic`. The extracted netlist simulates each finger as its own device. Against the schematic's single nf = 80 device its M1 current differs by -3 to +8%, and its gain is 0.1 to 0.6 dB higher despite the 216 fF of wiring. Two hand runs of the signoff deck show the weight of the estimates: with the high-corner resistances (2.14, 1.28 and 1.82 ohm) the ss_hot gain is 14.30 dB, and at tt the three resistors cost 0.57 dB (17.72 dB and 6.01 mA without them), mostly through SRC.
+The extracted columns are from `signoff sim signoff/lna_core.toml gain --corner NAME` (the same figures as the sign-off run), the schematic columns from the same command with --schematic. In the schematic run M1 carries its diffusion stress and the bench's replica does not, so M1 reads 4 to 13% high there. The extracted netlist simulates each finger as its own device, with no stress terms.
+
+VCAS is now set against VSS at 1.24 to 1.33 V, where it followed VDDF (about 1.7 V at tt) before, so M1 works at 0.27 to 0.42 V of V_DS instead of about 0.7 V. That costs the core about 0.35 dB at equal current. Hand runs of this bench at tt (schematic, the earlier replica, VCAS forced) gave 16.87 dB at 5.53 mA with VCAS at 1.7 V and 16.52 dB at 5.61 mA with 1.3 V. The same runs set the bypass: with VCAS held at 1.3 V through 5 kohm, 0.45 pF at VCAS cost 0.35 dB against an ideal ground and 1.45 pF cost 0.12 dB, so CBYP takes all the free area and lna_bias's filter capacitor adds to it. Two hand runs of the signoff deck show the weight of the estimates: with the high-corner resistances (2.14, 1.28 and 1.82 ohm) the ss_hot gain is 14.30 dB, and at tt the three resistors cost 0.57 dB (17.72 dB and 6.01 mA without them), mostly through SRC.
 
 ## lna_load
 
@@ -162,84 +170,150 @@ The row load_step asks for 5.4 to 9.3 dB at every corner. The plan wants the ban
 
 ## lna_bias
 
-lna_bias is the cascode bias with current trim. IREF (100 uA) enters the diode MA, and the base leg MB with the switched trim legs MT0, MT1[1:0] and MT2 sums (4 + BIAS) / 8 of it into PD. The pfet diode MP and the mirrors MQ (3 x MP) and MQC (MP / 2) copy that current into the replica MR under its cascode MR2 (VGR) and into the diode stack MC1 over MC2 (VCR). VGR and VCR reach VG and VCAS through 20 kohm res_high_po_0p35 resistors, each filtered by two 22 x 22 um MIMs to VSS. layout/lna_bias.tcl draws it with the kit's Magic generators, and `make layout` writes build/layout/lna_bias/lna_bias.mag, its ten generated cells, and lna_bias.gds.
+lna_bias is the cascode bias with current trim. IREF (100 uA) enters the diode MA, and the base leg MB with the switched trim legs MT0, MT1[1:0] and MT2 sums (4 + BIAS) / 8 of it into PD. The pfet diode MP folds that current up to VDDF, and MQ (3 x MP) copies it into the replica MR under its cascode MR2, whose common node VGR is M1's gate voltage. A fixed leg, MBC[1:0], draws 25 uA at every code from the pfet diode MPC, and MQC (4 x MPC) drives 100 uA into MC1 over R_CM, which set VCR against VSS. VGR and VCR reach VG and VCAS through RC filters to VSS. layout/lna_bias.tcl draws the block with the kit's Magic generators, and `make layout` writes build/layout/lna_bias/lna_bias.mag, its generated cells, and lna_bias.gds.
+
+| Device | Size | Role |
+|---|---|---|
+| MA | nfet_01v8, 8 units of W = 2, L = 1 um | reference diode, IREF / 8 a unit |
+| MB, MT0, MT1[1:0], MT2 | 4, 1, 2 and 4 units | base leg and trim legs into PD |
+| ST0, ST1, ST2 | nfet_01v8, W = 2, 4 and 8 um, L = 0.15 um | trim switches, on in triode |
+| MP, MQ | pfet_01v8_lvt, 8 and 24 units of W = 4, L = 1 um | fold the trimmed current, and MQ feeds the replica 150 to 412.5 uA nominal |
+| MBC[1:0] | nfet_01v8, 2 units | fixed 25 uA for the cascode branch |
+| MPC, MQC | pfet_01v8_lvt, L = 0.5 um, W = 16 and 64 um (fingers of 4 um) | 25 uA diode and its 100 uA copy, W / L = 32 for a low V_DSAT |
+| MC1 | nfet_01v8, W = 4, L = 1 um | VCAS generator diode |
+| R_CM | res_high_po_0p69, L = 3.5 um, 2.2 kohm | adds 0.22 V under MC1 |
+| MR2 | nfet_01v8, 6 fingers of 2.5 x 0.15 um | replica of M2, holds MR's V_DS near M1's |
+| MR | nfet_01v8, 4 fingers of 2.5 x 0.15 um | replica of M1, 1 / 20 |
+| RG, RC | res_high_po_0p69, L = 1 um, 1.0 kohm | VG and VCAS filters |
+| CG, CC | cap_mim_m3_1, two of 22 x 22 um (2 pF) and one of 16 x 16 um (0.5 pF) | VG and VCAS filters to VSS |
+
+### Cascode bias
+
+VCAS must be high enough that M1 keeps its saturation margin under M2, and low enough that MQC keeps its own at 1.62 V. With 50 mV of margin on both, the window is narrowest at ss_hot at code 7, from about 1.22 V (V_GS of M2 plus V_DSAT of M1 plus 50 mV) to about 1.38 V (VDDF less MQC's V_DSAT less 50 mV), in hand runs of the schematic. The earlier stack of two diodes, fed from PD, needed more than that window, so MQC ran in triode at every corner (its margin is given below the table) and VCAS followed VDDF. Its current also scaled with the trim code, which moves a diode's voltage further between codes 0 and 7 than the window moves.
+
+The generator therefore runs at a fixed 100 uA, folded from IREF through MBC and MPC, and sets VCAS as MC1's V_GS over the 0.22 V drop of R_CM. A narrow diode alone sits well above its zero-temperature-coefficient point: in hand runs of the schematic, one of W = 0.6, L = 1 um at 25 uA rose 0.12 V from ss_cold to ss_hot and left M1 short of margin at ss_cold. The wider diode over a resistor holds VCAS at 1.24 to 1.33 V over the four corners (vcas_v of the lna_core bench, whose copy of the generator is the same circuit). The block draws 0.63 to 0.71 mA from VDDF at code 7 (bias_code7_ma), against 0.49 to 0.58 mA before, most of it the generator's 125 uA.
+
+MP, MQ, MPC and MQC are LVT devices. With pfet_01v8 units, MP's V_SG at ss_cold and code 7 (1.43 V in a hand run of one unit at 17 uA) left PD near 0.2 V, and the trim legs kept only 44 mV of saturation margin there. The LVT units leave them 438 mV.
+
+The mirror bench prints each device's margin V_DS - V_DSAT, read from ngspice's `show` output after each operating point (show0.txt and show7.txt in the run folder). benches/lna_bias_margin.py finds the devices in the simulated netlist by their nets, because extraction numbers them afresh, and fails the run when a device cannot be read. It counts every current source, mirror, cascode and generator of lna_bias and M1's fingers. It leaves out the trim switches, which work in triode when on, the legs whose switch is off, which carry no current, and the dummies (source on drain). It prints margin_min_mv with the device that sets it, and margin_m1_mv, and lists every device in post.log. The row saturation_margin holds margin_min_mv at 50 mV at least.
+
+| Device | Smallest margin (mV), extracted | Where |
+|---|---|---|
+| MQC | 88 | ss_hot |
+| M1 | 112 | x_ss_low_rc, code 7 |
+| MPC | 127 | x_fast_hot_low |
+| MR | 143 | ss_cold, code 7 |
+| MR2 | 163 | x_fast_hot_low, code 0 |
+| MP | 224 | x_fast_hot_low, code 0 |
+| MQ | 283 | x_ss_low_rc, code 7 |
+| MT0, MT1, MT2 | 438 | ss_cold, code 7 |
+| MB | 467 | ss_cold, code 7 |
+| MA, MC1, MBC | 534 and more | |
+
+The table takes the smallest of each device over the four corners and the four crossings, from `signoff sim signoff/lna_bias.toml mirror --corner NAME` and `signoff sim crossings/lna_bias.toml mirror --corner NAME --samples 0`. The same bench on the earlier drawing (its extracted netlists, run by hand with this deck) gives -229 mV at tt, -307 mV at ss_hot, -252 mV at ss_cold and -122 mV at ff_cold, each set by the old MQC at code 7.
+
+### Filters
+
+RG and RC are 1 kohm, and the filters' capacitors are CG (2 pF) and CC (0.5 pF), with lna_core's 0.37 pF bypass in parallel on VCAS. Each filter's time constant also counts the source behind it, about 0.6 kohm of the replica for VG and about 4 kohm of the generator (MC1 and R_CM) for VCAS at tt. The bench drives an AC current into VG and into VCAS at both codes and prints vg_tau_ns and vcas_tau_ns, 1 / (2 pi f) at the -3 dB point of each node's impedance to VSS, the slower code of the two. The rows vg_filter_tau and vcas_filter_tau hold both at 8 ns at most, so that five time constants fit in a mode's 40 ns dwell.
+
+| | VG (ns) | VCAS (ns) |
+|---|---|---|
+| This drawing, extracted, four corners and crossings | 3.3 to 5.3 | 4.2 to 6.3 |
+| Earlier drawing (20 kohm, 2 pF each), extracted, four corners, run by hand with this deck | 43 to 70 | 47 to 70 |
+
+The filters still cut the bias devices' noise at 2.44 GHz: at that frequency CG is 33 ohm against RG's 1 kohm.
 
 ### Floorplan
 
 Both mirrors are built from single-finger units, so that each leg can be spread along one row. Every unit has the same orientation, with its source strip on the left and its drain strip on the right, and the units sit at a 2 um pitch. A dummy unit with its gate, source and drain on the row's supply closes each end.
 
-The nfet row holds 19 units of W = 2 um, L = 1 um plus the two dummies (D). Every leg is mirror-symmetric about the middle unit, which is MT0:
+The nfet row holds 21 units of W = 2 um, L = 1 um plus the two dummies (D). Every trimmed leg is mirror-symmetric about unit 10, which is MT0, and MBC's two units (E) sit at the right end:
 
-    D A B A T2 A T1 B A T2 T0 T2 A B T1 A T2 A B A D
+    D A B A T2 A T1 B A T2 T0 T2 A B T1 A T2 A B A E E D
 
-Here A is MA (8 units), B is MB (4), T0 is MT0 (1), T1 is MT1[1:0] (2) and T2 is MT2 (4). The gates share one metal1 bus (IREF), and each MA drain joins that bus directly. Every other drain rises on metal2 to its own metal1 track (PD, T0, T1 or T2) above the bus, and the sources drop to the VSS bus.
+Here A is MA (8 units), B is MB (4), T0 is MT0 (1), T1 is MT1[1:0] (2) and T2 is MT2 (4). The gates share one metal1 bus (IREF), and each MA drain joins that bus directly. Every other drain rises on metal2 to its own metal1 track (PD, T0, T1 or T2) above the bus, and the sources drop to the VSS bus. MBC's drains join a short PC stub, and PC runs on metal3 up past the replica and along under the pfet row to MPC.
 
-The pfet row holds 36 units of W = 4 um, L = 1 um plus the two dummies, in an n-well with an n-tap strip along its top that carries the VDDF bus. Its pattern repeats a palindrome of nine, so every leg is centred between units 18 and 19:
+The pfet row holds 32 LVT units of W = 4 um, L = 1 um plus the two dummies, in an n-well with an n-tap strip along its top that carries the VDDF bus. Its pattern repeats a palindrome of eight, so every leg is centred between units 16 and 17:
 
-    D QPQQCQQPQ QPQQCQQPQ QPQQCQQPQ QPQQCQQPQ D
+    D QPQQQQPQ QPQQQQPQ QPQQQQPQ QPQQQQPQ D
 
-Here P is MP (8 units), Q is MQ (24) and C is MQC (4). The gates share the PD bus below the row, each MP drain joins that bus, and the MQ and MQC drains drop on metal2 to the VGR and VCR tracks beneath it.
+Here P is MP (8 units) and Q is MQ (24). The gates share the PD bus below the row, each MP drain joins that bus, and the MQ drains drop on metal2 to the VGR track beneath it. MPC and MQC share one diffusion of 20 fingers (4 x 0.5 um) at the right end of the same well: MPC is the middle four, and MQC the eight on each side. Their sources rise to the n-tap, MPC's drains join the gate bar (PC) below, and MQC's drains drop on metal2 to the VCR bus. MC1 stands below them with R_CM on its left and RC on its right.
 
-The trim switches sit between the two rows with their gate contacts down. ST0 is W = 2 um, ST1 is W = 4 um, and ST2 (W = 8 um, nf = 2) is drawn as two W = 4 um devices. Each drops its T strip to its leg track and lifts its PD strip to the pfet gate bus, and its gate runs to the left edge on its own metal1 line. The replica MR and its cascode MR2 are drawn as lna_core draws M1 and M2, with the VRD bus between them. MC2 stands on the VSS bus with MC1 beside it. The two resistors run across the right half, and the two MIM pairs form a row below the VSS bus, CC on the left and CG on the right, each pair's top plates joined by a metal4 bar. A p-tap strip under the VSS bus ties the substrate along the whole block.
+The trim switches sit between the two rows with their gate contacts down. ST0 is W = 2 um, ST1 is W = 4 um, and ST2 (W = 8 um, nf = 2) is drawn as two W = 4 um devices. Each drops its T strip to its leg track and lifts its PD strip to the pfet gate bus, and its gate runs to the left edge on its own metal1 line.
+
+The replica MR and its cascode MR2 are drawn as lna_core draws M1 and M2, in two rows of M1's finger, with the VRD bus between them (see the next section). RG stands on the left of the replica. The MIMs form a row below the VSS bus, the CG pair on the left and CC on the right, each with its top plates joined by a metal4 bar and its bottom plates tied to the VSS bus through a metal3 strap. A p-tap strip under the VSS bus ties the substrate along the whole block.
 
 | Port | Layer | Drawn as |
 |---|---|---|
-| IREF | metal1 | the nfet gate bus, labelled at its centre |
+| IREF | metal1 | the nfet gate bus, labelled near its centre |
 | BIAS[2], BIAS[1], BIAS[0] | metal1 | the switch gate lines, labelled at the left edge |
 | VG | metal4 | the top-plate bar of CG, labelled at its right end |
-| VCAS | metal4 | the top-plate bar of CC, labelled at its left end |
+| VCAS | metal4 | the top-plate bar of CC, labelled at its right end |
 | VDDF | metal1 | the n-tap strip above the pfet row |
 | VSS | metal1 | the p-tap strip along the bottom of the circuit, joined to the MIM bottom plates by two metal3 straps |
 
-The block measures 99.2 x 45.5 um (4515.9 um2, signoff's lna_bias.area_um2), and the MIM row takes half of it. Magic extracts 400.7 fF of wiring capacitance (lna_bias.wiring_fF). The largest parts are VCAS to VSS 97 fF and VG to VSS 95 fF, from the metal4 bars over the bottom plates, which add to the 2 pF filters. VDDF to VSS is 53 fF and VDDF to PD 27 fF.
+The block measures 86.8 x 45.5 um (3947 um2, signoff's lna_bias.area_um2), and the MIM row takes about half of it. Magic extracts 352 fF of wiring capacitance (lna_bias.wiring_fF). The largest parts are VG to VSS 96 fF, from the metal4 bar over the bottom plates, VDDF to VSS 59 fF, VCAS to VSS 29 fF and VDDF to PD 25 fF.
 
 ![lna_bias layout](plots/layout_lna_bias.png)
 
-LVS accepts the split units. Magic extracts 78 devices, and after netgen merges parallel devices of equal length and drops the four shorted dummies, the 20 devices and 8 ports of spice/lna_bias.spice match. The kit's netgen setup adds the widths of parallel MOS devices and ignores nf, so the eight W = 2 um units of MA match the schematic's W = 16 um, nf = 8 device, and the two W = 4 um halves of ST2 match its W = 8 um, nf = 2 device.
+LVS accepts the split units and the dummies. Magic extracts 132 devices. Parallel devices of equal length are merged and the 38 shorted dummies are dropped (MR's 26 and the two nfet row dummies with every terminal on VSS, MR2's 8 with gate, source and drain on VRD, and the two pfet dummies), so the 23 devices and 8 ports of spice/lna_bias.spice match. The kit's netgen setup adds the widths of parallel MOS devices and ignores nf, so the eight W = 2 um units of MA match the schematic's W = 16 um, nf = 8 device.
 
 ### Replica and M1
 
-M1 (in lna_core) carries 20 times the current of MR (in lna_bias), and the two blocks keep that ratio as follows.
+M1 (in lna_core) carries 20 times the current of MR (in lna_bias), less the effect of its source resistance. Both use the same finger, 2.5 x 0.15 um, placed unrotated with the gates running up the page, merged gate heads at both ends and a dummy poly line beyond each end of the diffusion. M1 has 80 fingers and MR has 4.
 
-- Both use the same finger, 2.5 x 0.15 um. M1 has 80 fingers and MR has 4.
-- Both are placed unrotated, with the gates running up the page, as layout/lna_core.tcl places M1.
-- Both are the same device after extraction, where every finger is its own W = 2.5 um, L = 0.15 um device. In the schematic a replica of W = 5 um, nf = 2 gave 37 to 59 times its current in M1 over the corners, and W = 10 um, nf = 4 gives 19.7 to 21.7 (see the design notes).
-- MR2 copies M2 at M2's current density (7.5 um over 150 um, 1 / 20), so MR's drain sits near M1's.
-- MR has M1's surroundings. Its gate heads are merged into bars at both ends and a dummy poly line lies 0.075 um beyond each end of its diffusion, tied into the bars.
+The kit's nfet_01v8 carries length-of-diffusion stress (BSIM4 sa, sb and sd). A finger's stress follows 1 / (SA + L/2) + 1 / (SB + L/2), with SA and SB its distances to the two ends of the diffusion, and the model averages it over an instance's fingers. M1's diffusion ends 0.31 um beyond its outer fingers (the generated cell's geometry, 62 grid units of 5 nm) with 0.33 um between fingers. Its mean is 0.278 /um, while a four-finger island has 2.52 /um, and with the stress on the earlier island's finger carried a fifth less than M1's (the table below). MR is therefore fingers 14 to 17 of a 30-finger diffusion, with 13 dummy fingers on each side, which gives 0.274 /um. MR2 is fingers 5 to 10 of a 14-finger diffusion, 0.605 /um against M2's 0.607 /um (30 fingers of 5 um). The dummies are tied off. MR's have gate, source and drain on VSS. MR2's have theirs on VRD, the net of MR2's outer strips, because a dummy between VRD and a VSS strip would be a transistor. The two dummies next to each device have their gate heads cleared, so that the dummy bars and the device's bar part by 0.24 um.
 
-Two differences remain. MR2's 2.5 um fingers use nshort_model.32 while M2's 5 um fingers use nshort_model.16, so MR's V_DS is 0.64 V against M1's 0.71 V at code 7 and tt (0.68 V against 0.76 V at code 0). M1 also sees 1.355 ohm at its source (RSRC 0.78 ohm and the 0.575 ohm loss of Ls), which takes 10 mV off its V_GS at 7.4 mA. At gm / Id = 8.2 /V that is about 8%, so the ratio falls to 18.6 to 19.6 at code 7 and 19.5 to 20.9 at code 0 (extracted).
+The schematics pass the drawn values: sa = sb = 0.31 um and sd = 0.33 um on M1 and M2, sa = sb = 0.31 + 13 x 0.48 = 6.55 um on MR and 0.31 + 4 x 0.48 = 2.23 um on MR2, with sd = 0.33 um. Magic's extraction carries none of them. `signoff extract signoff/lna_bias.toml` writes build/extracted/lna_bias.spice and lna_core.spice, where every finger is its own device with only w, l, ad, as, pd and ps (no sa, sb, sd or nf), and the dummies stay in the netlist as devices that carry no current. The extracted run, as CI runs it, therefore has the stress off on both sides. The matched drawing holds the ratio in silicon, and `signoff sim signoff/lna_bias.toml mirror --corner NAME --schematic` shows it with the stress on.
+
+MR2 has 6 fingers of 2.5 um, which copy M2's 5 um fingers in another model bin. With them MR's V_DS stays within 55 mV of M1's at every corner, crossing and code, from -55 mV (ff_cold and x_ff_high_rc, code 0) to +47 mV (ss_hot, code 7), as the show files of the runs below read. M1 also sees 1.355 ohm at its source (RSRC and the loss of Ls), which takes 4 mV off its V_GS at code 0 and 10 mV at code 7. With gm / Id of 8 to 12 /V that is 5 to 9%, so M1 carries 17.8 to 19.7 times the replica. The earlier drawing read closer to 20 because MR's V_DS sat about 70 mV below M1's and cancelled part of it.
+
+| Corner | Code | Earlier drawing, extracted | Earlier drawing, schematic, terms off | Earlier drawing, schematic, true sa, sb, sd | This drawing, extracted | This drawing, schematic, terms on |
+|---|---|---|---|---|---|---|
+| tt | 0 | 2.922 mA, 19.96 | 2.922 mA, 19.96 | 3.650 mA, 24.94 | 3.012 mA, 19.02 | 3.018 mA, 19.03 |
+| tt | 7 | 7.435 mA, 18.94 | 7.445 mA, 18.97 | 8.587 mA, 21.89 | 7.539 mA, 18.10 | 7.557 mA, 18.13 |
+| ss_hot | 0 | 2.816 mA, 19.54 | 2.847 mA, 19.78 | 3.474 mA, 24.14 | 2.901 mA, 18.83 | 2.939 mA, 19.06 |
+| ss_hot | 7 | 7.167 mA, 18.91 | 7.194 mA, 19.07 | 8.165 mA, 21.66 | 7.278 mA, 18.07 | 7.317 mA, 18.22 |
+| ss_cold | 0 | 2.701 mA, 19.51 | 2.737 mA, 19.81 | 3.506 mA, 25.38 | 2.745 mA, 18.77 | 2.788 mA, 19.05 |
+| ss_cold | 7 | 6.694 mA, 18.63 | 6.726 mA, 18.85 | 7.893 mA, 22.13 | 6.923 mA, 17.82 | 6.963 mA, 18.00 |
+| ff_cold | 0 | 3.108 mA, 20.94 | 3.061 mA, 20.58 | 3.932 mA, 26.44 | 3.234 mA, 19.71 | 3.199 mA, 19.47 |
+| ff_cold | 7 | 7.862 mA, 19.60 | 7.840 mA, 19.41 | 9.184 mA, 22.75 | 7.987 mA, 18.57 | 7.987 mA, 18.45 |
+
+Each cell gives M1's current and its ratio to the replica (mirror.id_code*_ma and mirror.ratio_code*). The true-geometry column comes from the earlier netlists with sa = sb = 0.31 um and sd = 0.33 um written by hand on M1, M2, MR (a four-finger island) and MR2, and run with --schematic. There M1 carries 22 to 26 times the replica, and against the limits of that time (2.5 to 3.5 and 6.0 to 8.4 mA) m1_code0 fails at tt, ss_cold and ff_cold and m1_code7 at tt and ff_cold.
 
 ### Mismatch
 
-The kit models threshold mismatch only, per instance, in $PDK_ROOT/sky130A/libs.tech/combined/continuous. models_global.spice gives 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8, divided by the square root of W L. For the nfet, models_fet.spice multiplies it by a geometry factor (1.18 for W = 2, L = 1 um and 1.73 for W = 2.5, L = 0.15 um). A unit of the nfet mirror has 2.80 mV, a unit of the pfet mirror 2.93 mV, and a finger of MR or M1 9.49 mV. Each spread below is gm / Id times the spread of the threshold difference between the two sides, with gm / Id from a schematic run at tt (MA 8.5 /V, MP and MQ 9.0 /V at code 0 and 5.7 /V at code 7, M1 12.3 /V and 8.2 /V, reduced by M1's source degeneration of 5% and 8%).
+The kit models threshold mismatch only, per instance. models_global.spice gives 3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8 and 10.89 mV um for pfet_01v8_lvt, divided by the square root of W L (for the nfet also times a geometry factor in models_fet.spice). MR's four fingers still set most of the spread. `signoff sim signoff/lna_bias.toml mirror --corner tt --samples 100 -j 2` (extracted, about 2 minutes on two cores) gives:
 
-| Source of spread in M1's current (1 sigma, tt) | Threshold difference | Code 0 | Code 7 |
-|---|---|---|---|
-| MR against M1, 4 fingers against 80 | 4.86 mV | 5.7% (0.167 mA) | 3.7% (0.273 mA) |
-| nfet mirror, 8 MA units against 4 or 11 output units | 1.71 mV or 1.30 mV | 1.45% (0.042 mA) | 1.10% (0.082 mA) |
-| pfet mirror, 8 MP units against 24 MQ units | 1.20 mV | 1.07% (0.031 mA) | 0.68% (0.050 mA) |
-| Total, root sum of squares | | 6.0% (0.175 mA) | 3.9% (0.289 mA) |
-| 100 fixed-seed samples, extracted | | 5.65% (0.165 mA) | 3.60% (0.268 mA) |
+| 1 sigma over 100 samples, tt | Code 0 | Code 7 |
+|---|---|---|
+| M1's current | 0.167 mA (5.5%) | 0.258 mA (3.4%) |
+| Replica current | 2.56 uA (1.6%) | 4.9 uA (1.2%) |
+| Ratio of M1 to the replica | 1.01 (5.3%) | 0.59 (3.2%) |
 
-The sample run is `signoff sim signoff/lna_bias.toml mirror --corner tt --samples 100`, which takes about 40 s on two cores. In it the ratio to the replica spreads by 5.26% (code 0) and 3.37% (code 7), and the replica current by 1.67% and 1.19%, close to the estimates above. The replica's four fingers set most of the spread. One BIAS step moves M1 by about 0.75 mA (20 x 3 x 12.5 uA), so one sigma costs a quarter to two fifths of a trim step. The rows below hold the nominal current and do not include mismatch. At 3 sigma, M1 at code 7 would reach 8.3 mA at tt, still under 8.4 mA.
+The smallest saturation margin over the samples is 164 mV (sigma 17 mV). One BIAS step moves M1 by about 0.75 mA, so one sigma costs a quarter to a third of a step. The rows hold the nominal current and do not include mismatch. At 3 sigma, M1 at code 7 would reach 8.31 mA at tt, at the row's limit; the trim's target is set so that no part lands on code 0 or 7.
 
 ### Results
 
-The bench (benches/lna_bias.sp) loads the bias block with the drawn lna_core, with the estimated SRC and D wiring of spice/arophase.spice (RSRC 0.78 ohm, RD 1.10 ohm), Ls of 0.3 nH with 0.575 ohm, and the 4 nH load with 7.665 ohm from VDDF to D. IREF comes from a 100 uA source, each BIAS pin from a source through 200 ohm, and VDDF from {vdd}. It runs code 7, alters the pin sources to 0 V and runs code 0, and checks that each operating point reached its pins. M1's current is read from a 0 V source in series with D. benches/lna_bias_ratio.py then finds MR's devices in the simulated netlist by their nets (gate VGR, channel from VRD to VSS), because the extracted netlist numbers devices afresh, and divides M1's current by their sum.
+The bench (benches/lna_bias.sp) loads the bias block with the drawn lna_core, with the estimated SRC and D wiring (RSRC, RD), Ls with its loss and the 4 nH load from VDDF to D. IREF comes from a 100 uA source, each BIAS pin from a source through 200 ohm, and VDDF from {vdd}. It runs code 7, alters the pin sources to 0 V and runs code 0, and checks that each operating point reached its pins. After each operating point it writes show7.txt or show0.txt and measures the filters' time constants. M1's current is read from a 0 V source in series with D. benches/lna_bias_ratio.py then finds MR's devices by their nets (gate VGR, channel from VRD to VSS) and divides M1's current by their sum, and benches/lna_bias_margin.py prints the margins.
 
-The configuration (signoff/lna_bias.toml) lists lna_core with its own layout, so the bench's M1 is the drawn one and its 80 fingers are simulated one by one, as MR's are. Its DRC and LVS run with lna_bias's. The rows come from the plan. Code 0 holds 3.0 mA (20 x 150 uA) within 0.5 mA. Code 7 must stay under 8.4 mA, the 9 mA supply limit at tt less the bias block's own 0.55 mA at code 7, and over 6.0 mA, the plan's code 4 current (20 x 300 uA), so that the top code still reaches above the design centre at a slow corner.
+The configuration (signoff/lna_bias.toml) lists lna_core with its own layout, so the bench's M1 is the drawn one and its 80 fingers are simulated one by one, as MR's are. Its DRC and LVS run with lna_bias's. Code 0 holds the plan's 3.0 mA (20 x 150 uA) within 0.5 mA. Code 7 stays under 8.3 mA, the 9 mA supply limit at tt less the bias block's own 0.68 mA at code 7, and over 6.0 mA, the plan's code 4 current (20 x 300 uA). saturation_margin, vg_filter_tau and vcas_filter_tau are described above.
 
-`signoff run signoff/lna_bias.toml` ends with SIGNOFF PASS in about 8 s. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, for lna_bias and lna_core, and LVS matches both. The extracted figures are from that run, and the schematic figures from `signoff sim signoff/lna_bias.toml mirror --corner NAME --schematic`.
+`signoff run signoff/lna_bias.toml -j 2` ends with SIGNOFF PASS in about 11 s. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, for lna_bias and lna_core, and LVS matches both. The figures below are extracted, from that run and from `signoff sim crossings/lna_bias.toml mirror --corner NAME --samples 0`.
 
-| Corner | M1 at code 0 (mA), extracted | schematic | M1 at code 7 (mA), extracted | schematic | Ratio to MR, codes 0 and 7, extracted | schematic |
+| Corner | M1, code 0 (mA) | M1, code 7 (mA) | Smallest margin (mV), device | VG tau (ns) | VCAS tau (ns) | Bias current, code 7 (mA) |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.922 | 2.922 | 7.435 | 7.445 | 19.96, 18.94 | 19.96, 18.97 |
-| ss_hot, 1.62 V, 105 C, R and C high | 2.816 | 2.847 | 7.167 | 7.194 | 19.54, 18.91 | 19.78, 19.07 |
-| ss_cold, 1.62 V, -40 C, R and C high | 2.701 | 2.737 | 6.694 | 6.726 | 19.51, 18.63 | 19.81, 18.85 |
-| ff_cold, 1.98 V, -40 C, R and C low | 3.108 | 3.061 | 7.862 | 7.840 | 20.94, 19.60 | 20.58, 19.41 |
-| Limit | 2.5 to 3.5 | | 6.0 to 8.4 | | | |
+| tt, 1.8 V, 27 C | 3.012 | 7.539 | 211, M1 | 4.20 | 5.59 | 0.681 |
+| ss_hot, 1.62 V, 105 C, R and C high | 2.901 | 7.278 | 88, MQC | 5.33 | 6.28 | 0.653 |
+| ss_cold, 1.62 V, -40 C, R and C high | 2.745 | 6.923 | 120, M1 | 4.84 | 6.14 | 0.630 |
+| ff_cold, 1.98 V, -40 C, R and C low | 3.234 | 7.987 | 241, MR | 3.26 | 4.24 | 0.708 |
+| x_slow_cold (as ss_cold) | 2.745 | 6.923 | 120, M1 | 4.84 | 6.14 | 0.630 |
+| x_fast_hot_low, ff, 1.62 V, 105 C, R and C low | 3.098 | 7.608 | 100, MQC | 3.69 | 4.52 | 0.684 |
+| x_ss_low_rc, ss, 1.62 V, 105 C, R and C low | 2.897 | 7.248 | 112, M1 | 3.75 | 4.80 | 0.657 |
+| x_ff_high_rc, ff, 1.98 V, -40 C, R and C high | 3.239 | 7.987 | 272, MR2 | 4.72 | 6.10 | 0.705 |
+| Limit | 2.5 to 3.5 | 6.0 to 8.3 | at least 50 | at most 8 | at most 8 | |
 
-The replica carries 138 to 148 uA at code 0 and 359 to 401 uA at code 7 (extracted), against 150 and 412.5 uA planned, and the bias block draws 0.49 to 0.58 mA from VDDF at code 7. Without the estimated RSRC and RD, the schematic gives 3.01 mA and 7.83 mA at tt.
+With --schematic (stress on) the rows hold at every corner and crossing too: M1 reads 2.788 to 3.204 mA at code 0 and 6.963 to 7.987 mA at code 7, and the smallest margin is 90 mV (MQC, ss_hot).
 
 ## lna_decap
 
