@@ -83,13 +83,13 @@ XMR VRD VGR 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.
 XRG VGR VG 0 sky130_fd_pr__res_high_po_0p69 L=1 mult=1 m=1
 XCG VG 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2
 
-* VCAS from the bias block's generator: 25 uA folded by MPC into 100 uA from
+* VCAS from the bias block's generator: 25 uA folded by MPC into 125 uA from
 * MQC, through MC1 over R_CM to VSS, and the VCAS filter
 IREF PC 0 dc 25u
-XMPC PC PC VDDF VDDF sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
-XMQC VCR PC VDDF VDDF sky130_fd_pr__pfet_01v8_lvt L=0.5 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
+XMPC PC PC VDDF VDDF sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
+XMQC VCR PC VDDF VDDF sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 nrd=0.0018 nrs=0.0018 sa=0 sb=0 sd=0 mult=1 m=1
 XMC1 VCR VCR VCM 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XRCM VCM 0 0 sky130_fd_pr__res_high_po_0p69 L=3.5 mult=1 m=1
+XRCM VCM 0 0 sky130_fd_pr__res_high_po_0p69 L=1.8 mult=1 m=1
 XRC VCR VCAS 0 sky130_fd_pr__res_high_po_0p69 L=1 mult=1 m=1
 XCC VCAS 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
 

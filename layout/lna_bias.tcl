@@ -131,19 +131,19 @@ units microns
 box 0 0 0 0
 
 # Generate the devices. Mirror units are single fingers, so that each leg can
-# be spread over its common-centroid row; the pfet units are LVT. The replica
-# rows use M1's finger (2.5 x 0.15 um) in M1's orientation, gates running up
-# the page, inside diffusions long enough to give M1's and M2's mean stress.
+# be spread over its common-centroid row. The replica rows use M1's finger
+# (2.5 x 0.15 um) in M1's orientation, gates running up the page, inside
+# diffusions long enough to give M1's and M2's mean stress.
 set nunit [generate sky130_fd_pr__nfet_01v8 w 2 l 1 nf 1 guard 0 topc 1 botc 0]
-set punit [generate sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 1 guard 0 topc 0 botc 1]
+set punit [generate sky130_fd_pr__pfet_01v8 w 12 l 1 nf 1 guard 0 topc 0 botc 1]
 set sw2 [generate sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set sw4 [generate sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 guard 0 topc 0 botc 1]
-set pcas [generate sky130_fd_pr__pfet_01v8_lvt w 4 l 0.5 nf 20 guard 0 topc 0 botc 1]
+set pcas [generate sky130_fd_pr__pfet_01v8 w 8 l 0.5 nf 24 guard 0 topc 0 botc 1]
 set mc1 [generate sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 0 topc 1 botc 0]
 set mr [generate sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 30 guard 0 min_allc 0]
 set mr2 [generate sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 14 guard 0 min_allc 0]
 set rfilt [generate sky130_fd_pr__res_high_po_0p69 l 1 guard 0]
-set rcm [generate sky130_fd_pr__res_high_po_0p69 l 3.5 guard 0]
+set rcm [generate sky130_fd_pr__res_high_po_0p69 l 1.8 guard 0]
 set cg [generate sky130_fd_pr__cap_mim_m3_1 w 22 l 22 nx 2]
 set cc [generate sky130_fd_pr__cap_mim_m3_1 w 16 l 16]
 
@@ -160,7 +160,7 @@ load lna_bias
 # Offsets below are the generators' geometry for these parameters. A unit's
 # source strip is its left one and its drain strip its right one, 0.645 um
 # from the gate centre. The nfet unit's diffusion spans y = -1.155 to 0.845
-# with its gate contact above, the pfet unit's spans -1.82 to 2.18 with its
+# with its gate contact above, the pfet unit's spans -5.82 to 6.18 with its
 # gate contact below.
 set pitch 2.0
 set drain 0.645
@@ -204,9 +204,12 @@ foreach net {PD T0 T1 T2} {
 }
 rect metal1 40.4 1.75 43.95 2.05
 
-# Place the pfet mirror row in the same way, centred between units 16 and 17
+# Place the pfet mirror row in the same way, centred between units 16 and 17.
+# The diffusions run from pbot up to ptop.
 set prow [concat D [lrepeat 4 Q P Q Q Q Q P Q] D]
-set py 15.0
+set pbot 13.18
+set ptop [expr {$pbot + 12.0}]
+set py [expr {$pbot + 5.82}]
 set ptrack {VGR {11.75 12.05}}
 set k 0
 foreach leg $prow {
@@ -215,20 +218,20 @@ foreach leg $prow {
     place XP$k $punit $x $py
     if {$leg eq "D"} {
         # Tie a dummy's strips and gate to the VDDF bus
-        rect metal1 [expr {$x - 0.76}] [expr {$py + 2.18}] [expr {$x + 0.76}] [expr {$py + 2.6}]
-        rect metal1 [expr {$x - 0.76}] [expr {$py - 2.255}] [expr {$x + 0.76}] [expr {$py - 1.82}]
+        rect metal1 [expr {$x - 0.76}] $ptop [expr {$x + 0.76}] [expr {$ptop + 0.42}]
+        rect metal1 [expr {$x - 0.76}] [expr {$pbot - 0.435}] [expr {$x + 0.76}] $pbot
     } else {
         # Lift the source to the VDDF bus and widen the drain strip
-        rect metal1 [expr {$x - 0.76}] [expr {$py + 2.18}] [expr {$x - 0.53}] [expr {$py + 2.6}]
-        rect metal1 [expr {$xd - 0.145}] [expr {$py - 1.82}] [expr {$xd + 0.145}] [expr {$py + 2.18}]
+        rect metal1 [expr {$x - 0.76}] $ptop [expr {$x - 0.53}] [expr {$ptop + 0.42}]
+        rect metal1 [expr {$xd - 0.145}] $pbot [expr {$xd + 0.145}] $ptop
         if {$leg eq "P"} {
             # Join a diode drain to the gate bus
-            rect metal1 [expr {$xd - 0.145}] [expr {$py - 2.2}] [expr {$xd + 0.145}] [expr {$py - 1.82}]
+            rect metal1 [expr {$xd - 0.145}] [expr {$pbot - 0.38}] [expr {$xd + 0.145}] $pbot
         } else {
             # Drop an output drain to its track
             lassign [dict get $ptrack VGR] y1 y2
-            cut via1 $xd [expr {$py - 1.37}]
-            rect metal2 [expr {$xd - 0.145}] [expr {$y1 - 0.05}] [expr {$xd + 0.145}] [expr {$py - 1.19}]
+            cut via1 $xd [expr {$pbot + 0.45}]
+            rect metal2 [expr {$xd - 0.145}] [expr {$y1 - 0.05}] [expr {$xd + 0.145}] [expr {$pbot + 0.63}]
             cut via1 $xd [expr {($y1 + $y2) / 2.0}]
         }
     }
@@ -237,13 +240,13 @@ foreach leg $prow {
 
 # Draw the pfet gate bus (PD) and the VGR track. The well and its tap also
 # take in the cascode branch's pfets on the right.
-rect metal1 1.52 [expr {$py - 2.65}] 64.48 [expr {$py - 2.025}]
+rect metal1 1.52 [expr {$pbot - 0.83}] 64.48 [expr {$pbot - 0.205}]
 rect metal1 1.3 11.75 65.0 12.05
-rect nwell -1.3 [expr {$py - 2.4}] 85.0 [expr {$py + 3.5}]
-tap nsd nsc -0.79 [expr {$py + 2.5}] 84.5 [expr {$py + 3.3}]
+rect nwell -1.3 [expr {$pbot - 0.58}] 88.3 [expr {$ptop + 1.32}]
+tap nsd nsc -0.79 [expr {$ptop + 0.32}] 87.8 [expr {$ptop + 1.12}]
 
 # Draw the substrate tap and VSS bus along the bottom
-tap psd psc -1.5 -2.5 85.0 -1.7
+tap psd psc -1.5 -2.5 88.3 -1.7
 
 # Place the trim switches above the leg tracks, gate contacts down. ST2 is
 # drawn as two W = 4 um halves.
@@ -268,8 +271,8 @@ foreach {name x bit leg} $switches {
 
     # Lift the PD strip to the pfet gate bus
     cut via1 [expr {$x + 0.22}] [expr {$top - 0.23}]
-    rect metal2 [expr {$x + 0.075}] [expr {$top - 0.41}] [expr {$x + 0.365}] [expr {$py - 2.1}]
-    cut via1 [expr {$x + 0.22}] [expr {$py - 2.3}]
+    rect metal2 [expr {$x + 0.075}] [expr {$top - 0.41}] [expr {$x + 0.365}] [expr {$pbot - 0.28}]
+    cut via1 [expr {$x + 0.22}] [expr {$pbot - 0.48}]
 
     # Drop the gate to its BIAS line, which runs to the left edge
     lassign [dict get $bias_y $bit] y1 y2
@@ -279,8 +282,8 @@ foreach {name x bit leg} $switches {
 
 # Join the nfet PD track to the pfet gate bus
 cut via1 11.645 1.9
-rect metal2 11.5 1.7 11.79 [expr {$py - 2.1}]
-cut via1 11.645 [expr {$py - 2.3}]
+rect metal2 11.5 1.7 11.79 [expr {$pbot - 0.28}]
+cut via1 11.645 [expr {$pbot - 0.48}]
 
 # Place the replica MR with its cascode MR2 above it, as M1 and M2 are drawn.
 # The VRD bus runs between them on metal2, and MR's gate crosses it on a
@@ -334,7 +337,7 @@ rect metal2 [expr {$rx - 0.145}] 4.6 [expr {$rx + 0.145}] [expr {$r2y - 1.2}]
 rect metal1 [expr {$rx + 0.33}] [expr {$r2y + 2.21}] [expr {$rx + 0.63}] 11.05
 cut via1 [expr {$rx + 0.48}] 10.8
 rect metal2 [expr {$rx + 0.335}] 10.6 [expr {$rx + 0.625}] 11.4
-rect metal2 [expr {$rx + 0.335}] 10.9 84.0 11.4
+rect metal2 [expr {$rx + 0.335}] 10.9 86.9 11.4
 
 # Join the VGR bus to the pfet row's VGR track
 rect metal2 [expr {$rx - 1.645}] 9.95 [expr {$rx - 1.355}] 12.1
@@ -350,22 +353,23 @@ rect metal2 45.65 -2.65 45.95 4.6
 stack24 45.8 -3.0
 rect metal4 45.45 -3.5 46.15 -3.0
 
-# Place the cascode branch's pfets (MPC, fingers 9 and 10, in the middle of
-# MQC's 16) at the right end of the pfet well. Sources rise to the VDDF tap,
-# MPC's drains join the gate bar (PC), MQC's drop on metal2 to the VCR bus.
-set pcx 76.3
-place XPC $pcas $pcx $py
-rect metal1 [expr {$pcx - 8.0}] [expr {$py - 2.255}] [expr {$pcx + 8.0}] [expr {$py - 2.025}]
-for {set j 0} {$j <= 20} {incr j} {
-    set x [expr {$pcx + ($j - 10) * 0.79}]
+# Place the cascode branch's pfets (MPC, fingers 11 to 14, in the middle of
+# MQC's 20) at the right end of the pfet well, with the bottom of their 8 um
+# diffusion on pbot. Sources rise to the VDDF tap, MPC's drains join the gate
+# bar (PC), MQC's drop on metal2 to the VCR bus.
+set pcx 78.0
+place XPC $pcas $pcx [expr {$pbot + 3.82}]
+rect metal1 [expr {$pcx - 9.6}] [expr {$pbot - 0.435}] [expr {$pcx + 9.6}] [expr {$pbot - 0.205}]
+for {set j 0} {$j <= 24} {incr j} {
+    set x [expr {$pcx + ($j - 12) * 0.79}]
     if {$j % 2 == 0} {
-        rect metal1 [expr {$x - 0.115}] [expr {$py + 2.18}] [expr {$x + 0.115}] [expr {$py + 2.6}]
-    } elseif {$j in {9 11}} {
-        rect metal1 [expr {$x - 0.115}] [expr {$py - 2.1}] [expr {$x + 0.115}] [expr {$py - 1.82}]
+        rect metal1 [expr {$x - 0.115}] [expr {$pbot + 8.0}] [expr {$x + 0.115}] [expr {$ptop + 0.42}]
+    } elseif {$j in {11 13}} {
+        rect metal1 [expr {$x - 0.115}] [expr {$pbot - 0.28}] [expr {$x + 0.115}] $pbot
     } else {
-        rect metal1 [expr {$x - 0.145}] [expr {$py - 1.82}] [expr {$x + 0.145}] [expr {$py - 0.9}]
-        cut via1 $x [expr {$py - 1.4}]
-        rect metal2 [expr {$x - 0.145}] 10.9 [expr {$x + 0.145}] [expr {$py - 1.2}]
+        rect metal1 [expr {$x - 0.145}] $pbot [expr {$x + 0.145}] [expr {$pbot + 0.92}]
+        cut via1 $x [expr {$pbot + 0.42}]
+        rect metal2 [expr {$x - 0.145}] 10.9 [expr {$x + 0.145}] [expr {$pbot + 0.62}]
     }
 }
 
@@ -378,7 +382,7 @@ cut via2 43.6 1.9 0.4
 rect metal3 43.3 1.55 43.9 11.3
 rect metal3 43.3 10.9 [expr {$pcx + 0.35}] 11.3
 rect metal3 [expr {$pcx - 0.35}] 10.9 [expr {$pcx + 0.35}] 12.95
-rect metal1 [expr {$pcx - 0.35}] 12.3 [expr {$pcx + 0.35}] [expr {$py - 2.025}]
+rect metal1 [expr {$pcx - 0.35}] 12.3 [expr {$pcx + 0.35}] [expr {$pbot - 0.205}]
 cut via1 $pcx 12.55
 rect metal2 [expr {$pcx - 0.35}] 12.25 [expr {$pcx + 0.35}] 12.95
 cut via2 $pcx 12.6 0.4
@@ -386,14 +390,14 @@ cut via2 $pcx 12.6 0.4
 # Place MC1 with R_CM on its left and RC on its right. MC1's drain joins its
 # gate (VCR) and rises to the VCR bus; its source (VCM) meets R_CM's top.
 place XMC1 $mc1 71.0 6.0
-place XRCM $rcm 67.8 3.6
+place XRCM $rcm 67.8 4.45
 place XRC $rfilt 74.5 4.5
 rect metal1 70.7 8.0 71.76 8.6
 rect metal1 71.53 7.845 71.76 8.6
 cut via1 71.2 8.3
 rect metal2 71.055 8.1 71.345 11.4
 rect metal1 67.8 6.4 70.47 6.8
-rect metal1 67.505 -1.7 68.095 0.0
+rect metal1 67.505 -1.7 68.095 1.6
 
 # Feed RC's top from the VCR bus, and take VCAS from its bottom down to the CC bar
 rect metal2 74.355 6.6 74.645 11.4
@@ -435,7 +439,7 @@ pin BIAS\[1\] metal1 3 -1.5 4.9 -0.9 5.2
 pin BIAS\[0\] metal1 4 -1.5 5.5 -0.9 5.8
 pin VG metal4 5 44.0 -4.3 45.0 -3.5
 pin VCAS metal4 6 75.0 -4.3 76.0 -3.5
-pin VDDF metal1 7 36.0 [expr {$py + 2.5}] 38.0 [expr {$py + 3.3}]
+pin VDDF metal1 7 36.0 [expr {$ptop + 0.32}] 38.0 [expr {$ptop + 1.12}]
 pin VSS metal1 8 -1.5 -2.5 0.5 -1.7
 
 cellname delete (UNNAMED)

@@ -10,7 +10,7 @@ SCRIPT = ROOT / "benches" / "lna_bias_margin.py"
 
 CELLS = """* extracted cells
 .subckt lna_bias IREF BIAS[2] BIAS[1] BIAS[0] VG VCAS VDDF VSS
-X0 vcr pc VDDF VDDF sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=4 l=0.5
+X0 vcr pc VDDF VDDF sky130_fd_pr__pfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=0.5
 X1 VSS VGR vrd VSS sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8
 + as=0.4 ps=2.8 w=2.5 l=0.15
 X2 t0 IREF VSS VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=4.6 as=0.6 ps=4.6 w=2 l=1
@@ -29,7 +29,7 @@ X2 D VCAS m1d VSS sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.8 ps=5.3 w=5 l=0.15
 # Each device's vds and vdsat at code 0 and code 7, in the sign conventions of
 # show: a finger drawn drain-left reads a negative vds
 VALUES = {
-    "m.xbias.x0.msky130_fd_pr__pfet_01v8_lvt": ((0.30, 0.20), (0.30, 0.20)),
+    "m.xbias.x0.msky130_fd_pr__pfet_01v8": ((0.30, 0.20), (0.30, 0.20)),
     "m.xbias.x1.msky130_fd_pr__nfet_01v8": ((-0.45, 0.15), (-0.45, 0.15)),
     "m.xbias.x2.msky130_fd_pr__nfet_01v8": ((0.001, 0.10), (0.60, 0.17)),
     "m.xbias.x3.msky130_fd_pr__nfet_01v8": ((0.50, 0.05), (0.01, 0.30)),
@@ -96,7 +96,7 @@ def test_switch_off_leg_and_dummies_left_out(tmp_path):
 def test_worst_in_either_order(tmp_path):
     for first, second in ((0.25, 0.60), (0.60, 0.25)):
         values = dict(VALUES)
-        values["m.xbias.x0.msky130_fd_pr__pfet_01v8_lvt"] = ((first, 0.20), (first, 0.20))
+        values["m.xbias.x0.msky130_fd_pr__pfet_01v8"] = ((first, 0.20), (first, 0.20))
         values["m.xbias.x1.msky130_fd_pr__nfet_01v8"] = ((-second, 0.15), (-second, 0.15))
         write_run(tmp_path, values)
         result = run(tmp_path)

@@ -7,7 +7,7 @@ E {}
 T {lna_bias: cascode bias with current trim} 0 -620 0 0 0.6 0.6 {}
 T {IREF is mirrored into PD by a base leg of 4 units and three switched trim legs of 1, 2 and 4 units.
 MP folds the sum up to VDDF, and MQ copies it into the M1 replica (VG). MR2 copies M2 above the replica,
-so the replica's drain sits near M1's. A fixed leg of 2 units feeds MPC, and MQC drives 100 uA into MC1
+so the replica's drain sits near M1's. A fixed leg of 2 units feeds MPC, and MQC drives 125 uA into MC1
 over R_CM, which set VCAS against VSS at every code. Both outputs are RC filtered to VSS.} 0 -560 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 60 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} 0 -300 0 0 {name=p2 lab=BIAS[2:0]}
@@ -217,8 +217,8 @@ N 1120 180 1120 210 {lab=VSS}
 C {devices/gnd.sym} 1120 210 0 0 {name=l24 lab=VSS global=false}
 T {trim leg,
 4 units} 1150 175 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 -300 0 0 {name=MP
-W=32
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -300 0 0 {name=MP
+W=96
 L=1
 nf=8
 mult=1
@@ -231,7 +231,7 @@ nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
 N 1370 -330 1370 -420 {lab=VDDF}
 N 1370 -300 1450 -300 {lab=VDDF}
@@ -243,9 +243,9 @@ N 1310 -300 1310 -200 {lab=PD}
 N 1310 -200 1370 -200 {lab=PD}
 T {sums (4 + BIAS) / 8 of IREF,
 3.0 to 8.25 mA in M1.
-LVT keeps PD above 0.6 V
-at ss_cold, so the legs
-stay saturated} 1400 -275 0 0 0.25 0.25 {}
+8 units of 12 / 1 keep V_SG
+low, so PD leaves the legs
+0.15 V of margin at ss_cold} 1400 -275 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1650 150 0 0 {name=MBC[1:0]
 W=2
 L=1
@@ -270,8 +270,8 @@ C {devices/gnd.sym} 1670 210 0 0 {name=l28 lab=VSS global=false}
 T {fixed leg, 2 units, 25 uA
 at every code, as two devices
 like MT1} 1700 175 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 -300 0 0 {name=MPC
-W=16
+C {sky130_fd_pr/pfet_01v8.sym} 1650 -300 0 0 {name=MPC
+W=32
 L=0.5
 nf=4
 mult=1
@@ -284,7 +284,7 @@ nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
 N 1670 -330 1670 -420 {lab=VDDF}
 N 1670 -300 1750 -300 {lab=VDDF}
@@ -296,12 +296,12 @@ N 1610 -300 1610 -200 {lab=PC}
 N 1610 -200 1670 -200 {lab=PC}
 C {devices/lab_pin.sym} 1670 -50 0 1 {name=l30 sig_type=std_logic lab=PC}
 T {diode of the cascode
-branch, W / L = 32
-for a low V_DSAT} 1700 -275 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1950 -300 0 0 {name=MQC
-W=64
+branch, 4 fingers of
+8 / 0.5 um} 1700 -275 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 -300 0 0 {name=MQC
+W=160
 L=0.5
-nf=16
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,15 +312,17 @@ nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
 N 1970 -330 1970 -420 {lab=VDDF}
 C {devices/lab_pin.sym} 1930 -300 0 0 {name=l31 sig_type=std_logic lab=PC}
 N 1970 -300 2050 -300 {lab=VDDF}
 C {devices/lab_pin.sym} 2050 -300 0 1 {name=l32 sig_type=std_logic lab=VDDF}
-T {4 x MPC, 100 uA. V_DSAT
-under 0.25 V lets VCAS
-reach 1.35 V at 1.62 V} 2000 -275 0 0 0.25 0.25 {}
+T {5 x MPC, 125 uA, so VCAS's
+source stays under 4.5 kohm
+for its filter. V_DSAT of
+0.13 V lets VCAS reach
+1.44 V at 1.62 V} 2000 -275 0 0 0.25 0.25 {}
 N 1970 -270 1970 -150 {lab=VCR}
 N 1970 -150 1970 -20 {lab=VCR}
 N 1970 -20 1970 20 {lab=VCR}
@@ -347,20 +349,20 @@ N 1910 -20 1970 -20 {lab=VCR}
 N 1970 50 2050 50 {lab=VSS}
 C {devices/lab_pin.sym} 2050 50 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {VCAS generator, V_GS over
-R_CM: 1.19 to 1.34 V. The
+R_CM: 1.21 to 1.37 V. The
 drop on R_CM lets the diode
 sit near its zero-TC point} 2100 30 0 0 0.25 0.25 {}
 N 1970 80 1970 110 {lab=VCM}
 C {devices/lab_pin.sym} 1970 95 0 1 {name=l35 sig_type=std_logic lab=VCM}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1970 140 2 0 {name=RCM
-L=3.5
+L=1.8
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1990 140 0 1 {name=l36 sig_type=std_logic lab=VSS}
 N 1970 170 1970 190 {lab=VSS}
 C {devices/gnd.sym} 1970 190 0 0 {name=l37 lab=VSS global=false}
-T {R_CM, 2.2 kohm} 2010 150 0 0 0.25 0.25 {}
+T {R_CM, 1.4 kohm} 2010 150 0 0 0.25 0.25 {}
 N 1970 -150 2140 -150 {lab=VCR}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2170 -150 1 1 {name=RC
 L=1
@@ -384,9 +386,9 @@ N 2300 -50 2300 -20 {lab=VSS}
 C {devices/gnd.sym} 2300 -20 0 0 {name=l39 lab=VSS global=false}
 T {VCAS filter, 0.5 pF,
 with lna_core's bypass
-tau 4 to 6.5 ns} 2320 -105 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2650 -300 0 0 {name=MQ
-W=96
+tau 4 to 7.2 ns} 2320 -105 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2650 -300 0 0 {name=MQ
+W=288
 L=1
 nf=24
 mult=1
@@ -399,7 +401,7 @@ nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
 N 2670 -330 2670 -420 {lab=VDDF}
 C {devices/lab_pin.sym} 2630 -300 0 0 {name=l40 sig_type=std_logic lab=PD}
@@ -487,4 +489,4 @@ N 3050 -150 3050 -110 {lab=VG}
 N 3050 -50 3050 -20 {lab=VSS}
 C {devices/gnd.sym} 3050 -20 0 0 {name=l49 lab=VSS global=false}
 T {VG filter, 2 pF,
-tau 3 to 5 ns} 3070 -105 0 0 0.25 0.25 {}
+tau 3 to 5.5 ns} 3070 -105 0 0 0.25 0.25 {}

@@ -170,18 +170,18 @@ The row load_step asks for 5.4 to 9.3 dB at every corner. The plan wants the ban
 
 ## lna_bias
 
-lna_bias is the cascode bias with current trim. IREF (100 uA) enters the diode MA, and the base leg MB with the switched trim legs MT0, MT1[1:0] and MT2 sums (4 + BIAS) / 8 of it into PD. The pfet diode MP folds that current up to VDDF, and MQ (3 x MP) copies it into the replica MR under its cascode MR2, whose common node VGR is M1's gate voltage. A fixed leg, MBC[1:0], draws 25 uA at every code from the pfet diode MPC, and MQC (4 x MPC) drives 100 uA into MC1 over R_CM, which set VCR against VSS. VGR and VCR reach VG and VCAS through RC filters to VSS. layout/lna_bias.tcl draws the block with the kit's Magic generators, and `make layout` writes build/layout/lna_bias/lna_bias.mag, its generated cells, and lna_bias.gds.
+lna_bias is the cascode bias with current trim. IREF (100 uA) enters the diode MA, and the base leg MB with the switched trim legs MT0, MT1[1:0] and MT2 sums (4 + BIAS) / 8 of it into PD. The pfet diode MP folds that current up to VDDF, and MQ (3 x MP) copies it into the replica MR under its cascode MR2, whose common node VGR is M1's gate voltage. A fixed leg, MBC[1:0], draws 25 uA at every code from the pfet diode MPC, and MQC (5 x MPC) drives 125 uA into MC1 over R_CM, which set VCR against VSS. VGR and VCR reach VG and VCAS through RC filters to VSS. layout/lna_bias.tcl draws the block with the kit's Magic generators, and `make layout` writes build/layout/lna_bias/lna_bias.mag, its generated cells, and lna_bias.gds.
 
 | Device | Size | Role |
 |---|---|---|
 | MA | nfet_01v8, 8 units of W = 2, L = 1 um | reference diode, IREF / 8 a unit |
 | MB, MT0, MT1[1:0], MT2 | 4, 1, 2 and 4 units | base leg and trim legs into PD |
 | ST0, ST1, ST2 | nfet_01v8, W = 2, 4 and 8 um, L = 0.15 um | trim switches, on in triode |
-| MP, MQ | pfet_01v8_lvt, 8 and 24 units of W = 4, L = 1 um | fold the trimmed current, and MQ feeds the replica 150 to 412.5 uA nominal |
+| MP, MQ | pfet_01v8, 8 and 24 units of W = 12, L = 1 um | fold the trimmed current, and MQ feeds the replica 150 to 412.5 uA nominal |
 | MBC[1:0] | nfet_01v8, 2 units | fixed 25 uA for the cascode branch |
-| MPC, MQC | pfet_01v8_lvt, L = 0.5 um, W = 16 and 64 um (fingers of 4 um) | 25 uA diode and its 100 uA copy, W / L = 32 for a low V_DSAT |
+| MPC, MQC | pfet_01v8, L = 0.5 um, W = 32 and 160 um (fingers of 8 um) | 25 uA diode and its 125 uA copy, MQC at W / L = 320 for a low V_DSAT |
 | MC1 | nfet_01v8, W = 4, L = 1 um | VCAS generator diode |
-| R_CM | res_high_po_0p69, L = 3.5 um, 2.2 kohm | adds 0.22 V under MC1 |
+| R_CM | res_high_po_0p69, L = 1.8 um, 1.4 kohm | adds 0.16 V under MC1 |
 | MR2 | nfet_01v8, 6 fingers of 2.5 x 0.15 um | replica of M2, holds MR's V_DS near M1's |
 | MR | nfet_01v8, 4 fingers of 2.5 x 0.15 um | replica of M1, 1 / 20 |
 | RG, RC | res_high_po_0p69, L = 1 um, 1.0 kohm | VG and VCAS filters |
@@ -189,36 +189,37 @@ lna_bias is the cascode bias with current trim. IREF (100 uA) enters the diode M
 
 ### Cascode bias
 
-VCAS must be high enough that M1 keeps its saturation margin under M2, and low enough that MQC keeps its own at 1.62 V. With 50 mV of margin on both, the window is narrowest at ss_hot at code 7, from about 1.22 V (V_GS of M2 plus V_DSAT of M1 plus 50 mV) to about 1.38 V (VDDF less MQC's V_DSAT less 50 mV), in hand runs of the schematic. The earlier stack of two diodes, fed from PD, needed more than that window, so MQC ran in triode at every corner (its margin is given below the table) and VCAS followed VDDF. Its current also scaled with the trim code, which moves a diode's voltage further between codes 0 and 7 than the window moves.
+VCAS must be high enough that M1 keeps its saturation margin under M2, and low enough that MQC keeps its own at 1.62 V. With 50 mV of margin on both, the window is narrowest at ss_hot at code 7, from about 1.23 V (V_GS of M2 plus V_DSAT of M1 plus 50 mV) to about 1.44 V (VDDF less MQC's V_DSAT of 0.13 V less 50 mV) on the extracted blocks. The earlier stack of two diodes, fed from PD, needed more than that window, so MQC ran in triode at every corner (its margin is given below the table) and VCAS followed VDDF. Its current also scaled with the trim code, which moves a diode's voltage further between codes 0 and 7 than the window moves.
 
-The generator therefore runs at a fixed 100 uA, folded from IREF through MBC and MPC, and sets VCAS as MC1's V_GS over the 0.22 V drop of R_CM. A narrow diode alone sits well above its zero-temperature-coefficient point: in hand runs of the schematic, one of W = 0.6, L = 1 um at 25 uA rose 0.12 V from ss_cold to ss_hot and left M1 short of margin at ss_cold. The wider diode over a resistor holds VCAS at 1.24 to 1.33 V over the four corners (vcas_v of the lna_core bench, whose copy of the generator is the same circuit). The block draws 0.63 to 0.71 mA from VDDF at code 7 (bias_code7_ma), against 0.49 to 0.58 mA before, most of it the generator's 125 uA.
+The generator therefore runs at a fixed current. MBC draws 25 uA from IREF through MPC, MQC copies it five times, and VCAS is MC1's V_GS over the 0.16 V drop of R_CM. A narrow diode alone sits well above its zero-temperature-coefficient point: in hand runs of the schematic, one of W = 0.6, L = 1 um at 25 uA rose 0.12 V from ss_cold to ss_hot and left M1 short of margin at ss_cold. The wider diode over a resistor holds VCAS at 1.21 to 1.37 V over the four corners (vcas_v of the lna_core bench, whose copy of the generator is the same circuit). R_CM is sized so that M1 and MQC keep about the same margin at their worst corners (137 and 135 mV in the table below). The block draws 0.64 to 0.69 mA from VDDF at code 7 (bias_code7_ma), against 0.49 to 0.58 mA with the earlier stack, most of it the generator's 150 uA.
 
-MP, MQ, MPC and MQC are LVT devices. With pfet_01v8 units, MP's V_SG at ss_cold and code 7 (1.43 V in a hand run of one unit at 17 uA) left PD near 0.2 V, and the trim legs kept only 44 mV of saturation margin there. The LVT units leave them 438 mV.
+MP, MQ, MPC and MQC are pfet_01v8, because the specification allows no other pfet in the macro. Its V_SG is about 0.4 V above that of pfet_01v8_lvt, so the units are wide for a low overdrive. With units of W = 4 um, MP's V_SG at ss_cold and code 7 (1.43 V in a hand run of one unit at 17 uA) left PD near 0.2 V, and the trim legs kept only 44 mV of saturation margin there. Units of 12 um bring V_SG to 1.30 V, so PD sits at 0.32 V and the trim legs keep 152 mV (116 mV with 8 um units, in hand runs of the schematic). L stays at 1 um, because at 0.5 um channel-length modulation raised the replica's current. MQ now copies 2.94 to 3.00 times MP's current at every corner and code, where the LVT units, whose V_SG sat below MQ's V_SD, gave up to 3.17 at code 0. M1 therefore carries about 6% less at code 0 and 4% less at code 7 than with LVT units (2.82 against 3.01 mA and 7.26 against 7.54 mA at tt, extracted).
+
+MQC's 160 um give it a V_DSAT of 0.13 V at ss_hot, which sets the top of the window above. Its V_SD (0.27 to 0.37 V at 1.62 V) lies far below MPC's V_SG (0.9 to 1.2 V), so channel-length modulation holds its copy at 107 to 122 uA over the corners (schematic) rather than 125 uA. MQC copies MPC five times rather than four, because the generator's source resistance (3.8 kohm at tt and 4.3 kohm at ss_hot, schematic) sets most of VCAS's time constant. With a 100 uA copy, VCAS's filter reached 7.9 ns at ss_hot in hand runs of the schematic, close to its 8 ns row. The LVT MQC had run close to triode, and its own output conductance had lowered that resistance.
 
 The mirror bench prints each device's margin V_DS - V_DSAT, read from ngspice's `show` output after each operating point (show0.txt and show7.txt in the run folder). benches/lna_bias_margin.py finds the devices in the simulated netlist by their nets, because extraction numbers them afresh, and fails the run when a device cannot be read. It counts every current source, mirror, cascode and generator of lna_bias and M1's fingers. It leaves out the trim switches, which work in triode when on, the legs whose switch is off, which carry no current, and the dummies (source on drain). It prints margin_min_mv with the device that sets it, and margin_m1_mv, and lists every device in post.log. The row saturation_margin holds margin_min_mv at 50 mV at least.
 
 | Device | Smallest margin (mV), extracted | Where |
 |---|---|---|
-| MQC | 88 | ss_hot |
-| M1 | 112 | x_ss_low_rc, code 7 |
-| MPC | 127 | x_fast_hot_low |
-| MR | 143 | ss_cold, code 7 |
-| MR2 | 163 | x_fast_hot_low, code 0 |
-| MP | 224 | x_fast_hot_low, code 0 |
-| MQ | 283 | x_ss_low_rc, code 7 |
-| MT0, MT1, MT2 | 438 | ss_cold, code 7 |
-| MB | 467 | ss_cold, code 7 |
-| MA, MC1, MBC | 534 and more | |
+| MQC | 135 | ss_hot |
+| M1 | 137 | x_ss_low_rc, code 7 |
+| MT0, MT1, MT2 | 152 | ss_cold, code 7 |
+| MB | 159 | ss_cold, code 7 |
+| MR | 161 | ss_cold, code 7 |
+| MR2 | 174 | x_fast_hot_low, code 0 |
+| MBC | 279 | ss_cold |
+| MQ | 458 | x_ss_low_rc, code 7 |
+| MA, MC1, MPC, MP | 534 and more | |
 
 The table takes the smallest of each device over the four corners and the four crossings, from `signoff sim signoff/lna_bias.toml mirror --corner NAME` and `signoff sim crossings/lna_bias.toml mirror --corner NAME --samples 0`. The same bench on the earlier drawing (its extracted netlists, run by hand with this deck) gives -229 mV at tt, -307 mV at ss_hot, -252 mV at ss_cold and -122 mV at ff_cold, each set by the old MQC at code 7.
 
 ### Filters
 
-RG and RC are 1 kohm, and the filters' capacitors are CG (2 pF) and CC (0.5 pF), with lna_core's 0.37 pF bypass in parallel on VCAS. Each filter's time constant also counts the source behind it, about 0.6 kohm of the replica for VG and about 4 kohm of the generator (MC1 and R_CM) for VCAS at tt. The bench drives an AC current into VG and into VCAS at both codes and prints vg_tau_ns and vcas_tau_ns, 1 / (2 pi f) at the -3 dB point of each node's impedance to VSS, the slower code of the two. The rows vg_filter_tau and vcas_filter_tau hold both at 8 ns at most, so that five time constants fit in a mode's 40 ns dwell.
+RG and RC are 1 kohm, and the filters' capacitors are CG (2 pF) and CC (0.5 pF), with lna_core's 0.37 pF bypass in parallel on VCAS. Each filter's time constant also counts the source behind it, about 0.4 kohm of the replica for VG and about 3.8 kohm of the generator (MC1 and R_CM) for VCAS at tt. The bench drives an AC current into VG and into VCAS at both codes and prints vg_tau_ns and vcas_tau_ns, 1 / (2 pi f) at the -3 dB point of each node's impedance to VSS, the slower code of the two. The rows vg_filter_tau and vcas_filter_tau hold both at 8 ns at most, so that five time constants fit in a mode's 40 ns dwell.
 
 | | VG (ns) | VCAS (ns) |
 |---|---|---|
-| This drawing, extracted, four corners and crossings | 3.3 to 5.3 | 4.2 to 6.3 |
+| This drawing, extracted, four corners and crossings | 3.4 to 5.5 | 4.2 to 7.2 |
 | Earlier drawing (20 kohm, 2 pF each), extracted, four corners, run by hand with this deck | 43 to 70 | 47 to 70 |
 
 The filters still cut the bias devices' noise at 2.44 GHz: at that frequency CG is 33 ohm against RG's 1 kohm.
@@ -233,11 +234,11 @@ The nfet row holds 21 units of W = 2 um, L = 1 um plus the two dummies (D). Ever
 
 Here A is MA (8 units), B is MB (4), T0 is MT0 (1), T1 is MT1[1:0] (2) and T2 is MT2 (4). The gates share one metal1 bus (IREF), and each MA drain joins that bus directly. Every other drain rises on metal2 to its own metal1 track (PD, T0, T1 or T2) above the bus, and the sources drop to the VSS bus. MBC's drains join a short PC stub, and PC runs on metal3 up past the replica and along under the pfet row to MPC.
 
-The pfet row holds 32 LVT units of W = 4 um, L = 1 um plus the two dummies, in an n-well with an n-tap strip along its top that carries the VDDF bus. Its pattern repeats a palindrome of eight, so every leg is centred between units 16 and 17:
+The pfet row holds 32 units of W = 12 um, L = 1 um plus the two dummies, in an n-well with an n-tap strip along its top that carries the VDDF bus. Its pattern repeats a palindrome of eight, so every leg is centred between units 16 and 17:
 
     D QPQQQQPQ QPQQQQPQ QPQQQQPQ QPQQQQPQ D
 
-Here P is MP (8 units) and Q is MQ (24). The gates share the PD bus below the row, each MP drain joins that bus, and the MQ drains drop on metal2 to the VGR track beneath it. MPC and MQC share one diffusion of 20 fingers (4 x 0.5 um) at the right end of the same well: MPC is the middle four, and MQC the eight on each side. Their sources rise to the n-tap, MPC's drains join the gate bar (PC) below, and MQC's drains drop on metal2 to the VCR bus. MC1 stands below them with R_CM on its left and RC on its right.
+Here P is MP (8 units) and Q is MQ (24). The gates share the PD bus below the row, each MP drain joins that bus, and the MQ drains drop on metal2 to the VGR track beneath it. MPC and MQC share one diffusion of 24 fingers (8 x 0.5 um) at the right end of the same well, with its bottom edge in line with the row's: MPC is the middle four, and MQC the ten on each side. Their sources rise on metal1 to the n-tap, MPC's drains join the gate bar (PC) below, and MQC's drains drop on metal2 to the VCR bus. MC1 stands below them with R_CM on its left and RC on its right.
 
 The trim switches sit between the two rows with their gate contacts down. ST0 is W = 2 um, ST1 is W = 4 um, and ST2 (W = 8 um, nf = 2) is drawn as two W = 4 um devices. Each drops its T strip to its leg track and lifts its PD strip to the pfet gate bus, and its gate runs to the left edge on its own metal1 line.
 
@@ -252,11 +253,11 @@ The replica MR and its cascode MR2 are drawn as lna_core draws M1 and M2, in two
 | VDDF | metal1 | the n-tap strip above the pfet row |
 | VSS | metal1 | the p-tap strip along the bottom of the circuit, joined to the MIM bottom plates by two metal3 straps |
 
-The block measures 86.8 x 45.5 um (3947 um2, signoff's lna_bias.area_um2), and the MIM row takes about half of it. Magic extracts 352 fF of wiring capacitance (lna_bias.wiring_fF). The largest parts are VG to VSS 96 fF, from the metal4 bar over the bottom plates, VDDF to VSS 59 fF, VCAS to VSS 29 fF and VDDF to PD 25 fF.
+The block measures 90.0 x 53.5 um (4818 um2, signoff's lna_bias.area_um2), and the MIM row takes nearly half of it. Magic extracts 521 fF of wiring capacitance (lna_bias.wiring_fF). The largest parts are VDDF to VSS 136 fF, mostly the n-well, VG to VSS 96 fF, from the metal4 bar over the bottom plates, VDDF to VGR 57 fF and VDDF to PD 50 fF, along the 12 um strips of the pfet row, and VCAS to VSS 29 fF.
 
 ![lna_bias layout](plots/layout_lna_bias.png)
 
-LVS accepts the split units and the dummies. Magic extracts 132 devices. Parallel devices of equal length are merged and the 38 shorted dummies are dropped (MR's 26 and the two nfet row dummies with every terminal on VSS, MR2's 8 with gate, source and drain on VRD, and the two pfet dummies), so the 23 devices and 8 ports of spice/lna_bias.spice match. The kit's netgen setup adds the widths of parallel MOS devices and ignores nf, so the eight W = 2 um units of MA match the schematic's W = 16 um, nf = 8 device.
+LVS accepts the split units and the dummies. Magic extracts 136 devices. Parallel devices of equal length are merged and the 38 shorted dummies are dropped (MR's 26 and the two nfet row dummies with every terminal on VSS, MR2's 8 with gate, source and drain on VRD, and the two pfet dummies), so the 23 devices and 8 ports of spice/lna_bias.spice match. The kit's netgen setup adds the widths of parallel MOS devices and ignores nf, so the eight W = 2 um units of MA match the schematic's W = 16 um, nf = 8 device.
 
 ### Replica and M1
 
@@ -266,32 +267,32 @@ The kit's nfet_01v8 carries length-of-diffusion stress (BSIM4 sa, sb and sd). A 
 
 The schematics pass the drawn values: sa = sb = 0.31 um and sd = 0.33 um on M1 and M2, sa = sb = 0.31 + 13 x 0.48 = 6.55 um on MR and 0.31 + 4 x 0.48 = 2.23 um on MR2, with sd = 0.33 um. Magic's extraction carries none of them. `signoff extract signoff/lna_bias.toml` writes build/extracted/lna_bias.spice and lna_core.spice, where every finger is its own device with only w, l, ad, as, pd and ps (no sa, sb, sd or nf), and the dummies stay in the netlist as devices that carry no current. The extracted run, as CI runs it, therefore has the stress off on both sides. The matched drawing holds the ratio in silicon, and `signoff sim signoff/lna_bias.toml mirror --corner NAME --schematic` shows it with the stress on.
 
-MR2 has 6 fingers of 2.5 um, which copy M2's 5 um fingers in another model bin. With them MR's V_DS stays within 55 mV of M1's at every corner, crossing and code, from -55 mV (ff_cold and x_ff_high_rc, code 0) to +47 mV (ss_hot, code 7), as the show files of the runs below read. M1 also sees 1.355 ohm at its source (RSRC and the loss of Ls), which takes 4 mV off its V_GS at code 0 and 10 mV at code 7. With gm / Id of 8 to 12 /V that is 5 to 9%, so M1 carries 17.8 to 19.7 times the replica. The earlier drawing read closer to 20 because MR's V_DS sat about 70 mV below M1's and cancelled part of it.
+MR2 has 6 fingers of 2.5 um, which copy M2's 5 um fingers in another model bin. With them MR's V_DS stays within 56 mV of M1's at every corner, crossing and code, from -56 mV (x_ff_high_rc, code 0) to +36 mV (x_ss_low_rc, code 7), as the operating points of the runs below read. M1 also sees 1.355 ohm at its source (RSRC and the loss of Ls), which takes 4 mV off its V_GS at code 0 and 10 mV at code 7. With gm / Id of 8 to 12 /V that is 5 to 9%, so M1 carries 17.9 to 19.8 times the replica. The earlier drawing read closer to 20 because MR's V_DS sat about 70 mV below M1's and cancelled part of it.
 
 | Corner | Code | Earlier drawing, extracted | Earlier drawing, schematic, terms off | Earlier drawing, schematic, true sa, sb, sd | This drawing, extracted | This drawing, schematic, terms on |
 |---|---|---|---|---|---|---|
-| tt | 0 | 2.922 mA, 19.96 | 2.922 mA, 19.96 | 3.650 mA, 24.94 | 3.012 mA, 19.02 | 3.018 mA, 19.03 |
-| tt | 7 | 7.435 mA, 18.94 | 7.445 mA, 18.97 | 8.587 mA, 21.89 | 7.539 mA, 18.10 | 7.557 mA, 18.13 |
-| ss_hot | 0 | 2.816 mA, 19.54 | 2.847 mA, 19.78 | 3.474 mA, 24.14 | 2.901 mA, 18.83 | 2.939 mA, 19.06 |
-| ss_hot | 7 | 7.167 mA, 18.91 | 7.194 mA, 19.07 | 8.165 mA, 21.66 | 7.278 mA, 18.07 | 7.317 mA, 18.22 |
-| ss_cold | 0 | 2.701 mA, 19.51 | 2.737 mA, 19.81 | 3.506 mA, 25.38 | 2.745 mA, 18.77 | 2.788 mA, 19.05 |
-| ss_cold | 7 | 6.694 mA, 18.63 | 6.726 mA, 18.85 | 7.893 mA, 22.13 | 6.923 mA, 17.82 | 6.963 mA, 18.00 |
-| ff_cold | 0 | 3.108 mA, 20.94 | 3.061 mA, 20.58 | 3.932 mA, 26.44 | 3.234 mA, 19.71 | 3.199 mA, 19.47 |
-| ff_cold | 7 | 7.862 mA, 19.60 | 7.840 mA, 19.41 | 9.184 mA, 22.75 | 7.987 mA, 18.57 | 7.987 mA, 18.45 |
+| tt | 0 | 2.922 mA, 19.96 | 2.922 mA, 19.96 | 3.650 mA, 24.94 | 2.818 mA, 19.07 | 2.822 mA, 19.09 |
+| tt | 7 | 7.435 mA, 18.94 | 7.445 mA, 18.97 | 8.587 mA, 21.89 | 7.255 mA, 18.13 | 7.270 mA, 18.16 |
+| ss_hot | 0 | 2.816 mA, 19.54 | 2.847 mA, 19.78 | 3.474 mA, 24.14 | 2.762 mA, 18.88 | 2.792 mA, 19.11 |
+| ss_hot | 7 | 7.167 mA, 18.91 | 7.194 mA, 19.07 | 8.165 mA, 21.66 | 7.124 mA, 18.12 | 7.149 mA, 18.27 |
+| ss_cold | 0 | 2.701 mA, 19.51 | 2.737 mA, 19.81 | 3.506 mA, 25.38 | 2.640 mA, 18.81 | 2.675 mA, 19.10 |
+| ss_cold | 7 | 6.694 mA, 18.63 | 6.726 mA, 18.85 | 7.893 mA, 22.13 | 6.742 mA, 17.87 | 6.767 mA, 18.06 |
+| ff_cold | 0 | 3.108 mA, 20.94 | 3.061 mA, 20.58 | 3.932 mA, 26.44 | 2.960 mA, 19.80 | 2.930 mA, 19.55 |
+| ff_cold | 7 | 7.862 mA, 19.60 | 7.840 mA, 19.41 | 9.184 mA, 22.75 | 7.579 mA, 18.66 | 7.582 mA, 18.52 |
 
 Each cell gives M1's current and its ratio to the replica (mirror.id_code*_ma and mirror.ratio_code*). The true-geometry column comes from the earlier netlists with sa = sb = 0.31 um and sd = 0.33 um written by hand on M1, M2, MR (a four-finger island) and MR2, and run with --schematic. There M1 carries 22 to 26 times the replica, and against the limits of that time (2.5 to 3.5 and 6.0 to 8.4 mA) m1_code0 fails at tt, ss_cold and ff_cold and m1_code7 at tt and ff_cold.
 
 ### Mismatch
 
-The kit models threshold mismatch only, per instance. models_global.spice gives 3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8 and 10.89 mV um for pfet_01v8_lvt, divided by the square root of W L (for the nfet also times a geometry factor in models_fet.spice). MR's four fingers still set most of the spread. `signoff sim signoff/lna_bias.toml mirror --corner tt --samples 100 -j 2` (extracted, about 2 minutes on two cores) gives:
+The kit models threshold mismatch only, per instance. models_global.spice gives 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8, divided by the square root of W L (for the nfet also times a geometry factor in models_fet.spice). MR's four fingers still set most of the spread. `signoff sim signoff/lna_bias.toml mirror --corner tt --samples 100 -j 2` (extracted, about 2 minutes on two cores) gives:
 
 | 1 sigma over 100 samples, tt | Code 0 | Code 7 |
 |---|---|---|
-| M1's current | 0.167 mA (5.5%) | 0.258 mA (3.4%) |
-| Replica current | 2.56 uA (1.6%) | 4.9 uA (1.2%) |
-| Ratio of M1 to the replica | 1.01 (5.3%) | 0.59 (3.2%) |
+| M1's current | 0.165 mA (5.9%) | 0.260 mA (3.6%) |
+| Replica current | 2.39 uA (1.6%) | 4.66 uA (1.2%) |
+| Ratio of M1 to the replica | 1.04 (5.5%) | 0.61 (3.4%) |
 
-The smallest saturation margin over the samples is 164 mV (sigma 17 mV). One BIAS step moves M1 by about 0.75 mA, so one sigma costs a quarter to a third of a step. The rows hold the nominal current and do not include mismatch. At 3 sigma, M1 at code 7 would reach 8.31 mA at tt, at the row's limit; the trim's target is set so that no part lands on code 0 or 7.
+The smallest saturation margin over the samples is 162 mV (sigma 13 mV). One BIAS step moves M1 by about 0.63 mA, so one sigma costs a quarter to two fifths of a step. The rows hold the nominal current and do not include mismatch. At 3 sigma, M1 at tt would fall to 2.30 mA at code 0, below the row's 2.5 mA, and reach 7.99 mA at code 7. The trim's target is set so that no part lands on code 0 or 7.
 
 ### Results
 
@@ -299,21 +300,21 @@ The bench (benches/lna_bias.sp) loads the bias block with the drawn lna_core, wi
 
 The configuration (signoff/lna_bias.toml) lists lna_core with its own layout, so the bench's M1 is the drawn one and its 80 fingers are simulated one by one, as MR's are. Its DRC and LVS run with lna_bias's. Code 0 holds the plan's 3.0 mA (20 x 150 uA) within 0.5 mA. Code 7 stays under 8.3 mA, the 9 mA supply limit at tt less the bias block's own 0.68 mA at code 7, and over 6.0 mA, the plan's code 4 current (20 x 300 uA). saturation_margin, vg_filter_tau and vcas_filter_tau are described above.
 
-`signoff run signoff/lna_bias.toml -j 2` ends with SIGNOFF PASS in about 11 s. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, for lna_bias and lna_core, and LVS matches both. The figures below are extracted, from that run and from `signoff sim crossings/lna_bias.toml mirror --corner NAME --samples 0`.
+`signoff run signoff/lna_bias.toml -j 2` ends with SIGNOFF PASS in about 10 s. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, for lna_bias and lna_core, and LVS matches both. The figures below are extracted, from that run and from `signoff sim crossings/lna_bias.toml mirror --corner NAME --samples 0`.
 
 | Corner | M1, code 0 (mA) | M1, code 7 (mA) | Smallest margin (mV), device | VG tau (ns) | VCAS tau (ns) | Bias current, code 7 (mA) |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 3.012 | 7.539 | 211, M1 | 4.20 | 5.59 | 0.681 |
-| ss_hot, 1.62 V, 105 C, R and C high | 2.901 | 7.278 | 88, MQC | 5.33 | 6.28 | 0.653 |
-| ss_cold, 1.62 V, -40 C, R and C high | 2.745 | 6.923 | 120, M1 | 4.84 | 6.14 | 0.630 |
-| ff_cold, 1.98 V, -40 C, R and C low | 3.234 | 7.987 | 241, MR | 3.26 | 4.24 | 0.708 |
-| x_slow_cold (as ss_cold) | 2.745 | 6.923 | 120, M1 | 4.84 | 6.14 | 0.630 |
-| x_fast_hot_low, ff, 1.62 V, 105 C, R and C low | 3.098 | 7.608 | 100, MQC | 3.69 | 4.52 | 0.684 |
-| x_ss_low_rc, ss, 1.62 V, 105 C, R and C low | 2.897 | 7.248 | 112, M1 | 3.75 | 4.80 | 0.657 |
-| x_ff_high_rc, ff, 1.98 V, -40 C, R and C high | 3.239 | 7.987 | 272, MR2 | 4.72 | 6.10 | 0.705 |
+| tt, 1.8 V, 27 C | 2.818 | 7.255 | 195, M1 | 4.34 | 5.61 | 0.677 |
+| ss_hot, 1.62 V, 105 C, R and C high | 2.762 | 7.124 | 135, MQC | 5.47 | 7.17 | 0.665 |
+| ss_cold, 1.62 V, -40 C, R and C high | 2.640 | 6.742 | 139, M1 | 4.95 | 6.02 | 0.638 |
+| ff_cold, 1.98 V, -40 C, R and C low | 2.960 | 7.579 | 196, MR | 3.39 | 4.25 | 0.687 |
+| x_slow_cold (as ss_cold) | 2.640 | 6.742 | 139, M1 | 4.95 | 6.02 | 0.638 |
+| x_fast_hot_low, ff, 1.62 V, 105 C, R and C low | 2.847 | 7.251 | 174, MR2 | 3.87 | 5.28 | 0.672 |
+| x_ss_low_rc, ss, 1.62 V, 105 C, R and C low | 2.758 | 7.102 | 137, M1 | 3.89 | 5.32 | 0.666 |
+| x_ff_high_rc, ff, 1.98 V, -40 C, R and C high | 2.963 | 7.572 | 240, MR | 4.88 | 5.97 | 0.687 |
 | Limit | 2.5 to 3.5 | 6.0 to 8.3 | at least 50 | at most 8 | at most 8 | |
 
-With --schematic (stress on) the rows hold at every corner and crossing too: M1 reads 2.788 to 3.204 mA at code 0 and 6.963 to 7.987 mA at code 7, and the smallest margin is 90 mV (MQC, ss_hot).
+With --schematic (stress on) the rows hold at every corner and crossing too: M1 reads 2.675 to 2.932 mA at code 0 and 6.767 to 7.582 mA at code 7, and the smallest margin is 136 mV (M1, x_ss_low_rc).
 
 ## lna_decap
 
