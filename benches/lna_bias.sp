@@ -1,17 +1,27 @@
 * lna_bias bench: M1 current at BIAS 0 and 7
 
-* bias block loaded by the core, as in the macro
-XBIAS IREF BIAS2 BIAS1 BIAS0 VG VCAS VDDF 0 lna_bias
-XCORE GATE SRC_M1 D_M2 VG VCAS 0 lna_core
+* bias block loaded by the core, as in the macro, both on VSSC, which reaches
+* the board through 0.1 nH of down-bonds
+XBIAS IREF BIAS2 BIAS1 BIAS0 VG VCAS VDDF VSSC lna_bias
+XCORE GATE SRC_M1 D_M2 VG VCAS VSSC lna_core
+LGNDC VSSC 0 0.1n
 
 * estimated SRC and D wiring of the drawn lna_core (arithmetic in benches/lna_core.sp)
-RSRC SRC_M1 SRC 0.78
-RD D_M2 DP 1.10
+RSRCC SRC_M1 SRC1 {0.326*sw_rcn/182+0.033*sw_rcl1/9.3+0.037*sw_rcvia/4.5+0.016*sw_rcvia2/3.41} tc1=1.5e-3
+RSRCM SRC1 SRC {0.038*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
+RDC D_M2 D1 {0.441*sw_rcn/182+0.044*sw_rcl1/9.3+0.043*sw_rcvia/4.5+0.068*sw_rcvia2/3.41} tc1=1.5e-3
+RDM D1 DP {0.064*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
 
-* Ls and the load inductor, each with a series loss of omega L / Q at 2.44 GHz and Q 8:
-* 2 pi x 2.44 GHz x 0.3 nH / 8 = 0.575 ohm, 2 pi x 2.44 GHz x 4 nH / 8 = 7.665 ohm
-LS SRC SRCL 0.3n
-RLS SRCL 0 0.575
+* Ls path to the VSSC pad as in the macro (arithmetic in spice/arophase.spice),
+* and the load inductor, each inductor with a series loss of omega L / Q at
+* 2.44 GHz and Q 8: 2 pi x 2.44 GHz x 0.15 nH / 8 = 0.287 ohm,
+* 2 pi x 2.44 GHz x 4 nH / 8 = 7.665 ohm
+LSRCW SRC LSA 0.0155n
+RSRCW LSA LSB 0.057
+LS LSB LSC 0.15n
+RLS LSC LSD 0.287
+LLSRET LSD LSE 0.0277n
+RLSRET LSE VSSC 0.086
 LLOAD VDDF TANK 4n
 RLOAD TANK D 7.665
 VID D DP 0

@@ -137,6 +137,32 @@ Contacting the 80 fingers of 2.5 um at both ends brings the fingers themselves t
 
 MQC runs in triode at every corner: VCR sits 16 to 280 mV below VDDF and the diode stack takes 20 to 28 uA at tt and about 6 uA at ss_cold instead of half of PD's current, so VCAS follows VDDF at DC. A stack of two 40 um diodes brings VCR to 1.36 to 1.51 V but still leaves MQC in triode at ss_cold (VDDF 1.59 V), so the fix needs another VCAS generator. At code 7 PD falls to 0.43 V at tt and 0.18 V at ss_cold, and the nfet legs lose about 12% of their current at ss_cold. pfet mirror devices of L = 0.5 um raise PD to 0.28 V there. Neither is changed: every row holds at every corner and crossing, and the trim uses codes 2 and 3.
 
+## A shared ground made supply ripple and stability hang on the board
+
+Every bench first tied the macro's VSS straight to the board. With 0.1 nH from VSS to the board and everything returned on VSS, supply rejection at the VDDA pin fell from 27.5 dB to 15.0 dB at tt (rf bench, BIAS 2), under the specification's 20 dB. The ripple current that the decap returns, about 0.3 A per volt at the pin at 2.44 GHz, lifted VSS by 0.45 of the pin's ripple, and the output network and the tank, which return on VSS, carried that lift to RFOUT.
+
+The fix went through four steps, each an exploration deck of the extracted macro at tt in max mode at BIAS 7, with every other pin through 0.1 nH:
+
+| Grounds | PSRR at the pin (dB) | Lowest K, 0.1 to 10 GHz | Lowest K with 0.5 nH on VSS |
+|---|---|---|---|
+| all on VSS | 15.0 | 2.89 | |
+| Ls on its own pin, decap on another, the rest on VSS | 34.3 | 1.08 | |
+| as above, tank on the decap's pin | 47.4 | 1.72 | -0.03 |
+| as above, output block on the decap's pin | 39.3 | 3.72 | 1.05 |
+| as above, core and bias on the Ls pin | 39.6 | 6.29 | 3.42 |
+
+A separate Ls return alone also failed: with the tank on VSS, the drain current crossed both down-bonds, and at 0.5 nH on VSS the part missed its trim target at ff_cold. The last row was taken. The macro has three ground pins, VSS (input block and logic), VSSC (core, bias and the Ls return) and VSSO (tank, output network and supply filter), each with its own down-bonds. The drain current then closes through VSSC and VSSO only, and the input loop shares no down-bond with the output. With the bias block on VSSC, M2's gate and M1's substrate sit on the ground that M1's source returns to. Note that the substrate joins the three grounds through its own resistance, which no run models.
+
+## The wiring estimates counted the diffusion contacts twice
+
+RSRC, RD and RLOADW held the diffusion licons on top of the MOS models' rdsw. Read with showmod at tt, rdsw is 66.0 ohm um for M1's and M2's bin (source and drain together, wr = 1) and 547.9 ohm um for the load switch's pfet bin. A drawn nfet licon row is 66 ohm um and a pfet row 209 ohm um. The nfet model thus holds one of a finger's two rows, and the pfet model both. RSRC and RD now keep half of their licons (0.46 and 0.66 ohm at tt, against 0.78 and 1.10), and RLOADW keeps none (0.77 ohm, against 8.9). Every estimate is written as its parts, each scaled by the kit's own corner parameter and given the kit's temperature coefficient, so it follows the res corner and the temperature in every bench.
+
+With 8 ohm less in the bank's path, the load step at ff_cold rose to 9.75 dB, 0.25 dB under the limit (rf bench, extracted). The bank segments went from 2.4 to 2.8 um, which gives 6.75 dB at ss_cold to 9.46 dB at ff_cold, 0.75 and 0.54 dB inside the limits.
+
+## The model could not trim at ss_hot
+
+The model bench trimmed the model at the corner's own supply and temperature. With the new grounds, max mode at ss_hot reaches only 16.22 dB at 2.45 GHz at BIAS 7 at 105 C and 1.62 V (transistors), under the 16.3 dB target, so the model's trim failed and the bench stopped. Re-tuning Lg and L_load moved that figure by under 0.05 dB, because the band at ss_hot peaks at only 16.4 dB. The target is met at 27 C and 1.8 V, where production trims, so the model bench now does the same: it fits a model from block runs at 27 C and 1.8 V at the corner's process, trims that model on its tester table, and fits the corner's model with its banks at that BIAS. At ss_hot the model then picks BIAS 3, CAP 4, 5, 5, as the transistors do, and agrees within 0.085 dB.
+
 ## Crossings of the ranges
 
 `make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. Every binding row and every block row holds at every crossing, and no block stops working. The closest one is NF at ss with low R and C at 1.62 V and 105 C, 4.89 dB against 5 dB, where slow transistors run hot at low supply. That crossing also trims to the highest code of any run (BIAS 4). The NF stretch row is missed at both hot crossings (4.59 and 4.89 dB), as it is at ss_hot.
