@@ -11,7 +11,7 @@ Every figure below carries a tag. Extracted means a transistor simulation with l
         └─[8 dB pi pad]───┘       ├─[bank 1, CAP1]┤         │
                                   ├─[bank 2, CAP2]┤   GATE ─┘
                                   └─[bank 3, CAP3]┘     │
-                                                  M1 (CS) ── SRC ── Ls, Q 8 ── VSS
+                                                  M1 (CS) ── SRC ── Ls, Q 8 ── VSSC
                                                    │
                                                   M2 (cascode, gate VCAS)
                                                    │
@@ -33,10 +33,12 @@ The netlist groups the signal path as the model sees it: arophase_in (RFIN to LG
 | RFIN | in | RF input, 50 ohm, 10 kohm to VSS on chip |
 | LGA | out | loop side of the off-chip gate inductor Lg |
 | GATE | in | gate side of Lg, biased through R_b (5 kohm) |
-| SRC | inout | M1 source, tied to VSS through the on-chip Ls |
+| SRC | inout | M1 source, tied to VSSC through the on-chip Ls |
 | RFOUT | out | RF output, 50 ohm, 10 kohm to VSS on chip |
 | VDDA | supply | 1.62 to 1.98 V, filtered on chip to VDDF |
-| VSS | supply | ground |
+| VSS | supply | ground of the input block and the control logic |
+| VSSC | supply | ground of the core, the bias block and the Ls return |
+| VSSO | supply | ground of the tank, the output network and the supply filter |
 | IREF | in | 100 uA reference current, sunk by the macro |
 | MODE[1:0] | in | gain mode, gain = G0 - 8 dB x MODE |
 | CAP1[2:0], CAP2[2:0], CAP3[2:0] | in | phase bank codes of modes 1, 2 and 3 |
@@ -63,8 +65,11 @@ The netlist groups the signal path as the model sees it: arophase_in (RFIN to LG
 | Ports | 50 ohm |
 | Logic drive | through 200 ohm with 0.5 ns edges |
 | Noise reference | 50 ohm source at 290 K, noiseless load |
+| Ground | 0.1 nH from each of VSS, VSSC and VSSO to the board's ground |
 
 The input loop was sized with the pads in place, so you must budget at least that capacitance on the board side of each pin, and retune Lg if yours is larger.
+
+Each ground pin must reach the board's ground on its own down-bonds. The benches place 0.1 nH on each, what a package with an exposed paddle gives with three or more short down-bonds of about 0.3 nH a pin, in parallel and spread along the die edge. The three grounds must join only at the paddle, because each stage's RF current then closes through its own down-bonds: the input loop through VSSC, the drain and output currents through VSSC and VSSO, and the decap's ripple current through VSSO, which the tank and the output network follow. The degeneration counts VSSC's down-bonds (0.15 nH of on-chip Ls, 0.043 nH of route and 0.1 nH of down-bonds), so a package with more inductance on VSSC needs a smaller Ls. The stability and match against each pin's inductance are in the ground sweep below.
 
 ## Modes
 
