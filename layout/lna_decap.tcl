@@ -130,12 +130,13 @@ foreach {x1 x2} [list [expr {-$ring_x - 2.17}] [expr {0.33 - $ring_x}] [expr {$r
     rect metal3 $x1 -6.9 $x2 [expr {$mim_y0 + 0.5}]
 }
 
-# Place the MOS capacitor under the MIM, 9 x 7 units whose tap rings overlap.
-# A unit's ring is 24.21 x 21.74 um, its ten source and drain strips carry
-# metal1 over y = -10 to 10 um, and its gate pads lie 10.16 to 10.39 um above
-# and below the centre.
+# Place the MOS capacitor under the lower half of the MIM, 9 x 4 units whose
+# tap rings overlap. A unit's ring is 24.21 x 21.74 um, its ten source and
+# drain strips carry metal1 over y = -10 to 10 um, and its gate pads lie 10.16
+# to 10.39 um above and below the centre. Each finger is extracted as its own
+# device, so the upper half is left empty to keep the transient benches short.
 set mos_columns 9
-set mos_rows 7
+set mos_rows 4
 set mos_x0 [expr {-4 * 24.04}]
 set mos_y0 19.5
 for {set row 0} {$row < $mos_rows} {incr row} {

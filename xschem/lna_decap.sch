@@ -36,7 +36,7 @@ N 700 110 700 140 {lab=VSS}
 C {devices/gnd.sym} 700 140 0 0 {name=l2 lab=VSS global=false}
 T {53 pF in 48 units at the low
 corner's 1.778 fF/um2} 850 55 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MC[62:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MC[35:0]
 W=200
 L=2
 nf=10
@@ -58,6 +58,8 @@ N 1220 50 1220 80 {lab=VSS}
 N 1220 80 1220 110 {lab=VSS}
 N 1220 110 1220 140 {lab=VSS}
 C {devices/gnd.sym} 1220 140 0 0 {name=l3 lab=VSS global=false}
-T {MOS under the MIM, 63 units of 10
-fingers of 20 x 2 um. L = 2 um holds the
-channel's own ESR near 0.1 ohm at 2.44 GHz} 1260 55 0 0 0.25 0.25 {}
+T {MOS under the MIM's lower half, 36 units
+of 10 fingers of 20 x 2 um, 115 pF. L = 2 um
+holds the channel's ESR near 0.1 ohm at
+2.44 GHz. Each finger is a device in every
+run, so the upper half stays empty.} 1260 55 0 0 0.25 0.25 {}
