@@ -49,7 +49,7 @@ box 0 0 0 0
 
 # Generate the devices. The bank and gate-feed resistors get contacts on the
 # sides of their guard rings, the switch on the bottom side of its n-tap ring.
-set bank [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.8 nx 3 viagl 100 viagr 100]
+set bank [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.5 nx 3 viagl 100 viagr 100]
 set switch [generate sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 20 viagb 100]
 set feed [generate sky130_fd_pr__res_high_po_0p35 w 0.35 l 9.6 viagt 100 viagb 100]
 set tank [generate sky130_fd_pr__cap_mim_m3_1 w 12 l 12]
@@ -67,7 +67,7 @@ place XCT $tank 0 $tank_y 270
 
 # The offsets below are the generators' geometry for these parameters. Bank
 # segments sit at x = -6.21, 0 and 6.21 with end heads 5.73 um wide from
-# |y| = 1.32 to 3.48. Switch strips repeat every 0.48 um from x = -4.8, and its
+# |y| = 1.17 to 3.33. Switch strips repeat every 0.48 um from x = -4.8, and its
 # gate heads lie at |y| = 2.705 to 2.935 from its centre, on odd fingers at
 # the top and even fingers at the bottom. The tank's top-plate contact starts
 # 6.53 um below its centre, its metal3 plate 6.93 um.
@@ -75,23 +75,23 @@ set segments {-6.21 0 6.21}
 
 # Stack the top heads of the bank (D) from metal1 to metal4
 foreach x $segments {
-    rect via1 [expr {$x - 2.7}] 1.5 [expr {$x + 2.7}] 3.3
+    rect via1 [expr {$x - 2.7}] 1.35 [expr {$x + 2.7}] 3.15
 }
 foreach layer {metal2 metal3 metal4} {
-    rect $layer -9.0 1.4 9.0 3.4
+    rect $layer -9.0 1.25 9.0 3.25
 }
-rect via2 -8.9 1.5 8.9 3.3
-rect via3 -8.8 1.6 8.8 3.2
+rect via2 -8.9 1.35 8.9 3.15
+rect via3 -8.8 1.45 8.8 3.05
 
 # Run D up to the tank's top plate on metal4
-rect metal4 -5.8 1.4 5.8 [expr {$tank_y - 5.8}]
+rect metal4 -5.8 1.25 5.8 [expr {$tank_y - 5.8}]
 
 # Join the bottom heads of the bank (NL) on metal2
 foreach x $segments {
-    rect via1 [expr {$x - 2.7}] -3.3 [expr {$x + 2.7}] -1.5
+    rect via1 [expr {$x - 2.7}] -3.15 [expr {$x + 2.7}] -1.35
 }
-rect metal2 -9.0 -3.4 9.0 -1.4
-rect metal2 -4.6 -5.9 4.6 -3.4
+rect metal2 -9.0 -3.25 9.0 -1.25
+rect metal2 -4.6 -5.9 4.6 -3.25
 
 # Lift each switch strip to metal2 on the half towards its bus: odd strips
 # (drains, NL) go up, even strips (sources, VDDF) go down. Only the via rows
@@ -169,11 +169,11 @@ foreach s {1 -1} {
 }
 
 # Name the inner nets
-net NL metal2 -1.0 -3.4 1.0 -1.4
+net NL metal2 -1.0 -3.25 1.0 -1.25
 net GL metal1 6.0 -10.0 6.6 -9.0
 
 # Label the ports
-pin D metal4 1 -1.0 1.4 1.0 3.4
+pin D metal4 1 -1.0 1.25 1.0 3.25
 pin LOAD_ONB metal2 2 -6.85 [expr {$feed_y - 0.25}] -4.745 [expr {$feed_y + 0.25}]
 pin VDDF metal3 3 -1.0 -14.1 1.0 -12.45
 pin VSS metal1 4 [expr {-$ring_x - 0.8}] -1.0 -$ring_x 1.0

@@ -50,12 +50,12 @@ N 420 30 420 70 {lab=NL}
 N 420 70 420 110 {lab=NL}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l4 sig_type=std_logic lab=NL}
 C {sky130_fd_pr/res_high_po_5p73.sym} 420 140 0 0 {name=RL[2:0]
-L=2.8
+L=2.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 400 140 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {about 84 ohm in 3 segments at tt. With the
+T {about 78 ohm in 3 segments at tt. With the
 switch it lowers Z_D by 8 dB, centred
 between ss_cold and ff_cold.} 540 115 0 0 0.25 0.25 {}
 N 0 250 420 250 {lab=D}
