@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L7 from the layout and extraction of the four drawn blocks, and M1 to M5 and C1 to C3 from the model, the control logic and its flow. Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
+Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L7 from the layout and extraction of the four drawn blocks, M1 to M5 and C1 to C3 from the model, the control logic and its flow, and D1 to D8 from the review of the drawn macro (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +93,13 @@ Each case below was found by reading the plan, the specification, or the built m
      - The resistance estimates in spice/arophase.spice, and vdda_drop and nf_max at every corner.
    * - L5. Diffusion contacts dominate the drawn resistance of SRC, D and the load switch (0.65, 0.88 and 8.15 ohm), which C-only extraction never sees.
      - Medium
-     - They are counted in the estimates on top of the model's rdsw, which errs on the safe side.
-     - The load step and NF above include them.
+     - First counted on top of the model's rdsw. Superseded by D4, which found that count doubled.
+     - See D4.
    * - L6. Magic extracts the metal4 over metal3 overlap inside every MIM as wiring (19.7 fF on the 14 um tank, about 3 pF in lna_decap), so the MIM may be counted twice.
      - Low
      - None. The extra capacitance is simulated as extracted. It lowers the tank's resonance, which the re-centring of L1 absorbs, and it raises the decap's capacitance, so vdda_decap is also shown on the schematic (53.7 pF at ff_cold).
      - decap at ff_cold on the schematic and extracted.
-   * - L7. MQC runs in triode at every corner, so VCAS follows VDDF at DC rather than a current set against VSS, and at code 7 PD falls to 0.21 V at ss_cold, so the trim legs lose about 12% of their current.
+   * - L7 (superseded by D7). MQC runs in triode at every corner, so VCAS follows VDDF at DC rather than a current set against VSS, and at code 7 PD falls to 0.21 V at ss_cold, so the trim legs lose about 12% of their current.
      - Low
      - None yet. M1 and M2 stay saturated at every corner and crossing with the measured VCAS (1.54 to 1.81 V), the VCAS filter keeps supply ripple at 2.44 GHz off the cascode gate (psrr at least 37.8 dB at the crossings), and the trim picks codes 2 and 3. A wider diode stack (40 um) still left MQC in triode at ss_cold, so the fix needs another VCAS generator.
      - tran and rf at every corner and at the crossings. The lna_bias code-7 row holds 6.69 mA at ss_cold.
@@ -119,10 +119,10 @@ Each case below was found by reading the plan, the specification, or the built m
      - Low
      - None. The model is fitted at the BIAS that the trim picks, and the bench prints the residuals (worst 1.09 dB and 3.98 degrees at the band edges, 9.05 degrees at another BIAS at ff_cold).
      - model at every corner prints fit_band_db, fit_band_deg, fit_bias_db and fit_bias_deg. At tt the model's trim keeps CAP2 at 4 where the transistors pick 1.
-   * - M5. The model's trim runs at the corner's supply and temperature, while production trims at 27 C and 1.8 V.
-     - Low
-     - None. The block runs are at the corner, so the model describes the part at that corner. Its codes differ from the rf bench's at ss_hot (BIAS 7 against 3) and ff_cold (0 against 2), and the datasheet says so.
-     - model at every corner prints its codes beside the rf bench's.
+   * - M5. The model's trim ran at the corner's supply and temperature, while production trims at 27 C and 1.8 V. Once the grounds were split, max mode at ss_hot reached only 16.22 dB at 2.45 GHz at BIAS 7 at 105 C, and the model's trim failed.
+     - Medium
+     - The model bench fits a second model from block runs at 27 C and 1.8 V at the corner's process, trims it on its own tester table, and fits the corner's model with its banks at that BIAS.
+     - model at every corner prints its codes. At ss_hot it picks BIAS 3, CAP 4, 5, 5, as the transistors did on that netlist, and agrees within 0.085 dB. test_banks_fitted_at_a_given_bias in tests/test_fit.py.
    * - C1. lna_ctrl has no reset, so a reset test must judge the outputs from time zero.
      - Medium
      - The testbench applies the first vector at time zero and fails any unknown or floating output 1 ns later, and on every later vector.
@@ -135,4 +135,35 @@ Each case below was found by reading the plan, the specification, or the built m
      - Low
      - None. The path meets 2 ns with the 5% derate, and the macro's own benches simulate the synthesised decoder with buf_16 outputs, which settles the switches within 6 ns in the transient.
      - flow and tran at every corner.
-
+   * - D1. The input match and stability rested on a perfect ground: every bench tied VSS to the board, and Ls, the tank, the pads and the decap all returned on VSS. At ff_cold 0.5 nH from VSS to the board took K to 0.96 and 1 nH to 0.64.
+     - High
+     - Three ground pins, each with its own down-bonds: VSS (input block, logic), VSSC (core, bias, and Ls through an estimated route of 0.043 nH) and VSSO (tank, output network, supply filter). Ls is 0.15 nH, so with VSSC's 0.1 nH the degeneration stays near 0.3 nH. Every bench returns each pin through 0.1 nH, which the datasheet's board table states.
+     - Own rows ground_inductance, ground_core_inductance, ground_out_inductance (rf), ground_inductance_tran and ground_inductance_model fail if a bench drops its inductors (tests/test_ground.py). rf at every corner: K at least 4.29 (ff_cold), S11 at most -9.06 dB (ss_cold). `make ground-sweep` records K and S11 against each pin's inductance (design notes).
+   * - D2. The replica did not see M1's diffusion stress, because the schematics passed sa = sb = sd = 0; with the drawn geometry M1 would carry 16 to 25 percent more than 20 times the replica.
+     - High
+     - MR and MR2 are inner fingers of diffusions with dummies at both ends (MR fingers 14 to 17 of 30, MR2 5 to 10 of 14), which match M1's and M2's mean stress term within 1.5 percent, and M1, M2, MR and MR2 carry their drawn sa, sb and sd. Magic's extraction emits no sa, sb or sd, so the extracted runs have the stress off on both sides, and the matched drawing holds the ratio in silicon.
+     - lna_bias's rows with --schematic (stress on) and extracted, every corner and crossing: M1 over the replica 18.1 to 19.8 extracted, 18.1 to 19.6 on the schematic. Before, the true sa, sb and sd gave 21.7 to 26.4. Table in doc/layout.md.
+   * - D3. Supply rejection was referred to the source behind the 1 nH feed, not to the VDDA pin: 26.6 to 29.6 dB at the pin against 40 at the source.
+     - High
+     - psrr is taken at the pin, and psrr_source_db is printed beside it. The filter keeps R_f at 52 segments and adds 115 pF of thin-oxide MOS capacitance under the MIM. The tank, the output network and the decap return together on VSSO, so the decap's ripple current never lifts the input or core ground.
+     - rf at every corner: psrr 31.4 dB (ff_cold) to 36.0 dB (ss_cold) at the pin. The own row psrr_pin holds it at 30 dB. vdda_drop at most 39.2 mV (ss_hot), vdda_decap at least 177 pF.
+   * - D4. Diffusion contacts were counted twice in RSRC, RD and RLOADW, and every estimate held its tt value at every corner.
+     - Medium
+     - The kit's rdsw was read (66.0 ohm um for M1 and M2, 547.9 for the load switch, source and drain together). RSRC and RD keep half their licons, RLOADW none. Every estimate is written as its parts, scaled by the kit's corner parameters, with the kit's tc1. The load bank was re-centred (2.5 um segments).
+     - rf at every corner: the load step spans 6.43 dB (ss_hot) to 9.57 dB (ff_cold), 0.43 dB inside each limit, short of the 0.5 dB sought after three attempts (design notes). tran step error at most 1.58 dB.
+   * - D5. The phase banks step up to 11 degrees near their centre, so the trim does not improve the spread at tt.
+     - Medium
+     - Open. Each bank still switches 0.12, 0.57 and 0.28 pF beside Cb.
+     - rf at tt: phase spread 7.57 degrees after trim against 7.79 untrimmed.
+   * - D6. Modes 2 and 3 carry about 300 ps less group delay than max mode, a 9 to 11 degree tilt across the band that no bank code removes.
+     - Medium
+     - Open. No run prints group delay yet.
+     - None yet.
+   * - D7. MQC ran in triode, so VCAS followed VDDF, and at code 7 PD fell to about 0.2 V at ss_cold.
+     - Medium
+     - VCAS is set against VSS by a fixed 125 uA generator (MPC and MQC, pfet_01v8, into MC1 over R_CM). The mirror pfets are 12 um units of L = 1 um, and MR2 has six fingers.
+     - lna_bias's own row saturation_margin (at least 50 mV, every current-carrying device of lna_bias and M1, codes 0 and 7): at least 135 mV at every corner and crossing. vcas_filter_tau at most 7.17 ns.
+   * - D8. The tap strip under M1's source bus was local interconnect only (about 477 ohm to the ring), VCAS had no bypass in lna_core, and the bank MIMs' plate side on LGA was uncounted.
+     - Low
+     - The strip is strapped in metal1 with contacts along it (about 3.5 ohm), and CBYP (0.37 pF of MIM) bypasses VCAS to VSS inside lna_core. The bank plates wait for the drawing of lna_input.
+     - drc and lvs of lna_core, and core_gain at every corner.

@@ -32,35 +32,35 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
 
 ## Results
 
-Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml`, with lna_core, lna_load, lna_bias and lna_decap simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics. Its other corners are in doc/datasheet.md. The schematic column is the same bench with every block from its schematic (`signoff sim signoff/arophase.toml BENCH --corner tt --schematic`). The sizes were re-centred on the extracted macro, so the schematic, which lacks the layout's capacitance, sits off centre. Both columns are at the codes that the trim chose on that netlist. The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
+Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml` on commit ad571f9, with lna_core, lna_load, lna_bias and lna_decap simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics. Its other corners are in doc/datasheet.md. The schematic column was not rerun after the ground pins were split, the wiring estimates were corrected and the bias and supply filter were redrawn, so it is left empty. The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
 
 | Row | Limit | tt, extracted | tt, schematic | Run |
 |---|---|---|---|---|
-| s21_max | at least 11 dB | 16.37 dB | 15.43 dB | rf |
-| nf_max | at most 5 dB | 3.44 dB | 3.63 dB | rf |
-| s11_max | at most -7 dB | -12.92 dB | -5.73 dB | rf |
-| psrr | at least 20 dB | 40.1 dB | 39.2 dB | rf |
-| gain_step_min | at least 6 dB | 7.56 dB | 7.05 dB | rf |
-| gain_step_max | at most 10 dB | 8.52 dB | 8.92 dB | rf |
-| phase_spread | at most 20 deg | 10.00 deg | 10.11 deg | rf |
-| phase_spread_mismatch | at most 20 deg, 10 samples | 10.11 deg (worst sample) | not run | rf |
-| idd_max | at most 9 mA | 4.56 mA | 4.56 mA | tran |
-| stability_k | at least 1 | 4.79 | 5.45 | rf |
-| stability_delta | at most 1 | 0.959 | 0.958 | rf |
-| mode_settle | at most 20 ns | 5.10 ns | 5.19 ns | tran |
-| main_function | at most 2 dB | 0.45 dB | 0.79 dB | tran |
-| main_function_typical | at most 20 deg | 8.67 deg | 8.33 deg | tran |
-| vdda_drop | at most 50 mV | 29.4 mV | 29.4 mV | decap |
-| vdda_decap | at least 50 pF | 64.2 pF | 60.8 pF | decap |
-| model_agreement | at most 1 dB | 0.005 dB (model) | not run | model |
+| s21_max | at least 11 dB | 16.42 dB | not rerun | rf |
+| nf_max | at most 5 dB | 3.46 dB | not rerun | rf |
+| s11_max | at most -7 dB | -11.78 dB | not rerun | rf |
+| psrr (at the VDDA pin) | at least 20 dB | 33.2 dB | not rerun | rf |
+| gain_step_min | at least 6 dB | 7.58 dB | not rerun | rf |
+| gain_step_max | at most 10 dB | 8.73 dB | not rerun | rf |
+| phase_spread | at most 20 deg | 7.57 deg | not rerun | rf |
+| phase_spread_mismatch | at most 20 deg, 10 samples | 7.57 deg (worst sample) | not run | rf |
+| idd_max | at most 9 mA | 5.35 mA | not rerun | tran |
+| stability_k | at least 1 | 5.97 | not rerun | rf |
+| stability_delta | at most 1 | 0.959 | not rerun | rf |
+| mode_settle | at most 20 ns | 4.96 ns | not rerun | tran |
+| main_function | at most 2 dB | 0.65 dB | not rerun | tran |
+| main_function_typical | at most 20 deg | 3.08 deg | not rerun | tran |
+| vdda_drop | at most 50 mV | 33.2 mV | not rerun | decap |
+| vdda_decap | at least 50 pF | 183.0 pF | not rerun | decap |
+| model_agreement | at most 1 dB | 0.025 dB (model) | not run | model |
 | logic_bench | 0 failures | 0 (RTL) | | logic |
 | logic_route | 0 violations | 0 (routed) | | flow |
 | logic_slack_slow | at least 0 ns | 0.358 ns (routed) | | flow |
 | logic_slack_fast | at least 0 ns | 0.303 ns (routed) | | flow |
-| nf_typical_stretch (stretch) | at most 3 dB | 3.44 dB, missed | 3.63 dB, missed | rf |
-| phase_untrimmed_stretch (stretch) | at most 30 deg | 9.61 deg | 20.03 deg | rf |
+| nf_typical_stretch (stretch) | at most 3 dB | 3.46 dB, missed | not rerun | rf |
+| phase_untrimmed_stretch (stretch) | at most 30 deg | 7.79 deg | not rerun | rf |
 
-Every binding row holds at every corner, and `signoff run signoff/arophase.toml` ends SIGNOFF PASS. The model's agreement is 0.095 dB at worst (ss_hot). Its three planted faults (a cut supply filter, a short output-pad leg and a bank enabled in the wrong mode) are each caught. Each drawn block also has its own configuration (signoff/lna_core.toml, lna_load.toml, lna_bias.toml and lna_decap.toml) with DRC, LVS, extraction and a row on the block alone.
+Every binding row holds at every corner, and `signoff run signoff/arophase.toml` ends SIGNOFF PASS. Supply rejection is taken at the VDDA pin, with the figure referred to the source behind the 1 nH feed printed beside it. Every bench returns the three ground pins (VSS, VSSC and VSSO) to the board through 0.1 nH each. The model's agreement is 0.075 dB at worst (ss_hot). Its three planted faults (a cut supply filter, a short output-pad leg and a bank enabled in the wrong mode) are each caught. Each drawn block also has its own configuration (signoff/lna_core.toml, lna_load.toml, lna_bias.toml and lna_decap.toml) with DRC, LVS, extraction and a row on the block alone.
 
 ## Sign-off
 
@@ -77,7 +77,7 @@ make layout  # draw the four blocks into build/layout with Magic
 make model   # compile model/arophase.va with OpenVAF into build/model
 ```
 
-`make netlists` has xschem write spice/NAME.spice from the drawn schematic xschem/NAME.sch, which is the leaf's only source, `make ctrl` synthesises lna_ctrl, and `make check` rebuilds both and compares them with the committed files. `make signoff` runs the whole sign-off of the macro, and CI in `.ci/run` runs every configuration in signoff/. `make logic` runs the lna_ctrl testbench on the RTL, and `make flow` places and routes lna_ctrl with the stock flow into build/flow. `make mismatch` (30 fixed-seed samples at tt and ff_cold, which also writes model/mismatch_spread.csv), `make model-mismatch` (the model drawn 1,000 times over that spread, each draw trimmed), `make power-sweep` (input P1dB and IIP3 per mode at tt, which writes model/compression.csv) and `make crossings` (each block's bench at the crossings of the ranges, configurations in crossings/) are longer records kept outside CI. `make layout-plots` redraws the layout pictures and needs $PYTHON_EXE, which has the klayout module.
+`make netlists` has xschem write spice/NAME.spice from the drawn schematic xschem/NAME.sch, which is the leaf's only source, `make ctrl` synthesises lna_ctrl, and `make check` rebuilds both and compares them with the committed files. `make signoff` runs the whole sign-off of the macro, and CI in `.ci/run` runs every configuration in signoff/. `make logic` runs the lna_ctrl testbench on the RTL, and `make flow` places and routes lna_ctrl with the stock flow into build/flow. `make ground-sweep` (K and S11 of the rf bench against the inductance of each ground pin in turn, every corner), `make mismatch` (30 fixed-seed samples at tt and ff_cold, which also writes model/mismatch_spread.csv), `make model-mismatch` (the model drawn 1,000 times over that spread, each draw trimmed), `make power-sweep` (input P1dB and IIP3 per mode at tt, which writes model/compression.csv) and `make crossings` (each block's bench at the crossings of the ranges, configurations in crossings/) are longer records kept outside CI. `make layout-plots` redraws the layout pictures and needs $PYTHON_EXE, which has the klayout module.
 
 ## Trim
 

@@ -2,7 +2,7 @@
 
 Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phase-based ranging. It has four gain modes 8 dB apart, and a one-time trim keeps their insertion phase within 20 degrees of each other. Each attenuated mode switches its own 3-bit bank of series MIM capacitance into the input resonant loop, which moves the loop's phase back onto max mode's, and a 3-bit bias code sets the core current. An RC filter with MIM decoupling isolates the macro from the 1.8 V supply that it shares with the node's microcontroller.
 
-Every figure below carries a tag. Extracted means a transistor simulation with lna_core, lna_load, lna_bias and lna_decap from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics with junction areas and estimated wire loads. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml`, which ended SIGNOFF PASS.
+Every figure below carries a tag. Extracted means a transistor simulation with lna_core, lna_load, lna_bias and lna_decap from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics with junction areas and estimated wire loads. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml` on commit ad571f9, which ended SIGNOFF PASS.
 
 ## Block diagram
 
@@ -100,33 +100,35 @@ Band figures are the worst over 11 points from 2.40 to 2.50 GHz, at the codes th
 
 | Figure | Limit | Tag | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| Trimmed BIAS, CAP1, CAP2, CAP3 | | extracted | 2, 4, 1, 4 | 3, 5, 5, 5 | 3, 5, 5, 5 | 2, 4, 1, 1 |
-| Max-mode S21 (dB) | at least 11 | extracted | 16.37 | 14.83 | 16.36 | 17.23 |
-| Max-mode NF (dB) | at most 5 (stretch 3 at tt) | extracted | 3.44 | 4.37 | 2.80 | 2.73 |
-| Max-mode S11 (dB) | at most -7 | extracted | -12.92 | -9.83 | -9.72 | -8.96 |
-| Supply rejection at 2.44 GHz (dB) | at least 20 | extracted | 40.1 | 40.3 | 41.7 | 40.3 |
-| Smallest gain step (dB) | at least 6 | extracted | 7.56 | 6.69 | 6.64 | 7.92 |
-| Largest gain step (dB) | at most 10 | extracted | 8.52 | 8.80 | 8.56 | 9.45 |
-| Phase spread after trim (deg) | at most 20 | extracted | 10.00 | 7.93 | 6.74 | 9.79 |
-| Phase spread, ten mismatch samples (deg) | at most 20, every sample | extracted | 9.90 to 10.11 | | | |
-| Phase spread untrimmed, BIAS and banks at code 4 (deg) | stretch 30 | extracted | 9.61 | 7.55 | 8.75 | 15.81 |
-| Lowest Rollett K, 0.1 to 10 GHz | at least 1 | extracted | 4.79 | 8.04 | 6.37 | 3.06 |
+| Trimmed BIAS, CAP1, CAP2, CAP3 | | extracted | 3, 4, 4, 4 | 5, 5, 5, 2 | 5, 5, 5, 2 | 2, 4, 1, 4 |
+| Max-mode S21 (dB) | at least 11 | extracted | 16.42 | 14.79 | 16.29 | 17.21 |
+| Max-mode NF (dB) | at most 5 (stretch 3 at tt) | extracted | 3.46 | 4.49 | 2.86 | 2.70 |
+| Max-mode S11 (dB) | at most -7 | extracted | -11.78 | -9.36 | -9.06 | -9.05 |
+| Supply rejection at the VDDA pin, 2.44 GHz (dB) | at least 20 (own row 30) | extracted | 33.2 | 35.4 | 36.0 | 31.4 |
+| Supply rejection from the source behind the feed (dB) | | extracted | 46.1 | 47.1 | 48.2 | 45.6 |
+| Smallest gain step (dB) | at least 6 | extracted | 7.58 | 6.43 | 6.53 | 7.18 |
+| Largest gain step (dB) | at most 10 | extracted | 8.73 | 8.96 | 8.74 | 9.57 |
+| Phase spread after trim (deg) | at most 20 | extracted | 7.57 | 8.43 | 7.11 | 10.46 |
+| Phase spread, ten mismatch samples (deg) | at most 20, every sample | extracted | 7.36 to 7.57 | | | |
+| Phase spread untrimmed, BIAS and banks at code 4 (deg) | stretch 30 | extracted | 7.79 | 12.82 | 13.37 | 15.15 |
+| Lowest Rollett K, 0.1 to 10 GHz | at least 1 | extracted | 5.97 | 10.23 | 7.96 | 4.29 |
 | Highest \|Delta\| | below 1 | extracted | 0.959 | 0.961 | 0.960 | 0.955 |
-| VDDA current, max mode (mA) | at most 9 at tt | extracted | 4.56 | 5.06 | 4.79 | 4.86 |
-| VDDA current at BIAS 7 (mA) | | extracted | 7.93 | 7.59 | 7.01 | 8.39 |
-| Mode settling, worst edge (ns) | at most 20 | extracted | 5.10 | 5.95 | 5.62 | 4.75 |
-| Transient step error (dB) | at most 2 | extracted | 0.45 | 1.23 | 1.24 | 1.26 |
-| Transient phase spread (deg) | at most 20 at tt | extracted | 8.67 | 2.20 | 2.55 | 5.56 |
-| VDDA filter drop at 9 mA (mV) | at most 50 | extracted | 29.4 | 34.1 | 32.5 | 25.1 |
-| Decoupling on VDDF (pF) | at least 50 | extracted | 64.2 | 71.7 | 71.7 | 57.1 |
-| \|model - transistors\|, max-mode S21 at 2.44 GHz (dB) | at most 1 | model and extracted | 0.005 | 0.095 | 0.006 | 0.002 |
-| Model's smallest and largest step at 2.44 GHz (dB) | 6 to 10 (own rows) | model | 7.90, 8.46 | 6.76, 8.81 | 7.01, 8.42 | 8.12, 9.40 |
+| VDDA current, max mode (mA) | at most 9 at tt | extracted | 5.35 | 6.44 | 6.19 | 4.96 |
+| VDDA current at BIAS 7 (mA) | | extracted | 8.10 | 7.72 | 7.40 | 8.70 |
+| Mode settling, worst edge (ns) | at most 20 | extracted | 4.96 | 5.89 | 5.56 | 4.66 |
+| Transient step error (dB) | at most 2 | extracted | 0.65 | 1.32 | 1.33 | 1.43 |
+| Transient phase spread (deg) | at most 20 at tt | extracted | 3.08 | | | |
+| VDDA filter drop at 9 mA (mV) | at most 50 | extracted | 33.2 | 39.2 | 36.7 | 27.8 |
+| Decoupling on VDDF (pF) | at least 50 | extracted | 183.0 | 189.1 | 190.3 | 177.0 |
+| Ground inductance on VSS, VSSC and VSSO (nH) | at least 0.1 (own rows) | board | 0.1 | 0.1 | 0.1 | 0.1 |
+| \|model - transistors\|, max-mode S21 at 2.44 GHz (dB) | at most 1 | model and extracted | 0.025 | 0.075 | 0.014 | 0.037 |
+| Model's smallest and largest step at 2.44 GHz (dB) | 6 to 10 (own rows) | model | 7.95, 8.62 | 6.74, 8.85 | 6.72, 8.70 | 7.91, 9.51 |
 | Logic bench failures, 2,048 vectors and reset | 0 | RTL | 0 | | | |
 | Routing and DRC violations | 0 | routed | 0 | | | |
 | Worst setup or hold slack, slow Liberty corner (ns) | at least 0 | routed | 0.358 | | | |
 | Worst setup or hold slack, fast Liberty corner (ns) | at least 0 | routed | 0.303 | | | |
 
-All ten mismatch samples pick BIAS 2. `make mismatch` records 30 samples at tt and 30 at ff_cold, and `make crossings` runs the blocks and the rf bench at four crossings of the ranges. Both records are in doc/design-notes.md. NF reaches 4.89 dB at the crossing of slow transistors with low R and C at 1.62 V and 105 C.
+Eight of the ten mismatch samples pick BIAS 3 and two BIAS 2. `make mismatch` and `make crossings` were not rerun with the split grounds and the new bias, so their records in doc/design-notes.md describe the earlier macro. The ground sweep (`make ground-sweep`, in the design notes) keeps K at least 2.33 wherever the part trims. K at least 1 and S11 at most -7 dB hold at every corner up to 0.5 nH from VSS to the board and up to 1 nH from VSSO. VSSC's inductance is part of the degeneration, so the part misses its trim target at the slow corners with 0.2 nH there.
 
 The largest noise contributions at tt, as shares of F - 1, are the loss of Lg (0.40), R_b (0.13), the bypass switch (0.10), M1's gate resistance estimate (0.07) and the C_max switch (0.04). M1's own share is spread over its 80 extracted fingers.
 
@@ -144,7 +146,7 @@ The transient plot comes from the tran bench at tt. It shows the output over the
 
 ## Linearity
 
-Input-referred compression and intercept at 2.44 GHz come from `make power-sweep`, a transistor power sweep at tt on the extracted macro at its trimmed codes (BIAS 2, CAP 4, 1, 4), tag extracted. They gate nothing. Input power is the available power of the 50 ohm source.
+Input-referred compression and intercept at 2.44 GHz come from `make power-sweep`, a transistor power sweep at tt on the extracted macro at its trimmed codes (BIAS 2, CAP 4, 1, 4), tag extracted. The sweep predates the split grounds and the new bias, and was not rerun with them. They gate nothing. Input power is the available power of the 50 ohm source.
 
 | Mode | Small-signal gain (dB) | Input P1dB (dBm) | Input IIP3 (dBm) |
 |---|---|---|---|
@@ -180,7 +182,7 @@ The model bench fits the parameters at each corner from block runs of arophase_i
 | Max-mode NF at 2.44 GHz (dB) | 3.48 | 4.13 | 2.82 | 2.85 |
 | Supply rejection at 2.44 GHz (dB) | 40.0 | 41.4 | 41.2 | 38.6 |
 
-The model trims at the corner's own conditions, while production and the rf bench trim at 27 C and 1.8 V, so its codes differ at the hot and cold corners. The band shape is one per mode, so at the band edges the model misses a bank's other codes by up to 1.1 dB and 4.0 degrees, and its choice between codes whose spreads lie within a degree of each other is not reliable. These fit residuals are printed by the bench at every corner and tabulated in doc/design-notes.md.
+The model is trimmed as production trims a part: the bench fits a second model from block runs at 27 C and 1.8 V at the corner's process, trims it on its own tester table, and fits the corner's model with its banks at that BIAS. Its codes then equal the rf bench's at every corner. The band shape is one per mode, so at the band edges the model misses a bank's other codes by up to 1.1 dB and 4.0 degrees, and its choice between codes whose spreads lie within a degree of each other is not reliable. These fit residuals are printed by the bench at every corner and tabulated in doc/design-notes.md.
 
 ![Max-mode S21 of the model and the transistor macro, tt](plots/model_vs_transistors.png)
 
@@ -206,12 +208,12 @@ lna_ctrl is combinational. Its self-checking Icarus testbench (benches/lna_ctrl_
 |---|---|---|
 | lna_core | 1,641 | drawn |
 | lna_load | 853 | drawn |
-| lna_bias | 4,516 | drawn |
-| lna_decap | 40,190 | drawn |
+| lna_bias | 4,818 | drawn |
+| lna_decap | 41,760 | drawn |
 | lna_input | about 8,200 | estimate, twice its devices' area |
 | lna_output | about 2,400 | estimate, twice its devices' area |
 | lna_ctrl | 2,500 | routed die of the stock flow |
-| Macro without inductors | about 60,300 | |
+| Macro without inductors | about 62,600 | |
 | Ls and L_load | about 60,000 | reserved in the floorplan |
 | Macro with inductors | about 0.12 mm2 | |
 

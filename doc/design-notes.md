@@ -133,9 +133,24 @@ Contacting the 80 fingers of 2.5 um at both ends brings the fingers themselves t
 - lna_decap: the first bench fed VDDA through 1 nH and 0.5 ohm, which made the 10 MHz capacitance reading meaningless (down to -40.6 pF), and a probe behind RBUSF read about 5% low. Both decap benches now feed VDDA from the source through RBUSA and probe the block's own VDDF pin.
 - mk/layout.mk first named every block's target with one pattern holding two %, which make expands only once, so `make layout` failed after writing the GDS. Each block now gets its own rule.
 
-## Observations on the bias block
+## The cascode bias ran in triode
 
-MQC runs in triode at every corner: VCR sits 16 to 280 mV below VDDF and the diode stack takes 20 to 28 uA at tt and about 6 uA at ss_cold instead of half of PD's current, so VCAS follows VDDF at DC. A stack of two 40 um diodes brings VCR to 1.36 to 1.51 V but still leaves MQC in triode at ss_cold (VDDF 1.59 V), so the fix needs another VCAS generator. At code 7 PD falls to 0.43 V at tt and 0.18 V at ss_cold, and the nfet legs lose about 12% of their current at ss_cold. pfet mirror devices of L = 0.5 um raise PD to 0.28 V there. Neither is changed: every row holds at every corner and crossing, and the trim uses codes 2 and 3.
+MQC ran in triode at every corner: VCR sat 16 to 280 mV below VDDF and the diode stack took 20 to 28 uA at tt and about 6 uA at ss_cold, so VCAS followed VDDF at DC. At code 7 PD fell to 0.43 V at tt and 0.18 V at ss_cold, and the nfet legs lost about 12% of their current there. With the drawn lna_bias, the margin V_DS - V_DSAT of the worst device (MQC) was -229 mV at tt, -307 at ss_hot, -252 at ss_cold and -122 at ff_cold.
+
+VCAS has a narrow window: M1 needs V_DS - V_DSAT of at least 50 mV, and the generator's own pfet needs the same under VDDF, which left about 1.23 to 1.44 V at ss_hot, code 7. The generator went through these attempts, each run with lna_bias's mirror bench at its four corners and crossings:
+
+- A narrow diode fed from PD. M1 and MR went negative at x_fast_hot_low and MQC reached 0 mV at ss_hot, because the narrow device's threshold spread over the corners is wider than the window and its voltage moved with the trim code.
+- A single wide diode. It drifted 0.12 V from ss_cold to ss_hot and left M1 short at ss_cold.
+- A fixed current into a wide diode over R_CM, with low-threshold pfets. It held every margin, but the specification allows only nfet_01v8 and pfet_01v8, so it was rebuilt.
+- The same with pfet_01v8. A straight swap left PD at 0.21 V and the trim legs 44 mV of margin at ss_cold. Mirror units of 12 um (L = 1 um) lower V_SG to 1.30 V there, PD sits at 0.32 V and the legs keep 152 mV. Mirror units of L = 0.5 um raised the replica current by channel-length modulation (M1 4.18 mA at ff_cold, code 0), so L stays 1 um.
+
+The generator now copies 125 uA (MQC, five times MPC) into MC1 over R_CM, because at four times the VCAS filter's time constant reached 7.9 ns against the 8 ns row. VCAS sits at 1.21 V (ff_cold) to 1.36 V (ss_hot), and the smallest margin is 135 mV (MQC at ss_hot). A W = 4, nf = 2 nfet in the first generator failed the kit's parameter check, as the trim leg had before, so MBC is two W = 2 devices. The lower VCAS holds M1 at 0.28 to 0.41 V of V_DS instead of about 0.7 V, which costs about 0.35 dB of core gain at equal current, and the trim now picks BIAS 3 at tt and 5 at ss.
+
+While drawing, the replica bar's contact rows first sat 0.1 um in from the generator's 0.08 um head contacts (mcon.2), metal lines ended within 0.02 um of their vias (met2.5, via.5a), and LVS kept MR2's dummies as a device until their gate, source and drain were all tied to VRD. The tap strap under M1's source bus crosses the gate straps' metal1, which has a window there and bridges it on metal2 to metal4.
+
+## MOS capacitance under the decap
+
+In the supply filter, VDDF/VDDA at 2.44 GHz was -10.6 dB and VDDF reached D with 8.9 dB of gain through the tank, so the filter was the element to improve. Raising R_f from 60 to 52 segments gave about 1.2 dB. 100 pF of ideal capacitance on VDDF gave 7.8 dB. 63 nfet_01v8 capacitor units (L = 2 um) under the whole MIM gave 39.7 to 42.2 dB at the pin with the old single ground, but Magic extracts each of their 630 fingers as a device, which doubled the transient's run time (594 s against 296 s at tt). The filter keeps 36 units (115 pF) under the MIM's lower half. Magic forbids via2 within 0.1 um of capm, so the units' VSS reaches the metal3 plane only between the MIM's top plates. Note that the public sky130A.lydrc deck forbids devices under a MIM (capm.10), while the deck that signoff runs does not, so the array would be flagged on a flow that uses the public deck. Each unit's channel and gate add an equivalent series resistance that no run holds. An exploration deck with 70 to 100 ohm a finger lowered rejection at the pin by 0.22 to 0.58 dB, with the old single ground.
 
 ## A shared ground made supply ripple and stability hang on the board
 
@@ -157,11 +172,98 @@ A separate Ls return alone also failed: with the tank on VSS, the drain current 
 
 RSRC, RD and RLOADW held the diffusion licons on top of the MOS models' rdsw. Read with showmod at tt, rdsw is 66.0 ohm um for M1's and M2's bin (source and drain together, wr = 1) and 547.9 ohm um for the load switch's pfet bin. A drawn nfet licon row is 66 ohm um and a pfet row 209 ohm um. The nfet model thus holds one of a finger's two rows, and the pfet model both. RSRC and RD now keep half of their licons (0.46 and 0.66 ohm at tt, against 0.78 and 1.10), and RLOADW keeps none (0.77 ohm, against 8.9). Every estimate is written as its parts, each scaled by the kit's own corner parameter and given the kit's temperature coefficient, so it follows the res corner and the temperature in every bench.
 
-With 8 ohm less in the bank's path, the load step at ff_cold rose to 9.75 dB, 0.25 dB under the limit (rf bench, extracted). The bank segments went from 2.4 to 2.8 um, which gives 6.75 dB at ss_cold to 9.46 dB at ff_cold, 0.75 and 0.54 dB inside the limits.
+## The load step could not keep 0.5 dB of margin at both ends
+
+The aim was at least 0.5 dB between the load step and each limit (6 and 10 dB) at every corner, extracted. Three attempts were recorded, each from `signoff sim signoff/arophase.toml rf --corner NAME` at the four corners:
+
+| Attempt | Bank segments | Lowest step (dB) | Highest step (dB) | Spread (dB) |
+|---|---|---|---|---|
+| Estimates without the licons, old bias | 2.4 um | 7.09 (ss_cold) | 9.75 (ff_cold) | 2.66 |
+| Longer segments, old bias | 2.8 um | 6.75 (ss_cold) | 9.46 (ff_cold) | 2.71 |
+| Same, new cascode bias | 2.8 um | 6.28 (ss_cold) | 9.27 (ff_cold) | 2.99 |
+| Shorter segments, new cascode bias | 2.5 um | 6.43 (ss_hot) | 9.57 (ff_cold) | 3.15 |
+
+2.5 um was kept, with 0.43 dB of margin at each end. The spread widened for two reasons. With the switch's licons gone from RLOADW, nearly all of the bank's resistance is res_high_po, which moves with the res corner while the tank's loss does not. The new cascode bias (D7) holds M1 at a lower V_DS and draws slightly less current at a given code, so the slow corners trim to BIAS 5 instead of 3, and there the step reads about 0.4 dB lower. Raising VCAS by 70 mV in an exploration deck moved the sum of steps 1 and 2 by under 0.01 dB at ss_cold and ff_cold, so the cascode's output resistance is not the cause. A length change only shifts the whole span, so the 0.5 dB margins need a bank whose resistance tracks the tank's loss, which is left open.
 
 ## The model could not trim at ss_hot
 
 The model bench trimmed the model at the corner's own supply and temperature. With the new grounds, max mode at ss_hot reaches only 16.22 dB at 2.45 GHz at BIAS 7 at 105 C and 1.62 V (transistors), under the 16.3 dB target, so the model's trim failed and the bench stopped. Re-tuning Lg and L_load moved that figure by under 0.05 dB, because the band at ss_hot peaks at only 16.4 dB. The target is met at 27 C and 1.8 V, where production trims, so the model bench now does the same: it fits a model from block runs at 27 C and 1.8 V at the corner's process, trims that model on its tester table, and fits the corner's model with its banks at that BIAS. At ss_hot the model then picks BIAS 3, CAP 4, 5, 5, as the transistors do, and agrees within 0.085 dB.
+
+## Ground sweep record
+
+`make ground-sweep GROUND_NH=0,0.2,0.5,1` ran the rf bench at every corner with the inductance from one ground pin to the board at 0, 0.2, 0.5 and 1 nH, the other two pins at their 0.1 nH (extracted, the sign-off netlist of commit ad571f9). 0.1 nH on every pin is the sign-off run itself. Each point is trimmed again on its own board, as a part would be. "K, all codes" is the rf bench's k_min over every mode at its trimmed code and at codes 0 and 7, at the trimmed BIAS and at BIAS 0 and 7. A failed run is a part that no longer reaches the trim target, which the bench refuses.
+
+#### Inductance from VSS to the board
+
+| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold | 0 | 2 | 5.11 | 4.16 | 0.955 | -9.06 | 17.18 | yes |
+| ff_cold | 0.2 | 2 | 5.42 | 4.44 | 0.955 | -9.05 | 17.23 | yes |
+| ff_cold | 0.5 | 2 | 3.61 | 3.42 | 0.955 | -9.01 | 17.32 | yes |
+| ff_cold | 1 | 2 | 2.52 | 2.33 | 0.955 | -8.77 | 17.50 | yes |
+| ss_cold | 0 | 5 | 8.13 | 7.65 | 0.960 | -9.33 | 16.34 | yes |
+| ss_cold | 0.2 | 5 | 8.63 | 8.21 | 0.960 | -8.78 | 16.24 | yes |
+| ss_cold | 0.5 | 6 | 5.00 | 5.00 | 0.960 | -7.81 | 16.14 | yes |
+| ss_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_nh.ss_cold/spec/rf/ss_cold_ground_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 15.94 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| ss_hot | 0 | 5 | 10.23 | 9.66 | 0.961 | -9.65 | 14.84 | yes |
+| ss_hot | 0.2 | 5 | 11.22 | 10.69 | 0.961 | -9.07 | 14.73 | yes |
+| ss_hot | 0.5 | 6 | 5.97 | 5.88 | 0.961 | -8.09 | 14.61 | yes |
+| ss_hot | 1 | | | | | | | failed: bench failed: build/ground/ground_nh.ss_hot/spec/rf/ss_hot_ground_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 15.94 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| tt | 0 | 3 | 6.61 | 5.78 | 0.959 | -12.19 | 16.43 | yes |
+| tt | 0.2 | 3 | 6.98 | 6.18 | 0.959 | -11.36 | 16.40 | yes |
+| tt | 0.5 | 3 | 4.74 | 4.55 | 0.959 | -10.02 | 16.29 | yes |
+| tt | 1 | 3 | 3.04 | 2.92 | 0.959 | -7.61 | 15.80 | yes |
+
+Largest inductance on VSS with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 0.5 nH.
+
+#### Inductance from VSSC to the board
+
+| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold | 0 | 1 | 3.67 | 2.89 | 0.955 | -9.25 | 17.80 | yes |
+| ff_cold | 0.2 | 4 | 6.68 | 5.69 | 0.955 | -7.88 | 16.74 | yes |
+| ff_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.94 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| ff_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.34 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| ss_cold | 0 | 3 | 5.24 | 4.77 | 0.960 | -8.74 | 16.50 | yes |
+| ss_cold | 0.2 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_0.2/table_max.csv: the part fails the trim: max mode reaches 15.84 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| ss_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.68 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| ss_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.74 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| ss_hot | 0 | 3 | 6.56 | 5.89 | 0.961 | -8.68 | 14.93 | yes |
+| ss_hot | 0.2 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_0.2/table_max.csv: the part fails the trim: max mode reaches 15.84 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| ss_hot | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.68 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| ss_hot | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.74 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| tt | 0 | 1 | 4.83 | 3.86 | 0.959 | -12.47 | 16.22 | yes |
+| tt | 0.2 | 6 | 8.96 | 8.60 | 0.959 | -10.39 | 16.24 | yes |
+| tt | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.04 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| tt | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.81 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+
+Largest inductance on VSSC with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 0 nH.
+
+#### Inductance from VSSO to the board
+
+| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold | 0 | 2 | 5.46 | 4.44 | 0.955 | -8.97 | 17.02 | yes |
+| ff_cold | 0.2 | 2 | 5.09 | 4.17 | 0.955 | -9.12 | 17.36 | yes |
+| ff_cold | 0.5 | 1 | 5.11 | 3.94 | 0.955 | -9.11 | 17.08 | yes |
+| ff_cold | 1 | 1 | 4.85 | 3.77 | 0.955 | -9.23 | 17.32 | yes |
+| ss_cold | 0 | 5 | 8.74 | 8.24 | 0.960 | -9.08 | 16.25 | yes |
+| ss_cold | 0.2 | 5 | 8.18 | 7.74 | 0.960 | -9.04 | 16.32 | yes |
+| ss_cold | 0.5 | 5 | 7.69 | 7.29 | 0.960 | -9.00 | 16.36 | yes |
+| ss_cold | 1 | 4 | 7.51 | 6.93 | 0.960 | -9.06 | 16.17 | yes |
+| ss_hot | 0 | 5 | 11.17 | 10.57 | 0.961 | -9.38 | 14.75 | yes |
+| ss_hot | 0.2 | 5 | 10.49 | 9.95 | 0.961 | -9.35 | 14.82 | yes |
+| ss_hot | 0.5 | 5 | 9.90 | 9.42 | 0.961 | -9.33 | 14.86 | yes |
+| ss_hot | 1 | 4 | 9.66 | 8.93 | 0.961 | -8.95 | 14.72 | yes |
+| tt | 0 | 3 | 7.05 | 6.18 | 0.959 | -11.85 | 16.35 | yes |
+| tt | 0.2 | 2 | 6.93 | 5.81 | 0.959 | -12.04 | 16.08 | yes |
+| tt | 0.5 | 2 | 6.52 | 5.50 | 0.959 | -11.91 | 16.16 | yes |
+| tt | 1 | 2 | 6.19 | 5.25 | 0.959 | -11.80 | 16.19 | yes |
+
+Largest inductance on VSSO with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 1 nH.
+
+
+K stays at least 2.33 wherever the part trims, so no pin's inductance makes the macro unstable in this range. VSS and VSSO hold K and S11 to 0.5 nH and 1 nH at every corner, and at 1 nH on VSS the slow corners no longer reach the trim target. At 0.5 nH on VSS the largest step rises to about 10.1 dB at tt, because the input pad's shunts return on VSS, so the step rows hold to about 0.2 nH there. VSSC's down-bonds are part of the degeneration (0.1 of its 0.3 nH), so more inductance there lowers the gain until the part fails its trim: at the slow corners 0.2 nH is already too much, and a package with another VSSC inductance needs Ls re-sized by the same amount.
 
 ## Crossings of the ranges
 
@@ -352,14 +454,16 @@ Each [[fault]] is a patch to a copy, and `signoff run` reruns the named row at e
 
 | Fault | Configuration | Kind | Row | Clean | With the fault |
 |---|---|---|---|---|---|
-| decap_short_rf (R_f cut to 30 segments in the schematic and the layout) | arophase | circuit | vdda_drop | 25.1 to 34.1 mV | 48.6 to 66.7 mV, 3 of 4 corners over 50 |
-| output_pad_half_series (output pad series leg drawn as two of its four segments) | arophase | circuit, reaches the model | model_step_max | 8.42 to 9.40 dB | 10.55 to 10.81 dB, 4 of 4 corners over 10 |
+| decap_short_rf (R_f cut to 26 of its 52 segments in the schematic and the layout) | arophase | circuit | vdda_drop | 27.8 to 39.2 mV | 55.0 to 76.9 mV, 4 of 4 corners over 50 |
+| output_pad_half_series (output pad series leg drawn as two of its four segments) | arophase | circuit, reaches the model | model_step_max | 8.62 to 9.51 dB | 10.74 to 10.93 dB, 4 of 4 corners over 10 |
 | ctrl_bank2_in_mode3 (bank 2 also enabled in mode 3) | arophase | logic | logic_bench | 0 failures | 448 failures |
 | lna_decap_open_via (missing via4 in the VDDF stacks) | lna_decap | layout | lvs | match | mismatch |
 
 The output pad fault moves the model's mode-3 step, which the fit takes from the output block's run: at tt it goes from 7.90 to 10.63 dB (`signoff sim signoff/arophase.toml model --corner tt` on a patched copy), and the model's trim moves CAP3 from 4 to 1 to recover the phase. The other two steps move by under 0.01 dB.
 
 ## Every row, schematic and extracted
+
+This table predates the split grounds, the corner-following estimates, the new cascode bias and the new supply filter. It was not rerun with them, so its columns describe the earlier macro, and the current extracted figures are in the datasheet.
 
 The extracted columns are from `signoff run signoff/arophase.toml` (lna_core, lna_load, lna_bias and lna_decap extracted with their estimated wiring resistance, the other blocks from their schematics). The schematic columns are from `signoff sim signoff/arophase.toml BENCH --corner NAME --schematic` with the same sizes and the same estimated resistances in spice/arophase.spice, but no layout capacitance, because the drawn blocks carry no wire loads in their schematics. Each column uses the codes that the trim chose on its own netlist. The model, logic and flow rows are in the datasheet, and have no schematic column.
 

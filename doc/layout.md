@@ -8,9 +8,9 @@ Each block has its own configuration, signoff/NAME.toml, with tt and three extre
 |---|---|---|---|---|
 | lna_core | 1641 | 239 | core_gain, at least 11.6 dB from GATE to D | signoff/lna_core.toml |
 | lna_load | 853 | 72 | load_step, 5.4 to 9.3 dB of Z_D | signoff/lna_load.toml |
-| lna_bias | 3947 | 352 | m1_code0 (2.5 to 3.5 mA), m1_code7 (6.0 to 8.3 mA), saturation_margin (at least 50 mV), vg_filter_tau and vcas_filter_tau (at most 8 ns) | signoff/lna_bias.toml |
-| lna_decap | 40190 | 3422 | drop (at most 45 mV) and capacitance (at least 52 pF) | signoff/lna_decap.toml |
-| Total drawn | 46631 | | | |
+| lna_bias | 4818 | 521 | m1_code0 (2.5 to 3.5 mA), m1_code7 (6.0 to 8.3 mA), saturation_margin (at least 50 mV), vg_filter_tau and vcas_filter_tau (at most 8 ns) | signoff/lna_bias.toml |
+| lna_decap | 41760 | 6970 | drop (at most 45 mV) and capacitance (at least 52 pF) | signoff/lna_decap.toml |
+| Total drawn | 49072 | | | |
 
 The areas and capacitances are signoff's lna_NAME.area_um2 and lna_NAME.wiring_fF from `signoff run signoff/NAME.toml`. The plan reserves about 0.06 mm2 more for the on-chip Ls and L_load.
 
@@ -318,11 +318,11 @@ With --schematic (stress on) the rows hold at every corner and crossing too: M1 
 
 ## lna_decap
 
-lna_decap is the supply filter. R_f is 60 parallel res_high_po_5p73 segments (5.73 um wide, 2 um long) from VDDA to VDDF, and the decoupling is 48 cap_mim_m3_1 units of 25 x 25 um from VDDF to VSS. layout/lna_decap.tcl draws it with the kit's Magic generators, and `make layout` writes build/layout/lna_decap/lna_decap.mag and .gds.
+lna_decap is the supply filter. R_f is 52 parallel res_high_po_5p73 segments (5.73 um wide, 2 um long) from VDDA to VDDF, and the decoupling is 48 cap_mim_m3_1 units of 25 x 25 um from VDDF to VSS, with 36 nfet_01v8 capacitor units (W = 200 um in 10 fingers of 20 um, L = 2 um, gate on VDDF, about 115 pF) under the MIM's lower half. In the macro its VSS is the pin VSSO, which the tank and the output network share. layout/lna_decap.tcl draws it with the kit's Magic generators, and `make layout` writes build/layout/lna_decap/lna_decap.mag and .gds.
 
 ### Floorplan
 
-The resistors form two half arrays of 2 rows by 15 segments, 8 um apart, each inside its own substrate guard ring. The MIM array (8 x 6 units) sits above them.
+The resistors form two half arrays of 2 rows by 13 segments, 8 um apart, each inside its own substrate guard ring. The MIM array (8 x 6 units) sits above them, and the MOS capacitor units (9 x 4, with overlapping tap rings) fill the space under its lower half. Their sources, drains and rings rise to the metal3 VSS plane only between the MIM's top plates, because Magic forbids via2 within 0.1 um of capm. Their gates are strapped on metal2 between the rows and fed from a metal2 to metal5 VDDF spine on each side. The upper half is left empty, because Magic extracts every finger as a device and a full fill doubled the transient's run time. Note that the public sky130A.lydrc deck forbids devices under a MIM (capm.10), while the deck that signoff runs does not.
 
 | Net | Layer | Drawn as |
 |---|---|---|
@@ -330,7 +330,7 @@ The resistors form two half arrays of 2 rows by 15 segments, 8 um apart, each in
 | VDDF | met5 | one plane over the resistors and the MIM array. Each outer segment end has a via stack from met1 to met5, and each MIM top plate has a 10 x 10 um via4 patch. The port label is on met5 at the bottom edge, above the VDDA feeder |
 | VSS | met3 | the MIM bottom plates, joined into one plane. Both guard rings are tied to it through a met1 to met3 stack on their outer sides. The port label is on met3 at the lower left corner of the array |
 
-The block measures 223.3 x 180.0 um (40,190 um2, signoff's lna_decap.area_um2). Magic extracts 3.42 pF of wiring capacitance (lna_decap.wiring_fF), almost all of it from the VDDF plane over the VSS plane. That capacitance adds to the decoupling.
+The block measures 232.0 x 180.0 um (41,760 um2, signoff's lna_decap.area_um2). Magic extracts 6.97 pF of wiring capacitance (lna_decap.wiring_fF), most of it from the VDDF plane and straps over the VSS plane. That capacitance adds to the decoupling.
 
 ![lna_decap layout](plots/layout_lna_decap.png)
 
@@ -338,29 +338,17 @@ The block measures 223.3 x 180.0 um (40,190 um2, signoff's lna_decap.area_um2). 
 
 ### Bus resistance
 
-Extraction is capacitance only, so the bus resistance is computed from the drawn geometry. The sheet and via resistances are the high-corner values of sky130A.tech: met2 0.145, met3 and met4 0.056, met5 0.036 ohm/sq, and per cut mcon 23, via1 15, via2 and via3 8, via4 0.891 ohm. Cut counts are read from the GDS. Each half of the array carries 4.5 mA and taps it evenly along the bus from x = 7.7 to 94.6 um (first and last segment centres). Its mean drop is r x (7.7 + 86.9 / 3) = r x 36.7 um for a bus of r ohm per um. The two halves in parallel give r x 18.3 um.
-
-| Path | Arithmetic | Ohm |
-|---|---|---|
-| VDDA feeder | 11 um / 7.6 um x 0.0235 ohm/sq (1 / (1/0.145 + 2/0.056)) | 0.034 |
-| VDDA strip | 0.0235 / 7.6 = 0.00309 ohm/um, x 18.3 um | 0.057 |
-| VDDA vias | 96 mcon on each of 60 pads (0.004), 7488 via1 and 8246 each of via2 and via3 (0.004) | 0.008 |
-| VDDA total | | 0.099, placed as 0.10 |
-| VDDF plane | met5 counted only over the 14 um height of the resistor rows: 0.036 / 14 = 0.00257 ohm/um, x 18.3 um | 0.047 |
-| VDDF stacks | per pad 96 mcon, 85 via1, 52 via2, 52 via3 and 3 via4 give 1.02 ohm, / 60 pads | 0.017 |
-| VDDF total | | 0.064, placed as 0.065 |
-
-Together that is 0.165 ohm, under the 0.5 ohm that the plan allows. The values count the current as it spreads along the bus. If the whole 9 mA flowed from the port label to the farthest segment, the strips alone would be 0.29 ohm (VDDA) and 0.24 ohm (VDDF). The resistors RBUSA (0.10 ohm, in series with VDDA) and RBUSF (0.065 ohm, in series with VDDF) are placed beside the block in benches/lna_decap.sp, benches/decap.sp and spice/arophase.spice.
+Extraction is capacitance only, so the bus resistance is computed from the drawn geometry, with cut counts read from the GDS, and placed as RBUSA and RBUSF beside the block in benches/lna_decap.sp, benches/decap.sp and spice/arophase.spice. At tt RBUSA is 0.073 ohm (metal 0.0696, mcon 0.0019, via1 0.0007, via2 and via3 0.0009) and RBUSF 0.040 ohm (metal5 plane 0.0320, mcon 0.0019, via1 0.0010, via2 and via3 0.0025, via4 0.0024). Each part is scaled by the kit's own corner parameter for its layer and carries the metal's tc1, which gives 0.111 and 0.068 ohm at ss_hot and 0.046 and 0.022 ohm at ff_cold. The arithmetic is in benches/decap.sp.
 
 ### Results
 
-`signoff run signoff/lna_decap.toml` ends with SIGNOFF PASS in about 26 s. It finds no DRC error in the kit's KLayout deck or in Magic's drc(full) rules, and LVS matches all 108 devices (60 segments and 48 MIM units of the schematic's instance arrays) and the 3 ports. Its rows are the plan's budgets for this block alone: a drop of at most 45 mV and a capacitance of at least 52 pF at every corner. The bench (benches/lna_decap.sp) draws 9 mA from VDDF through RBUSF, feeds VDDA from {vdd} through RBUSA, and reads the capacitance at 10 MHz from an AC current into the block's VDDF pin.
+`signoff run signoff/lna_decap.toml` ends with SIGNOFF PASS. It finds no DRC error in the kit's KLayout deck or in Magic's drc(full) rules, and LVS matches the schematic's devices (52 segments, 48 MIM units and 36 MOS units) and the 3 ports. Its rows are the plan's budgets for this block alone: a drop of at most 45 mV and a capacitance of at least 52 pF at every corner. The bench (benches/lna_decap.sp) draws 9 mA from VDDF through RBUSF, feeds VDDA from {vdd} through RBUSA, returns the block's VSS through 0.1 nH, and reads the capacitance at 10 MHz from an AC current into the block's VDDF pin.
 
 | Corner | Drop (mV) | Capacitance (pF) | Tag |
 |---|---|---|---|
-| tt (1.8 V, 27 C) | 29.39 | 64.18 | extracted |
-| ss_hot (1.62 V, 105 C, high R and C) | 34.10 | 71.69 | extracted |
-| ss_cold (1.62 V, -40 C, high R and C) | 32.46 | 71.69 | extracted |
-| ff_cold (1.98 V, -40 C, low R and C) | 25.05 | 57.08 | extracted |
+| tt (1.8 V, 27 C) | 33.22 | 183.0 | extracted |
+| ss_hot (1.62 V, 105 C, high R and C) | 39.24 | 189.1 | extracted |
+| ss_cold (1.62 V, -40 C, high R and C) | 36.71 | 190.3 | extracted |
+| ff_cold (1.98 V, -40 C, low R and C) | 27.80 | 177.0 | extracted |
 
-The same run plants tests/faults/lna_decap_open_via.patch, which leaves the via4 cuts out of the VDDF stacks. LVS catches it, because every segment's VDDF end is then open.
+The same run plants tests/faults/lna_decap_open_via.patch, which leaves the via4 cuts out of the VDDF stacks of R_f. LVS catches it, because every segment's VDDF end is then open, while VDDF keeps the MIM and the MOS capacitance.
