@@ -98,7 +98,7 @@ VCAS is now set against VSS at 1.24 to 1.33 V, where it followed VDDF (about 1.7
 
 ## lna_load
 
-lna_load holds the tank capacitor and the switched load bank on the cascode drain D. The tank capacitor CT is one cap_mim_m3_1 of 12 x 12 um from D to VSS. The bank is three res_high_po_5p73 segments (L = 2.4 um, about 70 ohm together) from D to NL, returned to VDDF by the pfet switch SL (W = 100 um, L = 0.15 um, 20 fingers of 5 um). SL's gate GL is fed from LOAD_ONB through RGL, a res_high_po_0p35 of L = 9.6 um (10 kohm). layout/lna_load.tcl draws the block with the kit's Magic generators, and `make layout` writes build/layout/lna_load/lna_load.mag, its four generated cells and lna_load.gds.
+lna_load holds the tank capacitor and the switched load bank on the cascode drain D. The tank capacitor CT is one cap_mim_m3_1 of 12 x 12 um from D to VSS. The bank is three res_high_po_5p73 segments (L = 2.5 um, about 72 ohm together) from D to NL, returned to VDDF by the pfet switch SL (W = 100 um, L = 0.15 um, 20 fingers of 5 um). SL's gate GL is fed from LOAD_ONB through RGL, a res_high_po_0p35 of L = 9.6 um (10 kohm). layout/lna_load.tcl draws the block with the kit's Magic generators, and `make layout` writes build/layout/lna_load/lna_load.mag, its four generated cells and lna_load.gds.
 
 ### Floorplan
 
@@ -145,18 +145,18 @@ In the off state NL hangs on D through the bank, so nearly all of its capacitanc
 
 ### Wiring resistance
 
-Extraction is capacitance only, so the resistance of the bank's path is computed from the drawn geometry. benches/lna_load.sp places it as one resistor, rwire, in series with each copy's VDDF pin. D, the bank, NL and the switch form one series loop, so the resistance can sit anywhere in that loop. signoff/lna_load.toml sets rwire per corner from the tt, high and low values of sky130A.tech. Cut counts are read from the built GDS.
+Extraction is capacitance only, so the resistance of the bank's path is computed from the drawn geometry. D, the bank, NL and the switch form one series loop, so the resistance can sit anywhere in that loop, and benches/lna_load.sp and spice/arophase.spice place it at the VDDF pin. Cut counts are read from the built GDS. The switch's diffusion licons (585 ohm a cut, 14 on a 5 um finger, 209 ohm um a row) are left out, because the pfet model's rdsw (547.9 ohm um at tt for the switch's bin, source and drain together) already holds both rows.
 
 | Part | tt arithmetic | tt (ohm) |
 |---|---|---|
-| Drain strips, 10 strips of 14 licon (585 ohm on p+), 14 mcon, 6 via1, weight 0.1 each | 0.1 x (585 / 14 + 9.3 / 14 + 0.4 + 4.5 / 6 + 0.125 x 1.9 / 0.29) | 4.44 |
-| Source strips, 11 strips, weight 9 x 0.01 + 2 x 0.0025 = 0.095 | 0.095 x (585 / 14 + 9.3 / 14 + 0.4 + 4.5 / 6 + 0.125 x 2.2 / 0.29) | 4.23 |
+| Drain strips, 10 strips of 14 mcon and 6 via1, weight 0.1 each | 0.1 x (9.3 / 14 + 0.4 + 4.5 / 6 + 0.125 x 1.9 / 0.29) | 0.263 |
+| Source strips, 11 strips, weight 9 x 0.01 + 2 x 0.0025 = 0.095 | 0.095 x (9.3 / 14 + 0.4 + 4.5 / 6 + 0.125 x 2.2 / 0.29) | 0.259 |
 | VDDF bus, metal2 and metal3, 81 via2 | 3.41 / 81 + 0.017 | 0.06 |
 | NL, 255 via1, 288 mcon, plate to the outer ends | 4.5 / 255 + 9.3 / 288 + 0.022 | 0.07 |
 | D, 255 via1, 176 via2, 176 via3, 288 mcon, metal4 bar | | 0.12 |
-| **Total** (high 13.4, low 5.2) | | **8.9** |
+| **Total**: mcons 0.193, vias 0.263, metal 0.314 | | **0.77** |
 
-As in lna_core, the diffusion licons are counted on top of the model's rdsw, as Magic's resistance extraction would count them. They are 8.15 ohm of the 8.9 ohm, so without them the path has 0.78 ohm. With the first sizes, the 13.4 ohm at ss_hot lowered the schematic's step from 6.14 to 5.72 dB.
+Each part follows the corner through the kit's sw_rcl1, sw_rcvia and metal1 sheet parameters, with tc1 1.5e-3 for the cuts and 3.18e-3 for the metal. The path held 8.9 ohm while the licons were counted on top of the model's rdsw (design notes).
 
 ### Impedance bench
 
@@ -166,7 +166,7 @@ The row load_step asks for 5.4 to 9.3 dB at every corner. The plan wants the ban
 
 ### Results
 
-`signoff run signoff/lna_load.toml` ends with SIGNOFF PASS in about 6 s of wall time. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, LVS matches the 6 devices (25 extracted: 20 fingers, 3 segments, RGL and CT) and the 4 ports, and the extraction is C only. With the final sizes (12 x 12 um tank, 2.4 um segments) the extracted step is 7.49 dB at tt, 6.11 dB at ss_hot, 6.30 dB at ss_cold and 8.59 dB at ff_cold, inside the row's 5.4 to 9.3 dB. The bench's tank has no core on D and now resonates at about 2.7 GHz at tt, so this row checks the bank's ratio and not the macro's step, which the rf bench of the macro holds (see the design notes).
+`signoff run signoff/lna_load.toml` ends with SIGNOFF PASS in about 6 s of wall time. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, LVS matches the 6 devices (25 extracted: 20 fingers, 3 segments, RGL and CT) and the 4 ports, and the extraction is C only. With the final sizes (12 x 12 um tank, 2.5 um segments) the extracted step is 7.78 dB at tt, 6.45 dB at ss_hot, 6.67 dB at ss_cold and 8.80 dB at ff_cold (`signoff sim signoff/lna_load.toml impedance`), inside the row's 5.4 to 9.3 dB. The bench's tank has no core on D and now resonates at about 2.7 GHz at tt, so this row checks the bank's ratio and not the macro's step, which the rf bench of the macro holds (see the design notes).
 
 ## lna_bias
 
