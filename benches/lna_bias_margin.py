@@ -5,6 +5,10 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from lna_bias_ratio import subckt_lines  # noqa: E402
+
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 
 # Instances of the two blocks in benches/lna_bias.sp
@@ -37,20 +41,9 @@ class MarginError(Exception):
 
 def subckt_devices(text, name):
     """MOS lines of one subcircuit as (name, drain, gate, source, model), nets in lower case."""
-    lines, inside = [], False
-    for raw in text.splitlines():
-        line = raw.strip()
-        words = line.lower().split()
-        if words[:2] == [".subckt", name]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif inside and line and not line.startswith("*"):
-            lines.append(line)
-    if not inside:
-        raise MarginError(f"no subcircuit {name} in the netlist")
+    lines = subckt_lines(text, name)
+    if not lines:
+        raise MarginError(f"no subcircuit {name} with devices in the netlist")
 
     devices = []
     for line in lines:

@@ -8,10 +8,10 @@ from pathlib import Path
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def subckt_lines(netlist, name):
-    """The device lines of one subcircuit, continuations joined."""
+def subckt_lines(text, name):
+    """The device lines of one subcircuit in a netlist's text, continuations joined."""
     lines, inside = [], False
-    for raw in netlist.read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.strip()
         words = line.lower().split()
         if words[:2] == [".subckt", name]:
@@ -29,7 +29,7 @@ def replica_fingers(netlist):
     """MR's devices, found by their nets (gate VGR, channel from VRD to VSS),
     since the extracted netlist numbers its devices afresh."""
     names = []
-    for line in subckt_lines(netlist, "lna_bias"):
+    for line in subckt_lines(netlist.read_text(), "lna_bias"):
         words = line.lower().split()
         if len(words) < 6 or words[5] != "sky130_fd_pr__nfet_01v8":
             continue
