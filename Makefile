@@ -14,10 +14,9 @@ include mk/ctrl.mk
 include mk/layout.mk
 include mk/model.mk
 
-# run the rf and tran benches at the typical corner
-sim: netlists
-	$(SIGNOFF) sim $(CONFIG) rf --corner tt
-	$(SIGNOFF) sim $(CONFIG) tran --corner tt
+# run the rf, tran and board benches at the typical corner, side by side
+sim: netlists layout
+	$(SIGNOFF) sim $(CONFIG) rf tran board --corner tt --samples 0
 
 # unit tests of the trim, the measurements, the records and the logic
 test:
@@ -99,7 +98,7 @@ crossings: netlists layout
 
 # K and S11 of the rf bench against the inductance from each ground pin to the
 # board in turn (VSS, VSSC, VSSO), the others at the board's 0.1 nH, every corner
-GROUND_NH ?= 0,0.1,0.2,0.5,1
+GROUND_NH ?= 0,0.05,0.1,0.15,0.2,0.5,1
 GROUND_PARAMETERS ?= ground_nh ground_core_nh ground_out_nh
 GROUND_CORNERS ?= tt ss_hot ss_cold ff_cold
 GROUND_JOBS ?= 5

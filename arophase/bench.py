@@ -131,6 +131,34 @@ def print_ground(deck_path):
         figure(parameter, inductance_nh(lines, inductor, f"{pin}_DIE"))
 
 
+@dataclass(frozen=True)
+class Board:
+    """The board around the macro: the gate inductor, its Q, and each ground pin's down-bonds."""
+    name: str = "nominal"
+    lg_h: float = LG_H
+    lg_q: float = LG_Q
+    ground_nh: tuple = ()
+
+    def alter_lines(self):
+        """Control lines that move a deck built by deck() onto this board."""
+        if not (self.lg_h > 0 and self.lg_q > 0):
+            raise BenchError(f"board {self.name}: Lg and its Q must be positive")
+        lines = [f"alter LG = {self.lg_h:g}", f"alter RLG = {lg_loss_ohm(self.lg_h, self.lg_q):.6g}"]
+        inductors = {pin: inductor for pin, inductor, _ in GROUND_PINS}
+        levels = {pin: ground_nh(pin) for pin in inductors}
+        for pin, value in self.ground_nh:
+            if pin not in inductors or not value >= 0:
+                raise BenchError(f"board {self.name}: no ground pin {pin} or a negative inductance")
+            levels[pin] = value
+        lines += [f"alter {inductors[pin]} = {max(value, 1e-6) * 1e-9:g}" for pin, value in levels.items()]
+        return lines
+
+
+def lg_loss_ohm(lg_h, lg_q):
+    """Series loss of the gate inductor at 2.44 GHz."""
+    return 2 * np.pi * F0_HZ * lg_h / lg_q
+
+
 def pin_names():
     return [f"{bus}[{bit}]" for bus, width in BUSES for bit in reversed(range(width))]
 
@@ -203,7 +231,7 @@ def deck(title, corner, ports, pins=None, supply_ac=False):
         f"CPGATE GATE 0 {PAD_F:g}",
         f"CPRFOUT RFOUT 0 {PAD_F:g}",
         f"LG LGA LG1 {LG_H:g}",
-        f"RLG LG1 GATE {2 * 3.141592653589793 * F0_HZ * LG_H / LG_Q:.4g}",
+        f"RLG LG1 GATE {lg_loss_ohm(LG_H, LG_Q):.4g}",
         "",
         "XDUT RFIN LGA GATE SRC RFOUT VDDA VSS_DIE VSSC_DIE VSSO_DIE IREF " + " ".join(pin_names()) + " arophase",
         "",
@@ -313,6 +341,24 @@ def _table_rows(path, mode, bias, cap):
     return rows
 
 
+TABLE_SWEEP = "lin 3 2.4g 2.5g"
+
+
+def max_mode_table_lines(prefix="table"):
+    """Max mode at every BIAS over the tester's three frequencies, bank codes at 0."""
+    lines = []
+    for bias in trim.CODES:
+        lines += sp_point({"MODE": 0, "BIAS": bias}, TABLE_VDD, f"{prefix}_m0_b{bias}.txt", TABLE_SWEEP)
+    return lines
+
+
+def max_mode_rows(folder, prefix="table"):
+    rows = []
+    for bias in trim.CODES:
+        rows += _table_rows(Path(folder) / f"{prefix}_m0_b{bias}.txt", 0, bias, None)
+    return rows
+
+
 def measure_trim(corner):
     """Write the tester table at 27 C and 1.8 V for this corner's draw, then trim it.
 
@@ -321,15 +367,11 @@ def measure_trim(corner):
     """
     folder = corner.folder
     clear(folder, "table_*.txt")
-    sweep = "lin 3 2.4g 2.5g"
+    sweep = TABLE_SWEEP
 
-    lines = []
-    for bias in range(8):
-        lines += sp_point({"MODE": 0, "BIAS": bias}, TABLE_VDD, f"table_m0_b{bias}.txt", sweep)
+    lines = max_mode_table_lines()
     run(corner, "table_max", deck("trim table, max mode", corner, "sp") + control(lines, TABLE_TEMP, TABLE_VDD))
-    rows = []
-    for bias in range(8):
-        rows += _table_rows(folder / f"table_m0_b{bias}.txt", 0, bias, None)
+    rows = max_mode_rows(folder)
     trim.write_table(folder / "table_max.csv", rows)
     bias = trim.choose_bias(trim.read_table(folder / "table_max.csv", attenuated=False))
     print(f"trim: BIAS {bias} from max mode", flush=True)

@@ -450,12 +450,8 @@ def _check_modes(gains):
         raise MeasureError("a mode has zero gain")
 
 
-def mode_switching(centre_s, gain, starts_s, modes, dwell_s, f0_hz, step_db=8.0, tail_s=10e-9):
-    """Settling, per-mode gain, step error and phase spread of a mode sequence.
-
-    starts_s holds the start of every dwell. The first dwell has no edge,
-    and the gain of a mode is the reference of its first dwell.
-    """
+def dwell_gains(centre_s, gain, starts_s, modes, dwell_s, f0_hz, tail_s=10e-9):
+    """Gain of each mode from its first dwell, and the settling of every edge after the first dwell."""
     if len(starts_s) != len(modes) or not len(modes):
         raise MeasureError("need one start time for every dwell")
     if any(mode not in range(4) for mode in modes):
@@ -470,6 +466,16 @@ def mode_switching(centre_s, gain, starts_s, modes, dwell_s, f0_hz, step_db=8.0,
     edges = [settle_edge(centre_s, gain, start_s, dwell_s, f0_hz, tail_s) for start_s in starts_s[1:]]
     if not edges:
         raise MeasureError("need at least two dwells to see an edge")
+    return gains, edges
+
+
+def mode_switching(centre_s, gain, starts_s, modes, dwell_s, f0_hz, step_db=8.0, tail_s=10e-9):
+    """Settling, per-mode gain, step error and phase spread of a mode sequence.
+
+    starts_s holds the start of every dwell. The first dwell has no edge,
+    and the gain of a mode is the reference of its first dwell.
+    """
+    gains, edges = dwell_gains(centre_s, gain, starts_s, modes, dwell_s, f0_hz, tail_s)
     return ModeSwitching(
         edges=edges,
         settle_max_ns=max(edge.settle_ns for edge in edges),

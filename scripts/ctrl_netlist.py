@@ -14,11 +14,19 @@ RTL = "rtl/lna_ctrl.sv"
 TOP = "lna_ctrl"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-OUTPUT_BUFFER = "sky130_fd_sc_hd__buf_16"
+OUTPUT_BUFFER = "sky130_fd_sc_hd__buf_6"
 TIE_CELL = "sky130_fd_sc_hd__conb_1"
 
-# Map to drive strength 2 and up, because every gate drives a buf_16 input (14 fF)
-# and the weaker pull-ups cost about 0.2 ns of the 2 ns settling budget.
+# Upsize the buffers of the pad enables, because they drive their switch gates
+# directly (about 0.3 pF with the route). Every other output reaches its switch
+# gate through an 8.8 kohm feed, which sets the switch's edge. A buf_4 leaves the
+# pin outside 10 percent of VDD for 2.9 ns behind a feed into 1 pF, and a buf_6
+# settles it within 2 ns.
+DIRECT_GATE_BUFFER = "sky130_fd_sc_hd__buf_16"
+DIRECT_GATE_OUTPUTS = ("IN_PAD", "OUT_PAD")
+
+# Map to drive strength 2 and up, because the weaker pull-ups cost about 0.2 ns
+# of the 2 ns settling budget.
 DONT_USE = [
     "sky130_fd_sc_hd__lpflow_*",
     "sky130_fd_sc_hd__probe*",
@@ -116,13 +124,16 @@ def spice_lines(cells, pins):
         "* The cells are the PDK's sky130_fd_sc_hd subcircuits, so you must include",
         "* sky130_fd_sc_hd.spice and the device models ahead of this file.",
         f"* Every output is driven by its own {OUTPUT_BUFFER}, as the standard flow's",
-        "* output buffering would place. Each output drives an RF switch gate of up to",
-        "* 1 pF and must settle within 2 ns, which a buf_4 cannot do on the rising edge.",
+        "* output buffering would place, and each output must settle within 2 ns.",
+        f"* {' and '.join(DIRECT_GATE_OUTPUTS)} drive their switch gates directly, so their",
+        f"* buffers are {DIRECT_GATE_BUFFER}. The other outputs feed their gates through 10 kohm.",
         "",
         f".subckt {TOP} " + " ".join(PORTS),
     ]
     counts = collections.Counter()
     for kind, connections in cells:
+        if kind == OUTPUT_BUFFER and connections.get("X") in DIRECT_GATE_OUTPUTS:
+            kind = DIRECT_GATE_BUFFER
         if kind not in pins:
             sys.exit(f"{kind} is not in the PDK cell netlist")
         instance = f"x{kind}_{counts[kind]}"

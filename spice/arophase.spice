@@ -93,11 +93,12 @@ RDM D1 D {0.064*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
 *     0.0285 x 40 / 20 = 0.057 ohm
 *   Ls to the VSSC pad, metal5 60 x 20 um: 0.2 x 0.06 x (1.729 + 0.5 + 0.079) = 0.0277 nH,
 *     0.0285 x 60 / 20 = 0.086 ohm
-* Ls is 0.15 nH, so with the pin's 0.1 nH of down-bonds on the board the
-* degeneration stays near 0.3 nH.
+* Ls is 0.10 nH, so with the pin's 0.1 nH of down-bonds on the board the
+* degeneration is near 0.24 nH. A smaller Ls raises the gain that the top
+* BIAS codes reach, which a slow part needs when VSSC's down-bonds run high.
 LSRCW SRC LSA 0.0155n
 RSRCW LSA LSB {0.057*sw_sky130_fd_pr__res_generic_m5_rs/0.0275} tc1=3.5e-3
-XLS LSB LSC lumped_l l=0.15n q=8
+XLS LSB LSC lumped_l l=0.10n q=8
 LLSRET LSC LSD 0.0277n
 RLSRET LSD VSSC {0.086*sw_sky130_fd_pr__res_generic_m5_rs/0.0275} tc1=3.5e-3
 XLLOAD VDDF D lumped_l l=4n q=8

@@ -26,6 +26,9 @@ OUTPUTS = [("IN_BYP", 1), ("IN_PAD", 1), ("MAX_CAP", 1), ("EN1", 3), ("EN2", 3),
 
 VDD = 1.8
 LOAD = 1e-12
+ROUTE = 45e-15
+FEED_OHMS = 8e3
+DIRECT_OUTPUTS = ("IN_PAD", "OUT_PAD")
 SOURCE_OHMS = 200
 EDGE = 0.5e-9
 STEP = 4e-9
@@ -202,7 +205,16 @@ def write_deck(folder, root):
                   f"R{node(pin)} {node(pin)}_src {node(pin)} {SOURCE_OHMS}"]
 
     # load outputs
-    lines += [f"C{node(pin)} {node(pin)} 0 {LOAD}" for pin in outputs]
+    # Each output carries a 1 pF switch gate. The pad enables drive theirs
+    # directly, and every other output through the gate feed of the switch
+    # (8 kohm, under the drawn 8.8 kohm), beyond its route.
+    for pin in outputs:
+        if pin in DIRECT_OUTPUTS:
+            lines.append(f"C{node(pin)} {node(pin)} 0 {LOAD}")
+        else:
+            lines += [f"CR{node(pin)} {node(pin)} 0 {ROUTE}",
+                      f"RF{node(pin)} {node(pin)} {node(pin)}_gate {FEED_OHMS}",
+                      f"C{node(pin)} {node(pin)}_gate 0 {LOAD}"]
 
     lines += [
         "",

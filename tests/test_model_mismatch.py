@@ -17,11 +17,14 @@ from mismatch_spread import SpreadError  # noqa: E402
 
 
 def table(offset_db, bank_deg, bias=2):
-    """A tester table whose max mode sits offset_db up and whose banks turn bank_deg against it."""
+    """A tester table whose max mode sits offset_db up and whose banks turn bank_deg against it.
+
+    Max mode reaches the trim's target first at BIAS 2, where the banks are measured.
+    """
     rows = []
     for b in trim.CODES:
         for f in trim.FREQS_GHZ:
-            rows.append((0, b, None, f, 15.6 + 0.4 * b + offset_db, -100.0 + b))
+            rows.append((0, b, None, f, trim.BIAS_TARGET_DB - 0.7 + 0.4 * b + offset_db, -100.0 + b))
     for mode in trim.BANK_MODES:
         for cap in trim.CODES:
             for f in trim.FREQS_GHZ:
@@ -69,7 +72,9 @@ def test_written_spread_reads_back(tmp_path):
     # a garbled number, a lost row and a missing file fail
     text = path.read_text().splitlines()
     garbled = tmp_path / "garbled.csv"
-    garbled.write_text("\n".join(text[:5] + [text[5].replace(",0.", ",x0.", 1)] + text[6:]) + "\n")
+    fields = text[5].split(",")
+    fields[2] = "x" + fields[2]
+    garbled.write_text("\n".join(text[:5] + [",".join(fields)] + text[6:]) + "\n")
     with pytest.raises(SpreadError, match="not a number"):
         mismatch_spread.read(garbled)
     short = tmp_path / "short.csv"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from arophase.trim import TrimError, choose_bias, read_table, spread_deg, trim, write_table
+from arophase.trim import BIAS_TARGET_DB, TrimError, choose_bias, read_table, spread_deg, trim, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -99,7 +99,8 @@ def test_bias_rule_uses_2p45_ghz_only():
 
 
 def test_part_short_of_the_target_fails():
-    with pytest.raises(TrimError, match="fails the trim.*at bias 7, short of the 16.3 dB target"):
+    # the top code is 0.1 dB short, well inside the 0.5 dB of reach that a part is given
+    with pytest.raises(TrimError, match=f"fails the trim.*at bias 7, short of the {BIAS_TARGET_DB:.1f} dB target"):
         read_table(CASES / "trim_bias_never.csv")
     result = subprocess.run([sys.executable, "-m", "arophase.trim", str(CASES / "trim_bias_never.csv")],
                             cwd=ROOT, capture_output=True, text=True)

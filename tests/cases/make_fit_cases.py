@@ -13,7 +13,7 @@ import skrf
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from arophase import fit  # noqa: E402
+from arophase import fit, trim  # noqa: E402
 
 FREQS_HZ = np.array([2.40e9, 2.42e9, 2.44e9, 2.45e9, 2.46e9, 2.48e9, 2.50e9])
 PAD_DB = -8.0
@@ -74,7 +74,7 @@ def expected_bias():
     """First BIAS whose max-mode S21 at 2.45 GHz reaches the trim's target."""
     for bias in fit.CODES:
         level = 20 * np.log10(abs(fit.model_s21(amp_gain(bias), *AMP_LOAD_OFF, 2.45e9)))
-        if level >= 16.3:
+        if level >= trim.BIAS_TARGET_DB:
             return bias
     raise ValueError("no BIAS reaches the target")
 
