@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L7 from the layout and extraction of the four drawn blocks, M1 to M5 and C1 to C3 from the model, the control logic and its flow, and D1 to D8 from the review of the drawn macro (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
+Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L7 from the layout and extraction of the four drawn blocks, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, and D9 and D10 from the review of the repaired macro (D5, D6 and D10 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,11 @@ Each case below was found by reading the plan, the specification, or the built m
      - Low
      - The strip is strapped in metal1 with contacts along it (about 3.5 ohm), and CBYP (0.37 pF of MIM) bypasses VCAS to VSS inside lna_core. The bank plates wait for the drawing of lna_input.
      - drc and lvs of lna_core, and core_gain at every corner.
+   * - D9. A slow part had 0.35 dB of gain reach above its trim target, so 0.2 nH on VSSC or an Lg 5 percent high made it fail the trim.
+     - High
+     - The board's tolerances are stated in the datasheet (Lg 10 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH). The trim target is 15.5 dB and Ls 0.10 nH, which leaves supply rejection at ff_cold 0.47 dB above its own 30 dB row (attempts in the design notes).
+     - board at every corner (own row board_trim_reach, at least 0.5 dB): the smallest reach is 0.68 dB (ss_hot and ss_cold, VSSC at 0.2 nH), 1.39 dB at tt and 1.77 dB at ff_cold (`signoff sim signoff/arophase.toml board`, commit 71af3ec). Every end trims.
+   * - D10. The input match had no room for the gate inductor's tolerance: S11 reached -6.4 dB at ss with Lg 5 percent high.
+     - Medium
+     - Open. Shifts of the loop's centre by Lg, Cb and Ls each mend one end and spoil the other (design notes), so the match waits for a smaller transformation, sized with the banks.
+     - board at every corner (own row board_s11, at most -7 dB, in signoff/pending): -6.37 dB (ss_hot) and -6.22 dB (ss_cold) with Lg high, -5.87 dB (ff_cold) with Lg low, -8.03 dB at tt.

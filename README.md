@@ -9,22 +9,24 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
         └─[8 dB pi pad]───┘       ├─[bank 1, CAP1]┤         │
                                   ├─[bank 2, CAP2]┤   GATE ─┘
                                   └─[bank 3, CAP3]┘     │
-                                                  M1 (CS) ── SRC ── Ls, Q 8 ── VSS
+                                                  M1 (CS) ── SRC ── Ls 0.1 nH, Q 8 ── VSSC
                                                    │
                                                   M2 (cascode, gate VCAS)
                                                    │
- VDDA ─[R_f]── VDDF ─┬─ L_load, Q 8 ───────────── D ──[tank C]── VSS
+ VDDA ─[R_f]── VDDF ─┬─ L_load, Q 8 ───────────── D ──[tank C]── VSSO
                      └─[pfet, LOAD_ONB]─[R bank]── D
                                                    │
                                                   [Co + switched Co_x] ── Y ──┬─[S_obyp]──────┬── RFOUT
                                                                               └─[8 dB pi pad]─┘
  IREF, BIAS[2:0] ── bias mirror ── VG (RC-filtered, R_b to GATE), VCAS (RC-filtered)
  MODE[1:0], CAP1..3[2:0] ── lna_ctrl ── switch gates
+ Grounds: VSS (input block, logic), VSSC (core, bias, Ls), VSSO (tank, output, supply filter)
 ```
 
 | Cell | View | Source |
 |---|---|---|
-| lna_input, lna_core, lna_load, lna_output, lna_bias, lna_decap | xschem leaf, netlisted by xschem | xschem/NAME.sch (drawn schematic), spice/NAME.spice (written by xschem) |
+| lna_core, lna_load, lna_bias, lna_decap | xschem leaf, netlisted by xschem, drawn and extracted | xschem/NAME.sch (drawn schematic), spice/NAME.spice (written by xschem), layout/NAME.tcl |
+| lna_input, lna_output | xschem leaf, netlisted by xschem, not drawn yet (estimated wire loads) | xschem/NAME.sch, spice/NAME.spice |
 | lna_ctrl | SystemVerilog, synthesised to sky130_fd_sc_hd | rtl/lna_ctrl.sv, spice/lna_ctrl.spice (written by scripts/ctrl_netlist.py) |
 | arophase | hand-written SPICE | spice/arophase.spice |
 | arophase model | Verilog-A, compiled by OpenVAF | model/arophase.va, fitted per corner by arophase/fit.py in benches/model.py |
@@ -71,7 +73,7 @@ The project is judged by `signoff`, a tool that the project needs and that is in
 You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, `signoff`, and the Python packages pinned in requirements.txt (`python3 -m pip install -r requirements.txt`).
 
 ```
-make sim     # rf and tran benches at the typical corner, with their figures
+make sim     # rf, tran and board benches side by side at the typical corner, without mismatch samples
 make test    # unit tests of the trim, the measurements, the records and the logic
 make layout  # draw the four blocks into build/layout with Magic
 make model   # compile model/arophase.va with OpenVAF into build/model
@@ -81,6 +83,6 @@ make model   # compile model/arophase.va with OpenVAF into build/model
 
 ## Trim
 
-`python3 -m arophase.trim TABLE` reads a tester table (CSV with the header `mode,bias,cap,freq_ghz,s21_db,phase_deg`, taken at 27 C and 1.8 V at 2.40, 2.45 and 2.50 GHz) and prints the BIAS and CAP codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz is at least 16.3 dB. A part that does not reach it at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, with ties going to lower codes. Phase is compared as the angle of S21 of a mode times the conjugate of S21 of max mode, so the wrap at plus and minus 180 degrees never enters. A missing mode, code or frequency, a value that is not a finite number, a repeated key, or a row off the grid stops the trim with a message that names the row.
+`python3 -m arophase.trim TABLE` reads a tester table (CSV with the header `mode,bias,cap,freq_ghz,s21_db,phase_deg`, taken at 27 C and 1.8 V at 2.40, 2.45 and 2.50 GHz) and prints the BIAS and CAP codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz is at least 15.5 dB. A part that does not reach it at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, with ties going to lower codes. Phase is compared as the angle of S21 of a mode times the conjugate of S21 of max mode, so the wrap at plus and minus 180 degrees never enters. A missing mode, code or frequency, a value that is not a finite number, a repeated key, or a row off the grid stops the trim with a message that names the row.
 
 More is in doc/datasheet.md (figures, the model, linearity, area and plots), doc/layout.md (the drawn blocks), doc/design_review.rst (the review cases and their runs) and doc/design-notes.md (design failures, their fixes, and the mismatch, model, power-sweep, fault and crossing records).

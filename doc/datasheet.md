@@ -60,16 +60,18 @@ The netlist groups the signal path as the model sees it: arophase_in (RFIN to LG
 | Item | Value |
 |---|---|
 | Lg | 10 nH, Q 30 at 2.44 GHz, off chip between LGA and GATE |
+| Lg tolerance | within 5 percent (9.5 to 10.5 nH), Q 25 to 35 at 2.44 GHz |
 | Pad and ESD capacitance | 0.2 pF to ground at each of RFIN, LGA, GATE and RFOUT |
 | Supply feed | 1 nH and 0.5 ohm in series with VDDA |
 | Ports | 50 ohm |
 | Logic drive | through 200 ohm with 0.5 ns edges |
 | Noise reference | 50 ohm source at 290 K, noiseless load |
 | Ground | 0.1 nH from each of VSS, VSSC and VSSO to the board's ground |
+| Ground inductance range | VSS 0.05 to 0.2 nH, VSSC 0.05 to 0.2 nH, VSSO 0.05 to 0.5 nH |
 
 The input loop was sized with the pads in place, so you must budget at least that capacitance on the board side of each pin, and retune Lg if yours is larger.
 
-Each ground pin must reach the board's ground on its own down-bonds. The benches place 0.1 nH on each, what a package with an exposed paddle gives with three or more short down-bonds of about 0.3 nH a pin, in parallel and spread along the die edge. The three grounds must join only at the paddle, because each stage's RF current then closes through its own down-bonds: the input loop through VSSC, the drain and output currents through VSSC and VSSO, and the decap's ripple current through VSSO, which the tank and the output network follow. The degeneration counts VSSC's down-bonds (0.15 nH of on-chip Ls, 0.043 nH of route and 0.1 nH of down-bonds), so a package with more inductance on VSSC needs a smaller Ls. The stability and match against each pin's inductance are in the ground sweep below.
+Each ground pin must reach the board's ground on its own down-bonds. The benches place 0.1 nH on each, what a package with an exposed paddle gives with three or more short down-bonds of about 0.3 nH a pin, in parallel and spread along the die edge. The three grounds must join only at the paddle, because each stage's RF current then closes through its own down-bonds: the input loop through VSSC, the drain and output currents through VSSC and VSSO, and the decap's ripple current through VSSO, which the tank and the output network follow. The degeneration counts VSSC's down-bonds (0.10 nH of on-chip Ls, 0.043 nH of route and 0.1 nH of down-bonds), so a package with more inductance on VSSC than the range above needs a smaller Ls. The stability and match against each pin's inductance are in the ground sweep below.
 
 ## Modes
 
@@ -92,7 +94,7 @@ mode,bias,cap,freq_ghz,s21_db,phase_deg
 1,2,4,2.45,8.106888264627298,88.02557713665911
 ```
 
-These two rows are from the rf bench's table at tt. Max-mode rows carry `-` as their cap. `python3 -m arophase.trim TABLE` prints the codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz reaches 16.3 dB, and the banks must be measured at that BIAS. A part that does not reach the target at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, ties going to lower codes. A missing mode, code or frequency, a value that is not a finite number, a repeated key or a row off the grid stops the trim with a message that names the row.
+These two rows are from the rf bench's table at tt. Max-mode rows carry `-` as their cap. `python3 -m arophase.trim TABLE` prints the codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz reaches 15.5 dB, and the banks must be measured at that BIAS. A part that does not reach the target at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, ties going to lower codes. A missing mode, code or frequency, a value that is not a finite number, a repeated key or a row off the grid stops the trim with a message that names the row.
 
 ## Figures
 

@@ -28,7 +28,7 @@ The first load resistor (75 ohm with a 33 ohm pfet) gave a 7.0 dB load step, and
 
 ## Output buffers of the control logic
 
-sky130_fd_sc_hd__buf_4 needs about 4.7 ns to pull 1 pF up at tt, over the 2 ns that the logic is given. Every output of lna_ctrl has a buf_16 (2.03 ns at 1 pF). The RF switch gates load it with far less than 1 pF, and their 10 kohm feeds set the switch's own edge.
+sky130_fd_sc_hd__buf_4 needs about 4.7 ns to pull 1 pF up at tt, over the 2 ns that the logic is given, so every output of lna_ctrl first had a buf_16 (2.03 ns at 1 pF). Sixteen buf_16 cells are 704 transistors, more than the rest of the macro's transient, and only IN_PAD and OUT_PAD drive their switch gates directly. The other fourteen outputs reach their gates through the 8.8 kohm feed of each switch, which sets the switch's edge. Those outputs now have a buf_6 and the two pad enables keep their buf_16 (312 transistors in all). In tests/test_ctrl.py, with 1 pF behind an 8 kohm feed, a buf_4 left the pin outside 10 percent of VDD for 2.9 ns on a rising edge, and a buf_6 settles it within 2 ns. The worst output over the twelve mode changes settles in 1.62 ns.
 
 ## Source resistor temperature in .noise
 
@@ -189,6 +189,35 @@ The aim was at least 0.5 dB between the load step and each limit (6 and 10 dB) a
 
 The model bench trimmed the model at the corner's own supply and temperature. With the new grounds, max mode at ss_hot reaches only 16.22 dB at 2.45 GHz at BIAS 7 at 105 C and 1.62 V (transistors), under the 16.3 dB target, so the model's trim failed and the bench stopped. Re-tuning Lg and L_load moved that figure by under 0.05 dB, because the band at ss_hot peaks at only 16.4 dB. The target is met at 27 C and 1.8 V, where production trims, so the model bench now does the same: it fits a model from block runs at 27 C and 1.8 V at the corner's process, trims that model on its tester table, and fits the corner's model with its banks at that BIAS. At ss_hot the model then picks BIAS 3, CAP 4, 5, 5, as the transistors do, and agrees within 0.085 dB.
 
+## Trim reach on the stated board
+
+The board's tolerances (Lg 5 percent either way, Lg at Q 25, VSSC's down-bonds from 0.05 to 0.2 nH) were put into benches/board.py, which trims each end at 27 C and 1.8 V. Reach is max mode at 2.45 GHz at BIAS 7 less the trim target. With Ls at 0.15 nH and the 16.3 dB target, a slow part had 0.35 dB of reach on the nominal board, -0.15 dB with Lg 5 percent high and -0.46 dB with 0.2 nH on VSSC, so it failed the trim on both (`signoff sim signoff/arophase.toml board --corner ss_cold` on d93af72, extracted). Current does not buy the missing gain, because above code 4 the stage's transconductance is set by its degeneration. The ss, tt and ff tables at 27 C and 1.8 V are alike for both slow corners, so ss_cold stands for both below.
+
+| Attempt | Target (dB) | Ls (nH) | Smallest reach, ss (dB) | Smallest reach, tt (dB) | ff_cold BIAS | psrr at ff_cold (dB) |
+|---|---|---|---|---|---|---|
+| 1. As signed off | 16.3 | 0.15 | -0.46 (VSSC 0.2 nH) | 0.22 | 2 | 31.4 |
+| 2. Ls lowered | 16.3 | 0.10 | -0.11 (VSSC 0.2 nH) | | | |
+| 3. Target lowered | 15.2 | 0.15 | 0.64 | 1.32 | 0 | 30.06 |
+| 4. Target between | 15.3 | 0.15 | 0.54 | 1.22 | 1 | 30.95 |
+| 5. Both, kept | 15.5 | 0.10 | 0.68 | 1.39 | 0 | 30.47 |
+
+Attempts 2 to 5 come from tables of the extracted macro with the exploration deck and from `signoff sim ... rf` and `board` at the corner named. The target is the only lever that moves the reach by a full decibel, and its cost is supply rejection at ff_cold: a fast part sits at a low code, its S21 falls, and psrr at the pin, which is S21 over the supply's gain to RFOUT, falls with it, towards its own 30 dB row. With Ls alone at 0.15 nH the two margins cannot both exceed 0.1 dB, because ff's code-0 gain (15.26 dB) lies only 0.58 dB below ss's top-code gain on the worst board. Lowering Ls to 0.10 nH raises the top codes by 0.35 dB at ss and code 0 by 0.38 dB at ff, and the 15.5 dB target then leaves 0.68 dB of reach at ss and 0.47 dB of psrr margin at ff_cold. NF at ss_hot rises from 4.49 to 4.61 dB, because a slow part now trims to BIAS 2 instead of 5 (at ss_hot the NF falls only 0.26 dB from BIAS 1 to BIAS 5). With the lower degeneration, VSSC's down-bonds are a larger part of it (0.1 of 0.24 nH), which the ground sweep below records.
+
+## Match against the gate inductor's tolerance
+
+With Lg 5 percent off its value, max-mode S11 misses -7 dB at two opposite ends: -6.2 dB at 2.50 GHz at ss_cold with Lg high, and -5.9 dB at 2.40 GHz at ff_cold with Lg low (board bench, commit 71af3ec, extracted). The impedance at RFIN shows why. Across the band its real part runs from 21 ohm (ff_cold, Lg low, 2.40 GHz) to 72 ohm (ss_cold, Lg high, 2.45 GHz), with -16 to -62 ohm of reactance. Lg and the two 0.2 pF pads at LGA and GATE form a pi that lifts the gate's real part (about 10 ohm beside the GATE pad) by about 5, so 7.7 ohm of reactance from 5 percent of Lg moves the real part at RFIN by about 30 percent. Three changes of the loop's centre were tried, each at ss_cold and ff_cold with the trim at the target of its row:
+
+| Attempt | Worst S11, ss_cold (dB) | Worst S11, ff_cold (dB) |
+|---|---|---|
+| As signed off (Lg 10 nH, Cb 16 um, Ls 0.15 nH, target 16.3 dB) | -6.30 (Lg high) | -6.19 (Lg low) |
+| 1. Lg 9.5 nH | -8.41 (Lg low) | -4.45 (Lg low) |
+| 2a. Cb 18 um (target 15.3 dB) | -5.63 (Lg high) | -7.97 (Lg low) |
+| 2b. Cb 20 um (target 15.3 dB) | -5.10 (Lg high) | -7.86 (Lg high) |
+| 3a. Ls 0.10 nH | -6.15 (Lg high) | -5.95 (Lg low) |
+| 3b. Ls 0.20 nH (target 15.0 dB) | -6.52 (Lg high) | -5.88 (Lg low) |
+
+Every shift of the centre mends one end and spoils the other, so the match needs less transformation rather than another centre. The gate's real part near 50 ohm before the pads, or a smaller step from the gate to RFIN, would do that. Both move the loop's reactance and the change that each bank's MIM makes to it, which sets the banks' phase slope, so the match is to be widened together with the banks' new sizes. Until then board_s11 stands in signoff/pending with its best figures. The series Cb and C_max set the loop's centre, and a smaller loop Q would also flatten each bank's phase step, which the even bank steps need.
+
 ## Ground sweep record
 
 `make ground-sweep GROUND_NH=0,0.2,0.5,1` ran the rf bench at every corner with the inductance from one ground pin to the board at 0, 0.2, 0.5 and 1 nH, the other two pins at their 0.1 nH (extracted, the sign-off netlist of commit ad571f9). 0.1 nH on every pin is the sign-off run itself. Each point is trimmed again on its own board, as a part would be. "K, all codes" is the rf bench's k_min over every mode at its trimmed code and at codes 0 and 7, at the trimmed BIAS and at BIAS 0 and 7. A failed run is a part that no longer reaches the trim target, which the bench refuses.
@@ -267,14 +296,19 @@ K stays at least 2.33 wherever the part trims, so no pin's inductance makes the 
 
 ## Crossings of the ranges
 
-`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. Every binding row and every block row holds at every crossing, and no block stops working. The closest one is NF at ss with low R and C at 1.62 V and 105 C, 4.89 dB against 5 dB, where slow transistors run hot at low supply. That crossing also trims to the highest code of any run (BIAS 4). The NF stretch row is missed at both hot crossings (4.59 and 4.89 dB), as it is at ss_hot.
+`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit 71af3ec, with the 15.5 dB trim target and Ls at 0.10 nH. Every block row holds at every crossing, and no block stops working. Two crossings miss macro rows, and both are listed in signoff/pending:
 
-| Crossing | Core gain (dB) | Load step (dB) | M1 at codes 0 and 7 (mA) | Decap drop (mV), capacitance (pF) | Macro S21, NF, S11 (dB) | Macro steps (dB) | Phase spread (deg) | Codes (BIAS, CAP1 to 3) |
-|---|---|---|---|---|---|---|---|---|
-| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 16.02 | 6.30 | 2.70, 6.69 | 32.5, 71.7 | 16.36, 2.80, -9.72 | 6.64 to 8.56 | 6.74 | 3, 5, 5, 5 |
-| x_fast_hot_low (ff, 1.62 V, 105 C, low R and C) | 17.14 | 8.13 | 2.94, 7.35 | 26.3, 57.1 | 14.15, 4.59, -9.92 | 7.66 to 8.77 | 7.26 | 2, 4, 1, 1 |
-| x_ss_low_rc (ss, 1.62 V, 105 C, low R and C) | 16.46 | 7.73 | 2.82, 7.17 | 26.2, 57.1 | 14.44, 4.89, -8.12 | 7.58 to 8.73 | 10.09 | 4, 4, 1, 1 |
-| x_ff_high_rc (ff, 1.98 V, -40 C, high R and C) | 17.55 | 6.84 | 3.11, 7.86 | 32.6, 71.7 | 17.33, 2.34, -10.78 | 6.83 to 8.47 | 6.26 | 2, 5, 5, 5 |
+- At x_ss_low_rc (ss, low R and C, 1.62 V, 105 C), NF is 5.02 dB against 5 dB. Slow transistors run hot at low supply, and the part trims to BIAS 2 (BIAS 4 and 4.89 dB under the earlier 16.3 dB target).
+- At both hot crossings, supply rejection at the pin (own row, 30 dB) is 28.4 dB (x_fast_hot_low) and 29.4 dB (x_ss_low_rc), because those parts trim to BIAS 0 and 2 and their S21 falls to 13.0 and 14.1 dB. The earlier record did not print this row.
+
+The NF stretch row is missed at both hot crossings, as it is at ss_hot.
+
+| Crossing | Core gain (dB) | Load step (dB) | M1 at codes 0 and 7 (mA) | Decap drop (mV), capacitance (pF) | Macro S21, NF, S11 (dB) | Macro steps (dB) | Phase spread (deg) | Supply rejection at the pin (dB) | Codes (BIAS, CAP1 to 3) |
+|---|---|---|---|---|---|---|---|---|---|
+| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 16.09 | 6.67 | 2.67, 6.84 | 36.7, 190.3 | 15.77, 2.93, -9.28 | 6.66 to 8.86 | 7.24 | 35.7 | 2, 5, 5, 2 |
+| x_fast_hot_low (ff, 1.62 V, 105 C, low R and C) | 17.53 | 8.15 | 2.92, 7.56 | 29.6, 174.9 | 12.97, 4.82, -9.87 | 7.27 to 9.04 | 10.20 | 28.4 | 0, 4, 1, 1 |
+| x_ss_low_rc (ss, 1.62 V, 105 C, low R and C) | 16.53 | 7.88 | 2.82, 7.37 | 29.5, 174.5 | 14.13, 5.02, -8.78 | 6.53 to 8.88 | 13.77 | 29.4 | 2, 4, 1, 4 |
+| x_ff_high_rc (ff, 1.98 V, -40 C, high R and C) | 17.33 | 7.28 | 2.99, 7.70 | 36.8, 191.6 | 16.84, 2.46, -11.10 | 7.36 to 8.53 | 7.72 | 36.2 | 1, 4, 5, 5 |
 
 The load step here is lna_load's own bench, whose tank has no core on D (its row allows 5.4 to 9.3 dB), and the macro's steps are the rf bench's (6 to 10 dB).
 
@@ -447,6 +481,25 @@ Each single-tone level is read over a window of whole cycles at the end of its d
 Mode 1's P1dB sits 8.5 dB above max mode's, the loss of its input pad, and RFIN swings only about 0.15 V there, so the core still sets its compression. From mode 1 to mode 2 the gain falls 7.8 dB but P1dB rises only 5.1 dB, and the gap between IIP3 and P1dB shrinks from about 11 to 7.5 dB. Mode 3 is almost the same as mode 2, so the output pad is not the limit. The switched load's pfet and the input switches are the likely causes, and neither was isolated. The model's cubic limiter is fitted to IIP3, so its P1dB sits 9.6 dB below IIP3: 1.2 to 1.7 dB above the transistors' P1dB in modes 0 and 1, and 2.0 to 2.2 dB below it in modes 2 and 3.
 
 A first run with 8-cycle windows and three two-tone levels took 27 minutes 9 seconds. The windows were cut to 6 cycles and the two-tone levels to two, and P1dB then agreed within 0.005 dB and IIP3 within 0.02 dB. A second attempt would have cut the last window off every mode, because the transient's stop time was printed to 9 digits. It was stopped, and it showed the record's failed path (a failed record and a non-zero exit).
+
+## The transient's cost
+
+The transient was the longest job in CI: 1016 to 1038 s a corner under CI's load, and 1007 s at tt with one other job beside it (`signoff sim signoff/arophase.toml tran --corner tt`, d93af72). Its deck held about 1,650 device instances, of which 704 were the sixteen buf_16 cells of lna_ctrl and 360 the fingers of the MOS capacitance in lna_decap. ngspice's own counters (`rusage all`) on a 160 ns run at tt with the smaller output buffers gave 20,129 time points and 60,690 iterations, with 198 of the 272 s of analysis spent loading the devices, so the cost is the device count times the step count. Three changes cut it:
+
+- The control outputs that drive through a gate feed have a buf_6 in place of a buf_16 (entry above), which removes 392 transistors.
+- The integration is trapezoidal at 8 ps. Gear at 8 ps read the phases about 4 degrees low (first table below).
+- The sequence 0, 1, 2, 3, 0, 3, 0 runs as two transients at once, each on one core and in its own folder: 0, 1, 2, 3 and 3, 0, 3, 0. Both start from the operating point, and the second's first mode-3 dwell stands where the first run's mode-3 dwell was. The bench checks that the two agree on modes 0 and 3, and prints the difference as split_mismatch_db and split_mismatch_deg (0.007 dB and 0.006 degrees at tt).
+
+Each change of method and step was checked on the tt deck against a run at half its step, over 160 ns with modes 0 to 3 (trimmed codes BIAS 3, CAP 4, 4, 4, with buf_2 outputs, each run on one thread, four at once):
+
+| Method, step | Gain, modes 0 / 1 / 2 / 3 (dB) | Phase against mode 0, modes 1 / 2 / 3 (deg) | Settling, edges 1 / 2 / 3 (ns) | Wall time (s) |
+|---|---|---|---|---|
+| gear, 8 ps | 10.637 / 1.993 / -5.942 / -13.529 | 2.06 / -0.63 / 2.43 | 5.10 / 3.20 / 3.61 | 328 |
+| trap, 12 ps | 10.707 / 2.068 / -5.886 / -13.473 | 1.89 / -1.21 / 1.83 | 5.10 / 3.20 / 3.61 | 220 |
+| trap, 8 ps (kept) | 10.712 / 2.081 / -5.876 / -13.462 | 1.77 / -1.62 / 1.40 | 5.10 / 3.19 / 3.61 | 307 |
+| trap, 4 ps | 10.714 / 2.088 / -5.870 / -13.456 | 1.70 / -1.88 / 1.15 | 5.10 / 3.19 / 3.61 | 557 |
+
+Trapezoidal at 8 ps holds each gain within 0.007 dB, each phase against max mode within 0.26 degrees and each settling time within 0.01 ns of the run at 4 ps, inside the 0.05 dB, 0.3 degrees and 0.2 ns allowed. Trapezoidal at 12 ps moves mode 2 by 0.41 degrees against the run at 8 ps, more than 0.3 degrees allowed, and gear at 8 ps misses by a degree. The stall that once made the bench use gear came from LOAD_ONB driving the load switch's gate directly, and went with the 10 kohm feed (entry above). The whole tt bench, trim tables included, then took about 6.5 minutes with seven other jobs on the machine, and each segment 312 to 325 s of analysis.
 
 ## Planted faults
 
