@@ -40,15 +40,29 @@ def s_parameter_plots(rf_folder, out):
 
 
 def transient_plot(tran_folder, out):
-    wave = measure.read_wrdata(tran_folder / "tran_wave.txt")
-    centre_s, gain = measure.complex_gain(wave.scale, wave["v(RFOUT)"], F0_HZ, wave["v(SRC50)"])
+    """The two segments of the tran bench laid end to end as the sequence 0, 1, 2, 3, 0, 3, 0.
+
+    The second segment starts in mode 3 at the sequence's 120 ns, so its first
+    dwell is left out and the rest is shifted by 120 ns.
+    """
+    pieces = []
+    for index, shift_s in ((0, 0.0), (1, 120e-9)):
+        wave = measure.read_wrdata(tran_folder / f"segment{index}" / "tran_wave.txt")
+        time_s, output, source = measure.drop_repeated_times(wave.scale, wave["v(RFOUT)"], wave["v(SRC50)"])
+        centre_s, gain = measure.complex_gain(time_s, output, F0_HZ, source)
+        keep = centre_s >= (40e-9 if index else 0.0)
+        pieces.append((centre_s[keep] + shift_s, gain[keep]))
+    centre_s = np.concatenate([piece[0] for piece in pieces])
+    gain = np.concatenate([piece[1] for piece in pieces])
     reference = np.exp(-1j * np.angle(np.mean(gain[(centre_s > 30e-9) & (centre_s < 39e-9)])))
     figure, (level, phase) = plt.subplots(2, 1, figsize=(8, 4), dpi=100, sharex=True)
     level.plot(centre_s * 1e9, 20 * np.log10(np.abs(gain)))
     phase.plot(centre_s * 1e9, np.degrees(np.angle(gain * reference)))
     for index, mode in enumerate(MODES):
         level.text(index * 40 + 2, 12, f"mode {mode}", fontsize=7)
-    level.set(ylabel="RFOUT over EMF (dB)", title="mode switching, -40 dBm at 2.44 GHz")
+    for axes in (level, phase):
+        axes.axvline(160, color="k", linestyle=":", linewidth=0.8)
+    level.set(ylabel="RFOUT over EMF (dB)", title="mode switching, -40 dBm at 2.44 GHz (second segment from 160 ns)")
     phase.set(xlabel="time (ns)", ylabel="phase (degrees)")
     for axes in (level, phase):
         axes.grid(True, alpha=0.3)

@@ -220,28 +220,40 @@ Every shift of the centre mends one end and spoils the other, so the match needs
 
 ## Ground sweep record
 
-`make ground-sweep GROUND_NH=0,0.2,0.5,1` ran the rf bench at every corner with the inductance from one ground pin to the board at 0, 0.2, 0.5 and 1 nH, the other two pins at their 0.1 nH (extracted, the sign-off netlist of commit ad571f9). 0.1 nH on every pin is the sign-off run itself. Each point is trimmed again on its own board, as a part would be. "K, all codes" is the rf bench's k_min over every mode at its trimmed code and at codes 0 and 7, at the trimmed BIAS and at BIAS 0 and 7. A failed run is a part that no longer reaches the trim target, which the bench refuses.
+`make ground-sweep` ran the rf bench at every corner with the inductance from one ground pin to the board at 0, 0.05, 0.1, 0.15, 0.2, 0.5 and 1 nH, the other two pins at their 0.1 nH (extracted, commit 71af3ec, with the 15.5 dB trim target and Ls at 0.10 nH). 0.1 nH on every pin is the sign-off run itself. Each point is trimmed again on its own board, as a part would be. "K, all codes" is the rf bench's k_min over every mode at its trimmed code and at codes 0 and 7, at the trimmed BIAS and at BIAS 0 and 7. A failed run is a part that no longer reaches the trim target, which the bench refuses. The tables below are the target's output (build/ground/record.md), copied as written but for the run folders, which are given from the project's root.
 
 #### Inductance from VSS to the board
 
 | Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 0 | 2 | 5.11 | 4.16 | 0.955 | -9.06 | 17.18 | yes |
-| ff_cold | 0.2 | 2 | 5.42 | 4.44 | 0.955 | -9.05 | 17.23 | yes |
-| ff_cold | 0.5 | 2 | 3.61 | 3.42 | 0.955 | -9.01 | 17.32 | yes |
-| ff_cold | 1 | 2 | 2.52 | 2.33 | 0.955 | -8.77 | 17.50 | yes |
-| ss_cold | 0 | 5 | 8.13 | 7.65 | 0.960 | -9.33 | 16.34 | yes |
-| ss_cold | 0.2 | 5 | 8.63 | 8.21 | 0.960 | -8.78 | 16.24 | yes |
-| ss_cold | 0.5 | 6 | 5.00 | 5.00 | 0.960 | -7.81 | 16.14 | yes |
-| ss_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_nh.ss_cold/spec/rf/ss_cold_ground_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 15.94 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| ss_hot | 0 | 5 | 10.23 | 9.66 | 0.961 | -9.65 | 14.84 | yes |
-| ss_hot | 0.2 | 5 | 11.22 | 10.69 | 0.961 | -9.07 | 14.73 | yes |
-| ss_hot | 0.5 | 6 | 5.97 | 5.88 | 0.961 | -8.09 | 14.61 | yes |
-| ss_hot | 1 | | | | | | | failed: bench failed: build/ground/ground_nh.ss_hot/spec/rf/ss_hot_ground_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 15.94 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| tt | 0 | 3 | 6.61 | 5.78 | 0.959 | -12.19 | 16.43 | yes |
-| tt | 0.2 | 3 | 6.98 | 6.18 | 0.959 | -11.36 | 16.40 | yes |
-| tt | 0.5 | 3 | 4.74 | 4.55 | 0.959 | -10.02 | 16.29 | yes |
-| tt | 1 | 3 | 3.04 | 2.92 | 0.959 | -7.61 | 15.80 | yes |
+| ff_cold | 0 | 0 | 5.65 | 3.95 | 0.955 | -8.72 | 16.15 | yes |
+| ff_cold | 0.05 | 0 | 5.72 | 4.00 | 0.955 | -8.72 | 16.16 | yes |
+| ff_cold | 0.1 | 0 | 5.80 | 4.07 | 0.955 | -8.73 | 16.17 | yes |
+| ff_cold | 0.15 | 0 | 5.88 | 4.13 | 0.955 | -8.73 | 16.19 | yes |
+| ff_cold | 0.2 | 0 | 5.96 | 4.20 | 0.955 | -8.74 | 16.20 | yes |
+| ff_cold | 0.5 | 0 | 3.89 | 3.30 | 0.955 | -8.77 | 16.27 | yes |
+| ff_cold | 1 | 0 | 2.72 | 2.25 | 0.955 | -8.75 | 16.41 | yes |
+| ss_cold | 0 | 2 | 8.84 | 7.36 | 0.960 | -9.53 | 15.81 | yes |
+| ss_cold | 0.05 | 2 | 8.95 | 7.50 | 0.960 | -9.41 | 15.79 | yes |
+| ss_cold | 0.1 | 2 | 9.03 | 7.63 | 0.960 | -9.28 | 15.77 | yes |
+| ss_cold | 0.15 | 2 | 9.08 | 7.73 | 0.960 | -9.16 | 15.74 | yes |
+| ss_cold | 0.2 | 2 | 9.09 | 7.81 | 0.960 | -9.03 | 15.72 | yes |
+| ss_cold | 0.5 | 2 | 5.07 | 4.78 | 0.960 | -8.21 | 15.52 | yes |
+| ss_cold | 1 | 3 | 3.06 | 2.94 | 0.960 | -6.60 | 15.27 | no |
+| ss_hot | 0 | 2 | 11.05 | 9.25 | 0.961 | -9.86 | 14.16 | yes |
+| ss_hot | 0.05 | 2 | 11.30 | 9.50 | 0.961 | -9.73 | 14.14 | yes |
+| ss_hot | 0.1 | 2 | 11.51 | 9.74 | 0.961 | -9.60 | 14.11 | yes |
+| ss_hot | 0.15 | 2 | 11.68 | 9.94 | 0.961 | -9.47 | 14.08 | yes |
+| ss_hot | 0.2 | 2 | 11.60 | 10.11 | 0.961 | -9.33 | 14.05 | yes |
+| ss_hot | 0.5 | 2 | 6.18 | 5.70 | 0.961 | -8.48 | 13.82 | yes |
+| ss_hot | 1 | 3 | 3.89 | 3.70 | 0.961 | -6.85 | 13.50 | no |
+| tt | 0 | 1 | 7.04 | 5.51 | 0.959 | -13.26 | 15.83 | yes |
+| tt | 0.05 | 1 | 7.12 | 5.59 | 0.959 | -13.05 | 15.83 | yes |
+| tt | 0.1 | 1 | 7.20 | 5.68 | 0.959 | -12.83 | 15.82 | yes |
+| tt | 0.15 | 1 | 7.28 | 5.77 | 0.959 | -12.62 | 15.81 | yes |
+| tt | 0.2 | 1 | 7.35 | 5.86 | 0.959 | -12.40 | 15.80 | yes |
+| tt | 0.5 | 1 | 4.95 | 4.38 | 0.959 | -11.05 | 15.71 | yes |
+| tt | 1 | 1 | 3.18 | 2.78 | 0.959 | -8.68 | 15.35 | yes |
 
 Largest inductance on VSS with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 0.5 nH.
 
@@ -249,50 +261,73 @@ Largest inductance on VSS with K at least 1, |Delta| below 1 and S11 at most -7 
 
 | Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 0 | 1 | 3.67 | 2.89 | 0.955 | -9.25 | 17.80 | yes |
-| ff_cold | 0.2 | 4 | 6.68 | 5.69 | 0.955 | -7.88 | 16.74 | yes |
-| ff_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.94 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| ff_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.34 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| ss_cold | 0 | 3 | 5.24 | 4.77 | 0.960 | -8.74 | 16.50 | yes |
-| ss_cold | 0.2 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_0.2/table_max.csv: the part fails the trim: max mode reaches 15.84 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| ss_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.68 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| ss_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.74 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| ss_hot | 0 | 3 | 6.56 | 5.89 | 0.961 | -8.68 | 14.93 | yes |
-| ss_hot | 0.2 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_0.2/table_max.csv: the part fails the trim: max mode reaches 15.84 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| ss_hot | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.68 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| ss_hot | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.74 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| tt | 0 | 1 | 4.83 | 3.86 | 0.959 | -12.47 | 16.22 | yes |
-| tt | 0.2 | 6 | 8.96 | 8.60 | 0.959 | -10.39 | 16.24 | yes |
-| tt | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.04 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
-| tt | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.81 dB at 2.45 GHz at bias 7, short of the 16.3 dB target |
+| ff_cold | 0 | 0 | 3.68 | 2.60 | 0.955 | -8.50 | 17.27 | yes |
+| ff_cold | 0.05 | 0 | 4.62 | 3.29 | 0.955 | -8.73 | 16.71 | yes |
+| ff_cold | 0.1 | 0 | 5.80 | 4.07 | 0.955 | -8.73 | 16.17 | yes |
+| ff_cold | 0.15 | 1 | 6.60 | 4.87 | 0.955 | -8.73 | 16.47 | yes |
+| ff_cold | 0.2 | 2 | 7.38 | 5.63 | 0.955 | -8.35 | 16.46 | yes |
+| ff_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.22 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
+| ff_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.51 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
+| ss_cold | 0 | 1 | 5.36 | 4.36 | 0.960 | -8.71 | 15.85 | yes |
+| ss_cold | 0.05 | 1 | 7.08 | 5.76 | 0.960 | -9.11 | 15.53 | yes |
+| ss_cold | 0.1 | 2 | 9.03 | 7.63 | 0.960 | -9.28 | 15.77 | yes |
+| ss_cold | 0.15 | 3 | 11.77 | 9.96 | 0.960 | -9.33 | 15.82 | yes |
+| ss_cold | 0.2 | 4 | 14.62 | 12.34 | 0.960 | -9.25 | 15.74 | yes |
+| ss_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.93 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
+| ss_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.90 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
+| ss_hot | 0 | 1 | 6.84 | 5.42 | 0.961 | -9.24 | 14.06 | yes |
+| ss_hot | 0.05 | 1 | 8.99 | 7.20 | 0.961 | -9.51 | 13.78 | yes |
+| ss_hot | 0.1 | 2 | 11.51 | 9.74 | 0.961 | -9.60 | 14.11 | yes |
+| ss_hot | 0.15 | 3 | 15.52 | 13.32 | 0.961 | -9.61 | 14.24 | yes |
+| ss_hot | 0.2 | 4 | 20.75 | 17.70 | 0.961 | -9.52 | 14.23 | yes |
+| ss_hot | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.93 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
+| ss_hot | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.90 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
+| tt | 0 | 0 | 4.92 | 3.52 | 0.959 | -12.96 | 15.72 | yes |
+| tt | 0.05 | 0 | 6.18 | 4.49 | 0.959 | -13.32 | 15.37 | yes |
+| tt | 0.1 | 1 | 7.20 | 5.68 | 0.959 | -12.83 | 15.82 | yes |
+| tt | 0.15 | 1 | 9.26 | 7.07 | 0.959 | -12.62 | 15.45 | yes |
+| tt | 0.2 | 2 | 10.98 | 8.54 | 0.959 | -11.79 | 15.61 | yes |
+| tt | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.31 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
+| tt | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.98 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
 
-Largest inductance on VSSC with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 0 nH.
+Largest inductance on VSSC with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 0.2 nH.
 
 #### Inductance from VSSO to the board
 
 | Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 0 | 2 | 5.46 | 4.44 | 0.955 | -8.97 | 17.02 | yes |
-| ff_cold | 0.2 | 2 | 5.09 | 4.17 | 0.955 | -9.12 | 17.36 | yes |
-| ff_cold | 0.5 | 1 | 5.11 | 3.94 | 0.955 | -9.11 | 17.08 | yes |
-| ff_cold | 1 | 1 | 4.85 | 3.77 | 0.955 | -9.23 | 17.32 | yes |
-| ss_cold | 0 | 5 | 8.74 | 8.24 | 0.960 | -9.08 | 16.25 | yes |
-| ss_cold | 0.2 | 5 | 8.18 | 7.74 | 0.960 | -9.04 | 16.32 | yes |
-| ss_cold | 0.5 | 5 | 7.69 | 7.29 | 0.960 | -9.00 | 16.36 | yes |
-| ss_cold | 1 | 4 | 7.51 | 6.93 | 0.960 | -9.06 | 16.17 | yes |
-| ss_hot | 0 | 5 | 11.17 | 10.57 | 0.961 | -9.38 | 14.75 | yes |
-| ss_hot | 0.2 | 5 | 10.49 | 9.95 | 0.961 | -9.35 | 14.82 | yes |
-| ss_hot | 0.5 | 5 | 9.90 | 9.42 | 0.961 | -9.33 | 14.86 | yes |
-| ss_hot | 1 | 4 | 9.66 | 8.93 | 0.961 | -8.95 | 14.72 | yes |
-| tt | 0 | 3 | 7.05 | 6.18 | 0.959 | -11.85 | 16.35 | yes |
-| tt | 0.2 | 2 | 6.93 | 5.81 | 0.959 | -12.04 | 16.08 | yes |
-| tt | 0.5 | 2 | 6.52 | 5.50 | 0.959 | -11.91 | 16.16 | yes |
-| tt | 1 | 2 | 6.19 | 5.25 | 0.959 | -11.80 | 16.19 | yes |
+| ff_cold | 0 | 1 | 5.50 | 4.20 | 0.955 | -8.95 | 16.85 | yes |
+| ff_cold | 0.05 | 0 | 5.90 | 4.13 | 0.955 | -8.69 | 16.08 | yes |
+| ff_cold | 0.1 | 0 | 5.80 | 4.07 | 0.955 | -8.73 | 16.17 | yes |
+| ff_cold | 0.15 | 0 | 5.71 | 4.01 | 0.955 | -8.76 | 16.25 | yes |
+| ff_cold | 0.2 | 0 | 5.64 | 3.97 | 0.955 | -8.79 | 16.33 | yes |
+| ff_cold | 0.5 | 0 | 5.33 | 3.78 | 0.955 | -8.92 | 16.62 | yes |
+| ff_cold | 1 | 0 | 5.09 | 3.63 | 0.955 | -9.03 | 16.86 | yes |
+| ss_cold | 0 | 2 | 9.31 | 7.84 | 0.960 | -9.30 | 15.73 | yes |
+| ss_cold | 0.05 | 2 | 9.16 | 7.73 | 0.960 | -9.29 | 15.75 | yes |
+| ss_cold | 0.1 | 2 | 9.03 | 7.63 | 0.960 | -9.28 | 15.77 | yes |
+| ss_cold | 0.15 | 2 | 8.92 | 7.54 | 0.960 | -9.28 | 15.78 | yes |
+| ss_cold | 0.2 | 2 | 8.81 | 7.46 | 0.960 | -9.27 | 15.80 | yes |
+| ss_cold | 0.5 | 2 | 8.37 | 7.12 | 0.960 | -9.26 | 15.84 | yes |
+| ss_cold | 1 | 2 | 8.00 | 6.84 | 0.960 | -9.26 | 15.84 | yes |
+| ss_hot | 0 | 2 | 11.83 | 9.98 | 0.961 | -9.61 | 14.07 | yes |
+| ss_hot | 0.05 | 2 | 11.66 | 9.85 | 0.961 | -9.61 | 14.09 | yes |
+| ss_hot | 0.1 | 2 | 11.51 | 9.74 | 0.961 | -9.60 | 14.11 | yes |
+| ss_hot | 0.15 | 2 | 11.38 | 9.63 | 0.961 | -9.60 | 14.13 | yes |
+| ss_hot | 0.2 | 2 | 11.26 | 9.54 | 0.961 | -9.60 | 14.14 | yes |
+| ss_hot | 0.5 | 2 | 10.76 | 9.15 | 0.961 | -9.59 | 14.18 | yes |
+| ss_hot | 1 | 2 | 10.34 | 8.83 | 0.961 | -9.59 | 14.19 | yes |
+| tt | 0 | 1 | 7.44 | 5.84 | 0.959 | -12.89 | 15.75 | yes |
+| tt | 0.05 | 1 | 7.31 | 5.76 | 0.959 | -12.86 | 15.79 | yes |
+| tt | 0.1 | 1 | 7.20 | 5.68 | 0.959 | -12.83 | 15.82 | yes |
+| tt | 0.15 | 1 | 7.11 | 5.61 | 0.959 | -12.81 | 15.85 | yes |
+| tt | 0.2 | 1 | 7.02 | 5.55 | 0.959 | -12.79 | 15.87 | yes |
+| tt | 0.5 | 1 | 6.67 | 5.30 | 0.959 | -12.70 | 15.96 | yes |
+| tt | 1 | 0 | 6.95 | 5.09 | 0.959 | -13.19 | 15.20 | yes |
 
 Largest inductance on VSSO with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 1 nH.
 
-
-K stays at least 2.33 wherever the part trims, so no pin's inductance makes the macro unstable in this range. VSS and VSSO hold K and S11 to 0.5 nH and 1 nH at every corner, and at 1 nH on VSS the slow corners no longer reach the trim target. At 0.5 nH on VSS the largest step rises to about 10.1 dB at tt, because the input pad's shunts return on VSS, so the step rows hold to about 0.2 nH there. VSSC's down-bonds are part of the degeneration (0.1 of its 0.3 nH), so more inductance there lowers the gain until the part fails its trim: at the slow corners 0.2 nH is already too much, and a package with another VSSC inductance needs Ls re-sized by the same amount.
+K stays at least 2.25 wherever the part trims, so no pin's inductance makes the macro unstable in this range. VSSC now holds K, S11 and the trim to 0.2 nH at every corner, where 0.2 nH failed the trim at the slow corners before the target and Ls moved (trim reach entry above), and the trim picks one code higher for each 0.05 nH that VSSC adds. VSS holds K and S11 to 0.5 nH, and at 1 nH S11 reaches -6.6 dB at ss_cold. The step rows hold on VSS to about 0.2 nH, because the input pad's shunts return on VSS (at 0.5 nH the largest step rose to about 10.1 dB at tt in the earlier sweep, and this sweep does not print the steps). VSSO holds everything printed here to 1 nH.
 
 ## Crossings of the ranges
 
