@@ -14,12 +14,12 @@ RDM D1 DP {0.064*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
 
 * Ls path to the VSSC pad as in the macro (arithmetic in spice/arophase.spice),
 * and the load inductor, each inductor with a series loss of omega L / Q at
-* 2.44 GHz and Q 8: 2 pi x 2.44 GHz x 0.15 nH / 8 = 0.287 ohm,
+* 2.44 GHz and Q 8: 2 pi x 2.44 GHz x 0.10 nH / 8 = 0.192 ohm,
 * 2 pi x 2.44 GHz x 4 nH / 8 = 7.665 ohm
 LSRCW SRC LSA 0.0155n
 RSRCW LSA LSB 0.057
-LS LSB LSC 0.15n
-RLS LSC LSD 0.287
+LS LSB LSC 0.10n
+RLS LSC LSD 0.192
 LLSRET LSD LSE 0.0277n
 RLSRET LSE VSSC 0.086
 LLOAD VDDF TANK 4n

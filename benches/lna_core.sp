@@ -74,13 +74,13 @@ RIN IN INS 50
 XCB INS G sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * degeneration as in the macro: route to Ls 0.0155 nH and 0.057 ohm, Ls
-* 0.15 nH with Q 8 at 2.44 GHz (0.287 ohm), and return to the VSSC pad
+* 0.10 nH with Q 8 at 2.44 GHz (0.192 ohm), and return to the VSSC pad
 * 0.0277 nH and 0.086 ohm (arithmetic in spice/arophase.spice), with the
 * current probe at the pad
 LSRCW SRC LSA 0.0155n
 RSRCW LSA LSB 0.057
-LS LSB LSC 0.15n
-RLS LSC LSD 0.287
+LS LSB LSC 0.10n
+RLS LSC LSD 0.192
 LLSRET LSD LSE 0.0277n
 RLSRET LSE SRCP 0.086
 VIS SRCP VSSC 0

@@ -2,7 +2,7 @@
 
 Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phase-based ranging. It has four gain modes 8 dB apart, and a one-time trim keeps their insertion phase within 20 degrees of each other. Each attenuated mode switches its own 3-bit bank of series MIM capacitance into the input resonant loop, which moves the loop's phase back onto max mode's, and a 3-bit bias code sets the core current. An RC filter with MIM decoupling isolates the macro from the 1.8 V supply that it shares with the node's microcontroller.
 
-Every figure below carries a tag. Extracted means a transistor simulation with lna_core, lna_load, lna_bias and lna_decap from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics with junction areas and estimated wire loads. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml` on commit ad571f9, which ended SIGNOFF PASS.
+Every figure below carries a tag. Extracted means a transistor simulation with lna_core, lna_load, lna_bias and lna_decap from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics with junction areas and estimated wire loads. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml` in the CI run of commit 7ee7f3d, which ended SIGNOFF OPEN with one own row open (board_s11, in Open items below) and every locked row met.
 
 ## Block diagram
 
@@ -73,6 +73,8 @@ The input loop was sized with the pads in place, so you must budget at least tha
 
 Each ground pin must reach the board's ground on its own down-bonds. The benches place 0.1 nH on each, what a package with an exposed paddle gives with three or more short down-bonds of about 0.3 nH a pin, in parallel and spread along the die edge. The three grounds must join only at the paddle, because each stage's RF current then closes through its own down-bonds: the input loop through VSSC, the drain and output currents through VSSC and VSSO, and the decap's ripple current through VSSO, which the tank and the output network follow. The degeneration counts VSSC's down-bonds (0.10 nH of on-chip Ls, 0.043 nH of route and 0.1 nH of down-bonds), so a package with more inductance on VSSC than the range above needs a smaller Ls. The stability and match against each pin's inductance are in the ground sweep below.
 
+The board bench (benches/board.py) takes each end of the Lg and VSSC tolerances in turn, trims max mode at 27 C and 1.8 V as a part is trimmed, and verifies it at the corner's supply and temperature. Every end trims with at least 0.68 dB of gain reach left above the 15.5 dB target (ss, 0.2 nH on VSSC). Max-mode S11 stays at most -7 dB at every end but two: with Lg 5 percent high it reaches -6.4 dB at ss_hot and -6.2 dB at ss_cold, and with Lg 5 percent low -5.9 dB at ff_cold. Those two ends are open in signoff/pending, and a tighter Lg tolerance that would hold S11 there has not been run. The tolerances are taken one at a time, and their combinations are not run.
+
 ## Modes
 
 | MODE | Gain | Input | Load | Output | Bank in the loop |
@@ -82,7 +84,7 @@ Each ground pin must reach the board's ground on its own down-bonds. The benches
 | 2 | G0 - 16 dB | 8 dB pi pad | bank resistor on | bypass, Co_x on | bank 2, CAP2 |
 | 3 | G0 - 24 dB | 8 dB pi pad | bank resistor on | 8 dB pi pad, Co_x on | bank 3, CAP3 |
 
-The decoder lna_ctrl enables a bank only in its own mode, so the CAP codes of the other modes are ignored. A mode change settles within 6 ns at every corner (tran bench, below).
+The decoder lna_ctrl enables a bank only in its own mode, so the CAP codes of the other modes are ignored. A mode change settles within 6.3 ns at every corner (tran bench, below).
 
 ## Trim
 
@@ -90,8 +92,8 @@ The trim runs once per part at 27 C and 1.8 V. The tester measures |S21| and pha
 
 ```
 mode,bias,cap,freq_ghz,s21_db,phase_deg
-0,0,-,2.4,14.94547861040684,106.70111338264401
-1,2,4,2.45,8.106888264627298,88.02557713665911
+0,0,-,2.4,15.111960565240395,104.29571126245867
+1,1,4,2.45,7.353217982105629,87.4153202859443
 ```
 
 These two rows are from the rf bench's table at tt. Max-mode rows carry `-` as their cap. `python3 -m arophase.trim TABLE` prints the codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz reaches 15.5 dB, and the banks must be measured at that BIAS. A part that does not reach the target at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, ties going to lower codes. A missing mode, code or frequency, a value that is not a finite number, a repeated key or a row off the grid stops the trim with a message that names the row.
@@ -102,49 +104,51 @@ Band figures are the worst over 11 points from 2.40 to 2.50 GHz, at the codes th
 
 | Figure | Limit | Tag | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| Trimmed BIAS, CAP1, CAP2, CAP3 | | extracted | 3, 4, 4, 4 | 5, 5, 5, 2 | 5, 5, 5, 2 | 2, 4, 1, 4 |
-| Max-mode S21 (dB) | at least 11 | extracted | 16.42 | 14.79 | 16.29 | 17.21 |
-| Max-mode NF (dB) | at most 5 (stretch 3 at tt) | extracted | 3.46 | 4.49 | 2.86 | 2.70 |
-| Max-mode S11 (dB) | at most -7 | extracted | -11.78 | -9.36 | -9.06 | -9.05 |
-| Supply rejection at the VDDA pin, 2.44 GHz (dB) | at least 20 (own row 30) | extracted | 33.2 | 35.4 | 36.0 | 31.4 |
-| Supply rejection from the source behind the feed (dB) | | extracted | 46.1 | 47.1 | 48.2 | 45.6 |
-| Smallest gain step (dB) | at least 6 | extracted | 7.58 | 6.43 | 6.53 | 7.18 |
-| Largest gain step (dB) | at most 10 | extracted | 8.73 | 8.96 | 8.74 | 9.57 |
-| Phase spread after trim (deg) | at most 20 | extracted | 7.57 | 8.43 | 7.11 | 10.46 |
-| Phase spread, ten mismatch samples (deg) | at most 20, every sample | extracted | 7.36 to 7.57 | | | |
-| Phase spread untrimmed, BIAS and banks at code 4 (deg) | stretch 30 | extracted | 7.79 | 12.82 | 13.37 | 15.15 |
-| Lowest Rollett K, 0.1 to 10 GHz | at least 1 | extracted | 5.97 | 10.23 | 7.96 | 4.29 |
+| Trimmed BIAS, CAP1, CAP2, CAP3 | | extracted | 1, 4, 4, 4 | 2, 5, 5, 2 | 2, 5, 5, 2 | 0, 4, 1, 1 |
+| Max-mode S21 (dB) | at least 11 | extracted | 15.82 | 14.11 | 15.77 | 16.18 |
+| Max-mode NF (dB) | at most 5 (stretch 3 at tt) | extracted | 3.55 | 4.61 | 2.93 | 2.81 |
+| Max-mode S11 (dB) | at most -7 | extracted | -12.83 | -9.60 | -9.28 | -8.73 |
+| Supply rejection at the VDDA pin, 2.44 GHz (dB) | at least 20 (own row 30) | extracted | 32.7 | 34.9 | 35.7 | 30.5 |
+| Supply rejection from the source behind the feed (dB) | | extracted | 45.6 | 46.6 | 47.8 | 44.7 |
+| Smallest gain step (dB) | at least 6 | extracted | 7.58 | 6.66 | 6.66 | 7.73 |
+| Largest gain step (dB) | at most 10 | extracted | 8.81 | 9.07 | 8.86 | 9.67 |
+| Phase spread after trim (deg) | at most 20 | extracted | 7.32 | 8.95 | 7.24 | 12.48 |
+| Phase spread, ten mismatch samples (deg) | at most 20, every sample | extracted | 7.28 to 7.60 | | | |
+| Phase spread untrimmed, BIAS and banks at code 4 (deg) | stretch 30 | extracted | 7.97 | 12.24 | 13.61 | 14.82 |
+| Lowest Rollett K, 0.1 to 10 GHz | at least 1 | extracted | 5.68 | 9.74 | 7.63 | 4.07 |
 | Highest \|Delta\| | below 1 | extracted | 0.959 | 0.961 | 0.960 | 0.955 |
-| VDDA current, max mode (mA) | at most 9 at tt | extracted | 5.35 | 6.44 | 6.19 | 4.96 |
-| VDDA current at BIAS 7 (mA) | | extracted | 8.10 | 7.72 | 7.40 | 8.70 |
-| Mode settling, worst edge (ns) | at most 20 | extracted | 4.96 | 5.89 | 5.56 | 4.66 |
-| Transient step error (dB) | at most 2 | extracted | 0.65 | 1.32 | 1.33 | 1.43 |
-| Transient phase spread (deg) | at most 20 at tt | extracted | 3.08 | | | |
+| Gain reach above the trim target, worst board end (dB) | at least 0.5 (own row) | extracted | 1.39 | 0.68 | 0.68 | 1.77 |
+| Max-mode S11, worst board end (dB) | at most -7 (own row, open) | extracted | -8.03 | -6.37 | -6.22 | -5.87 |
+| VDDA current, max mode (mA) | at most 9 at tt | extracted | 3.94 | 4.48 | 4.32 | 3.43 |
+| VDDA current at BIAS 7 (mA) | | extracted | 8.15 | 7.76 | 7.44 | 8.76 |
+| Mode settling, worst edge (ns) | at most 20 | extracted | 5.00 | 6.30 | 5.55 | 4.71 |
+| Transient step error (dB) | at most 2 | extracted | 0.70 | 1.20 | 1.18 | 1.56 |
+| Transient phase spread (deg) | at most 20 at tt | extracted | 3.70 | | | |
 | VDDA filter drop at 9 mA (mV) | at most 50 | extracted | 33.2 | 39.2 | 36.7 | 27.8 |
 | Decoupling on VDDF (pF) | at least 50 | extracted | 183.0 | 189.1 | 190.3 | 177.0 |
 | Ground inductance on VSS, VSSC and VSSO (nH) | at least 0.1 (own rows) | board | 0.1 | 0.1 | 0.1 | 0.1 |
-| \|model - transistors\|, max-mode S21 at 2.44 GHz (dB) | at most 1 | model and extracted | 0.025 | 0.075 | 0.014 | 0.037 |
-| Model's smallest and largest step at 2.44 GHz (dB) | 6 to 10 (own rows) | model | 7.95, 8.62 | 6.74, 8.85 | 6.72, 8.70 | 7.91, 9.51 |
+| \|model - transistors\|, max-mode S21 at 2.44 GHz (dB) | at most 1 | model and extracted | 0.023 | 0.098 | 0.017 | 0.030 |
+| Model's smallest and largest step at 2.44 GHz (dB) | 6 to 10 (own rows) | model | 7.95, 8.70 | 6.83, 9.17 | 6.84, 8.83 | 7.91, 9.59 |
 | Logic bench failures, 2,048 vectors and reset | 0 | RTL | 0 | | | |
 | Routing and DRC violations | 0 | routed | 0 | | | |
 | Worst setup or hold slack, slow Liberty corner (ns) | at least 0 | routed | 0.358 | | | |
 | Worst setup or hold slack, fast Liberty corner (ns) | at least 0 | routed | 0.303 | | | |
 
-Eight of the ten mismatch samples pick BIAS 3 and two BIAS 2. `make mismatch` and `make crossings` were not rerun with the split grounds and the new bias, so their records in doc/design-notes.md describe the earlier macro. The ground sweep (`make ground-sweep`, in the design notes) keeps K at least 2.33 wherever the part trims. K at least 1 and S11 at most -7 dB hold at every corner up to 0.5 nH from VSS to the board and up to 1 nH from VSSO. VSSC's inductance is part of the degeneration, so the part misses its trim target at the slow corners with 0.2 nH there.
+Nine of the ten mismatch samples pick BIAS 1 and one BIAS 0. `make mismatch` was not rerun with the split grounds, the new bias and the 15.5 dB trim target, so its record in doc/design-notes.md describes the earlier macro. `make crossings` was rerun at commit 71af3ec, and its record is in the design notes. The ground sweep (`make ground-sweep`, in the design notes, commit 71af3ec) keeps K at least 2.25 wherever the part trims. K at least 1 and S11 at most -7 dB hold at every corner up to 0.5 nH from VSS to the board, up to 0.2 nH from VSSC and up to 1 nH from VSSO. VSSC's inductance is part of the degeneration, so more than 0.2 nH there makes the part miss its trim target.
 
-The largest noise contributions at tt, as shares of F - 1, are the loss of Lg (0.40), R_b (0.13), the bypass switch (0.10), M1's gate resistance estimate (0.07) and the C_max switch (0.04). M1's own share is spread over its 80 extracted fingers.
+The largest noise contributions at tt, as shares of F - 1, are the loss of Lg (0.41), R_b (0.13), the bypass switch (0.10), M1's gate resistance estimate (0.07) and the C_max switch (0.04). M1's own share is spread over its 80 extracted fingers.
 
 ![S21 and phase against max mode at trimmed codes, tt, extracted](plots/s21_modes.png)
 
-The plot above comes from the rf bench at tt. The right panel is the angle of S21 of each mode times the conjugate of S21 of max mode.
+The plot above comes from the rf bench at tt in `make sim` on commit 71af3ec (extracted). The right panel is the angle of S21 of each mode times the conjugate of S21 of max mode.
 
 ![Max-mode NF against frequency, tt, extracted](plots/nf.png)
 
-The NF plot comes from the rf bench's noise run at tt.
+The NF plot comes from the rf bench's noise run at tt in the same `make sim`.
 
 ![Demodulated output in the mode-switching transient, tt, extracted](plots/mode_switching.png)
 
-The transient plot comes from the tran bench at tt. It shows the output over the source EMF, which is S21 less 6 dB, through the sequence 0, 1, 2, 3, 0, 3, 0 with 40 ns dwells.
+The transient plot comes from the tran bench at tt in the same `make sim`. It shows the output over the source EMF, which is S21 less 6 dB, through the sequence 0, 1, 2, 3, 0, 3, 0 with 40 ns dwells. The bench runs that sequence as two transients at once (0, 1, 2, 3 and 3, 0, 3, 0), and the plot lays the second after 160 ns without its first mode-3 dwell.
 
 ## Linearity
 
@@ -174,25 +178,25 @@ The model bench fits the parameters at each corner from block runs of arophase_i
 
 | Model figure at its own trimmed codes | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Codes (BIAS, CAP1 to 3) | 2, 4, 4, 4 | 7, 5, 5, 5 | 2, 4, 5, 5 | 0, 4, 1, 1 |
-| Max-mode S21 at 2.44 GHz, transistors (dB) | 16.57 | 16.36 | 16.56 | 16.42 |
-| Max-mode S21 at 2.44 GHz, model (dB) | 16.57 | 16.46 | 16.57 | 16.41 |
-| Max-mode S21, lowest in the band (dB) | 16.17 | 15.71 | 15.80 | 15.60 |
-| Max-mode S11 at 2.44 GHz (dB) | -16.5 | -12.9 | -14.4 | -11.6 |
-| Steps 1, 2, 3 at 2.44 GHz (dB) | 8.46, 7.93, 7.90 | 8.81, 6.76, 7.76 | 8.42, 7.01, 7.94 | 8.12, 9.40, 8.20 |
-| Phase spread after trim (deg) | 10.49 | 6.47 | 6.91 | 9.62 |
-| Max-mode NF at 2.44 GHz (dB) | 3.48 | 4.13 | 2.82 | 2.85 |
-| Supply rejection at 2.44 GHz (dB) | 40.0 | 41.4 | 41.2 | 38.6 |
+| Codes (BIAS, CAP1 to 3) | 1, 4, 4, 4 | 2, 5, 5, 2 | 2, 5, 5, 2 | 0, 4, 1, 4 |
+| Max-mode S21 at 2.44 GHz, transistors (dB) | 16.10 | 14.76 | 16.50 | 16.77 |
+| Max-mode S21 at 2.44 GHz, model (dB) | 16.08 | 14.86 | 16.49 | 16.74 |
+| Max-mode S21, lowest in the band (dB) | 15.64 | 14.03 | 15.62 | 15.95 |
+| Max-mode S11 at 2.44 GHz (dB) | -18.6 | -14.1 | -14.4 | -12.3 |
+| Steps 1, 2, 3 at 2.44 GHz (dB) | 8.70, 8.07, 7.95 | 9.17, 6.83, 8.03 | 8.83, 6.84, 8.25 | 8.30, 9.59, 7.91 |
+| Phase spread after trim (deg) | 7.54 | 7.79 | 6.99 | 10.37 |
+| Max-mode NF at 2.44 GHz (dB) | 3.59 | 4.48 | 2.90 | 2.83 |
+| Supply rejection at 2.44 GHz (dB) | 33.2 | 35.6 | 36.5 | 30.7 |
 
-The model is trimmed as production trims a part: the bench fits a second model from block runs at 27 C and 1.8 V at the corner's process, trims it on its own tester table, and fits the corner's model with its banks at that BIAS. Its codes then equal the rf bench's at every corner. The band shape is one per mode, so at the band edges the model misses a bank's other codes by up to 1.1 dB and 4.0 degrees, and its choice between codes whose spreads lie within a degree of each other is not reliable. These fit residuals are printed by the bench at every corner and tabulated in doc/design-notes.md.
+The model is trimmed as production trims a part: the bench fits a second model from block runs at 27 C and 1.8 V at the corner's process, trims it on its own tester table, and fits the corner's model with its banks at that BIAS. Its codes then equal the rf bench's at every corner but one, CAP3 at ff_cold (4 against 1). The band shape is one per mode, so at the band edges the model misses a bank's other codes by up to 1.1 dB and 4.0 degrees, and its choice between codes whose spreads lie within a degree of each other is not reliable. These fit residuals are printed by the bench at every corner and tabulated in doc/design-notes.md.
 
 ![Max-mode S21 of the model and the transistor macro, tt](plots/model_vs_transistors.png)
 
-This plot comes from the model bench at tt, which simulates both at the model's trimmed codes (BIAS 2).
+This plot comes from the model bench at tt of an earlier run (commit ad571f9, BIAS 2 under the 16.3 dB trim target), and was not redrawn.
 
 ## Mismatch
 
-The transistor samples (`make mismatch`, 30 fixed seeds at tt, extracted) trim to a spread of 9.89 to 10.16 degrees, with BIAS 1, 2 or 3 and never 0 or 7. `make model-mismatch` draws the model at tt 1,000 times over the deviations of those samples and applies `python3 -m arophase.trim` to each draw's tester table (tag model). Every draw trims, and the spread at the trim frequencies is 10.49 degrees mean, sigma 0.14, worst 11.05. Its BIAS codes are 1, 2 and 3 in 87, 876 and 37 draws, and its banks stay at code 4 in every draw. The full record is in doc/design-notes.md.
+These records describe the earlier macro, before the split grounds, the 15.5 dB trim target and the 0.10 nH Ls, and were not rerun. The CI run's ten samples at tt are in the figures table above. The transistor samples (`make mismatch`, 30 fixed seeds at tt, extracted) trim to a spread of 9.89 to 10.16 degrees, with BIAS 1, 2 or 3 and never 0 or 7. `make model-mismatch` draws the model at tt 1,000 times over the deviations of those samples and applies `python3 -m arophase.trim` to each draw's tester table (tag model). Every draw trims, and the spread at the trim frequencies is 10.49 degrees mean, sigma 0.14, worst 11.05. Its BIAS codes are 1, 2 and 3 in 87, 876 and 37 draws, and its banks stay at code 4 in every draw. The full record is in doc/design-notes.md.
 
 ![Phase spread over the model's mismatch draws, tt](plots/model_draws.png)
 
@@ -202,7 +206,7 @@ This plot comes from build/model_mismatch/results.csv of `make model-mismatch`. 
 
 ## Control logic
 
-lna_ctrl is combinational. Its self-checking Icarus testbench (benches/lna_ctrl_tb.sv) applies all 2,048 input vectors against its own reference of the mode table and checks from time zero that no output is unknown or floating. The kit's stock OpenROAD flow (flow/run.sh) places and routes it on sky130hd at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate. A virtual clock of 2 ns times every input-to-output path, which stands for the time in which the switch controls must settle after a MODE edge, with 45 fF on each output. The worst path is MODE[1] to LOAD_ONB at 1.64 ns at the slow corner. The routed block is 50 x 50 um. The transistor benches of the macro simulate the decoder synthesised by Yosys from the same RTL (spice/lna_ctrl.spice), not the routed netlist.
+lna_ctrl is combinational. Its self-checking Icarus testbench (benches/lna_ctrl_tb.sv) applies all 2,048 input vectors against its own reference of the mode table and checks from time zero that no output is unknown or floating. The kit's stock OpenROAD flow (flow/run.sh) places and routes it on sky130hd at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate. A virtual clock of 2 ns times every input-to-output path, which stands for the time in which the switch controls must settle after a MODE edge, with 45 fF on each output. The worst path is MODE[1] to LOAD_ONB at 1.64 ns at the slow corner. The routed block is 50 x 50 um. The transistor benches of the macro simulate the decoder synthesised by Yosys from the same RTL (spice/lna_ctrl.spice), not the routed netlist. In that netlist IN_PAD and OUT_PAD, which drive their switch gates directly, have a buf_16, and the other outputs, which drive through each switch's gate feed, a buf_6. tests/test_ctrl.py loads every output with 1 pF (behind an 8 kohm feed where the macro has one) and finds every output settled within 1.62 ns of a MODE edge, against 2 ns.
 
 ## Area
 
@@ -230,6 +234,8 @@ The drawn areas are signoff's figures from each block's own configuration. The e
 ## Open items
 
 - lna_input, lna_output, the inductors and the macro's top level are not drawn, so their figures are from schematics and estimates.
-- The NF stretch of 3 dB at tt is missed (3.44 dB).
+- The NF stretch of 3 dB at tt is missed (3.55 dB).
+- Max-mode S11 misses -7 dB with Lg 5 percent high at the slow corners and 5 percent low at ff_cold (own row board_s11, in signoff/pending after three recorded attempts).
+- `make crossings` misses NF (5.02 dB) at ss with low R and C, 1.62 V and 105 C, and supply rejection at the pin (28.4 and 29.4 dB against the own 30 dB row) at both hot crossings with low R and C. Both are listed in signoff/pending.
 - The model agrees with the transistors within 0.1 dB at every corner, but its one band shape per mode cannot follow the bank codes to the band edges, and its compression is a cubic fitted to IIP3 at tt alone.
 - The cause of the model's 0.095 dB residual at ss_hot is not found (doc/design-notes.md).

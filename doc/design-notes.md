@@ -331,7 +331,7 @@ K stays at least 2.25 wherever the part trims, so no pin's inductance makes the 
 
 ## Crossings of the ranges
 
-`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit 71af3ec, with the 15.5 dB trim target and Ls at 0.10 nH. Every block row holds at every crossing, and no block stops working. Two crossings miss macro rows, and both are listed in signoff/pending:
+`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit 71af3ec, with the 15.5 dB trim target and Ls at 0.10 nH in the macro. The block benches of lna_core and lna_bias still carried Ls at 0.15 nH in that run, and now carry 0.10 nH, so the core gain and mirror columns were taken with the earlier Ls. Every block row holds at every crossing, and no block stops working. Two crossings miss macro rows, and both are listed in signoff/pending:
 
 - At x_ss_low_rc (ss, low R and C, 1.62 V, 105 C), NF is 5.02 dB against 5 dB. Slow transistors run hot at low supply, and the part trims to BIAS 2 (BIAS 4 and 4.89 dB under the earlier 16.3 dB target).
 - At both hot crossings, supply rejection at the pin (own row, 30 dB) is 28.4 dB (x_fast_hot_low) and 29.4 dB (x_ss_low_rc), because those parts trim to BIAS 0 and 2 and their S21 falls to 13.0 and 14.1 dB. The earlier record did not print this row.
@@ -538,12 +538,12 @@ Trapezoidal at 8 ps holds each gain within 0.007 dB, each phase against max mode
 
 ## Planted faults
 
-Each [[fault]] is a patch to a copy, and `signoff run` reruns the named row at every corner. The figures are from the run that gave the datasheet's figures.
+Each [[fault]] is a patch to a copy, and `signoff run` reruns the named row at every corner. The figures are from the CI run of commit 7ee7f3d, which gave the datasheet's figures.
 
 | Fault | Configuration | Kind | Row | Clean | With the fault |
 |---|---|---|---|---|---|
 | decap_short_rf (R_f cut to 26 of its 52 segments in the schematic and the layout) | arophase | circuit | vdda_drop | 27.8 to 39.2 mV | 55.0 to 76.9 mV, 4 of 4 corners over 50 |
-| output_pad_half_series (output pad series leg drawn as two of its four segments) | arophase | circuit, reaches the model | model_step_max | 8.62 to 9.51 dB | 10.74 to 10.93 dB, 4 of 4 corners over 10 |
+| output_pad_half_series (output pad series leg drawn as two of its four segments) | arophase | circuit, reaches the model | model_step_max | 8.70 to 9.59 dB | 10.74 to 10.93 dB, 4 of 4 corners over 10 |
 | ctrl_bank2_in_mode3 (bank 2 also enabled in mode 3) | arophase | logic | logic_bench | 0 failures | 448 failures |
 | lna_decap_open_via (missing via4 in the VDDF stacks) | lna_decap | layout | lvs | match | mismatch |
 

@@ -79,7 +79,7 @@ The finger term alone is 0.84 ohm, as planned, but the licons on poly, the short
 
 ### Gain bench
 
-benches/lna_core.sp loads the core as the macro does. D sees 4 nH with 7.665 ohm in series (Q 8 at 2.44 GHz) from VDDF = {vdd}, the 14 x 14 um MIM tank capacitor, and the 18 x 18 um MIM Co into 50 ohm. SRC goes to the core's VSS pin through the macro's Ls path (0.0155 nH of route, Ls of 0.15 nH with 0.287 ohm, 0.0277 nH of return), and that pin reaches the bench's ground through VSSC's 0.1 nH of down-bonds. RGATE, RSRC and RD are the macro's corner-following estimates. GATE is fed from 50 ohm through a 30 x 30 um MIM DC block. VG comes from a copy of lna_bias's replica (MR under MR2, four and six fingers of M1's shape) that carries 325 uA, M1's mid-code 6.5 mA over 20, through the bias block's VG filter (1 kohm, 2 pF). VCAS comes from a copy of the bias block's generator: 25 uA folded by MPC and MQC into 100 uA through MC1 over R_CM, and the VCAS filter (1 kohm, 0.5 pF). The copy's replica carries no sa, sb or sd, as the extracted M1 carries none. The bench prints M1's current and the voltage gain from the source side of RGATE to the tank side of RD at 2.44 GHz.
+benches/lna_core.sp loads the core as the macro does. D sees 4 nH with 7.665 ohm in series (Q 8 at 2.44 GHz) from VDDF = {vdd}, the 14 x 14 um MIM tank capacitor, and the 18 x 18 um MIM Co into 50 ohm. SRC goes to the core's VSS pin through the macro's Ls path (0.0155 nH of route, Ls of 0.10 nH with 0.192 ohm, 0.0277 nH of return), and that pin reaches the bench's ground through VSSC's 0.1 nH of down-bonds. RGATE, RSRC and RD are the macro's corner-following estimates. GATE is fed from 50 ohm through a 30 x 30 um MIM DC block. VG comes from a copy of lna_bias's replica (MR under MR2, four and six fingers of M1's shape) that carries 325 uA, M1's mid-code 6.5 mA over 20, through the bias block's VG filter (1 kohm, 2 pF). VCAS comes from a copy of the bias block's generator: 25 uA folded by MPC and MQC into 100 uA through MC1 over R_CM, and the VCAS filter (1 kohm, 0.5 pF). The copy's replica carries no sa, sb or sd, as the extracted M1 carries none. The bench prints M1's current and the voltage gain from the source side of RGATE to the tank side of RD at 2.44 GHz.
 
 The row core_gain asks for at least 11.6 dB at every corner. The S21 budget asks for 13 dB at ss_hot, the input loop (Q_in about 1.3) puts 1.3 times the source EMF on GATE, and Co into 50 ohm passes 0.45 of v(D) to RFOUT. So S21 = 2 x 1.3 x 0.45 x the core's gain, and the core must give 13 - 20 log10(1.17) = 11.6 dB.
 
