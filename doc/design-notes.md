@@ -215,8 +215,11 @@ With Lg 5 percent off its value, max-mode S11 misses -7 dB at two opposite ends:
 | 2b. Cb 20 um (target 15.3 dB) | -5.10 (Lg high) | -7.86 (Lg high) |
 | 3a. Ls 0.10 nH | -6.15 (Lg high) | -5.95 (Lg low) |
 | 3b. Ls 0.20 nH (target 15.0 dB) | -6.52 (Lg high) | -5.88 (Lg low) |
+| 4a. Lg 9.1 nH, Cb 19 um (Ls 0.10 nH, target 15.5 dB) | -9.30 (Lg low) | -4.80 (Lg low) |
+| 4b. Lg 8.2 nH, Cb 22 um (Ls 0.10 nH, target 15.5 dB) | -6.61 (Lg low) | -3.93 (Lg low) |
+| 4c. Lg 8.2 nH, Cb 24 um (Ls 0.10 nH, target 15.5 dB) | -7.64 (Lg low) | -4.53 (Lg low) |
 
-Every shift of the centre mends one end and spoils the other, so the match needs less transformation rather than another centre. The gate's real part near 50 ohm before the pads, or a smaller step from the gate to RFIN, would do that. Both move the loop's reactance and the change that each bank's MIM makes to it, which sets the banks' phase slope, so the match is to be widened together with the banks' new sizes. Until then board_s11 stands in signoff/pending with its best figures. The series Cb and C_max set the loop's centre, and a smaller loop Q would also flatten each bank's phase step, which the even bank steps need.
+Every shift of the centre mends one end and spoils the other, so the match needs less transformation rather than another centre. Attempt 4 (after commit d8a39c3, with the exploration deck) centres the loop on the slow corners with a smaller Lg and a larger Cb: S11 at ss_cold then holds -9.3 dB at its worst end and the slow corners gain about 0.3 dB of reach, but ff_cold's nominal board falls to -6.8 dB. The slow and fast corners' loops sit apart by about as much as 5 percent of Lg moves them, because the series MIM (high at ss, low at ff) and the gate's capacitance both follow the process. The gate's real part near 50 ohm before the pads, or a smaller step from the gate to RFIN, would do that. Both move the loop's reactance and the change that each bank's MIM makes to it, which sets the banks' phase slope, so the match is to be widened together with the banks' new sizes. Until then board_s11 stands in signoff/pending with its best figures. The series Cb and C_max set the loop's centre, and a smaller loop Q would also flatten each bank's phase step, which the even bank steps need.
 
 ## Ground sweep record
 
