@@ -114,6 +114,7 @@ def report(folder):
     """Figures of the finished segments, numbered as edges of the whole sequence."""
     edge_index = 0
     settles, excursions, currents, shared = [], [], {}, {}
+    vd_peak_v = None
     for index, modes in enumerate(SEGMENTS):
         time_s, wave = read_segment(segment_folder(folder, index))
         starts_s = [dwell * DWELL_S for dwell in range(len(modes))]
@@ -142,9 +143,9 @@ def report(folder):
 
         # drain peak on the first 3 to 0 edge
         for start_s, before, after in zip(starts_s[1:], modes, modes[1:]):
-            if (before, after) == (3, 0) and "vd_peak_3to0_v" not in shared:
+            if (before, after) == (3, 0) and vd_peak_v is None:
                 window = (time_s >= start_s) & (time_s <= start_s + DWELL_S)
-                shared["vd_peak_3to0_v"] = float(np.max(wave["vd"][window]))
+                vd_peak_v = float(np.max(wave["vd"][window]))
 
         # gate excursions after each edge
         gate_centre_s, gate_level = measure.cycle_mean(time_s, wave["vgate"], F0_HZ)
@@ -164,9 +165,9 @@ def report(folder):
     if abs(currents[2] - currents[0]) > MODE2_CURRENT_MA:
         print(f"mode 2 draws {currents[2] - currents[0]:+.2f} mA against max mode, so the load bank draws DC",
               flush=True)
-    if "vd_peak_3to0_v" not in shared:
+    if vd_peak_v is None:
         raise BenchError("no segment has a 3 to 0 edge")
-    figure("vd_peak_3to0_v", shared.pop("vd_peak_3to0_v"))
+    figure("vd_peak_3to0_v", vd_peak_v)
     figure("gate_excursion_mv", 1e3 * max(excursions))
 
     # the segments agree on the modes that both settle in
