@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L7 from the layout and extraction of the four drawn blocks, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, and D9 and D10 from the review of the repaired macro (D5, D6 and D10 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
+Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L7 from the layout and extraction of the four drawn blocks, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, and D9 and D10 from the review of the repaired macro (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -173,5 +173,5 @@ Each case below was found by reading the plan, the specification, or the built m
      - board at every corner (own row board_trim_reach, at least 0.5 dB): the smallest reach is 0.68 dB (ss_hot and ss_cold, VSSC at 0.2 nH), 1.39 dB at tt and 1.77 dB at ff_cold (`signoff sim signoff/arophase.toml board`, commit 71af3ec). Every end trims.
    * - D10. The input match had no room for the gate inductor's tolerance: S11 reached -6.4 dB at ss with Lg 5 percent high.
      - Medium
-     - Open. Shifts of the loop's centre by Lg, Cb and Ls each mend one end and spoil the other (design notes), so the match waits for a smaller transformation, sized with the banks.
-     - board at every corner (own row board_s11, at most -7 dB, in signoff/pending): -6.37 dB (ss_hot) and -6.22 dB (ss_cold) with Lg high, -5.87 dB (ff_cold) with Lg low, -8.03 dB at tt.
+     - Max mode's loop capacitance doubled to 1.67 pF (Cb 1.06 pF, C_max 0.61 pF) and Lg fell to 8.7 nH, so the MIM corner and Lg's 5 percent each move fewer ohms of the loop. S_byp went to 140 um and the bank switches to 30 um per pF, whose junctions at X had lowered the source side's real part. The banks grew to 0.21, 0.50 and 1.43 pF to keep their reach (design notes, attempt 5).
+     - board at every corner (own row board_s11, at most -7 dB): -8.46 dB (ss_cold) and -8.65 dB (ss_hot) with Lg high, -8.97 dB (ff_cold) with Lg low, -10.06 dB at tt (`signoff sim ... board` on the committed macro).

@@ -43,9 +43,9 @@ N 300 -90 300 -60 {lab=VSS}
 C {devices/gnd.sym} 300 -60 0 0 {name=l3 lab=VSS global=false}
 T {wire load, 100 um} 360 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -220 3 1 {name=SBYP
-W=200
+W=140
 L=0.15
-nf=40
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,8 +61,8 @@ spiceprefix=X}
 N 790 -200 1600 -200 {lab=X}
 N 760 -200 760 -110 {lab=VSS}
 C {devices/gnd.sym} 760 -110 0 0 {name=l4 lab=VSS global=false}
-T {bypass, 3.9 ohm on, F-1 about 0.08,
-its junctions load X} 810 -180 0 0 0.25 0.25 {}
+T {bypass, 5.6 ohm on; 140 um, because its
+junctions at RFIN and X narrow the match} 810 -180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 760 -320 2 1 {name=RGBYP
 L=9.6
 model=res_high_po_0p35
@@ -206,16 +206,16 @@ N 2550 440 2550 780 {lab=LGA}
 N 2550 780 2550 1120 {lab=LGA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -200 3 0 {name=CB
 model=cap_mim_m3_1
-W=16
-L=16
+W=23
+L=23
 MF=1
 spiceprefix=X}
 N 1600 -200 2220 -200 {lab=X}
 N 2280 -200 2550 -200 {lab=LGA}
 N 2550 -200 2650 -200 {lab=LGA}
 N 2650 -200 2750 -200 {lab=LGA}
-T {Cb, lowest loop capacitance
-with the off branches} 2300 -185 0 0 0.25 0.25 {}
+T {Cb, 1.06 pF, the loop at code 0:
+each bank reaches +12 deg at tt} 2300 -185 0 0 0.25 0.25 {}
 C {devices/capa.sym} 2650 -130 0 0 {name=CW3
 m=1
 value=30f
@@ -246,7 +246,7 @@ N 1600 100 1720 100 {lab=X}
 N 1750 100 1750 190 {lab=VSS}
 C {devices/gnd.sym} 1750 190 0 0 {name=l24 lab=VSS global=false}
 T {C_max switch, 13 ohm, adds
-under 1 ohm to the loop} 1790 120 0 0 0.25 0.25 {}
+about 1.7 ohm to the loop} 1790 120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1750 -20 2 1 {name=RGMAX
 L=9.6
 model=res_high_po_0p35
@@ -275,13 +275,13 @@ C {devices/lab_pin.sym} 1980 160 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {bleed, 40 kohm} 2120 155 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 100 3 0 {name=CMAX
 model=cap_mim_m3_1
-W=11.5
-L=11.5
+W=17.5
+L=17.5
 MF=1
 spiceprefix=X}
 N 2280 100 2550 100 {lab=LGA}
-T {C_max, puts max mode
-on the design phase} 2300 60 0 0 0.25 0.25 {}
+T {C_max, 0.61 pF: max mode at 1.67 pF,
+where S11 holds Lg 5 % off at every corner} 2300 60 0 0 0.25 0.25 {}
 T {Bit 0 of banks 3, 2, 1} 2580 430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 420 3 1 {name=S30,S20,S10
 W=8
@@ -302,7 +302,7 @@ spiceprefix=X}
 N 1600 440 1720 440 {lab=X}
 N 1750 440 1750 530 {lab=VSS}
 C {devices/gnd.sym} 1750 530 0 0 {name=l31 lab=VSS global=false}
-T {60 um per pF, keeps
+T {30 um per pF, keeps
 the junctions at X small} 1790 460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1750 320 2 1 {name=RG30,RG20,RG10
 L=9.6
@@ -332,17 +332,17 @@ C {devices/lab_pin.sym} 1980 500 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {bleed, 40 kohm} 2120 495 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 440 3 0 {name=C30,C20,C10
 model=cap_mim_m3_1
-W=7.5
-L=7.5
+W=10.25
+L=10.25
 MF=1
 spiceprefix=X}
 N 2280 440 2550 440 {lab=LGA}
-T {LSB branch} 2300 400 0 0 0.25 0.25 {}
+T {LSB, 0.21 pF} 2300 400 0 0 0.25 0.25 {}
 T {Bit 1 of banks 3, 2, 1} 2580 770 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 760 3 1 {name=S31,S21,S11
-W=32
+W=16
 L=0.15
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -358,7 +358,7 @@ spiceprefix=X}
 N 1600 780 1720 780 {lab=X}
 N 1750 780 1750 870 {lab=VSS}
 C {devices/gnd.sym} 1750 870 0 0 {name=l38 lab=VSS global=false}
-T {60 um per pF, keeps
+T {30 um per pF, keeps
 the junctions at X small} 1790 800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1750 660 2 1 {name=RG31,RG21,RG11
 L=9.6
@@ -388,17 +388,17 @@ C {devices/lab_pin.sym} 1980 840 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {bleed, 40 kohm} 2120 835 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 780 3 0 {name=C31,C21,C11
 model=cap_mim_m3_1
-W=16.5
-L=16.5
+W=15.75
+L=15.75
 MF=1
 spiceprefix=X}
 N 2280 780 2550 780 {lab=LGA}
-T {largest branch} 2300 740 0 0 0.25 0.25 {}
+T {0.50 pF} 2300 740 0 0 0.25 0.25 {}
 T {Bit 2 of banks 3, 2, 1} 2580 1110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 1100 3 1 {name=S32,S22,S12
-W=16
+W=44
 L=0.15
-nf=4
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -414,7 +414,7 @@ spiceprefix=X}
 N 1600 1120 1720 1120 {lab=X}
 N 1750 1120 1750 1210 {lab=VSS}
 C {devices/gnd.sym} 1750 1210 0 0 {name=l45 lab=VSS global=false}
-T {60 um per pF, keeps
+T {30 um per pF, keeps
 the junctions at X small} 1790 1140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1750 1000 2 1 {name=RG32,RG22,RG12
 L=9.6
@@ -444,9 +444,10 @@ C {devices/lab_pin.sym} 1980 1180 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {bleed, 40 kohm} 2120 1175 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 1120 3 0 {name=C32,C22,C12
 model=cap_mim_m3_1
-W=11.5
-L=11.5
+W=26.75
+L=26.75
 MF=1
 spiceprefix=X}
 N 2280 1120 2550 1120 {lab=LGA}
-T {mid branch} 2300 1080 0 0 0.25 0.25 {}
+T {MSB, 1.43 pF, weights set
+for the evenest phase steps} 2300 1080 0 0 0.25 0.25 {}

@@ -59,8 +59,8 @@ The netlist groups the signal path as the model sees it: arophase_in (RFIN to LG
 
 | Item | Value |
 |---|---|
-| Lg | 10 nH, Q 30 at 2.44 GHz, off chip between LGA and GATE |
-| Lg tolerance | within 5 percent (9.5 to 10.5 nH), Q 25 to 35 at 2.44 GHz |
+| Lg | 8.7 nH, Q 30 at 2.44 GHz, off chip between LGA and GATE |
+| Lg tolerance | within 5 percent (8.27 to 9.14 nH), Q 25 to 35 at 2.44 GHz |
 | Pad and ESD capacitance | 0.2 pF to ground at each of RFIN, LGA, GATE and RFOUT |
 | Supply feed | 1 nH and 0.5 ohm in series with VDDA |
 | Ports | 50 ohm |

@@ -205,7 +205,7 @@ Attempts 2 to 5 come from tables of the extracted macro with the exploration dec
 
 ## Match against the gate inductor's tolerance
 
-With Lg 5 percent off its value, max-mode S11 misses -7 dB at two opposite ends: -6.2 dB at 2.50 GHz at ss_cold with Lg high, and -5.9 dB at 2.40 GHz at ff_cold with Lg low (board bench, commit 71af3ec, extracted). The impedance at RFIN shows why. Across the band its real part runs from 21 ohm (ff_cold, Lg low, 2.40 GHz) to 72 ohm (ss_cold, Lg high, 2.45 GHz), with -16 to -62 ohm of reactance. Lg and the two 0.2 pF pads at LGA and GATE form a pi that lifts the gate's real part (about 10 ohm beside the GATE pad) by about 5, so 7.7 ohm of reactance from 5 percent of Lg moves the real part at RFIN by about 30 percent. Three changes of the loop's centre were tried, each at ss_cold and ff_cold with the trim at the target of its row:
+With Lg 5 percent off its value, max-mode S11 misses -7 dB at two opposite ends: -6.2 dB at 2.50 GHz at ss_cold with Lg high, and -5.9 dB at 2.40 GHz at ff_cold with Lg low (board bench, commit 71af3ec, extracted). The impedance at RFIN shows why. Across the band its real part runs from 21 ohm (ff_cold, Lg low, 2.40 GHz) to 72 ohm (ss_cold, Lg high, 2.45 GHz), with -16 to -62 ohm of reactance. Lg and the two 0.2 pF pads at LGA and GATE form a pi that lifts the gate's real part (about 10 ohm beside the GATE pad) by about 5, so 7.7 ohm of reactance from 5 percent of Lg moves the real part at RFIN by about 30 percent. Four changes of the loop's centre were tried first, each at ss_cold and ff_cold with the trim at the target of its row:
 
 | Attempt | Worst S11, ss_cold (dB) | Worst S11, ff_cold (dB) |
 |---|---|---|
@@ -219,7 +219,17 @@ With Lg 5 percent off its value, max-mode S11 misses -7 dB at two opposite ends:
 | 4b. Lg 8.2 nH, Cb 22 um (Ls 0.10 nH, target 15.5 dB) | -6.61 (Lg low) | -3.93 (Lg low) |
 | 4c. Lg 8.2 nH, Cb 24 um (Ls 0.10 nH, target 15.5 dB) | -7.64 (Lg low) | -4.53 (Lg low) |
 
-Every shift of the centre mends one end and spoils the other, so the match needs less transformation rather than another centre. Attempt 4 (after commit d8a39c3, with the exploration deck) centres the loop on the slow corners with a smaller Lg and a larger Cb: S11 at ss_cold then holds -9.3 dB at its worst end and the slow corners gain about 0.3 dB of reach, but ff_cold's nominal board falls to -6.8 dB. The slow and fast corners' loops sit apart by about as much as 5 percent of Lg moves them, because the series MIM (high at ss, low at ff) and the gate's capacitance both follow the process. The gate's real part near 50 ohm before the pads, or a smaller step from the gate to RFIN, would do that. Both move the loop's reactance and the change that each bank's MIM makes to it, which sets the banks' phase slope, so the match is to be widened together with the banks' new sizes. Until then board_s11 stands in signoff/pending with its best figures. The series Cb and C_max set the loop's centre, and a smaller loop Q would also flatten each bank's phase step, which the even bank steps need.
+Attempts 1 to 4 each moved one part at a time, with Lg on a coarse grid, so they found only ends that fail in turn. Attempt 5 split the macro into a four-port (ports at RFIN, LGA, GATE and RFOUT, Lg left out) at every corner and BIAS code, closed Lg around it in Python at 0.1 nH steps, and trimmed each board end on the closed network, which takes seconds instead of a bench run. The impedances that it gives explain the spread. Looking from LGA towards the source, the loop sees about 17 ohm in series with 63 to 72 ohm of capacitive reactance (ss to ff), and looking towards the gate, 8 ohm with 84 to 89 ohm (GATE pad included). At ss both capacitances are high, so the loop's reactance sits 6 ohm above resonance, and at ff 7 ohm below it, against a loop resistance near 30 ohm. Lg's 5 percent adds 7.7 ohm, and the band's edges another 6 ohm, so the worst ends reach about 15 ohm, about where S11 crosses -7 dB.
+
+The cure is a smaller reactance on both sides of the same resistance. A larger series capacitance needs less Lg, so the MIM's 11.5 percent corner and Lg's 5 percent each move fewer ohms, and the band edges move less. Max mode's loop capacitance went from 0.81 to 1.67 pF and Lg from 10 to 8.7 nH (a common 0402 value). The four-port showed two more terms. The switch junctions at X lower the source side's real part, so S_byp went from 200 to 140 um (5.6 ohm on) and the bank switches from 60 to 30 um per pF, which gained about 1 dB of worst-case S11. Lg's loss also falls with its value, by 13 percent.
+
+| Attempt 5 (macro as committed) | Worst S11, ss_cold (dB) | Worst S11, ss_hot (dB) | Worst S11, ff_cold (dB) | Worst S11, tt (dB) | Smallest reach (dB) |
+|---|---|---|---|---|---|
+| Lg 8.7 nH, Cb 1.06 pF, C_max 0.61 pF, S_byp 140 um | -8.46 (Lg high) | -8.65 (Lg high) | -8.97 (Lg low) | -10.06 (Lg high) | 0.93 (ss, VSSC 0.2 nH) |
+
+These figures come from `signoff sim signoff/arophase.toml board` at each corner on the macro as committed, with lna_core, lna_load, lna_bias and lna_decap extracted and lna_input as its schematic.
+
+The larger loop capacitance is paid for in the banks. A bank's phase moves with the reactance that it switches, delta X = delta C / (omega C^2), so at twice the capacitance the same phase needs about four times the bank. Cb (1.06 pF) is the loop at code 0, where each bank reaches +12 degrees at tt, and each bank now switches 0.21, 0.50 and 1.43 pF (2.14 pF in all, 0.97 pF before), which reaches about -12 degrees at code 7. The three banks share these weights. Parallel binary bits cannot give even phase steps over the 3 to 1 capacitance range that the reach needs, because the same LSB moves the reactance about 9 times more at code 0 than at code 7, so the largest step at tt is still about 7 degrees and D5 stays open. The lower loop Q helps the trim elsewhere: the trimmed spread fell from 7.57 to 5.40 degrees at tt and from 12.48 to 8.28 degrees at ff_cold (rf bench on the same build, without samples), and NF at tt from 3.55 to 3.08 dB, because Lg's loss and the loop's voltage gain both fell.
 
 ## Ground sweep record
 
