@@ -10,6 +10,9 @@ import skrf
 BOLTZMANN_J_PER_K = 1.380649e-23
 REFERENCE_TEMP_K = 290.0
 Z0_OHM = 50.0
+SPEED_OF_LIGHT_M_PER_S = 299792458.0
+MIN_DELAY_POINTS = 3
+BANK_CODES = 8
 MIN_POINTS_PER_CYCLE = 32
 SPARAMETER_NAMES = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 SIGNAL_GROUPS = ("xin", "xamp", "xout")
@@ -205,6 +208,88 @@ def stability(network):
         delta_max=float(delta[worst_delta]),
         delta_max_frequency_hz=float(network.f[worst_delta]),
     )
+
+
+# Group delay
+
+def _transfer(frequency_hz, s21):
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    s21 = np.asarray(s21, dtype=complex)
+    if frequency_hz.ndim != 1 or s21.shape != frequency_hz.shape:
+        raise MeasureError(f"frequency and S21 have {frequency_hz.size} and {s21.size} points")
+    if len(frequency_hz) < MIN_DELAY_POINTS:
+        raise MeasureError(f"group delay needs at least {MIN_DELAY_POINTS} points, found {len(frequency_hz)}")
+    if not (np.all(np.isfinite(frequency_hz)) and np.all(np.isfinite(s21))):
+        raise MeasureError("frequency and S21 must be finite")
+    if np.any(s21 == 0):
+        raise MeasureError("S21 is zero, so its phase is undefined")
+    if np.any(np.diff(frequency_hz) <= 0):
+        raise MeasureError("frequency must rise strictly")
+    return frequency_hz, s21
+
+
+def group_delay_ps(frequency_hz, s21):
+    """Minus the slope of a least-squares line through the unwrapped phase of S21 against omega.
+
+    Unwrapping takes the shorter way round between neighbouring points, so
+    the points must be closer than half a period of the delay (50 ns at a
+    10 MHz step).
+    """
+    frequency_hz, s21 = _transfer(frequency_hz, s21)
+    phase_rad = np.unwrap(np.angle(s21))
+    slope_s = np.polyfit(2 * np.pi * frequency_hz, phase_rad, 1)[0]
+    return float(-slope_s * 1e12)
+
+
+def group_delay_spread_ps(delays):
+    """Largest difference in group delay between any two modes."""
+    if len(delays) < 2:
+        raise MeasureError(f"delay spread needs at least two modes, found {len(delays)}")
+    values = np.array([_finite(value, f"delay of mode {mode}") for mode, value in delays.items()])
+    return float(values.max() - values.min())
+
+
+def path_length_mm(delay_ps):
+    return delay_ps * 1e-12 * SPEED_OF_LIGHT_M_PER_S * 1e3
+
+
+def _finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+# Capacitor banks
+
+@dataclass
+class BankSteps:
+    steps_deg: np.ndarray
+    step_max_deg: float
+    monotonic: bool
+
+
+def bank_steps(phases_deg):
+    """Steps in phase between neighbouring codes of one bank, codes 0 to 7.
+
+    Each step is wrapped into -180 to 180 degrees, because a phase that
+    crosses 180 degrees between two codes is a small step. The bank is
+    monotonic when no step has the opposite sign to another.
+    """
+    missing = [code for code in range(BANK_CODES) if code not in phases_deg]
+    if missing:
+        raise MeasureError(f"no phase for code {', '.join(map(str, missing))}")
+    extra = sorted(set(phases_deg) - set(range(BANK_CODES)))
+    if extra:
+        raise MeasureError(f"codes must be 0 to {BANK_CODES - 1}, found {extra}")
+    phases = np.array([_finite(phases_deg[code], f"phase at code {code}") for code in range(BANK_CODES)])
+
+    steps = (np.diff(phases) + 180.0) % 360.0 - 180.0
+    monotonic = bool(np.all(steps >= 0) or np.all(steps <= 0))
+    return BankSteps(steps_deg=steps, step_max_deg=float(np.max(np.abs(steps))), monotonic=monotonic)
 
 
 # Noise figure

@@ -177,6 +177,106 @@ def test_band_selection():
         measure.band(network, 3e9, 4e9)
 
 
+# Group delay
+
+BAND_HZ = np.linspace(2.40e9, 2.50e9, 11)
+OMEGA = 2 * np.pi * BAND_HZ
+
+
+def test_pure_delay_known_answer():
+    assert measure.group_delay_ps(BAND_HZ, 0.8 * np.exp(-1j * OMEGA * 500e-12)) == pytest.approx(500.0, abs=0.5)
+    assert measure.group_delay_ps(BAND_HZ, 0.8 * np.exp(1j * OMEGA * 500e-12)) == pytest.approx(-500.0, abs=0.5)
+
+
+def test_two_pole_delay():
+    # Compare with the mean of the analytic delay 2p / (p^2 + w^2) over the band
+    pole = 2 * np.pi * 1e9
+    response = 1 / (1 + 1j * OMEGA / pole) ** 2
+    expected_ps = np.mean(2 * pole / (pole ** 2 + OMEGA ** 2)) * 1e12
+    delay_ps = measure.group_delay_ps(BAND_HZ, response)
+    print(f"two-pole low-pass: {delay_ps:.3f} ps, analytic mean {expected_ps:.3f} ps")
+    assert expected_ps == pytest.approx(45.47, abs=0.01)
+    assert delay_ps == pytest.approx(expected_ps, abs=0.1)
+
+
+def test_delay_through_a_phase_wrap():
+    # 2 ns turns the phase by 72 degrees over the band, placed across 180 degrees
+    response = np.exp(1j * (np.pi - OMEGA * 2e-9 + 2 * np.pi * 2.45e9 * 2e-9))
+    assert np.any(np.abs(np.diff(np.angle(response))) > np.pi)
+    assert measure.group_delay_ps(BAND_HZ, response) == pytest.approx(2000.0, abs=0.5)
+
+
+@pytest.mark.parametrize("frequency, s21", [
+    (BAND_HZ, np.ones(10)),
+    (BAND_HZ[:2], np.ones(2)),
+    (np.where(BAND_HZ == BAND_HZ[5], np.nan, BAND_HZ), np.ones(11)),
+    (np.where(BAND_HZ == BAND_HZ[5], np.inf, BAND_HZ), np.ones(11)),
+    (BAND_HZ, np.where(BAND_HZ == BAND_HZ[5], np.nan, 1.0)),
+    (BAND_HZ, np.where(BAND_HZ == BAND_HZ[5], complex(np.inf, 0), 1.0)),
+    (BAND_HZ, np.where(BAND_HZ == BAND_HZ[5], 0.0, 1.0)),
+    (BAND_HZ[::-1], np.ones(11)),
+    (np.where(BAND_HZ == BAND_HZ[5], BAND_HZ[4], BAND_HZ), np.ones(11)),
+], ids=["missing_point", "two_points", "nan_frequency", "inf_frequency", "nan_s21", "inf_s21",
+        "zero_s21", "falling", "repeated"])
+def test_group_delay_rejects_bad_input(frequency, s21):
+    with pytest.raises(MeasureError):
+        measure.group_delay_ps(frequency, s21)
+
+
+def test_delay_spread_in_both_orders():
+    delays = {0: 480.0, 1: 512.5, 2: 495.0, 3: 530.0}
+    reversed_delays = dict(reversed(list(delays.items())))
+    assert measure.group_delay_spread_ps(delays) == pytest.approx(50.0)
+    assert measure.group_delay_spread_ps(reversed_delays) == pytest.approx(50.0)
+    assert measure.path_length_mm(50.0) == pytest.approx(14.98962, abs=1e-5)
+
+
+@pytest.mark.parametrize("delays", [{0: 480.0}, {0: 480.0, 1: np.nan}, {0: 480.0, 1: np.inf}, {0: 480.0, 1: "x"}])
+def test_delay_spread_rejects_bad_input(delays):
+    with pytest.raises(MeasureError):
+        measure.group_delay_spread_ps(delays)
+
+
+# Capacitor banks
+
+def test_bank_steps_known_answer():
+    phases = {0: 12.0, 1: 9.5, 2: 7.5, 3: 4.0, 4: 2.0, 5: 0.5, 6: -1.5, 7: -3.0}
+    falling = measure.bank_steps(phases)
+    assert falling.steps_deg == pytest.approx([-2.5, -2.0, -3.5, -2.0, -1.5, -2.0, -1.5])
+    assert falling.step_max_deg == pytest.approx(3.5)
+    assert falling.monotonic
+
+    # Opposite slope, codes given from 7 down
+    rising = measure.bank_steps({code: -phases[code] for code in reversed(range(8))})
+    assert rising.step_max_deg == pytest.approx(3.5)
+    assert rising.monotonic
+
+
+def test_bank_steps_not_monotonic():
+    phases = {0: 0.0, 1: 2.0, 2: 4.0, 3: 3.0, 4: 6.0, 5: 8.0, 6: 10.0, 7: 12.0}
+    result = measure.bank_steps(phases)
+    assert result.step_max_deg == pytest.approx(3.0)
+    assert not result.monotonic
+
+
+def test_bank_steps_across_180_degrees():
+    phases = {0: 172.0, 1: 174.0, 2: 176.0, 3: 178.0, 4: -179.0, 5: -177.0, 6: -175.0, 7: -173.0}
+    result = measure.bank_steps(phases)
+    assert result.step_max_deg == pytest.approx(3.0)
+    assert result.monotonic
+
+
+@pytest.mark.parametrize("phases", [
+    {code: float(code) for code in range(7)},
+    {code: float(code) for code in range(1, 8)},
+    {code: float(code) for code in range(9)},
+    {code: np.nan if code == 3 else float(code) for code in range(8)},
+], ids=["no_code_7", "no_code_0", "code_8", "nan"])
+def test_bank_steps_rejects_bad_input(phases):
+    with pytest.raises(MeasureError):
+        measure.bank_steps(phases)
+
+
 # Noise figure
 
 def noise_deck(circuit_c, source_parameter):
