@@ -18,6 +18,7 @@ STABILITY_SWEEP = "dec 20 0.1g 10g"
 REMEASURE_DB = 0.01
 REMEASURE_DEG = 0.05
 NOISE_GROUPS = 8
+BAND_POINTS = 11
 
 
 def mode_codes(trimmed, mode):
@@ -62,9 +63,9 @@ def verify(corner, trimmed):
         untrimmed = {"MODE": mode, "BIAS": 4, "CAP1": 4, "CAP2": 4, "CAP3": 4}
         lines += sp_point(untrimmed, corner.vdd, f"verify_untrim_m{mode}.txt")
 
-    # bank reach at codes 0, 4 and 7
+    # bank reach at every code
     for mode in (1, 2, 3):
-        for cap in (0, 4, 7):
+        for cap in range(measure.BANK_CODES):
             codes = dict(mode_codes(trimmed, mode), **{f"CAP{mode}": cap})
             lines += sp_point(codes, corner.vdd, f"verify_reach_m{mode}_c{cap}.txt")
 
@@ -160,15 +161,33 @@ def main():
     untrimmed = [band_of(folder / f"verify_untrim_m{mode}.txt") for mode in range(4)]
     figure("phase_spread_untrimmed_deg", spread_over_band(untrimmed))
 
-    # bank reach at 2.44 GHz against max mode
+    # group delay at the trimmed codes
+    if any(len(network.f) != BAND_POINTS for network in trimmed_bands):
+        raise BenchError(f"group delay needs all {BAND_POINTS} points of the band in every mode")
+    delays = {mode: measure.group_delay_ps(network.f, network.s[:, 1, 0])
+              for mode, network in enumerate(trimmed_bands)}
+    for mode, delay in delays.items():
+        figure(f"group_delay_m{mode}_ps", delay)
+        figure(f"path_m{mode}_mm", measure.path_length_mm(delay))
+    delay_spread = measure.group_delay_spread_ps(delays)
+    figure("group_delay_spread_ps", delay_spread)
+    figure("path_spread_mm", measure.path_length_mm(delay_spread))
+
+    # bank reach and steps at 2.44 GHz against max mode
     reference = at_f0(trimmed_bands[0])
+    step_max = {}
     for mode in (1, 2, 3):
         phases = {cap: float(np.degrees(np.angle(at_f0(band_of(folder / f"verify_reach_m{mode}_c{cap}.txt"))
-                                                 * np.conj(reference)))) for cap in (0, 4, 7)}
+                                                 * np.conj(reference)))) for cap in range(measure.BANK_CODES)}
         for cap, phase in phases.items():
             figure(f"phase_m{mode}_code{cap}_deg", phase)
         figure(f"reach_m{mode}_up_deg", phases[0] - phases[4])
         figure(f"reach_m{mode}_down_deg", phases[4] - phases[7])
+        steps = measure.bank_steps(phases)
+        step_max[mode] = steps.step_max_deg
+        figure(f"bank_step_m{mode}_max_deg", steps.step_max_deg)
+        figure(f"bank_monotonic_m{mode}", int(steps.monotonic))
+    figure("bank_step_max_deg", max(step_max.values()))
 
     # stability, and apart from it every mode at its trimmed codes alone
     k_min, delta_max, k_trimmed_min = np.inf, -np.inf, np.inf
