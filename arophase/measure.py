@@ -249,6 +249,18 @@ def group_delay_spread_ps(delays):
     return float(values.max() - values.min())
 
 
+def group_delay_error_ps(model_delays, macro_delays):
+    """Largest difference in group delay between the model and the macro in any one mode."""
+    modes = set(model_delays) | set(macro_delays)
+    missing = sorted(str(mode) for mode in modes if mode not in model_delays or mode not in macro_delays)
+    if missing:
+        raise MeasureError(f"mode {', '.join(missing)} has a delay on one side only")
+    if not modes:
+        raise MeasureError("delay error needs at least one mode")
+    return max(abs(_finite(model_delays[mode], f"model delay of mode {mode}")
+                   - _finite(macro_delays[mode], f"macro delay of mode {mode}")) for mode in modes)
+
+
 def path_length_mm(delay_ps):
     return delay_ps * 1e-12 * SPEED_OF_LIGHT_M_PER_S * 1e3
 

@@ -16,7 +16,8 @@ from arophase.bench import (BenchError, F0_HZ, LG_H, LG_Q, PAD_F, PIN_OHM, ROOT,
                             control, corner_from_environment, deck, deck_head, fail, figure, ground_lines, pin_names,
                             pin_source, print_ground, run, sp_point, supply_lines)
 
-SWEEP = "lin 11 2.4g 2.5g"
+BAND_POINTS = 11
+SWEEP = f"lin {BAND_POINTS} 2.4g 2.5g"
 TRIM_SWEEP = "lin 3 2.4g 2.5g"
 BLOCK_CAP_F = 100e-9
 MODEL_DECK_TEMP_C = 27.0
@@ -188,11 +189,12 @@ def model_table(folder, model_fit):
 
 
 def model_figures(folder, model_fit, codes):
-    """Band, noise and supply rejection of the compiled model at the trimmed codes."""
+    """Band, group delay, noise and supply rejection of the compiled model at the trimmed codes."""
     caps = (codes["CAP1"], codes["CAP2"], codes["CAP3"])
     states = [(mode, caps, codes["BIAS"]) for mode in fit.MODES]
     frequency, s21 = model.s21_of_states(folder, "model_band", model_fit.spice(), states, SWEEP)
     index = int(np.argmin(np.abs(frequency - F0_HZ)))
+    delays = group_delays("model", {mode: (frequency, values) for mode, values in zip(fit.MODES, s21)})
 
     # noise against a 290 K source, and supply rejection, in max mode
     lines = ["* model noise and supply", ".control", f"pre_osdi {model.osdi_path()}", ".endc",
@@ -222,16 +224,31 @@ def model_figures(folder, model_fit, codes):
         "phase_spread_deg": float(np.max(relative.max(axis=0) - relative.min(axis=0))),
         "nf_db": float(measure.noise_figure_db(density)[0]),
         "psrr_db": float(measure.psrr_db(s21_db[0][index], supply[0])),
+        "group_delays_ps": delays,
     }
 
 
-def macro_max_mode(corner, codes):
-    """S21 of the whole transistor macro in max mode at the trimmed codes."""
+def group_delays(name, bands):
+    """Group delay of each mode's band, given as {mode: (frequency, S21)}."""
+    missing = [str(mode) for mode in fit.MODES if mode not in bands]
+    if missing:
+        raise BenchError(f"{name} has no band in mode {', '.join(missing)}")
+    short = [str(mode) for mode in fit.MODES if len(bands[mode][0]) != BAND_POINTS]
+    if short:
+        raise BenchError(f"{name} group delay needs all {BAND_POINTS} points of the band, "
+                         f"mode {', '.join(short)} has fewer")
+    return {mode: measure.group_delay_ps(*bands[mode]) for mode in fit.MODES}
+
+
+def macro_bands(corner, codes):
+    """S21 of the whole transistor macro in every mode at the trimmed codes, from one run."""
     clear(corner.folder, "macro_*.txt")
-    lines = sp_point(dict(codes, MODE=0), corner.vdd, "macro_max.txt", SWEEP)
-    run(corner, "macro", deck("macro in max mode", corner, "sp") + control(lines))
-    network = measure.read_sparameters(corner.folder / "macro_max.txt")
-    return network.s[int(np.argmin(np.abs(network.f - F0_HZ))), 1, 0]
+    lines = []
+    for mode in fit.MODES:
+        lines += sp_point(dict(codes, MODE=mode), corner.vdd, f"macro_m{mode}.txt", SWEEP)
+    run(corner, "macro", deck("macro in every mode", corner, "sp") + control(lines))
+    networks = {mode: measure.read_sparameters(corner.folder / f"macro_m{mode}.txt") for mode in fit.MODES}
+    return {mode: (network.f, network.s[:, 1, 0]) for mode, network in networks.items()}
 
 
 def block_runs(corner, temp=None):
@@ -282,7 +299,10 @@ def main():
 
     # compiled model against the transistor macro
     figures = model_figures(folder, model_fit, codes)
-    macro = macro_max_mode(corner, codes)
+    bands = macro_bands(corner, codes)
+    macro_frequency, macro_s21 = bands[0]
+    macro = macro_s21[int(np.argmin(np.abs(macro_frequency - F0_HZ)))]
+    macro_delays = group_delays("macro", bands)
     error_db = abs(20 * math.log10(abs(figures["s21_f0"]) / abs(macro)))
     error_deg = abs(math.degrees(np.angle(figures["s21_f0"] * np.conj(macro))))
 
@@ -297,6 +317,13 @@ def main():
     figure("step_min_db", min(figures["steps_db"]))
     figure("step_max_db", max(figures["steps_db"]))
     figure("phase_spread_deg", figures["phase_spread_deg"])
+    model_delays = figures["group_delays_ps"]
+    for mode in fit.MODES:
+        figure(f"model_group_delay_m{mode}_ps", model_delays[mode])
+        figure(f"macro_group_delay_m{mode}_ps", macro_delays[mode])
+    figure("group_delay_error_ps", measure.group_delay_error_ps(model_delays, macro_delays))
+    figure("model_group_delay_spread_ps", measure.group_delay_spread_ps(model_delays))
+    figure("macro_group_delay_spread_ps", measure.group_delay_spread_ps(macro_delays))
     figure("table_spread_deg", result.spread_deg)
     figure("nf_db", figures["nf_db"])
     figure("psrr_db", figures["psrr_db"])

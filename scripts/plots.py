@@ -86,7 +86,7 @@ def noise_plot(rf_folder, out):
 
 def model_plot(model_folder, out):
     """Max-mode S21 of the compiled model and of the transistor macro at the same codes."""
-    macro = measure.read_sparameters(model_folder / "macro_max.txt")
+    macro = measure.read_sparameters(model_folder / "macro_m0.txt")
     band = measure.read_wrdata(model_folder / "model_band.txt")
     model_s21 = 2 * band["v(out0)"]
     frequency_ghz = macro.f / 1e9

@@ -237,6 +237,33 @@ def test_delay_spread_rejects_bad_input(delays):
         measure.group_delay_spread_ps(delays)
 
 
+def test_delay_error_in_both_orders():
+    # the worst mode is 1, where the model runs ahead of the macro by 30 ps
+    model_delays = {0: 500.0, 1: 520.0, 2: 480.0, 3: 510.0}
+    macro_delays = {0: 505.0, 1: 490.0, 2: 482.0, 3: 530.0}
+    reversed_model = dict(reversed(list(model_delays.items())))
+    assert measure.group_delay_error_ps(model_delays, macro_delays) == pytest.approx(30.0)
+    assert measure.group_delay_error_ps(macro_delays, model_delays) == pytest.approx(30.0)
+    assert measure.group_delay_error_ps(reversed_model, macro_delays) == pytest.approx(30.0)
+
+    # now the worst is mode 3, with the model behind
+    macro_delays[3] = 560.0
+    assert measure.group_delay_error_ps(model_delays, macro_delays) == pytest.approx(50.0)
+    assert measure.group_delay_error_ps(macro_delays, model_delays) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("model_delays, macro_delays", [
+    ({0: 500.0, 1: 520.0, 2: 480.0, 3: 510.0}, {0: 505.0, 1: 490.0, 3: 530.0}),
+    ({0: 500.0, 1: 520.0, 2: 480.0}, {0: 505.0, 1: 490.0, 2: 482.0, 3: 530.0}),
+    ({}, {}),
+    ({0: 500.0, 1: np.nan}, {0: 505.0, 1: 490.0}),
+    ({0: 500.0, 1: 520.0}, {0: 505.0, 1: "x"}),
+])
+def test_delay_error_rejects_bad_input(model_delays, macro_delays):
+    with pytest.raises(MeasureError):
+        measure.group_delay_error_ps(model_delays, macro_delays)
+
+
 # Capacitor banks
 
 def test_bank_steps_known_answer():
