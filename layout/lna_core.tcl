@@ -101,7 +101,7 @@ box 0 0 0 0
 set m1 [generate sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 80 guard 0 min_allc 0]
 set m2 [generate sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 30 guard 0 min_allc 0]
 set cex [generate sky130_fd_pr__cap_mim_m3_1 w 8 l 8]
-set rb [generate sky130_fd_pr__res_high_po_0p69 l 9.4 guard 0]
+set rb [generate sky130_fd_pr__res_high_po_0p35 l 9.4 guard 0]
 set cbyp [generate sky130_fd_pr__cap_mim_m3_1 w 10 l 9]
 finish_fet $m1 0 0 80 2.5 1.2 0.29
 finish_fet $m2 0 0 30 5 0.8 0.6

@@ -90,13 +90,13 @@ N 500 200 500 240 {lab=GATE}
 N 500 300 500 340 {lab=SRC}
 T {Cex, sets omega_T Ls to 50 ohm with
 M1's Cgs and the drawn 40 fF GATE to SRC} 620 250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 110 2 1 {name=RB
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 110 2 1 {name=RB
 L=9.4
-model=res_high_po_0p69
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N 0 80 300 80 {lab=VG}
 N 300 140 300 200 {lab=GATE}
 C {devices/lab_pin.sym} 280 110 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {R_b 5 kohm, halves its noise against
-2.5 kohm and still settles in 10 ns} 420 85 0 0 0.25 0.25 {}
+T {R_b 10 kohm, 0.35 um wide on the drawn
+length: F - 1 share 0.05, settles in 5 ns} 420 85 0 0 0.25 0.25 {}

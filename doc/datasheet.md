@@ -32,7 +32,7 @@ The netlist groups the signal path as the model sees it: arophase_in (RFIN to LG
 |---|---|---|
 | RFIN | in | RF input, 50 ohm, 10 kohm to VSS on chip |
 | LGA | out | loop side of the off-chip gate inductor Lg |
-| GATE | in | gate side of Lg, biased through R_b (5 kohm) |
+| GATE | in | gate side of Lg, biased through R_b (10 kohm) |
 | SRC | inout | M1 source, tied to VSSC through the on-chip Ls |
 | RFOUT | out | RF output, 50 ohm, 10 kohm to VSS on chip |
 | VDDA | supply | 1.62 to 1.98 V, filtered on chip to VDDF |

@@ -231,6 +231,56 @@ These figures come from `signoff sim signoff/arophase.toml board` at each corner
 
 The larger loop capacitance is paid for in the banks. A bank's phase moves with the reactance that it switches, delta X = delta C / (omega C^2), so at twice the capacitance the same phase needs about four times the bank. Cb (1.06 pF) is the loop at code 0, where each bank reaches +12 degrees at tt, and each bank now switches 0.21, 0.50 and 1.43 pF (2.14 pF in all, 0.97 pF before), which reaches about -12 degrees at code 7. The three banks share these weights. Parallel binary bits cannot give even phase steps over the 3 to 1 capacitance range that the reach needs, because the same LSB moves the reactance about 9 times more at code 0 than at code 7, so the largest step at tt is still about 7 degrees and D5 stays open. The lower loop Q helps the trim elsewhere: the trimmed spread fell from 7.57 to 5.40 degrees at tt and from 12.48 to 8.28 degrees at ff_cold (rf bench on the same build, without samples), and NF at tt from 3.55 to 3.08 dB, because Lg's loss and the loop's voltage gain both fell.
 
+## Phase steps of the banks
+
+A bank's bits hang in parallel between X and LGA, so the loop capacitance is Cb plus the sum of the bits that are on, and its reactance 1 / (omega C) is not linear in the code. A step of the same bit moves the reactance by delta C / (omega C^2), so over a bank that spans C to 3 C the LSB's step at code 0 is about 9 times its step at code 7. The rf bench now prints each attenuated mode's phase against max mode at all eight codes at 2.44 GHz, the largest step between neighbouring codes (bank_step_max_deg, own stretch row at most 3.5 degrees) and whether the bank is monotonic.
+
+| Attempt | Bits (pF) | Monotonic | Largest step at tt (deg) | Reach at tt, codes 0 and 7 (deg) |
+|---|---|---|---|---|
+| 1. As signed off before the match was widened | 0.12, 0.57, 0.28 | no | 23.3 | +24.6, -18.9 (mode 1) |
+| 2. One set for the three banks, chosen on the phase curves for the evenest steps with +-12 degrees of reach | 0.21, 0.50, 1.43 | yes | 7.0 | +15.9, -10.5 (mode 1) |
+| 3. Each bank sized for its own mode on the same curves | 0.21, 0.48, 1.39 / 0.15, 0.36, 0.89 / 0.20, 0.46, 1.24 | yes | 5.5 to 7 | |
+
+Attempt 1 is from the rf bench at tt on the macro before commit 0844fd2, attempts 2 and 3 from the exploration deck at tt with the trimmed codes (BIAS 1) and the bank bits switched in turn. Attempt 2 is built. Its steps at tt run 6.4, 5.8, 3.3, 6.9, 1.4, 1.5 and 1.0 degrees from code 0 to 7. The 3.5 degree target needs seven equal reactance steps of about 5.9 ohm, which no three parallel binary bits give over this span. Two circuits would: a thermometer bank of seven units per mode, each unit sized for one equal step (0.11 to 0.72 pF), which needs lna_ctrl to decode each CAP bus into seven enables, or bits that each short a series capacitor, whose reactance adds linearly but which need 3.3 to 13 pF per bit in the loop. Neither is built yet, so bank_step_stretch stands printed and missed.
+
+## Group delay across the modes
+
+The rf bench prints each mode's group delay at the trimmed codes, from a least-squares line through the unwrapped phase of S21 at the 11 band points, and the largest difference between modes (own stretch row group_delay_spread_stretch, at most 100 ps). On the macro as committed at tt, max mode carries 842 ps, mode 1 769 ps and modes 2 and 3 564 and 542 ps, so the spread is 300 ps, 9 cm of path. The model bench prints the same figures for the fitted model, which lies within 22 ps of the transistors in every mode at tt.
+
+The shares were found at tt on the exploration deck (BIAS 1, CAP 3, 2, 3) by holding one element of a mode in its max-mode state:
+
+| Element | Delay it removes (ps) |
+|---|---|
+| Load bank, mode 2 with the bank held off | 170 |
+| Input pad and bank against bypass and C_max (mode 1 against max mode) | 72 |
+| Output pad (mode 3 against mode 2, both without the load bank) | 46 |
+| Co_x | 8 |
+
+The load bank lowers the resistance at D by 8 dB, and a parallel tank's delay at resonance is 2RC, so it falls with the resistance. Three ways of adding the delay back were tried at tt:
+
+| Attempt | Result |
+|---|---|
+| 1. A resistor from X to VSS in modes 2 and 3 (150, 80, 50 ohm), which lowers the source resistance that the input loop sees | mode 2 gains 29 to 56 ps and loses 1.2 to 2.7 dB. The pad's source resistance hardly sets the loop's Q in these modes |
+| 2. Less output coupling or a detuned tank (Co 15, 12 and 9 um, L_load 3.6 to 4.4 nH) | a smaller Co removes max mode's delay (879, 760 and 634 ps) but with its gain (15.4, 11.8 and 5.8 dB), and mode 2 stays near 570 ps. Detuning leaves the spread at 270 to 298 ps and moves modes 2 and 3 by about 10 degrees for 10 percent of L_load |
+| 3. A MIM from X to VSS through a 60 um switch, on in modes 2 and 3 (1.0, 1.5 and 2.0 pF) | the spread falls to 146, 117 and 115 ps, and mode 2's tilt against max mode from +-5.0 to +-2.1 degrees. Modes 2 and 3 lose 1 to 3 dB and move 18 to 27 degrees behind max mode, past what their banks reach (code 0 gives -1 to -6 degrees). With Cb lowered to 0.75 and 0.80 pF and C_max raised to keep max mode at 1.67 pF, the banks reach back and the spread is 110 and 144 ps, but mode 2 lies 10.6 and 9.4 dB under mode 1, against the 10 dB step limit, and the banks of modes 2 and 3 step up to 15 degrees |
+
+Attempt 3 is the only one that moves the delay by the amount needed. The shunt capacitance transforms the pad's 50 ohm down, which raises the input loop's Q in those modes. It is not built, because it needs three more changes at once: a smaller load step in lna_load to give back the gain step, banks of their own for modes 2 and 3 with a finer LSB, since the raised loop Q steepens their phase, and an element of its own for mode 1's 72 ps. An RC network cannot take its place, because a first-order section delays at most 1 / (2 omega), 33 ps at 2.44 GHz. Until then group_delay_spread_stretch stands printed and missed, and the tilt of modes 2 and 3 (about +-5 degrees at tt) sets the floor of the trimmed spread, which is why phase_spread_stretch (at most 5 degrees) is missed by about 0.5 degree at tt.
+
+## Noise figure at typical
+
+At tt the noise shares of F - 1 (rf bench, the macro after commit 0844fd2) were 0.26 for Lg's loss, 0.13 for the bypass switch, 0.10 for R_b, 0.05 for the C_max switch and 0.03 for M1's poly gate, with nf_max 3.08 dB. R_b was 5 kohm on the drawn 0.69 um wide resistor. The same 9.4 um length at 0.35 um width gives 10.3 kohm, which halves its share, and lna_core's layout keeps its footprint and passes DRC and LVS. The bypass switch was tried at 100, 120, 140 and 170 um, and the C_max switch at 60 and 100 um:
+
+| Change at tt | nf_max (dB) |
+|---|---|
+| As after commit 0844fd2 (S_byp 140 um, C_max switch 60 um, R_b 5 kohm) | 3.08 |
+| S_byp 100 um | 3.21 |
+| S_byp 120 um | 3.13 |
+| S_byp 170 um and C_max switch 100 um | 3.13 |
+| C_max switch 100 um | 3.07 |
+| R_b 10.3 kohm | 2.95 |
+
+The bypass switch's junctions at RFIN and X cost more noise through the match than its resistance saves above 140 um, and below it the resistance dominates. R_b at 10.3 kohm is kept.
+
 ## Ground sweep record
 
 `make ground-sweep` ran the rf bench at every corner with the inductance from one ground pin to the board at 0, 0.05, 0.1, 0.15, 0.2, 0.5 and 1 nH, the other two pins at their 0.1 nH (extracted, commit 71af3ec, with the 15.5 dB trim target and Ls at 0.10 nH). 0.1 nH on every pin is the sign-off run itself. Each point is trimmed again on its own board, as a part would be. "K, all codes" is the rf bench's k_min over every mode at its trimmed code and at codes 0 and 7, at the trimmed BIAS and at BIAS 0 and 7. A failed run is a part that no longer reaches the trim target, which the bench refuses. The tables below are the target's output (build/ground/record.md), copied as written but for the run folders, which are given from the project's root.

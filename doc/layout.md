@@ -16,7 +16,7 @@ The areas and capacitances are signoff's lna_NAME.area_um2 and lna_NAME.wiring_f
 
 ## lna_core
 
-lna_core is the cascode core: M1 (nfet_01v8, 80 fingers of 2.5 x 0.15 um) from GATE to M1D with its source on SRC, M2 (30 fingers of 5 x 0.15 um) from M1D to D with its gate on VCAS, Cex (cap_mim_m3_1, 8 x 8 um) from GATE to SRC, R_b (res_high_po_0p69, L = 9.4 um, about 5 kohm) from VG to GATE, and the VCAS bypass CBYP (two cap_mim_m3_1 of 10 x 9 um, 0.37 pF) from VCAS to VSS. layout/lna_core.tcl draws it with the kit's Magic generators, and `make layout` writes build/layout/lna_core/lna_core.mag, its five generated cells, and lna_core.gds.
+lna_core is the cascode core: M1 (nfet_01v8, 80 fingers of 2.5 x 0.15 um) from GATE to M1D with its source on SRC, M2 (30 fingers of 5 x 0.15 um) from M1D to D with its gate on VCAS, Cex (cap_mim_m3_1, 8 x 8 um) from GATE to SRC, R_b (res_high_po_0p35, L = 9.4 um, about 10 kohm) from VG to GATE, and the VCAS bypass CBYP (two cap_mim_m3_1 of 10 x 9 um, 0.37 pF) from VCAS to VSS. layout/lna_core.tcl draws it with the kit's Magic generators, and `make layout` writes build/layout/lna_core/lna_core.mag, its five generated cells, and lna_core.gds.
 
 The schematic passes M1's and M2's drawn diffusion geometry to the kit's model: sa = sb = 0.31 um (the diffusion beyond the outer fingers) and sd = 0.33 um (between fingers). With sa = sb = sd = 0 the model leaves the length-of-diffusion stress out, and the replica in lna_bias is drawn to match M1's mean stress (see Replica and M1 under lna_bias).
 
