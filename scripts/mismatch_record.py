@@ -11,6 +11,7 @@ FIGURE = re.compile(r"^([A-Za-z0-9_\[\]]+) = (\S+)$")
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<seed>[0-9]+)$")
 CODES = ("code_bias", "code_cap1", "code_cap2", "code_cap3")
 SPREADS = ("phase_spread_deg", "phase_spread_untrimmed_deg", "s21_max_db")
+DELAYS = tuple(f"group_delay_m{mode}_ps" for mode in range(4)) + ("group_delay_spread_ps",)
 
 
 class RecordError(Exception):
@@ -40,7 +41,7 @@ def read_samples(folder, corner):
             continue
         log = path / "command.log"
         figures = read_figures(log) if log.is_file() else {}
-        missing = [name for name in CODES + SPREADS if name not in figures]
+        missing = [name for name in CODES + SPREADS + DELAYS if name not in figures]
         failure = None
         if not log.is_file():
             failure = "no command.log"
@@ -64,13 +65,15 @@ def summary(values):
 def record(folder, corner, limit_deg):
     rows = read_samples(folder, corner)
     lines = [f"### {corner}, {len(rows)} samples", "",
-             "| Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Result |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) "
+             "| Delay spread (ps) | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     trimmed, untrimmed, ends, failed = [], [], 0, 0
+    delays = {name: [] for name in DELAYS}
     for row in rows:
         if row["failure"]:
             failed += 1
-            lines.append(f"| {row['seed']} | | | | | | | | failed: {row['failure']} |")
+            lines.append(f"| {row['seed']} | | | | | | | | | failed: {row['failure']} |")
             continue
         figures = row["figures"]
         codes = [int(figures[name]) for name in CODES]
@@ -79,16 +82,21 @@ def record(folder, corner, limit_deg):
         spread = figures["phase_spread_deg"]
         trimmed.append(spread)
         untrimmed.append(figures["phase_spread_untrimmed_deg"])
+        for name in DELAYS:
+            delays[name].append(figures[name])
         result = "met" if spread <= limit_deg else "missed"
         lines.append(f"| {row['seed']} | " + " | ".join(str(code) for code in codes)
                      + f" | {spread:.2f} | {figures['phase_spread_untrimmed_deg']:.2f}"
-                     + f" | {figures['s21_max_db']:.2f} | {result} |")
+                     + f" | {figures['s21_max_db']:.2f} | {figures['group_delay_spread_ps']:.1f} | {result} |")
     biases = sorted({int(row["figures"]["code_bias"]) for row in rows if not row["failure"]})
     lines += ["",
               f"Spread after trim {summary(trimmed)} deg, untrimmed {summary(untrimmed)} deg. "
               f"BIAS codes chosen: {', '.join(map(str, biases)) or 'none'}; on code 0 or 7: {ends}. "
               f"Samples over {limit_deg:g} deg: {sum(value > limit_deg for value in trimmed)}. "
-              f"Failed runs: {failed}.", ""]
+              f"Failed runs: {failed}.", "",
+              "Group delay over the band at the trimmed codes (ps): "
+              + "; ".join(f"mode {mode} {summary(delays[DELAYS[mode]])}" for mode in range(4))
+              + f"; spread between modes {summary(delays['group_delay_spread_ps'])}.", ""]
     return "\n".join(lines)
 
 

@@ -243,6 +243,16 @@ A bank's bits hang in parallel between X and LGA, so the loop capacitance is Cb 
 
 Attempt 1 is from the rf bench at tt on the macro before commit 0844fd2, attempts 2 and 3 from the exploration deck at tt with the trimmed codes (BIAS 1) and the bank bits switched in turn. Attempt 2 is built. Its steps at tt run 6.4, 5.8, 3.3, 6.9, 1.4, 1.5 and 1.0 degrees from code 0 to 7. The 3.5 degree target needs seven equal reactance steps of about 5.9 ohm, which no three parallel binary bits give over this span. Two circuits would: a thermometer bank of seven units per mode, each unit sized for one equal step (0.11 to 0.72 pF), which needs lna_ctrl to decode each CAP bus into seven enables, or bits that each short a series capacitor, whose reactance adds linearly but which need 3.3 to 13 pF per bit in the loop. Neither is built yet, so bank_step_stretch stands printed and missed.
 
+The trimmed spread (own stretch row phase_spread_stretch, at most 5 degrees) follows the banks and the loop:
+
+| Attempt | tt (deg) | ss_hot (deg) | ss_cold (deg) | ff_cold (deg) | Run |
+|---|---|---|---|---|---|
+| 1. Banks of 0.12, 0.57 and 0.28 pF on the 0.81 pF loop | 7.32 | 8.95 | 7.24 | 12.48 | CI of commit 7ee7f3d |
+| 2. Banks of 0.21, 0.50 and 1.43 pF on the 1.67 pF loop, R_b 10 kohm (built) | 5.53 | 6.70 | 7.18 | 8.63 | rf bench, commit eb186f8 |
+| 3. Banks sized for each mode on the 1.67 pF loop, R_b 5 kohm | 6.12 | 6.01 | 6.10 | 7.81 | rf bench on an exploration copy (Cb 1.10 pF, C_max 0.56 pF) |
+
+The rf runs above are `signoff sim signoff/arophase.toml rf --corner NAME --samples 0`. At tt the spread of attempt 2 sits on the tilt of modes 2 and 3 (about +-5 degrees across the band against max mode, the next section), not on the bank step, because no code can remove a slope. Attempt 3 moves the corners by up to 1.2 degrees either way for a schematic of nine branch rows instead of three, so it was not taken. The 5 degree target waits for the group delay to be matched.
+
 ## Group delay across the modes
 
 The rf bench prints each mode's group delay at the trimmed codes, from a least-squares line through the unwrapped phase of S21 at the 11 band points, and the largest difference between modes (own stretch row group_delay_spread_stretch, at most 100 ps). On the macro as committed at tt, max mode carries 842 ps, mode 1 769 ps and modes 2 and 3 564 and 542 ps, so the spread is 300 ps, 9 cm of path. The model bench prints the same figures for the fitted model, which lies within 22 ps of the transistors in every mode at tt.
@@ -394,19 +404,18 @@ K stays at least 2.25 wherever the part trims, so no pin's inductance makes the 
 
 ## Crossings of the ranges
 
-`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit 71af3ec, with the 15.5 dB trim target and Ls at 0.10 nH in the macro. The block benches of lna_core and lna_bias still carried Ls at 0.15 nH in that run, and now carry 0.10 nH, so the core gain and mirror columns were taken with the earlier Ls. Every block row holds at every crossing, and no block stops working. Two crossings miss macro rows, and both are listed in signoff/pending:
+`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit eb186f8 (the 1.67 pF input loop with Lg at 8.7 nH, R_b at 10.3 kohm, the 15.5 dB trim target and Ls at 0.10 nH). Every block row holds at every crossing, and no block stops working. NF at x_ss_low_rc, 5.02 dB in the record of commit 71af3ec, is now 4.29 dB. One macro row is still missed at two crossings, and is listed in signoff/pending:
 
-- At x_ss_low_rc (ss, low R and C, 1.62 V, 105 C), NF is 5.02 dB against 5 dB. Slow transistors run hot at low supply, and the part trims to BIAS 2 (BIAS 4 and 4.89 dB under the earlier 16.3 dB target).
-- At both hot crossings, supply rejection at the pin (own row, 30 dB) is 28.4 dB (x_fast_hot_low) and 29.4 dB (x_ss_low_rc), because those parts trim to BIAS 0 and 2 and their S21 falls to 13.0 and 14.1 dB. The earlier record did not print this row.
+- At both hot crossings, supply rejection at the pin (own row, 30 dB) is 28.6 dB (x_fast_hot_low) and 29.1 dB (x_ss_low_rc), because those parts trim to BIAS 0 and 1 at 27 C and their S21 falls to 13.3 and 14.0 dB at 105 C and 1.62 V.
 
 The NF stretch row is missed at both hot crossings, as it is at ss_hot.
 
 | Crossing | Core gain (dB) | Load step (dB) | M1 at codes 0 and 7 (mA) | Decap drop (mV), capacitance (pF) | Macro S21, NF, S11 (dB) | Macro steps (dB) | Phase spread (deg) | Supply rejection at the pin (dB) | Codes (BIAS, CAP1 to 3) |
 |---|---|---|---|---|---|---|---|---|---|
-| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 16.09 | 6.67 | 2.67, 6.84 | 36.7, 190.3 | 15.77, 2.93, -9.28 | 6.66 to 8.86 | 7.24 | 35.7 | 2, 5, 5, 2 |
-| x_fast_hot_low (ff, 1.62 V, 105 C, low R and C) | 17.53 | 8.15 | 2.92, 7.56 | 29.6, 174.9 | 12.97, 4.82, -9.87 | 7.27 to 9.04 | 10.20 | 28.4 | 0, 4, 1, 1 |
-| x_ss_low_rc (ss, 1.62 V, 105 C, low R and C) | 16.53 | 7.88 | 2.82, 7.37 | 29.5, 174.5 | 14.13, 5.02, -8.78 | 6.53 to 8.88 | 13.77 | 29.4 | 2, 4, 1, 4 |
-| x_ff_high_rc (ff, 1.98 V, -40 C, high R and C) | 17.33 | 7.28 | 2.99, 7.70 | 36.8, 191.6 | 16.84, 2.46, -11.10 | 7.36 to 8.53 | 7.72 | 36.2 | 1, 4, 5, 5 |
+| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 16.20 | 6.67 | 2.68, 6.89 | 36.7, 190.3 | 15.79, 2.43, -12.38 | 6.74 to 9.01 | 7.18 | 35.3 | 1, 4, 4, 5 |
+| x_fast_hot_low (ff, 1.62 V, 105 C, low R and C) | 17.63 | 8.15 | 2.93, 7.60 | 29.6, 174.9 | 13.35, 4.09, -15.01 | 7.27 to 8.93 | 6.80 | 28.6 | 0, 3, 1, 1 |
+| x_ss_low_rc (ss, 1.62 V, 105 C, low R and C) | 16.61 | 7.88 | 2.83, 7.41 | 29.5, 174.5 | 14.01, 4.29, -13.68 | 6.96 to 8.83 | 6.86 | 29.1 | 1, 3, 1, 1 |
+| x_ff_high_rc (ff, 1.98 V, -40 C, high R and C) | 17.47 | 7.28 | 3.01, 7.76 | 36.8, 191.6 | 17.27, 1.96, -12.89 | 7.15 to 8.91 | 7.89 | 36.3 | 1, 4, 4, 4 |
 
 The load step here is lna_load's own bench, whose tank has no core on D (its row allows 5.4 to 9.3 dB), and the macro's steps are the rf bench's (6 to 10 dB).
 
