@@ -16,7 +16,7 @@ C {devices/iopin.sym} -150 -360 0 1 {name=p6 lab=VSS}
 N -200 0 0 0 {lab=D}
 N 0 0 270 0 {lab=D}
 N 0 0 0 -300 {lab=D}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 3 0 {name=CO
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 1 0 {name=CO
 model=cap_mim_m3_1
 W=18
 L=18
