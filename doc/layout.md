@@ -1,16 +1,17 @@
 # Layout
 
-Four blocks are drawn in Magic: lna_core, lna_load, lna_bias and lna_decap. Each is one Tcl script under layout/ that places the kit's devices with Magic's sky130 device generators and wires them with plain paint commands. `make layout` runs every script and writes the .mag views and a GDS into build/layout/NAME/, and `make layout-plots` redraws the pictures in doc/plots with scripts/layout_png.py (it needs $PYTHON_EXE, which has the klayout module). GDS, .mag and extraction files are never committed.
+Five blocks are drawn in Magic: lna_core, lna_load, lna_output, lna_bias and lna_decap. Each is one Tcl script under layout/ that places the kit's devices with Magic's sky130 device generators and wires them with plain paint commands. `make layout` runs every script and writes the .mag views and a GDS into build/layout/NAME/, and `make layout-plots` redraws the pictures in doc/plots with scripts/layout_png.py (it needs $PYTHON_EXE, which has the klayout module). GDS, .mag and extraction files are never committed.
 
-Each block has its own configuration, signoff/NAME.toml, with tt and three extreme corners and a row on the block alone, and signoff/arophase.toml simulates the four extracted netlists (C only) in every rf, tran and decap run. Extraction holds no resistance, so the resistance of M1's gate, of the SRC, D and bank paths and of the supply buses is computed from the drawn geometry and placed as estimated resistors in spice/arophase.spice and in the benches. Inductors, pads, lna_input, lna_output and lna_ctrl are not drawn.
+Each block has its own configuration, signoff/NAME.toml, with tt and three extreme corners and a row on the block alone, and signoff/arophase.toml simulates the extracted netlists (C only) of lna_core, lna_load, lna_bias and lna_decap in every rf, tran and decap run. The macro still simulates the schematic of lna_output, with its wire loads. Extraction holds no resistance, so the resistance of M1's gate, of the SRC, D and bank paths and of the supply buses is computed from the drawn geometry and placed as estimated resistors in spice/arophase.spice and in the benches. Inductors, pads, lna_input and lna_ctrl are not drawn.
 
 | Block | Area (um2) | Wiring capacitance (fF) | Own row | Configuration |
 |---|---|---|---|---|
 | lna_core | 1641 | 239 | core_gain, at least 11.6 dB from GATE to D | signoff/lna_core.toml |
 | lna_load | 853 | 72 | load_step, 5.4 to 9.3 dB of Z_D | signoff/lna_load.toml |
+| lna_output | 2463 | 204 | pad_atten, 7 to 9 dB of \|S21\| from mode 2 to mode 3 | signoff/lna_output.toml |
 | lna_bias | 4818 | 521 | m1_code0 (2.5 to 3.5 mA), m1_code7 (6.0 to 8.3 mA), saturation_margin (at least 50 mV), vg_filter_tau and vcas_filter_tau (at most 8 ns) | signoff/lna_bias.toml |
 | lna_decap | 41760 | 6970 | drop (at most 45 mV) and capacitance (at least 52 pF) | signoff/lna_decap.toml |
-| Total drawn | 49072 | | | |
+| Total drawn | 51535 | | | |
 
 The areas and capacitances are signoff's lna_NAME.area_um2 and lna_NAME.wiring_fF from `signoff run signoff/NAME.toml`. The plan reserves about 0.06 mm2 more for the on-chip Ls and L_load.
 
@@ -167,6 +168,84 @@ The row load_step asks for 5.4 to 9.3 dB at every corner. The plan wants the ban
 ### Results
 
 `signoff run signoff/lna_load.toml` ends with SIGNOFF PASS in about 6 s of wall time. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, LVS matches the 6 devices (25 extracted: 20 fingers, 3 segments, RGL and CT) and the 4 ports, and the extraction is C only. With the final sizes (12 x 12 um tank, 2.5 um segments) the extracted step is 7.78 dB at tt, 6.45 dB at ss_hot, 6.67 dB at ss_cold and 8.80 dB at ff_cold (`signoff sim signoff/lna_load.toml impedance`), inside the row's 5.4 to 9.3 dB. The bench's tank has no core on D and now resonates at about 2.7 GHz at tt, so this row checks the bank's ratio and not the macro's step, which the rf bench of the macro holds (see the design notes).
+
+## lna_output
+
+lna_output couples the drain D to RFOUT and holds the output pad. Co carries the signal from D to Y, and Co_x is switched in beside it in modes 2 and 3. Y reaches RFOUT through the bypass switch in modes 0 to 2, or through the 8 dB pi pad in mode 3. layout/lna_output.tcl draws every device of spice/lna_output.spice with the kit's Magic generators, and `make layout` writes build/layout/lna_output/lna_output.mag, its ten generated cells and lna_output.gds. The two wire loads of the schematic (CW1 on Y, CW2 on RFOUT) are marked lvs_ignore and are not drawn.
+
+| Device | Size | Role |
+|---|---|---|
+| CO | cap_mim_m3_1, 18 x 18 um | DC block and the series part of the L-match with L_load |
+| CCX, SCX | cap_mim_m3_1, 8.5 x 8.5 um, and nfet_01v8, W = 24 um in 6 fingers of 4 um | Co_x and its switch to Y (OUT_CX) |
+| RCX | res_high_po_0p35, L = 42 um (40 kohm) | holds NCX at VSS while SCX is off |
+| SOBYP | nfet_01v8, W = 120 um in 24 fingers of 5 um | output bypass from Y to RFOUT (OUT_BYP) |
+| SQ2, RQ2[3:0] | nfet_01v8, W = 80 um in 16 fingers, and four res_high_po_5p73 segments of L = 2.2 um | series leg of the pad |
+| SQ1, RQ1[1:0] and SQ3, RQ3[1:0] | nfet_01v8, W = 40 um in 8 fingers, and two res_high_po_5p73 segments of L = 1.8 um each | shunt legs of the pad at Y and at RFOUT |
+| RGCX, RGOBYP | res_high_po_0p35, L = 9.6 um (10 kohm) | gate feeds of SCX and SOBYP |
+| RDC | res_high_po_0p35, L = 9.6 um | holds an AC-coupled RFOUT at 0 V |
+
+### Floorplan
+
+The pad forms the bottom half of the block and the two MIMs the top half, all inside a substrate tap ring 0.8 um wide.
+
+- The pad's eight segments lie side by side in one row, the series leg in the middle (x = 0) and the shunt legs at x = -22 and +22 um, so the two shunt legs are mirror images about the series leg. All segments are 5.73 um wide with the same heads and 85 via1 cuts on each head, so the ratio of the legs is set by their segment counts and lengths alone.
+- Each leg has its Y or RFOUT end at the top and its switch node (Q1, Q2, Q3) at the bottom, joined on metal2. The three pad switches stand in a row below their legs. For L under 0.26 um the generator contacts the gates at alternate ends, so one metal1 bar joins the gate heads of all three switches at each end of the fingers, and straps at both ends of the row join the two bars (OUT_PAD). The outer strips of SQ1 and SQ3 are their VSS side and drop on metal2 onto the tap ring.
+- RFOUT is one bar of metal2 to metal5, 2.2 um tall and 40 um long, over the top heads of the series leg and of RQ3. It also collects the sources of SOBYP, which stands above RQ3, and the near end of RDC.
+- Y starts at the top plate of Co, which stands above the series leg. A band of metal4 and metal5 runs from the top plate to the drains of SOBYP, and a trunk of metal4 and metal5, 1.7 um wide, runs in the gap between RQ1 and the series leg. The trunk joins the band, the metal2 to metal5 bar over RQ1's top heads, and a metal2 to metal4 bus under SQ2 that collects SQ2's drains.
+- Magic stacks no via4 on a MIM top plate, and Co's bottom-plate contact lies on metal4 between the trunk and the top plate. The trunk therefore reaches Co on metal5, over the top plate, to via4 cuts just right of Co, and from there on metal4 into the top plate.
+- SCX stands under Co_x, above RQ1. Its three odd strips (Y) drop onto RQ1's top bar, and its four even strips (NCX), both outer ones included, rise to a metal2 bar and on metal4 into Co_x's top plate. RCX runs along the top edge, from its NCX end over Co_x to its VSS end on the ring.
+- Each switch with a gate feed has both gate bars joined on the side that faces the feed, which stands beside it: RGCX between SCX and the trunk, RGOBYP and RDC between Co and SOBYP.
+- Every nfet lies within 15 um of the tap ring (LU.2). SOBYP is the farthest, 13.3 um from the ring's contacts.
+
+Co and Co_x both have their metal3 bottom plates on D and their top plates on Y and NCX. The bottom plate's capacitance to the substrate (11.5 fF from D to VSS in the extraction) then adds to the tank, which L_load resonates, rather than loading Y on the 50 ohm side of Co, where the match is set. The two bottom plates are one metal3 plate. Co is turned by 180 degrees, so the via3 column that the generator draws on its bottom plate faces Co_x, and the join of the two plates is stacked to metal5 over both bottom-plate contacts for the D port. Co's terminals were swapped in xschem/lna_output.sch to match (XCO Y D, top plate first). That changes no simulation, because the kit's MIM model is a capacitor with a series resistance and has nothing to the substrate.
+
+| Port | Layer | Drawn as |
+|---|---|---|
+| D | metal5 | pad over the join of the two bottom plates |
+| RFOUT | metal5 | right end of the RFOUT bar |
+| OUT_BYP | metal2 | pad on the far end of RGOBYP |
+| OUT_PAD | metal1 | left strap of the pad switches' gate bars |
+| OUT_CX | metal2 | pad on the far end of RGCX |
+| VSS | metal1 | substrate tap ring, labelled on its left side |
+
+Y, NCX, Q1, Q2, Q3, GCX and GOBYP carry plain labels, so the extracted netlist keeps their names.
+
+The block measures 59.9 x 41.1 um (2463 um2, signoff's lna_output.area_um2). Magic extracts 204 fF of wiring capacitance (lna_output.wiring_fF). The largest parts are D to Y 31.9 fF, which lies in parallel with Co and comes mostly from Co's top-plate metal4 over its bottom plate (see lna_load's tank), RFOUT to Y 24.9 fF, which lies across the bypass and the pad, Y to VSS 20.3 fF, Q2 to Y 14.3 fF, RFOUT to VSS 12.8 fF and D to VSS 11.5 fF. The schematic's wire loads are 12 fF on Y and 15 fF on RFOUT.
+
+![lna_output layout](plots/layout_lna_output.png)
+
+The layout is compared with spice/lvs/lna_output.spice, which `make netlists` writes from the same schematic with xschem's lvs_ignore set, so it leaves out CW1 and CW2. `make check` compares it with a fresh run, as it does the other netlists. signoff/arophase.toml still simulates spice/lna_output.spice, with the wire loads, for the macro.
+
+### Wiring resistance
+
+Extraction is capacitance only. The resistance of the switched paths is computed from the drawing with the tt values listed under lna_core and the cut counts of the built GDS (14 mcon and 6 via1 cuts on each 5 um strip). As in benches/lna_core.sp, half of each strip's diffusion licons (185 / 14 / 2 = 6.6 ohm a strip) stays in the estimate, because the nfet model's rdsw holds one row.
+
+| Path | Parts | Ohm (tt) |
+|---|---|---|
+| Bypass, Co to RFOUT | SOBYP's 12 drain strips 0.81 and 13 source strips 0.82, Y bar vias 0.22, band and RFOUT bar 0.12 | 2.0 |
+| Series leg, Co to SQ2 | trunk, band and metal5 over Co 0.44, Y bus vias 0.04, SQ2's 8 source strips 1.29 and 9 drain strips 1.16 | 2.9 |
+| Each shunt leg, switch to the ring | SQ1's (SQ3's) 4 drain strips 2.57, and 5 source strips with one via1 each onto the ring 3.50 | 6.1 |
+
+The licons make 1.1, 1.6 and 3.1 ohm of these. The paths lie inside the block, out of the bench's reach, so the bench leaves them out. With the three values placed in the LVS netlist at the drains of SOBYP, SQ2, SQ1 and SQ3, pad_atten fell by 0.15 to 0.25 dB in a run of the pad bench on that netlist, to 8.09 dB at tt, 7.88 dB at ss_hot, 8.07 dB at ss_cold and 8.50 dB at ff_cold, all inside the row.
+
+### Pad bench
+
+benches/lna_output.sp holds two copies of the block between 50 ohm ports at D and RFOUT. One is in mode 3 (OUT_PAD high, OUT_BYP low) and the other in mode 2 (OUT_BYP high, OUT_PAD low), both with OUT_CX high, so the two differ only in the pad. Each control pin is driven from {vdd} or ground through 200 ohm, and VSS returns through 0.1 nH. The bench prints |S21| of each copy at 2.44 GHz and pad_atten_db, the mode 2 value less the mode 3 value.
+
+The row pad_atten asks for 7 to 9 dB at every corner. The pad is an 8 dB pi pad, and every gain step of the macro must stay within 8 dB plus or minus 2 dB. The mode 3 step is the pad's, so the pad alone between 50 ohm ports gets half of that tolerance, and the other half is left for its interaction with the output match in the macro.
+
+### Results
+
+`signoff run signoff/lna_output.toml` ends with SIGNOFF PASS in about 6 s. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, and LVS matches the schematic's 19 devices (76 extracted: 62 fingers, 8 segments, 4 res_high_po_0p35 and 2 MIMs) and the 6 ports. The extraction is C only.
+
+| Corner | S21, mode 3 (dB) | S21, mode 2 (dB) | pad_atten, extracted (dB) | pad_atten, schematic (dB) |
+|---|---|---|---|---|
+| tt (1.8 V, 27 C) | -11.88 | -3.58 | 8.29 | 8.28 |
+| ss_hot (1.62 V, 105 C, high R and C) | -11.60 | -3.57 | 8.04 | 8.05 |
+| ss_cold (1.62 V, -40 C, high R and C) | -11.52 | -3.28 | 8.24 | 8.22 |
+| ff_cold (1.98 V, -40 C, low R and C) | -12.52 | -3.74 | 8.78 | 8.75 |
+
+The S21 columns are extracted. The schematic column is `signoff sim signoff/lna_output.toml pad --schematic`, which simulates the LVS netlist without the wire loads. With them, as the macro simulates it, the schematic gives 8.26, 8.03, 8.20 and 8.72 dB. Every figure lies inside the row, and ff_cold comes closest to its 9 dB edge.
 
 ## lna_bias
 
