@@ -83,6 +83,6 @@ make model   # compile model/arophase.va with OpenVAF into build/model
 
 ## Trim
 
-`python3 -m arophase.trim TABLE` reads a tester table (CSV with the header `mode,bias,cap,freq_ghz,s21_db,phase_deg`, taken at 27 C and 1.8 V at 2.40, 2.45 and 2.50 GHz) and prints the BIAS and CAP codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz is at least 15.5 dB. A part that does not reach it at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, with ties going to lower codes. Phase is compared as the angle of S21 of a mode times the conjugate of S21 of max mode, so the wrap at plus and minus 180 degrees never enters. A missing mode, code or frequency, a value that is not a finite number, a repeated key, or a row off the grid stops the trim with a message that names the row.
+`python3 -m arophase.trim TABLE` reads a tester table (CSV with the header `mode,bias,cap,freq_ghz,s21_db,phase_deg`, taken at 27 C and 1.8 V at 2.40, 2.45 and 2.50 GHz) and prints the BIAS and CAP codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz is at least 15.8 dB. A part that does not reach it at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, with ties going to lower codes. Phase is compared as the angle of S21 of a mode times the conjugate of S21 of max mode, so the wrap at plus and minus 180 degrees never enters. A missing mode, code or frequency, a value that is not a finite number, a repeated key, or a row off the grid stops the trim with a message that names the row.
 
 More is in doc/datasheet.md (figures, the model, linearity, area and plots), doc/layout.md (the drawn blocks), doc/design_review.rst (the review cases and their runs) and doc/design-notes.md (design failures, their fixes, and the mismatch, model, power-sweep, fault and crossing records).

@@ -96,7 +96,7 @@ mode,bias,cap,freq_ghz,s21_db,phase_deg
 1,1,4,2.45,7.353217982105629,87.4153202859443
 ```
 
-These two rows are from the rf bench's table at tt. Max-mode rows carry `-` as their cap. `python3 -m arophase.trim TABLE` prints the codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz reaches 15.5 dB, and the banks must be measured at that BIAS. A part that does not reach the target at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, ties going to lower codes. A missing mode, code or frequency, a value that is not a finite number, a repeated key or a row off the grid stops the trim with a message that names the row.
+These two rows are from the rf bench's table at tt. Max-mode rows carry `-` as their cap. `python3 -m arophase.trim TABLE` prints the codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz reaches 15.8 dB, and the banks must be measured at that BIAS. A part that does not reach the target at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, ties going to lower codes. A missing mode, code or frequency, a value that is not a finite number, a repeated key or a row off the grid stops the trim with a message that names the row.
 
 ## Figures
 
