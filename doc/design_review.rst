@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L7 from the layout and extraction of the four drawn blocks, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, and D9 and D10 from the review of the repaired macro (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
+Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L8 from the layout and extraction of the five drawn blocks, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, and D9 and D10 from the review of the repaired macro (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +103,10 @@ Each case below was found by reading the plan, the specification, or the built m
      - Low
      - None yet. M1 and M2 stay saturated at every corner and crossing with the measured VCAS (1.54 to 1.81 V), the VCAS filter keeps supply ripple at 2.44 GHz off the cascode gate (psrr at least 37.8 dB at the crossings), and the trim picks codes 2 and 3. A wider diode stack (40 um) still left MQC in triode at ss_cold, so the fix needs another VCAS generator.
      - tran and rf at every corner and at the crossings. The lna_bias code-7 row holds 6.69 mA at ss_cold.
+   * - L8. lna_output's schematic had Co's top plate on D, but the bottom plate, whose capacitance to substrate the tank absorbs, belongs on D; LVS compares a MIM's plates, so the drawn block did not match. Its estimated wire loads are also ideal capacitors, which LVS refuses.
+     - Low
+     - Co is turned round in xschem/lna_output.sch (the kit's MIM model has no plate-to-substrate term, so no simulation moves). Every schematic with lvs_ignore wire loads is netlisted a second time without them into spice/lvs/, which lna_output's own configuration compares.
+     - lvs and drc of signoff/lna_output.toml (19 devices, 6 ports), and its own row pad_atten at every corner.
    * - M1. The block runs that the model is fitted from would have had to restate the estimated resistors and wire loads of the top level, and a restated value could drift from the macro's.
      - Medium
      - The macro's signal path is three subcircuits, arophase_in, arophase_amp and arophase_out, which the macro and the block runs both instantiate.

@@ -26,7 +26,8 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
 | Cell | View | Source |
 |---|---|---|
 | lna_core, lna_load, lna_bias, lna_decap | xschem leaf, netlisted by xschem, drawn and extracted | xschem/NAME.sch (drawn schematic), spice/NAME.spice (written by xschem), layout/NAME.tcl |
-| lna_input, lna_output | xschem leaf, netlisted by xschem, not drawn yet (estimated wire loads) | xschem/NAME.sch, spice/NAME.spice |
+| lna_output | xschem leaf, drawn with a sign-off of its own, still simulated in the macro from its schematic with estimated wire loads | xschem/lna_output.sch, spice/lna_output.spice, spice/lvs/lna_output.spice (without the wire loads, for LVS), layout/lna_output.tcl |
+| lna_input | xschem leaf, netlisted by xschem, not drawn yet (estimated wire loads) | xschem/lna_input.sch, spice/lna_input.spice |
 | lna_ctrl | SystemVerilog, synthesised to sky130_fd_sc_hd | rtl/lna_ctrl.sv, spice/lna_ctrl.spice (written by scripts/ctrl_netlist.py) |
 | arophase | hand-written SPICE | spice/arophase.spice |
 | arophase model | Verilog-A, compiled by OpenVAF | model/arophase.va, fitted per corner by arophase/fit.py in benches/model.py |
@@ -75,7 +76,7 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayo
 ```
 make sim     # rf, tran and board benches side by side at the typical corner, without mismatch samples
 make test    # unit tests of the trim, the measurements, the records and the logic
-make layout  # draw the four blocks into build/layout with Magic
+make layout  # draw the five blocks into build/layout with Magic
 make model   # compile model/arophase.va with OpenVAF into build/model
 ```
 

@@ -216,10 +216,10 @@ lna_ctrl is combinational. Its self-checking Icarus testbench (benches/lna_ctrl_
 | lna_load | 853 | drawn |
 | lna_bias | 4,818 | drawn |
 | lna_decap | 41,760 | drawn |
-| lna_input | about 8,200 | estimate, twice its devices' area |
-| lna_output | about 2,400 | estimate, twice its devices' area |
+| lna_input | about 11,400 | estimate, twice its devices' area |
+| lna_output | 2,463 | drawn (own sign-off; the macro still simulates its schematic) |
 | lna_ctrl | 2,500 | routed die of the stock flow |
-| Macro without inductors | about 62,600 | |
+| Macro without inductors | about 65,400 | |
 | Ls and L_load | about 60,000 | reserved in the floorplan |
 | Macro with inductors | about 0.12 mm2 | |
 

@@ -203,6 +203,8 @@ The board's tolerances (Lg 5 percent either way, Lg at Q 25, VSSC's down-bonds f
 
 Attempts 2 to 5 come from tables of the extracted macro with the exploration deck and from `signoff sim ... rf` and `board` at the corner named. The target is the only lever that moves the reach by a full decibel, and its cost is supply rejection at ff_cold: a fast part sits at a low code, its S21 falls, and psrr at the pin, which is S21 over the supply's gain to RFOUT, falls with it, towards its own 30 dB row. With Ls alone at 0.15 nH the two margins cannot both exceed 0.1 dB, because ff's code-0 gain (15.26 dB) lies only 0.58 dB below ss's top-code gain on the worst board. Lowering Ls to 0.10 nH raises the top codes by 0.35 dB at ss and code 0 by 0.38 dB at ff, and the 15.5 dB target then leaves 0.68 dB of reach at ss and 0.47 dB of psrr margin at ff_cold. NF at ss_hot rises from 4.49 to 4.61 dB, because a slow part now trims to BIAS 2 instead of 5 (at ss_hot the NF falls only 0.26 dB from BIAS 1 to BIAS 5). With the lower degeneration, VSSC's down-bonds are a larger part of it (0.1 of 0.24 nH), which the ground sweep below records.
 
+The widened input loop (next section) and the 10.3 kohm R_b raised the gain at every code, and at tt code 0 reached 15.49 dB at 27 C, so typical parts straddled the 15.5 dB target: 13 of 30 samples of `make mismatch` at tt trimmed to BIAS 0. The target is now 15.8 dB, which puts a typical part on BIAS 1 with 0.31 dB to spare. The smallest reach on the stated board is then 0.78 dB (ss, 0.2 nH on VSSC), and a fast part still trims to code 0, whose gain at ff is 15.93 dB (`signoff sim signoff/arophase.toml board` and `rf` at each corner, commit 798b3a3).
+
 ## Match against the gate inductor's tolerance
 
 With Lg 5 percent off its value, max-mode S11 misses -7 dB at two opposite ends: -6.2 dB at 2.50 GHz at ss_cold with Lg high, and -5.9 dB at 2.40 GHz at ff_cold with Lg low (board bench, commit 71af3ec, extracted). The impedance at RFIN shows why. Across the band its real part runs from 21 ohm (ff_cold, Lg low, 2.40 GHz) to 72 ohm (ss_cold, Lg high, 2.45 GHz), with -16 to -62 ohm of reactance. Lg and the two 0.2 pF pads at LGA and GATE form a pi that lifts the gate's real part (about 10 ohm beside the GATE pad) by about 5, so 7.7 ohm of reactance from 5 percent of Lg moves the real part at RFIN by about 30 percent. Four changes of the loop's centre were tried first, each at ss_cold and ff_cold with the trim at the target of its row:
@@ -404,7 +406,7 @@ K stays at least 2.25 wherever the part trims, so no pin's inductance makes the 
 
 ## Crossings of the ranges
 
-`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit eb186f8 (the 1.67 pF input loop with Lg at 8.7 nH, R_b at 10.3 kohm, the 15.5 dB trim target and Ls at 0.10 nH). Every block row holds at every crossing, and no block stops working. NF at x_ss_low_rc, 5.02 dB in the record of commit 71af3ec, is now 4.29 dB. One macro row is still missed at two crossings, and is listed in signoff/pending:
+`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit 798b3a3 (the 1.67 pF input loop with Lg at 8.7 nH, R_b at 10.3 kohm, the 15.8 dB trim target and Ls at 0.10 nH). Every block row holds at every crossing, and no block stops working. NF at x_ss_low_rc, 5.02 dB in the record of commit 71af3ec, is now 4.29 dB. One macro row is still missed at two crossings, and is listed in signoff/pending:
 
 - At both hot crossings, supply rejection at the pin (own row, 30 dB) is 28.6 dB (x_fast_hot_low) and 29.1 dB (x_ss_low_rc), because those parts trim to BIAS 0 and 1 at 27 C and their S21 falls to 13.3 and 14.0 dB at 105 C and 1.62 V.
 
@@ -412,7 +414,7 @@ The NF stretch row is missed at both hot crossings, as it is at ss_hot.
 
 | Crossing | Core gain (dB) | Load step (dB) | M1 at codes 0 and 7 (mA) | Decap drop (mV), capacitance (pF) | Macro S21, NF, S11 (dB) | Macro steps (dB) | Phase spread (deg) | Supply rejection at the pin (dB) | Codes (BIAS, CAP1 to 3) |
 |---|---|---|---|---|---|---|---|---|---|
-| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 16.20 | 6.67 | 2.68, 6.89 | 36.7, 190.3 | 15.79, 2.43, -12.38 | 6.74 to 9.01 | 7.18 | 35.3 | 1, 4, 4, 5 |
+| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 16.20 | 6.67 | 2.68, 6.89 | 36.7, 190.3 | 16.34, 2.38, -12.40 | 7.01 to 8.66 | 6.84 | 35.9 | 2, 3, 4, 4 |
 | x_fast_hot_low (ff, 1.62 V, 105 C, low R and C) | 17.63 | 8.15 | 2.93, 7.60 | 29.6, 174.9 | 13.35, 4.09, -15.01 | 7.27 to 8.93 | 6.80 | 28.6 | 0, 3, 1, 1 |
 | x_ss_low_rc (ss, 1.62 V, 105 C, low R and C) | 16.61 | 7.88 | 2.83, 7.41 | 29.5, 174.5 | 14.01, 4.29, -13.68 | 6.96 to 8.83 | 6.86 | 29.1 | 1, 3, 1, 1 |
 | x_ff_high_rc (ff, 1.98 V, -40 C, high R and C) | 17.47 | 7.28 | 3.01, 7.76 | 36.8, 191.6 | 17.27, 1.96, -12.89 | 7.15 to 8.91 | 7.89 | 36.3 | 1, 4, 4, 4 |
