@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L8 from the layout and extraction of the five drawn blocks, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, and D9 and D10 from the review of the repaired macro (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run.
+Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L8 from the layout and extraction of the five drawn blocks, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, and D9 and D10 from the review of the repaired macro (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run. lna_output is drawn and has its own configuration, but the macro's runs still use its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +37,8 @@ Each case below was found by reading the plan, the specification, or the built m
      - The bad tables in tests/test_trim.py fail with the row named, and tests/test_bench_faults.py stops the patched rf bench (tests/faults/trim_point_fails.patch, a deliberate test bug) with a non-zero exit.
    * - R7. R_b was budgeted at a quarter of its noise and half of its time constant.
      - Medium
-     - R_b is 5 kohm. Its noise share halves against 2.5 kohm, and the bleeds of R2 leave only the switches' injection to settle.
-     - rf prints the .noise shares (R_b is 0.12 of F - 1 at tt), and tran prints settle_ns at every corner (worst 5.95 ns).
+     - R_b was 5 kohm and is now 10.3 kohm (res_high_po_0p35 on the drawn 9.4 um length), which halves its noise share again. The bleeds of R2 leave only the switches' injection to settle.
+     - rf prints the .noise shares (R_b is 0.05 of F - 1 at tt), and tran prints settle_ns at every corner (worst 5.69 ns, ss_hot), CI run of commit 83fd3e6.
    * - R8. A 57 pF decap of small units gives under 50 pF at the low capacitance corner.
      - High
      - 48 MIM units of 25 x 25 um, about 30,000 um2 of plate.
@@ -157,12 +157,12 @@ Each case below was found by reading the plan, the specification, or the built m
      - rf at every corner: the load step spans 6.43 dB (ss_hot) to 9.57 dB (ff_cold), 0.43 dB inside each limit, short of the 0.5 dB sought after three attempts (design notes). tran step error at most 1.58 dB.
    * - D5. The phase banks step up to 11 degrees near their centre, so the trim does not improve the spread at tt.
      - Medium
-     - Open. Each bank still switches 0.12, 0.57 and 0.28 pF beside Cb.
-     - rf at tt: phase spread 7.57 degrees after trim against 7.79 untrimmed.
+     - Open. The banks are monotonic (0.21, 0.50 and 1.43 pF beside Cb's 1.06 pF) and reach about +-12 degrees at tt, but parallel binary bits cannot give even steps over that span (design notes, three attempts). A thermometer bank or series-switched bits would.
+     - rf prints every code's phase and bank_step_max_deg (own stretch row, at most 3.5 degrees): 7.18 degrees at tt, 9.36 at ff_cold. The trimmed spread is 5.53 degrees at tt against 14.80 untrimmed (CI run of commit 83fd3e6).
    * - D6. Modes 2 and 3 carry about 300 ps less group delay than max mode, a 9 to 11 degree tilt across the band that no bank code removes.
      - Medium
-     - Open. No run prints group delay yet.
-     - None yet.
+     - Open. The rf bench prints each mode's group delay, and the shares were measured: the load bank 170 ps, the input pad 72 ps, the output pad 46 ps. Of three slope-matching attempts only a switched shunt capacitance at X in the load-bank modes moves the delay enough (spread 110 to 146 ps), and it needs a smaller load step and finer banks for those modes (design notes).
+     - rf at every corner (own stretch row group_delay_spread_stretch, at most 100 ps): 301 ps at tt, 237 to 313 ps elsewhere; model within 23 ps at tt (CI run of commit 83fd3e6).
    * - D7. MQC ran in triode, so VCAS followed VDDF, and at code 7 PD fell to about 0.2 V at ss_cold.
      - Medium
      - VCAS is set against VSS by a fixed 125 uA generator (MPC and MQC, pfet_01v8, into MC1 over R_CM). The mirror pfets are 12 um units of L = 1 um, and MR2 has six fingers.
@@ -173,9 +173,9 @@ Each case below was found by reading the plan, the specification, or the built m
      - drc and lvs of lna_core, and core_gain at every corner.
    * - D9. A slow part had 0.35 dB of gain reach above its trim target, so 0.2 nH on VSSC or an Lg 5 percent high made it fail the trim.
      - High
-     - The board's tolerances are stated in the datasheet (Lg 10 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH). The trim target is 15.5 dB and Ls 0.10 nH, which leaves supply rejection at ff_cold 0.47 dB above its own 30 dB row (attempts in the design notes).
-     - board at every corner (own row board_trim_reach, at least 0.5 dB): the smallest reach is 0.68 dB (ss_hot and ss_cold, VSSC at 0.2 nH), 1.39 dB at tt and 1.77 dB at ff_cold (`signoff sim signoff/arophase.toml board`, commit 71af3ec). Every end trims.
+     - The board's tolerances are stated in the datasheet (Lg 8.7 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH). Ls is 0.10 nH, and the trim target is 15.8 dB since the input loop was widened, which leaves supply rejection at ff_cold 0.95 dB above its own 30 dB row (attempts in the design notes).
+     - board at every corner (own row board_trim_reach, at least 0.5 dB): the smallest reach is 0.78 dB (ss_hot and ss_cold, VSSC at 0.2 nH), 1.48 dB at tt and 1.98 dB at ff_cold (CI run of commit 83fd3e6). Every end trims.
    * - D10. The input match had no room for the gate inductor's tolerance: S11 reached -6.4 dB at ss with Lg 5 percent high.
      - Medium
      - Max mode's loop capacitance doubled to 1.67 pF (Cb 1.06 pF, C_max 0.61 pF) and Lg fell to 8.7 nH, so the MIM corner and Lg's 5 percent each move fewer ohms of the loop. S_byp went to 140 um and the bank switches to 30 um per pF, whose junctions at X had lowered the source side's real part. The banks grew to 0.21, 0.50 and 1.43 pF to keep their reach (design notes, attempt 5).
-     - board at every corner (own row board_s11, at most -7 dB): -8.46 dB (ss_cold) and -8.65 dB (ss_hot) with Lg high, -8.97 dB (ff_cold) with Lg low, -10.06 dB at tt (`signoff sim ... board` on the committed macro).
+     - board at every corner (own row board_s11, at most -7 dB): -8.36 dB (ss_hot), -8.41 dB (ss_cold), -8.55 dB (ff_cold) and -9.96 dB (tt) at the worst end (CI run of commit 83fd3e6).

@@ -35,35 +35,35 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
 
 ## Results
 
-Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml` in the CI run of commit 7ee7f3d (a clean clone, 895 s on 8 cores), with lna_core, lna_load, lna_bias and lna_decap simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics. Its other corners are in doc/datasheet.md. The schematic column was not rerun after the ground pins were split, the wiring estimates were corrected and the bias and supply filter were redrawn, so it is left empty. The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
+Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml` in the CI run of commit 83fd3e6 (a clean clone, 755 s on 8 cores), with lna_core, lna_load, lna_bias and lna_decap simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics. Its other corners are in doc/datasheet.md. The schematic column was not rerun after the ground pins were split, the wiring estimates were corrected and the bias and supply filter were redrawn, so it is left empty. The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
 
 | Row | Limit | tt, extracted | tt, schematic | Run |
 |---|---|---|---|---|
-| s21_max | at least 11 dB | 15.82 dB | not rerun | rf |
-| nf_max | at most 5 dB | 3.55 dB | not rerun | rf |
-| s11_max | at most -7 dB | -12.83 dB | not rerun | rf |
-| psrr (at the VDDA pin) | at least 20 dB | 32.7 dB | not rerun | rf |
-| gain_step_min | at least 6 dB | 7.58 dB | not rerun | rf |
-| gain_step_max | at most 10 dB | 8.81 dB | not rerun | rf |
-| phase_spread | at most 20 deg | 7.32 deg | not rerun | rf |
-| phase_spread_mismatch | at most 20 deg, 10 samples | 7.60 deg (worst sample) | not run | rf |
+| s21_max | at least 11 dB | 16.19 dB | not rerun | rf |
+| nf_max | at most 5 dB | 2.94 dB | not rerun | rf |
+| s11_max | at most -7 dB | -15.53 dB | not rerun | rf |
+| psrr (at the VDDA pin) | at least 20 dB | 32.9 dB | not rerun | rf |
+| gain_step_min | at least 6 dB | 7.62 dB | not rerun | rf |
+| gain_step_max | at most 10 dB | 8.78 dB | not rerun | rf |
+| phase_spread | at most 20 deg | 5.53 deg | not rerun | rf |
+| phase_spread_mismatch | at most 20 deg, 10 samples | 5.78 deg (worst sample) | not run | rf |
 | idd_max | at most 9 mA | 3.94 mA | not rerun | tran |
-| stability_k | at least 1 | 5.68 | not rerun | rf |
-| stability_delta | at most 1 | 0.959 | not rerun | rf |
-| mode_settle | at most 20 ns | 5.00 ns | not rerun | tran |
-| main_function | at most 2 dB | 0.70 dB | not rerun | tran |
-| main_function_typical | at most 20 deg | 3.70 deg | not rerun | tran |
+| stability_k | at least 1 | 5.31 | not rerun | rf |
+| stability_delta | at most 1 | 0.955 | not rerun | rf |
+| mode_settle | at most 20 ns | 4.30 ns | not rerun | tran |
+| main_function | at most 2 dB | 0.66 dB | not rerun | tran |
+| main_function_typical | at most 20 deg | 1.09 deg | not rerun | tran |
 | vdda_drop | at most 50 mV | 33.2 mV | not rerun | decap |
 | vdda_decap | at least 50 pF | 183.0 pF | not rerun | decap |
-| model_agreement | at most 1 dB | 0.023 dB (model) | not run | model |
+| model_agreement | at most 1 dB | 0.024 dB (model) | not run | model |
 | logic_bench | 0 failures | 0 (RTL) | | logic |
 | logic_route | 0 violations | 0 (routed) | | flow |
 | logic_slack_slow | at least 0 ns | 0.358 ns (routed) | | flow |
 | logic_slack_fast | at least 0 ns | 0.303 ns (routed) | | flow |
-| nf_typical_stretch (stretch) | at most 3 dB | 3.55 dB, missed | not rerun | rf |
-| phase_untrimmed_stretch (stretch) | at most 30 deg | 7.97 deg | not rerun | rf |
+| nf_typical_stretch (stretch) | at most 3 dB | 2.94 dB | not rerun | rf |
+| phase_untrimmed_stretch (stretch) | at most 30 deg | 14.80 deg | not rerun | rf |
 
-Every locked row holds at every corner and in all ten mismatch samples. The macro's configuration ends SIGNOFF OPEN, because one own row is open in signoff/pending: board_s11, max-mode S11 with Lg at the ends of its 5 percent tolerance, which reaches -6.4 dB at ss_hot, -6.2 dB at ss_cold and -5.9 dB at ff_cold against -7 dB. Its other board row holds: every end of the stated board tolerances trims with at least 0.68 dB of gain reach (ss, 0.2 nH on VSSC). Supply rejection is taken at the VDDA pin, with the figure referred to the source behind the 1 nH feed printed beside it, and its own 30 dB row holds with 30.47 dB at ff_cold. Every bench returns the three ground pins (VSS, VSSC and VSSO) to the board through 0.1 nH each. The model's agreement is 0.098 dB at worst (ss_hot). Its three planted faults (a cut supply filter, a short output-pad leg and a bank enabled in the wrong mode) are each caught. Each drawn block also has its own configuration (signoff/lna_core.toml, lna_load.toml, lna_bias.toml and lna_decap.toml) with DRC, LVS, extraction and a row on the block alone, and each ends SIGNOFF PASS.
+Every locked row holds at every corner and in all ten mismatch samples, and the macro's configuration ends SIGNOFF PASS. Its board rows hold at every corner: every end of the stated board tolerances (Lg 8.7 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH) trims with at least 0.78 dB of gain reach (ss, 0.2 nH on VSSC), and max-mode S11 stays at most -8.36 dB at every end. Supply rejection is taken at the VDDA pin, with the figure referred to the source behind the 1 nH feed printed beside it, and its own 30 dB row holds with 30.9 dB at ff_cold. Every bench returns the three ground pins (VSS, VSSC and VSSO) to the board through 0.1 nH each. The rf bench prints each mode's group delay at the trimmed codes (850, 774, 571 and 548 ps at tt, a spread of 301 ps) and every bank code's phase. Three own stretch rows are printed and missed: the trimmed spread at most 5 degrees, the largest bank step at most 3.5 degrees and the group delay spread at most 100 ps (doc/design-notes.md gives the attempts). The model's agreement is 0.030 dB at worst (ff_cold). Its three planted faults (a cut supply filter, a short output-pad leg and a bank enabled in the wrong mode) are each caught. Each drawn block also has its own configuration (signoff/lna_core.toml, lna_load.toml, lna_bias.toml, lna_decap.toml and lna_output.toml) with DRC, LVS, extraction and a row on the block alone, and each ends SIGNOFF PASS.
 
 ## Sign-off
 

@@ -2,7 +2,7 @@
 
 Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phase-based ranging. It has four gain modes 8 dB apart, and a one-time trim keeps their insertion phase within 20 degrees of each other. Each attenuated mode switches its own 3-bit bank of series MIM capacitance into the input resonant loop, which moves the loop's phase back onto max mode's, and a 3-bit bias code sets the core current. An RC filter with MIM decoupling isolates the macro from the 1.8 V supply that it shares with the node's microcontroller.
 
-Every figure below carries a tag. Extracted means a transistor simulation with lna_core, lna_load, lna_bias and lna_decap from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics with junction areas and estimated wire loads. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml` in the CI run of commit 7ee7f3d, which ended SIGNOFF OPEN with one own row open (board_s11, in Open items below) and every locked row met.
+Every figure below carries a tag. Extracted means a transistor simulation with lna_core, lna_load, lna_bias and lna_decap from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics with junction areas and estimated wire loads. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml` in the CI run of commit 83fd3e6 (a clean clone, 755 s on 8 cores), which ended SIGNOFF PASS with every locked row and every own binding row met.
 
 ## Block diagram
 
@@ -73,7 +73,7 @@ The input loop was sized with the pads in place, so you must budget at least tha
 
 Each ground pin must reach the board's ground on its own down-bonds. The benches place 0.1 nH on each, what a package with an exposed paddle gives with three or more short down-bonds of about 0.3 nH a pin, in parallel and spread along the die edge. The three grounds must join only at the paddle, because each stage's RF current then closes through its own down-bonds: the input loop through VSSC, the drain and output currents through VSSC and VSSO, and the decap's ripple current through VSSO, which the tank and the output network follow. The degeneration counts VSSC's down-bonds (0.10 nH of on-chip Ls, 0.043 nH of route and 0.1 nH of down-bonds), so a package with more inductance on VSSC than the range above needs a smaller Ls. The stability and match against each pin's inductance are in the ground sweep below.
 
-The board bench (benches/board.py) takes each end of the Lg and VSSC tolerances in turn, trims max mode at 27 C and 1.8 V as a part is trimmed, and verifies it at the corner's supply and temperature. Every end trims with at least 0.68 dB of gain reach left above the 15.5 dB target (ss, 0.2 nH on VSSC). Max-mode S11 stays at most -7 dB at every end but two: with Lg 5 percent high it reaches -6.4 dB at ss_hot and -6.2 dB at ss_cold, and with Lg 5 percent low -5.9 dB at ff_cold. Those two ends are open in signoff/pending, and a tighter Lg tolerance that would hold S11 there has not been run. The tolerances are taken one at a time, and their combinations are not run.
+The board bench (benches/board.py) takes each end of the Lg and VSSC tolerances in turn, trims max mode at 27 C and 1.8 V as a part is trimmed, and verifies it at the corner's supply and temperature. Every end trims with at least 0.78 dB of gain reach left above the 15.8 dB target (ss, 0.2 nH on VSSC). Max-mode S11 stays at most -7 dB at every end, and is at worst -8.36 dB (ss_hot, Lg 5 percent high). The tolerances are taken one at a time, and their combinations are not run.
 
 ## Modes
 
@@ -92,8 +92,8 @@ The trim runs once per part at 27 C and 1.8 V. The tester measures |S21| and pha
 
 ```
 mode,bias,cap,freq_ghz,s21_db,phase_deg
-0,0,-,2.4,15.111960565240395,104.29571126245867
-1,1,4,2.45,7.353217982105629,87.4153202859443
+0,0,-,2.4,15.337577572825513,101.28036536046336
+1,1,4,2.45,7.304904000102267,79.40065334036171
 ```
 
 These two rows are from the rf bench's table at tt. Max-mode rows carry `-` as their cap. `python3 -m arophase.trim TABLE` prints the codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz reaches 15.8 dB, and the banks must be measured at that BIAS. A part that does not reach the target at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, ties going to lower codes. A missing mode, code or frequency, a value that is not a finite number, a repeated key or a row off the grid stops the trim with a message that names the row.
@@ -104,51 +104,69 @@ Band figures are the worst over 11 points from 2.40 to 2.50 GHz, at the codes th
 
 | Figure | Limit | Tag | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| Trimmed BIAS, CAP1, CAP2, CAP3 | | extracted | 1, 4, 4, 4 | 2, 5, 5, 2 | 2, 5, 5, 2 | 0, 4, 1, 1 |
-| Max-mode S21 (dB) | at least 11 | extracted | 15.82 | 14.11 | 15.77 | 16.18 |
-| Max-mode NF (dB) | at most 5 (stretch 3 at tt) | extracted | 3.55 | 4.61 | 2.93 | 2.81 |
-| Max-mode S11 (dB) | at most -7 | extracted | -12.83 | -9.60 | -9.28 | -8.73 |
-| Supply rejection at the VDDA pin, 2.44 GHz (dB) | at least 20 (own row 30) | extracted | 32.7 | 34.9 | 35.7 | 30.5 |
-| Supply rejection from the source behind the feed (dB) | | extracted | 45.6 | 46.6 | 47.8 | 44.7 |
-| Smallest gain step (dB) | at least 6 | extracted | 7.58 | 6.66 | 6.66 | 7.73 |
-| Largest gain step (dB) | at most 10 | extracted | 8.81 | 9.07 | 8.86 | 9.67 |
-| Phase spread after trim (deg) | at most 20 | extracted | 7.32 | 8.95 | 7.24 | 12.48 |
-| Phase spread, ten mismatch samples (deg) | at most 20, every sample | extracted | 7.28 to 7.60 | | | |
-| Phase spread untrimmed, BIAS and banks at code 4 (deg) | stretch 30 | extracted | 7.97 | 12.24 | 13.61 | 14.82 |
-| Lowest Rollett K, 0.1 to 10 GHz | at least 1 | extracted | 5.68 | 9.74 | 7.63 | 4.07 |
-| Highest \|Delta\| | below 1 | extracted | 0.959 | 0.961 | 0.960 | 0.955 |
-| Gain reach above the trim target, worst board end (dB) | at least 0.5 (own row) | extracted | 1.39 | 0.68 | 0.68 | 1.77 |
-| Max-mode S11, worst board end (dB) | at most -7 (own row, open) | extracted | -8.03 | -6.37 | -6.22 | -5.87 |
+| Trimmed BIAS, CAP1, CAP2, CAP3 | | extracted | 1, 3, 2, 3 | 2, 3, 4, 4 | 2, 3, 4, 4 | 0, 3, 1, 1 |
+| Max-mode S21 (dB) | at least 11 | extracted | 16.19 | 14.58 | 16.34 | 16.80 |
+| Max-mode NF (dB) | at most 5 (stretch 3) | extracted | 2.94 | 4.02 | 2.38 | 2.10 |
+| Max-mode S11 (dB) | at most -7 | extracted | -15.53 | -12.89 | -12.40 | -11.61 |
+| Supply rejection at the VDDA pin, 2.44 GHz (dB) | at least 20 (own row 30) | extracted | 32.9 | 35.0 | 35.9 | 30.9 |
+| Supply rejection from the source behind the feed (dB) | | extracted | 45.8 | 46.7 | 48.1 | 45.1 |
+| Smallest gain step (dB) | at least 6 | extracted | 7.62 | 6.99 | 7.01 | 7.73 |
+| Largest gain step (dB) | at most 10 | extracted | 8.78 | 8.82 | 8.66 | 8.98 |
+| Phase spread after trim (deg) | at most 20 (own stretch 5) | extracted | 5.53 | 7.24 | 6.84 | 8.63 |
+| Phase spread, ten mismatch samples (deg) | at most 20, every sample | extracted | 5.49 to 5.78 | | | |
+| Phase spread untrimmed, BIAS and banks at code 4 (deg) | stretch 30 | extracted | 14.80 | 7.31 | 8.36 | 25.81 |
+| Largest bank phase step at 2.44 GHz (deg) | own stretch 3.5 | extracted | 7.18 | 5.88 | 5.87 | 9.36 |
+| Bank phase at codes 0 and 7 against max mode, modes 1, 2, 3 (deg) | | extracted | +16.1/-10.9, +11.9/-15.5, +14.9/-12.6 | +13.8/-7.5, +15.9/-5.7, +17.3/-4.3 | +14.4/-7.5, +17.1/-5.3, +19.2/-3.2 | +19.9/-16.3, +5.9/-29.9, +11.4/-24.3 |
+| Group delay spread between modes (ps) | own stretch 100 | extracted | 301 | 313 | 305 | 237 |
+| Lowest Rollett K, 0.1 to 10 GHz | at least 1 | extracted | 5.31 | 9.22 | 7.06 | 3.75 |
+| Highest \|Delta\| | below 1 | extracted | 0.955 | 0.958 | 0.956 | 0.951 |
+| Gain reach above the trim target, worst board end (dB) | at least 0.5 (own row) | extracted | 1.48 | 0.78 | 0.78 | 1.98 |
+| Max-mode S11, worst board end (dB) | at most -7 (own row) | extracted | -9.96 | -8.36 | -8.41 | -8.55 |
 | VDDA current, max mode (mA) | at most 9 at tt | extracted | 3.94 | 4.48 | 4.32 | 3.43 |
 | VDDA current at BIAS 7 (mA) | | extracted | 8.15 | 7.76 | 7.44 | 8.76 |
-| Mode settling, worst edge (ns) | at most 20 | extracted | 5.00 | 6.30 | 5.55 | 4.71 |
-| Transient step error (dB) | at most 2 | extracted | 0.70 | 1.20 | 1.18 | 1.56 |
-| Transient phase spread (deg) | at most 20 at tt | extracted | 3.70 | | | |
+| Mode settling, worst edge (ns) | at most 20 | extracted | 4.30 | 5.69 | 5.11 | 3.73 |
+| Transient step error (dB) | at most 2 | extracted | 0.66 | 0.94 | 0.89 | 0.95 |
+| Transient phase spread (deg) | at most 20 at tt | extracted | 1.09 | | | |
 | VDDA filter drop at 9 mA (mV) | at most 50 | extracted | 33.2 | 39.2 | 36.7 | 27.8 |
 | Decoupling on VDDF (pF) | at least 50 | extracted | 183.0 | 189.1 | 190.3 | 177.0 |
 | Ground inductance on VSS, VSSC and VSSO (nH) | at least 0.1 (own rows) | board | 0.1 | 0.1 | 0.1 | 0.1 |
-| \|model - transistors\|, max-mode S21 at 2.44 GHz (dB) | at most 1 | model and extracted | 0.023 | 0.098 | 0.017 | 0.030 |
-| Model's smallest and largest step at 2.44 GHz (dB) | 6 to 10 (own rows) | model | 7.95, 8.70 | 6.83, 9.17 | 6.84, 8.83 | 7.91, 9.59 |
+| \|model - transistors\|, max-mode S21 at 2.44 GHz (dB) | at most 1 | model and extracted | 0.024 | 0.012 | 0.020 | 0.030 |
+| Model's smallest and largest step at 2.44 GHz (dB) | 6 to 10 (own rows) | model | 7.97, 8.66 | 6.85, 9.05 | 6.85, 8.91 | 8.35, 8.99 |
+| \|model - transistors\|, group delay, worst mode (ps) | own stretch 30 | model and extracted | 22.6 | 34.1 | 39.4 | 62.6 |
 | Logic bench failures, 2,048 vectors and reset | 0 | RTL | 0 | | | |
 | Routing and DRC violations | 0 | routed | 0 | | | |
 | Worst setup or hold slack, slow Liberty corner (ns) | at least 0 | routed | 0.358 | | | |
 | Worst setup or hold slack, fast Liberty corner (ns) | at least 0 | routed | 0.303 | | | |
 
-Nine of the ten mismatch samples pick BIAS 1 and one BIAS 0. `make mismatch` was not rerun with the split grounds, the new bias and the 15.5 dB trim target, so its record in doc/design-notes.md describes the earlier macro. `make crossings` was rerun at commit 71af3ec, and its record is in the design notes. The ground sweep (`make ground-sweep`, in the design notes, commit 71af3ec) keeps K at least 2.25 wherever the part trims. K at least 1 and S11 at most -7 dB hold at every corner up to 0.5 nH from VSS to the board, up to 0.2 nH from VSSC and up to 1 nH from VSSO. VSSC's inductance is part of the degeneration, so more than 0.2 nH there makes the part miss its trim target.
+The stretch rows on the trimmed spread, the bank step and the group delay spread are printed and missed, and doc/design-notes.md gives their attempts and why. The ten mismatch samples pick BIAS 1, or BIAS 0 where a sample's code-0 gain reaches the target. A fast part trims to BIAS 0, because its code-0 gain (15.93 dB at ff) lies above the 15.8 dB target. `make mismatch` and `make crossings` were rerun at commit 798b3a3, and their records are in the design notes. The ground sweep (`make ground-sweep`, in the design notes, commit 71af3ec) predates the widened input loop and was not rerun. On that macro it kept K at least 2.25 wherever the part trimmed, and K at least 1 and S11 at most -7 dB at every corner up to 0.5 nH from VSS to the board, up to 0.2 nH from VSSC and up to 1 nH from VSSO. VSSC's inductance is part of the degeneration, so more than 0.2 nH there makes the part miss its trim target.
 
-The largest noise contributions at tt, as shares of F - 1, are the loss of Lg (0.41), R_b (0.13), the bypass switch (0.10), M1's gate resistance estimate (0.07) and the C_max switch (0.04). M1's own share is spread over its 80 extracted fingers.
+The largest noise contributions at tt, as shares of F - 1, are the loss of Lg (0.26), the bypass switch (0.13), the C_max switch (0.05), R_b (0.05) and M1's poly gate resistance estimate (0.03). M1's own share is spread over its 80 extracted fingers.
 
 ![S21 and phase against max mode at trimmed codes, tt, extracted](plots/s21_modes.png)
 
-The plot above comes from the rf bench at tt in `make sim` on commit 71af3ec (extracted). The right panel is the angle of S21 of each mode times the conjugate of S21 of max mode.
+The plot above comes from the rf bench at tt in the CI run of commit 83fd3e6 (extracted). The right panel is the angle of S21 of each mode times the conjugate of S21 of max mode.
 
 ![Max-mode NF against frequency, tt, extracted](plots/nf.png)
 
-The NF plot comes from the rf bench's noise run at tt in the same `make sim`.
+The NF plot comes from the rf bench's noise run at tt in the same run.
 
 ![Demodulated output in the mode-switching transient, tt, extracted](plots/mode_switching.png)
 
-The transient plot comes from the tran bench at tt in the same `make sim`. It shows the output over the source EMF, which is S21 less 6 dB, through the sequence 0, 1, 2, 3, 0, 3, 0 with 40 ns dwells. The bench runs that sequence as two transients at once (0, 1, 2, 3 and 3, 0, 3, 0), and the plot lays the second after 160 ns without its first mode-3 dwell.
+The transient plot comes from the tran bench at tt in the same run. It shows the output over the source EMF, which is S21 less 6 dB, through the sequence 0, 1, 2, 3, 0, 3, 0 with 40 ns dwells. The bench runs that sequence as two transients at once (0, 1, 2, 3 and 3, 0, 3, 0), and the plot lays the second after 160 ns without its first mode-3 dwell.
+
+## Group delay
+
+A ranging system sees the macro's insertion delay as path length, so each mode's group delay is given below. It is the slope of a least-squares line through the unwrapped phase of S21 at the 11 band points, at the trimmed codes (rf bench, CI run of commit 83fd3e6, extracted). Path length is c times the delay.
+
+| Mode | tt (ps) | ss_hot (ps) | ss_cold (ps) | ff_cold (ps) | tt, path (mm) |
+|---|---|---|---|---|---|
+| 0 (max mode) | 850 | 832 | 811 | 851 | 254.7 |
+| 1 | 774 | 748 | 733 | 807 | 232.0 |
+| 2 | 571 | 529 | 515 | 620 | 171.2 |
+| 3 | 548 | 519 | 505 | 614 | 164.4 |
+| Spread between modes | 301 | 313 | 305 | 237 | 90.4 |
+
+Over the ten mismatch samples of the same run the delays at tt move by under 6 ps in every mode, and the spread between modes by 2.5 ps (300.9 to 303.4 ps). Over the 30 samples of `make mismatch` (commit 798b3a3) the spread is 300.3 to 303.7 ps at tt and 235.7 to 268.0 ps at ff_cold. The delay of each mode therefore follows the corner rather than the part, so a per-mode delay calibration taken at the system's temperature holds across parts to a few picoseconds at tt. Modes 2 and 3 switch in the load bank, whose lower tank resistance takes about 170 ps of the 300 ps, and the input pad takes about 70 ps.
 
 ## Linearity
 
@@ -178,29 +196,31 @@ The model bench fits the parameters at each corner from block runs of arophase_i
 
 | Model figure at its own trimmed codes | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Codes (BIAS, CAP1 to 3) | 1, 4, 4, 4 | 2, 5, 5, 2 | 2, 5, 5, 2 | 0, 4, 1, 4 |
-| Max-mode S21 at 2.44 GHz, transistors (dB) | 16.10 | 14.76 | 16.50 | 16.77 |
-| Max-mode S21 at 2.44 GHz, model (dB) | 16.08 | 14.86 | 16.49 | 16.74 |
-| Max-mode S21, lowest in the band (dB) | 15.64 | 14.03 | 15.62 | 15.95 |
-| Max-mode S11 at 2.44 GHz (dB) | -18.6 | -14.1 | -14.4 | -12.3 |
-| Steps 1, 2, 3 at 2.44 GHz (dB) | 8.70, 8.07, 7.95 | 9.17, 6.83, 8.03 | 8.83, 6.84, 8.25 | 8.30, 9.59, 7.91 |
-| Phase spread after trim (deg) | 7.54 | 7.79 | 6.99 | 10.37 |
-| Max-mode NF at 2.44 GHz (dB) | 3.59 | 4.48 | 2.90 | 2.83 |
-| Supply rejection at 2.44 GHz (dB) | 33.2 | 35.6 | 36.5 | 30.7 |
+| Codes (BIAS, CAP1 to 3) | 1, 3, 2, 3 | 2, 4, 4, 5 | 2, 4, 4, 5 | 0, 3, 1, 2 |
+| Max-mode S21 at 2.44 GHz, transistors (dB) | 16.33 | 14.94 | 16.81 | 17.22 |
+| Max-mode S21 at 2.44 GHz, model (dB) | 16.30 | 14.93 | 16.79 | 17.19 |
+| Max-mode S21, lowest in the band (dB) | 16.00 | 14.45 | 16.21 | 16.61 |
+| Max-mode S11 at 2.44 GHz (dB) | -24.9 | -21.4 | -19.8 | -15.1 |
+| Steps 1, 2, 3 at 2.44 GHz (dB) | 8.66, 7.97, 8.03 | 9.05, 6.85, 7.84 | 8.91, 6.85, 8.04 | 8.40, 8.99, 8.35 |
+| Phase spread after trim (deg) | 5.50 | 6.69 | 6.41 | 8.17 |
+| Max-mode NF at 2.44 GHz (dB) | 3.01 | 4.11 | 2.43 | 2.18 |
+| Supply rejection at 2.44 GHz (dB) | 33.4 | 35.7 | 36.7 | 31.2 |
+| Group delay of modes 0 to 3, model (ps) | 839, 762, 549, 547 | 823, 740, 554, 548 | 803, 725, 545, 539 | 838, 784, 557, 559 |
+| Worst group delay error against the transistors (ps) | 22.6 | 34.1 | 39.4 | 62.6 |
 
-The model is trimmed as production trims a part: the bench fits a second model from block runs at 27 C and 1.8 V at the corner's process, trims it on its own tester table, and fits the corner's model with its banks at that BIAS. Its codes then equal the rf bench's at every corner but one, CAP3 at ff_cold (4 against 1). The band shape is one per mode, so at the band edges the model misses a bank's other codes by up to 1.1 dB and 4.0 degrees, and its choice between codes whose spreads lie within a degree of each other is not reliable. These fit residuals are printed by the bench at every corner and tabulated in doc/design-notes.md.
+The model is trimmed as production trims a part: the bench fits a second model from block runs at 27 C and 1.8 V at the corner's process, trims it on its own tester table, and fits the corner's model with its banks at that BIAS. Its codes equal the rf bench's at tt, and differ by one bank code elsewhere (CAP1 and CAP3 at the slow corners, CAP3 at ff_cold). The band shape is one per mode, fitted over all eight codes of its bank, so at the band edges the model misses a bank's other codes, and its choice between codes whose spreads lie within a degree of each other is not reliable. The same shared shape sets its group delay: it lies within 23 ps of the transistors at tt, but misses mode 2 by up to 63 ps at ff_cold, where the bank codes move the band most, so the model's own stretch row of 30 ps is met at tt only. These fit residuals are printed by the bench at every corner and tabulated in doc/design-notes.md.
 
 ![Max-mode S21 of the model and the transistor macro, tt](plots/model_vs_transistors.png)
 
-This plot comes from the model bench at tt of an earlier run (commit ad571f9, BIAS 2 under the 16.3 dB trim target), and was not redrawn.
+This plot comes from the model bench at tt in the CI run of commit 83fd3e6.
 
 ## Mismatch
 
-These records describe the earlier macro, before the split grounds, the 15.5 dB trim target and the 0.10 nH Ls, and were not rerun. The CI run's ten samples at tt are in the figures table above. The transistor samples (`make mismatch`, 30 fixed seeds at tt, extracted) trim to a spread of 9.89 to 10.16 degrees, with BIAS 1, 2 or 3 and never 0 or 7. `make model-mismatch` draws the model at tt 1,000 times over the deviations of those samples and applies `python3 -m arophase.trim` to each draw's tester table (tag model). Every draw trims, and the spread at the trim frequencies is 10.49 degrees mean, sigma 0.14, worst 11.05. Its BIAS codes are 1, 2 and 3 in 87, 876 and 37 draws, and its banks stay at code 4 in every draw. The full record is in doc/design-notes.md.
+The CI run's ten samples at tt are in the figures table above. The transistor samples of `make mismatch` (30 fixed seeds each at tt and ff_cold, extracted, commit 798b3a3) trim to a spread of 5.40 to 5.83 degrees at tt and 8.43 to 8.99 degrees at ff_cold, with BIAS 0 or 1. `make model-mismatch` draws the model at tt 1,000 times over the deviations of the tt samples and applies `python3 -m arophase.trim` to each draw's tester table (tag model). Every draw trims, and the spread at the trim frequencies is 5.53 degrees mean, sigma 0.07, worst 5.83, against 15.45 degrees mean with every code at 4. Its BIAS codes are 0, 1 and 2 in 41, 958 and 1 draws, and its banks pick CAP 3, 2 and 3 in every draw, as the transistors do. The full records are in doc/design-notes.md.
 
 ![Phase spread over the model's mismatch draws, tt](plots/model_draws.png)
 
-This plot comes from build/model_mismatch/results.csv of `make model-mismatch`. The two histograms coincide because the trim keeps every bank at code 4.
+This plot comes from build/model_mismatch/results.csv of `make model-mismatch` at commit 798b3a3.
 
 `python3 scripts/plots.py --rf RUN/rf/tt --tran RUN/tran/tt --model RUN/model/tt --draws build/model_mismatch/results.csv` draws the curves above from the run folders of the sign-off run (RUN is build/signoff/arophase/spec), and `make layout-plots` draws the layouts below.
 
@@ -225,7 +245,7 @@ lna_ctrl is combinational. Its self-checking Icarus testbench (benches/lna_ctrl_
 
 The drawn areas are signoff's figures from each block's own configuration. The estimates count each MIM with 1.2 um of margin, each resistor with its heads and each transistor with its diffusion, and double the sum for routing and taps. Pads are not included. The layouts are described in doc/layout.md.
 
-![lna_core](plots/layout_lna_core.png) ![lna_load](plots/layout_lna_load.png)
+![lna_core](plots/layout_lna_core.png) ![lna_load](plots/layout_lna_load.png) ![lna_output](plots/layout_lna_output.png)
 
 ![lna_bias](plots/layout_lna_bias.png)
 
@@ -233,9 +253,9 @@ The drawn areas are signoff's figures from each block's own configuration. The e
 
 ## Open items
 
-- lna_input, lna_output, the inductors and the macro's top level are not drawn, so their figures are from schematics and estimates.
-- The NF stretch of 3 dB at tt is missed (3.55 dB).
-- Max-mode S11 misses -7 dB with Lg 5 percent high at the slow corners and 5 percent low at ff_cold (own row board_s11, in signoff/pending after three recorded attempts).
-- `make crossings` misses NF (5.02 dB) at ss with low R and C, 1.62 V and 105 C, and supply rejection at the pin (28.4 and 29.4 dB against the own 30 dB row) at both hot crossings with low R and C. Both are listed in signoff/pending.
-- The model agrees with the transistors within 0.1 dB at every corner, but its one band shape per mode cannot follow the bank codes to the band edges, and its compression is a cubic fitted to IIP3 at tt alone.
-- The cause of the model's 0.095 dB residual at ss_hot is not found (doc/design-notes.md).
+- lna_input, the inductors and the macro's top level are not drawn. lna_output is drawn and signed off on its own, but the macro still simulates its schematic with estimated wire loads, so the signal path's figures rest on schematics and estimates for those two blocks.
+- The NF stretch of 3 dB is met at tt (2.94 dB) and missed at ss_hot (4.02 dB).
+- The own stretch rows are missed: trimmed phase spread at most 5 degrees (5.53 at tt, 8.63 at ff_cold), largest bank step at most 3.5 degrees (7.18 at tt) and group delay spread at most 100 ps (301 ps at tt). The load bank's delay loss sets the first, and parallel binary bank bits set the second (design notes).
+- `make crossings` misses supply rejection at the pin (28.6 and 29.1 dB against the own 30 dB row) at both hot crossings with low R and C, listed in signoff/pending.
+- The model agrees with the transistors within 0.03 dB at every corner, but its one band shape per mode cannot follow the bank codes to the band edges, its group delay misses the transistors' by up to 63 ps at ff_cold, and its compression is a cubic fitted to IIP3 at tt alone.
+- The model's 0.095 dB residual at ss_hot in an earlier run was not explained. In the CI run of commit 83fd3e6 it is 0.012 dB.

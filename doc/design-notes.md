@@ -250,14 +250,14 @@ The trimmed spread (own stretch row phase_spread_stretch, at most 5 degrees) fol
 | Attempt | tt (deg) | ss_hot (deg) | ss_cold (deg) | ff_cold (deg) | Run |
 |---|---|---|---|---|---|
 | 1. Banks of 0.12, 0.57 and 0.28 pF on the 0.81 pF loop | 7.32 | 8.95 | 7.24 | 12.48 | CI of commit 7ee7f3d |
-| 2. Banks of 0.21, 0.50 and 1.43 pF on the 1.67 pF loop, R_b 10 kohm (built) | 5.53 | 6.70 | 7.18 | 8.63 | rf bench, commit eb186f8 |
+| 2. Banks of 0.21, 0.50 and 1.43 pF on the 1.67 pF loop, R_b 10 kohm, 15.8 dB target (built) | 5.53 | 7.24 | 6.84 | 8.63 | CI of commit 83fd3e6 |
 | 3. Banks sized for each mode on the 1.67 pF loop, R_b 5 kohm | 6.12 | 6.01 | 6.10 | 7.81 | rf bench on an exploration copy (Cb 1.10 pF, C_max 0.56 pF) |
 
-The rf runs above are `signoff sim signoff/arophase.toml rf --corner NAME --samples 0`. At tt the spread of attempt 2 sits on the tilt of modes 2 and 3 (about +-5 degrees across the band against max mode, the next section), not on the bank step, because no code can remove a slope. Attempt 3 moves the corners by up to 1.2 degrees either way for a schematic of nine branch rows instead of three, so it was not taken. The 5 degree target waits for the group delay to be matched.
+The rf run of attempt 3 is `signoff sim signoff/arophase.toml rf --corner NAME --samples 0`. At tt the spread of attempt 2 sits on the tilt of modes 2 and 3 (about +-5 degrees across the band against max mode, the next section), not on the bank step, because no code can remove a slope. Attempt 3 moves the corners by up to 1.2 degrees either way for a schematic of nine branch rows instead of three, so it was not taken. The 5 degree target waits for the group delay to be matched.
 
 ## Group delay across the modes
 
-The rf bench prints each mode's group delay at the trimmed codes, from a least-squares line through the unwrapped phase of S21 at the 11 band points, and the largest difference between modes (own stretch row group_delay_spread_stretch, at most 100 ps). On the macro as committed at tt, max mode carries 842 ps, mode 1 769 ps and modes 2 and 3 564 and 542 ps, so the spread is 300 ps, 9 cm of path. The model bench prints the same figures for the fitted model, which lies within 22 ps of the transistors in every mode at tt.
+The rf bench prints each mode's group delay at the trimmed codes, from a least-squares line through the unwrapped phase of S21 at the 11 band points, and the largest difference between modes (own stretch row group_delay_spread_stretch, at most 100 ps). In the CI run of commit 83fd3e6 at tt, max mode carries 850 ps, mode 1 774 ps and modes 2 and 3 571 and 548 ps, so the spread is 301 ps, 9 cm of path (313, 305 and 237 ps at ss_hot, ss_cold and ff_cold). The model bench prints the same figures for the fitted model, which lies within 23 ps of the transistors in every mode at tt and within 63 ps at ff_cold.
 
 The shares were found at tt on the exploration deck (BIAS 1, CAP 3, 2, 3) by holding one element of a mode in its max-mode state:
 
@@ -291,7 +291,7 @@ At tt the noise shares of F - 1 (rf bench, the macro after commit 0844fd2) were 
 | C_max switch 100 um | 3.07 |
 | R_b 10.3 kohm | 2.95 |
 
-The bypass switch's junctions at RFIN and X cost more noise through the match than its resistance saves above 140 um, and below it the resistance dominates. R_b at 10.3 kohm is kept.
+The bypass switch's junctions at RFIN and X cost more noise through the match than its resistance saves above 140 um, and below it the resistance dominates. R_b at 10.3 kohm is kept, and mode settling at tt moved only from 4.28 to 4.30 ns. In the CI run of commit 83fd3e6 (15.8 dB target) nf_max is 2.94 dB at tt and 4.02 dB at ss_hot, against 3.55 and 4.61 dB before the loop was widened.
 
 ## Ground sweep record
 
@@ -423,83 +423,87 @@ The load step here is lna_load's own bench, whose tank has no core on D (its row
 
 ## Mismatch record
 
-`make mismatch` runs the rf bench with 30 fixed seeds at tt and at ff_cold on the extracted macro. Each sample's table is taken at 27 C and 1.8 V and trimmed by arophase.trim, as in production, and the same draw is then verified at the corner. tt has the largest phase spread of the four corners and ff_cold the largest untrimmed spread. CI keeps its ten samples at tt. The records below are the target's output (build/mismatch/record.md), copied as they were written.
+`make mismatch` runs the rf bench with 30 fixed seeds at tt and at ff_cold on the extracted macro. Each sample's table is taken at 27 C and 1.8 V and trimmed by arophase.trim, as in production, and the same draw is then verified at the corner. CI keeps its ten samples at tt. The records below are the target's output (build/mismatch/record.md) from commit 798b3a3, copied as they were written. The same run wrote model/mismatch_spread.csv, the tester-table spread that `make model-mismatch` draws from.
 
-The tt record comes from `make mismatch MISMATCH_CORNERS=tt` after the macro's signal path was grouped into arophase_in, arophase_amp and arophase_out for the model's block runs. The circuit is the same device for device, and the nominal rows of the sign-off run did not move, but ngspice hands out mismatch draws in device order, so each seed now draws a different part. The earlier tt record gave 9.87 to 10.16 degrees after trim (mean 10.00, sigma 0.07), and this one gives 9.89 to 10.16 (mean 10.01, sigma 0.07). The ff_cold record is from the netlist before the grouping and was not rerun. The same run wrote model/mismatch_spread.csv, the tester-table spread that `make model-mismatch` draws from.
+Every sample trims and holds the 20 degree row with wide margin. The trimmed spread is 5.40 to 5.83 degrees at tt and 8.43 to 8.99 degrees at ff_cold, where the earlier macro gave 9.89 to 10.16 degrees at tt. Three tt samples and 19 ff_cold samples sit on BIAS 0, because a fast part's code-0 gain (15.93 dB at ff) lies above the 15.8 dB target. Such a part is trimmed with gain to spare, not refused. The group delay spread between modes moves by under 4 ps at tt and under 33 ps at ff_cold over the samples, so a ranging system can calibrate it per corner rather than per part.
 
 ### tt, 30 samples
 
-| Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Result |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 2 | 4 | 1 | 4 | 9.90 | 9.76 | 16.17 | met |
-| 2 | 2 | 4 | 1 | 4 | 10.11 | 9.43 | 16.58 | met |
-| 3 | 2 | 4 | 1 | 4 | 10.02 | 9.54 | 16.48 | met |
-| 4 | 2 | 4 | 1 | 4 | 10.07 | 9.53 | 16.43 | met |
-| 5 | 2 | 4 | 1 | 4 | 9.92 | 9.77 | 16.12 | met |
-| 6 | 2 | 4 | 1 | 4 | 10.00 | 9.65 | 16.31 | met |
-| 7 | 2 | 4 | 1 | 4 | 10.04 | 9.57 | 16.32 | met |
-| 8 | 2 | 4 | 1 | 4 | 9.93 | 9.73 | 16.18 | met |
-| 9 | 2 | 4 | 1 | 4 | 10.01 | 9.58 | 16.28 | met |
-| 10 | 2 | 4 | 1 | 4 | 9.96 | 9.74 | 16.26 | met |
-| 11 | 2 | 4 | 1 | 4 | 10.03 | 9.55 | 16.51 | met |
-| 12 | 2 | 4 | 1 | 4 | 10.05 | 9.55 | 16.47 | met |
-| 13 | 2 | 4 | 1 | 4 | 10.08 | 9.46 | 16.58 | met |
-| 14 | 2 | 4 | 1 | 4 | 9.95 | 9.73 | 16.16 | met |
-| 15 | 2 | 4 | 1 | 4 | 10.05 | 9.53 | 16.46 | met |
-| 16 | 2 | 4 | 1 | 4 | 10.08 | 9.45 | 16.59 | met |
-| 17 | 1 | 4 | 1 | 4 | 9.91 | 9.33 | 16.11 | met |
-| 18 | 2 | 4 | 1 | 4 | 10.01 | 9.60 | 16.32 | met |
-| 19 | 2 | 4 | 1 | 4 | 10.04 | 9.54 | 16.39 | met |
-| 20 | 2 | 4 | 1 | 4 | 10.09 | 9.43 | 16.57 | met |
-| 21 | 2 | 4 | 1 | 4 | 10.03 | 9.59 | 16.44 | met |
-| 22 | 2 | 4 | 1 | 4 | 10.05 | 9.53 | 16.45 | met |
-| 23 | 3 | 4 | 1 | 4 | 10.12 | 9.81 | 16.56 | met |
-| 24 | 3 | 4 | 1 | 4 | 10.16 | 9.76 | 16.57 | met |
-| 25 | 2 | 4 | 1 | 4 | 9.94 | 9.76 | 16.22 | met |
-| 26 | 2 | 4 | 1 | 4 | 9.89 | 9.79 | 16.16 | met |
-| 27 | 2 | 4 | 1 | 4 | 9.93 | 9.75 | 16.19 | met |
-| 28 | 2 | 4 | 1 | 4 | 10.08 | 9.51 | 16.59 | met |
-| 29 | 2 | 4 | 1 | 4 | 9.98 | 9.58 | 16.37 | met |
-| 30 | 2 | 4 | 1 | 4 | 9.91 | 9.81 | 16.13 | met |
+| Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Delay spread (ps) | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | 3 | 2 | 3 | 5.49 | 14.79 | 16.27 | 301.5 | met |
+| 2 | 1 | 3 | 2 | 3 | 5.56 | 14.79 | 16.10 | 302.0 | met |
+| 3 | 1 | 3 | 2 | 3 | 5.54 | 14.80 | 16.21 | 301.2 | met |
+| 4 | 0 | 3 | 2 | 3 | 5.78 | 14.55 | 15.82 | 303.4 | met |
+| 5 | 1 | 3 | 2 | 3 | 5.49 | 14.82 | 16.18 | 300.9 | met |
+| 6 | 1 | 3 | 2 | 3 | 5.62 | 14.94 | 16.01 | 302.0 | met |
+| 7 | 1 | 3 | 2 | 3 | 5.55 | 14.84 | 16.14 | 301.7 | met |
+| 8 | 1 | 3 | 2 | 3 | 5.56 | 14.87 | 16.00 | 301.9 | met |
+| 9 | 1 | 3 | 2 | 3 | 5.67 | 14.94 | 16.05 | 301.7 | met |
+| 10 | 1 | 3 | 2 | 3 | 5.72 | 14.95 | 16.04 | 301.5 | met |
+| 11 | 1 | 3 | 2 | 3 | 5.45 | 14.79 | 16.16 | 301.0 | met |
+| 12 | 1 | 3 | 2 | 3 | 5.64 | 14.89 | 16.01 | 301.9 | met |
+| 13 | 1 | 3 | 2 | 3 | 5.51 | 14.83 | 16.22 | 301.6 | met |
+| 14 | 1 | 3 | 2 | 3 | 5.64 | 14.90 | 16.02 | 302.4 | met |
+| 15 | 1 | 3 | 2 | 3 | 5.58 | 14.82 | 16.05 | 302.1 | met |
+| 16 | 1 | 3 | 2 | 3 | 5.52 | 14.85 | 16.13 | 302.5 | met |
+| 17 | 1 | 3 | 2 | 3 | 5.53 | 14.77 | 16.22 | 301.5 | met |
+| 18 | 1 | 3 | 2 | 3 | 5.74 | 15.00 | 16.06 | 302.1 | met |
+| 19 | 1 | 3 | 2 | 3 | 5.51 | 14.75 | 16.26 | 301.8 | met |
+| 20 | 1 | 3 | 2 | 3 | 5.73 | 14.90 | 15.99 | 301.9 | met |
+| 21 | 1 | 3 | 2 | 3 | 5.48 | 14.78 | 16.20 | 301.4 | met |
+| 22 | 1 | 3 | 2 | 3 | 5.46 | 14.66 | 16.33 | 300.5 | met |
+| 23 | 1 | 3 | 2 | 3 | 5.64 | 14.97 | 16.05 | 301.0 | met |
+| 24 | 1 | 3 | 2 | 3 | 5.53 | 14.83 | 16.15 | 302.1 | met |
+| 25 | 1 | 3 | 2 | 3 | 5.40 | 14.58 | 16.38 | 300.2 | met |
+| 26 | 0 | 3 | 2 | 3 | 5.81 | 14.64 | 15.70 | 303.4 | met |
+| 27 | 1 | 3 | 2 | 3 | 5.60 | 14.78 | 16.24 | 301.3 | met |
+| 28 | 1 | 3 | 2 | 3 | 5.57 | 14.83 | 16.10 | 302.3 | met |
+| 29 | 0 | 3 | 2 | 3 | 5.83 | 14.65 | 15.70 | 303.7 | met |
+| 30 | 1 | 3 | 2 | 3 | 5.59 | 14.88 | 16.24 | 301.2 | met |
 
-Spread after trim 9.89 to 10.16 (mean 10.01, sigma 0.07) deg, untrimmed 9.33 to 9.81 (mean 9.61, sigma 0.13) deg. BIAS codes chosen: 1, 2, 3; on code 0 or 7: 0. Samples over 20 deg: 0. Failed runs: 0.
+Spread after trim 5.40 to 5.83 (mean 5.59, sigma 0.11) deg, untrimmed 14.55 to 15.00 (mean 14.81, sigma 0.11) deg. BIAS codes chosen: 0, 1; on code 0 or 7: 3. Samples over 20 deg: 0. Failed runs: 0.
+
+Group delay over the band at the trimmed codes (ps): mode 0 846.47 to 856.20 (mean 850.88, sigma 2.15); mode 1 771.13 to 780.50 (mean 775.16, sigma 2.06); mode 2 568.88 to 575.97 (mean 571.88, sigma 1.63); mode 3 546.22 to 552.82 (mean 549.10, sigma 1.54); spread between modes 300.25 to 303.71 (mean 301.79, sigma 0.77).
 
 ### ff_cold, 30 samples
 
-| Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Result |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 2 | 4 | 1 | 1 | 10.02 | 15.69 | 17.30 | met |
-| 2 | 2 | 4 | 1 | 1 | 10.08 | 15.41 | 17.37 | met |
-| 3 | 2 | 4 | 1 | 1 | 9.33 | 16.21 | 16.91 | met |
-| 4 | 2 | 4 | 1 | 1 | 9.97 | 15.61 | 17.31 | met |
-| 5 | 2 | 4 | 1 | 1 | 9.18 | 16.37 | 16.90 | met |
-| 6 | 2 | 4 | 1 | 1 | 10.02 | 15.68 | 17.32 | met |
-| 7 | 2 | 4 | 1 | 1 | 9.55 | 16.12 | 17.02 | met |
-| 8 | 2 | 4 | 1 | 1 | 9.83 | 15.81 | 17.26 | met |
-| 9 | 2 | 4 | 1 | 1 | 10.26 | 15.46 | 17.40 | met |
-| 10 | 2 | 4 | 1 | 1 | 9.55 | 16.14 | 16.96 | met |
-| 11 | 2 | 4 | 1 | 1 | 9.89 | 15.81 | 17.19 | met |
-| 12 | 2 | 4 | 1 | 1 | 9.39 | 16.16 | 17.00 | met |
-| 13 | 2 | 4 | 1 | 1 | 9.85 | 15.86 | 17.15 | met |
-| 14 | 2 | 4 | 1 | 1 | 9.81 | 15.70 | 17.20 | met |
-| 15 | 2 | 4 | 1 | 1 | 9.67 | 15.99 | 17.09 | met |
-| 16 | 2 | 4 | 1 | 1 | 9.48 | 16.21 | 17.00 | met |
-| 17 | 2 | 4 | 1 | 1 | 9.66 | 15.96 | 17.18 | met |
-| 18 | 2 | 4 | 1 | 1 | 9.43 | 16.14 | 16.94 | met |
-| 19 | 2 | 4 | 1 | 1 | 9.71 | 16.05 | 17.14 | met |
-| 20 | 2 | 4 | 1 | 1 | 9.63 | 15.93 | 17.13 | met |
-| 21 | 2 | 4 | 1 | 1 | 9.63 | 16.07 | 17.02 | met |
-| 22 | 2 | 4 | 1 | 1 | 9.31 | 16.35 | 16.88 | met |
-| 23 | 2 | 4 | 1 | 1 | 9.72 | 15.82 | 17.20 | met |
-| 24 | 2 | 4 | 1 | 1 | 9.53 | 16.08 | 17.07 | met |
-| 25 | 2 | 4 | 1 | 1 | 9.61 | 16.07 | 17.08 | met |
-| 26 | 2 | 4 | 1 | 1 | 9.84 | 15.62 | 17.26 | met |
-| 27 | 1 | 4 | 1 | 1 | 9.33 | 15.36 | 16.96 | met |
-| 28 | 2 | 4 | 1 | 1 | 9.87 | 15.68 | 17.25 | met |
-| 29 | 1 | 4 | 1 | 1 | 9.18 | 15.49 | 16.90 | met |
-| 30 | 1 | 4 | 1 | 1 | 9.37 | 15.10 | 16.99 | met |
+| Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Delay spread (ps) | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0 | 3 | 1 | 1 | 8.68 | 25.71 | 16.91 | 237.2 | met |
+| 2 | 1 | 2 | 1 | 1 | 8.63 | 25.61 | 17.56 | 240.0 | met |
+| 3 | 0 | 3 | 1 | 1 | 8.66 | 25.75 | 16.84 | 236.8 | met |
+| 4 | 0 | 3 | 1 | 1 | 8.89 | 25.22 | 17.33 | 238.7 | met |
+| 5 | 0 | 3 | 1 | 1 | 8.74 | 25.83 | 16.80 | 235.7 | met |
+| 6 | 1 | 2 | 1 | 1 | 8.48 | 26.11 | 17.44 | 237.9 | met |
+| 7 | 0 | 3 | 1 | 1 | 8.66 | 25.88 | 16.75 | 237.2 | met |
+| 8 | 1 | 2 | 1 | 1 | 8.61 | 25.79 | 17.44 | 238.2 | met |
+| 9 | 1 | 3 | 1 | 2 | 8.46 | 26.04 | 17.49 | 267.0 | met |
+| 10 | 1 | 2 | 1 | 1 | 8.43 | 26.06 | 17.48 | 237.3 | met |
+| 11 | 0 | 3 | 1 | 1 | 8.74 | 25.80 | 16.72 | 235.9 | met |
+| 12 | 1 | 3 | 1 | 1 | 8.99 | 25.97 | 17.45 | 238.4 | met |
+| 13 | 0 | 3 | 1 | 1 | 8.72 | 25.63 | 16.84 | 237.8 | met |
+| 14 | 1 | 3 | 1 | 2 | 8.46 | 26.02 | 17.45 | 268.0 | met |
+| 15 | 1 | 2 | 1 | 1 | 8.56 | 25.68 | 17.50 | 239.4 | met |
+| 16 | 0 | 3 | 1 | 1 | 8.63 | 25.92 | 16.75 | 238.5 | met |
+| 17 | 0 | 3 | 1 | 1 | 8.62 | 25.75 | 16.82 | 237.6 | met |
+| 18 | 1 | 3 | 1 | 1 | 8.72 | 26.15 | 17.52 | 238.1 | met |
+| 19 | 0 | 3 | 1 | 1 | 8.60 | 25.72 | 16.87 | 238.4 | met |
+| 20 | 1 | 3 | 1 | 1 | 8.85 | 26.04 | 17.42 | 238.0 | met |
+| 21 | 0 | 3 | 1 | 1 | 8.71 | 25.75 | 16.81 | 236.9 | met |
+| 22 | 0 | 3 | 1 | 1 | 8.85 | 25.33 | 16.99 | 237.7 | met |
+| 23 | 1 | 3 | 1 | 1 | 8.98 | 26.09 | 17.49 | 236.9 | met |
+| 24 | 0 | 3 | 1 | 1 | 8.57 | 25.90 | 16.70 | 237.3 | met |
+| 25 | 0 | 3 | 1 | 1 | 8.82 | 25.16 | 17.10 | 238.0 | met |
+| 26 | 0 | 3 | 1 | 1 | 8.91 | 25.41 | 17.20 | 237.1 | met |
+| 27 | 0 | 3 | 1 | 1 | 8.54 | 25.72 | 16.88 | 237.8 | met |
+| 28 | 0 | 3 | 1 | 1 | 8.58 | 25.91 | 16.68 | 237.7 | met |
+| 29 | 0 | 3 | 1 | 1 | 8.78 | 25.46 | 17.20 | 237.9 | met |
+| 30 | 0 | 3 | 1 | 1 | 8.56 | 25.88 | 16.86 | 236.5 | met |
 
-Spread after trim 9.18 to 10.26 (mean 9.66, sigma 0.27) deg, untrimmed 15.10 to 16.37 (mean 15.87, sigma 0.31) deg. BIAS codes chosen: 1, 2; on code 0 or 7: 0. Samples over 20 deg: 0. Failed runs: 0.
+Spread after trim 8.43 to 8.99 (mean 8.68, sigma 0.15) deg, untrimmed 25.16 to 26.15 (mean 25.78, sigma 0.25) deg. BIAS codes chosen: 0, 1; on code 0 or 7: 19. Samples over 20 deg: 0. Failed runs: 0.
+
+Group delay over the band at the trimmed codes (ps): mode 0 842.61 to 851.96 (mean 847.80, sigma 3.10); mode 1 798.69 to 823.93 (mean 807.50, sigma 7.58); mode 2 610.14 to 621.48 (mean 615.98, sigma 3.58); mode 3 576.54 to 615.71 (mean 608.14, sigma 9.08); spread between modes 235.71 to 267.97 (mean 239.66, sigma 7.49).
 
 ## Problems met while building the model
 
@@ -523,27 +527,27 @@ The band residual peaks at code 0 at 2.50 GHz, because a bank code moves the inp
 
 ## Model mismatch record
 
-`make model-mismatch` fits the model at tt (`signoff sim signoff/arophase.toml model --corner tt`), draws it 1,000 times with seed 1 over the per-sample deviations in model/mismatch_spread.csv, writes each draw's tester table from the compiled model, and applies `python3 -m arophase.trim` to it. A draw moves max mode at each BIAS and each bank state's ratio to max mode by a sum of the 30 samples' deviations weighted by independent normals over the square root of 29, so the draws keep the samples' covariance. The record below is build/model_mismatch/record.md, copied as it was written. The run took 2 minutes 18 seconds on 4 workers.
+`make model-mismatch` fits the model at tt (`signoff sim signoff/arophase.toml model --corner tt`), draws it 1,000 times with seed 1 over the per-sample deviations in model/mismatch_spread.csv, writes each draw's tester table from the compiled model, and applies `python3 -m arophase.trim` to it. A draw moves max mode at each BIAS and each bank state's ratio to max mode by a sum of the 30 samples' deviations weighted by independent normals over the square root of 29, so the draws keep the samples' covariance. The record below is build/model_mismatch/record.md from commit 798b3a3, copied as it was written.
 
 Model draws: 1000, seed 1, over the deviations of 30 transistor samples. Command: `make model-mismatch`.
 
 | Spread at 2.40, 2.45, 2.50 GHz (deg) | Mean | Sigma | Median | 99th percentile | Worst | Over 20 |
 |---|---|---|---|---|---|---|
-| after trim | 10.49 | 0.14 | 10.49 | 10.85 | 11.05 | 0 |
-| untrimmed, codes 4, 4, 4 | 10.49 | 0.14 | 10.49 | 10.85 | 11.05 | 0 |
+| after trim | 5.53 | 0.07 | 5.52 | 5.72 | 5.83 | 0 |
+| untrimmed, codes 4, 4, 4 | 15.45 | 0.12 | 15.45 | 15.75 | 15.82 | 0 |
 
 Trim failures: 0 of 1000.
 
 | Code | Value: draws |
 |---|---|
-| BIAS | 1: 87, 2: 876, 3: 37 |
-| CAP1 | 4: 1000 |
-| CAP2 | 4: 1000 |
-| CAP3 | 4: 1000 |
+| BIAS | 0: 41, 1: 958, 2: 1 |
+| CAP1 | 3: 1000 |
+| CAP2 | 2: 1000 |
+| CAP3 | 3: 1000 |
 
 Yield (trim succeeds and spread at most 20 deg): 100.0%.
 
-At tt the model's trim never moves a bank off code 4, while every transistor sample picks CAP2 = 1. The model's band shape misses the band edges of the other codes by up to 3.8 degrees, which is more than the difference between the two codes' spreads (under 1 degree), so the model's choice between them is not to be trusted. Its spread after trim is 0.5 degrees wider than the transistor samples' (10.49 against 10.01 degrees mean), and its BIAS codes (1, 2, 3 in 8.7, 87.6 and 3.7% of the draws) follow the samples' (1, 2, 3 in 1, 27 and 2 of 30).
+The model's trimmed spread (5.53 degrees mean, worst 5.83) matches the transistor samples' (5.59 mean, worst 5.83) within 0.1 degree. Its BIAS codes (0 in 4.1 percent of the draws, 1 in 95.8 percent) follow the samples' (0 in 3 of 30). Unlike the earlier record, whose banks never left code 4, the model now picks the same bank codes as the nominal transistor run (3, 2, 3), because the banks are monotonic and their steps at the trimmed codes are several degrees.
 
 ## Power sweep record
 
