@@ -138,7 +138,7 @@ Band figures are the worst over 11 points from 2.40 to 2.50 GHz, at the codes th
 | Worst setup or hold slack, slow Liberty corner (ns) | at least 0 | routed | 0.358 | | | |
 | Worst setup or hold slack, fast Liberty corner (ns) | at least 0 | routed | 0.303 | | | |
 
-The stretch rows on the trimmed spread, the bank step and the group delay spread are printed and missed, and doc/design-notes.md gives their attempts and why. The ten mismatch samples pick BIAS 1, or BIAS 0 where a sample's code-0 gain reaches the target. A fast part trims to BIAS 0, because its code-0 gain (15.93 dB at ff) lies above the 15.8 dB target. `make mismatch` and `make crossings` were rerun at commit 798b3a3, and their records are in the design notes. The ground sweep (`make ground-sweep`, in the design notes, commit 71af3ec) predates the widened input loop and was not rerun. On that macro it kept K at least 2.25 wherever the part trimmed, and K at least 1 and S11 at most -7 dB at every corner up to 0.5 nH from VSS to the board, up to 0.2 nH from VSSC and up to 1 nH from VSSO. VSSC's inductance is part of the degeneration, so more than 0.2 nH there makes the part miss its trim target.
+The stretch rows on the trimmed spread, the bank step and the group delay spread are printed and missed, and doc/design-notes.md gives their attempts and why. The ten mismatch samples pick BIAS 1, or BIAS 0 where a sample's code-0 gain reaches the target. A fast part trims to BIAS 0, because its code-0 gain (15.93 dB at ff) lies above the 15.8 dB target. `make mismatch` and `make crossings` were rerun at commit 798b3a3, and their records are in the design notes. The ground sweep (`make ground-sweep`, in the design notes, commit 55e79be) keeps K at least 1.91 wherever the part trims. K at least 1 and S11 at most -7 dB hold at every corner up to 1 nH from VSS to the board, up to 0.2 nH from VSSC and up to 1 nH from VSSO. VSSC's inductance is part of the degeneration, so more than 0.2 nH there makes the part miss its trim target.
 
 The largest noise contributions at tt, as shares of F - 1, are the loss of Lg (0.26), the bypass switch (0.13), the C_max switch (0.05), R_b (0.05) and M1's poly gate resistance estimate (0.03). M1's own share is spread over its 80 extracted fingers.
 

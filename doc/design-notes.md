@@ -295,75 +295,75 @@ The bypass switch's junctions at RFIN and X cost more noise through the match th
 
 ## Ground sweep record
 
-`make ground-sweep` ran the rf bench at every corner with the inductance from one ground pin to the board at 0, 0.05, 0.1, 0.15, 0.2, 0.5 and 1 nH, the other two pins at their 0.1 nH (extracted, commit 71af3ec, with the 15.5 dB trim target and Ls at 0.10 nH). 0.1 nH on every pin is the sign-off run itself. Each point is trimmed again on its own board, as a part would be. "K, all codes" is the rf bench's k_min over every mode at its trimmed code and at codes 0 and 7, at the trimmed BIAS and at BIAS 0 and 7. A failed run is a part that no longer reaches the trim target, which the bench refuses. The tables below are the target's output (build/ground/record.md), copied as written but for the run folders, which are given from the project's root.
+`make ground-sweep` ran the rf bench at every corner with the inductance from one ground pin to the board at 0, 0.05, 0.1, 0.15, 0.2, 0.5 and 1 nH, the other two pins at their 0.1 nH (extracted, commit 55e79be, with the 1.67 pF input loop, Lg at 8.7 nH, R_b at 10.3 kohm, the 15.8 dB trim target and Ls at 0.10 nH). 0.1 nH on every pin is the sign-off run itself. Each point is trimmed again on its own board, as a part would be. "K, all codes" is the rf bench's k_min over every mode at its trimmed code and at codes 0 and 7, at the trimmed BIAS and at BIAS 0 and 7. A failed run is a part that no longer reaches the trim target, which the bench refuses. The tables below are the target's output (build/ground/record.md), copied as written but for the run folders, which are given from the project's root.
 
 #### Inductance from VSS to the board
 
 | Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 0 | 0 | 5.65 | 3.95 | 0.955 | -8.72 | 16.15 | yes |
-| ff_cold | 0.05 | 0 | 5.72 | 4.00 | 0.955 | -8.72 | 16.16 | yes |
-| ff_cold | 0.1 | 0 | 5.80 | 4.07 | 0.955 | -8.73 | 16.17 | yes |
-| ff_cold | 0.15 | 0 | 5.88 | 4.13 | 0.955 | -8.73 | 16.19 | yes |
-| ff_cold | 0.2 | 0 | 5.96 | 4.20 | 0.955 | -8.74 | 16.20 | yes |
-| ff_cold | 0.5 | 0 | 3.89 | 3.30 | 0.955 | -8.77 | 16.27 | yes |
-| ff_cold | 1 | 0 | 2.72 | 2.25 | 0.955 | -8.75 | 16.41 | yes |
-| ss_cold | 0 | 2 | 8.84 | 7.36 | 0.960 | -9.53 | 15.81 | yes |
-| ss_cold | 0.05 | 2 | 8.95 | 7.50 | 0.960 | -9.41 | 15.79 | yes |
-| ss_cold | 0.1 | 2 | 9.03 | 7.63 | 0.960 | -9.28 | 15.77 | yes |
-| ss_cold | 0.15 | 2 | 9.08 | 7.73 | 0.960 | -9.16 | 15.74 | yes |
-| ss_cold | 0.2 | 2 | 9.09 | 7.81 | 0.960 | -9.03 | 15.72 | yes |
-| ss_cold | 0.5 | 2 | 5.07 | 4.78 | 0.960 | -8.21 | 15.52 | yes |
-| ss_cold | 1 | 3 | 3.06 | 2.94 | 0.960 | -6.60 | 15.27 | no |
-| ss_hot | 0 | 2 | 11.05 | 9.25 | 0.961 | -9.86 | 14.16 | yes |
-| ss_hot | 0.05 | 2 | 11.30 | 9.50 | 0.961 | -9.73 | 14.14 | yes |
-| ss_hot | 0.1 | 2 | 11.51 | 9.74 | 0.961 | -9.60 | 14.11 | yes |
-| ss_hot | 0.15 | 2 | 11.68 | 9.94 | 0.961 | -9.47 | 14.08 | yes |
-| ss_hot | 0.2 | 2 | 11.60 | 10.11 | 0.961 | -9.33 | 14.05 | yes |
-| ss_hot | 0.5 | 2 | 6.18 | 5.70 | 0.961 | -8.48 | 13.82 | yes |
-| ss_hot | 1 | 3 | 3.89 | 3.70 | 0.961 | -6.85 | 13.50 | no |
-| tt | 0 | 1 | 7.04 | 5.51 | 0.959 | -13.26 | 15.83 | yes |
-| tt | 0.05 | 1 | 7.12 | 5.59 | 0.959 | -13.05 | 15.83 | yes |
-| tt | 0.1 | 1 | 7.20 | 5.68 | 0.959 | -12.83 | 15.82 | yes |
-| tt | 0.15 | 1 | 7.28 | 5.77 | 0.959 | -12.62 | 15.81 | yes |
-| tt | 0.2 | 1 | 7.35 | 5.86 | 0.959 | -12.40 | 15.80 | yes |
-| tt | 0.5 | 1 | 4.95 | 4.38 | 0.959 | -11.05 | 15.71 | yes |
-| tt | 1 | 1 | 3.18 | 2.78 | 0.959 | -8.68 | 15.35 | yes |
+| ff_cold | 0 | 0 | 5.22 | 3.68 | 0.951 | -11.51 | 16.77 | yes |
+| ff_cold | 0.05 | 0 | 5.26 | 3.72 | 0.951 | -11.56 | 16.79 | yes |
+| ff_cold | 0.1 | 0 | 5.30 | 3.75 | 0.951 | -11.61 | 16.80 | yes |
+| ff_cold | 0.15 | 0 | 5.35 | 3.79 | 0.951 | -11.67 | 16.82 | yes |
+| ff_cold | 0.2 | 0 | 5.26 | 3.84 | 0.951 | -11.72 | 16.84 | yes |
+| ff_cold | 0.5 | 0 | 3.34 | 2.89 | 0.951 | -12.11 | 16.95 | yes |
+| ff_cold | 1 | 0 | 2.26 | 1.91 | 0.951 | -13.02 | 17.17 | yes |
+| ss_cold | 0 | 2 | 8.26 | 6.91 | 0.956 | -12.53 | 16.35 | yes |
+| ss_cold | 0.05 | 2 | 8.32 | 6.99 | 0.956 | -12.47 | 16.35 | yes |
+| ss_cold | 0.1 | 2 | 8.35 | 7.06 | 0.956 | -12.40 | 16.34 | yes |
+| ss_cold | 0.15 | 2 | 8.36 | 7.12 | 0.956 | -12.33 | 16.34 | yes |
+| ss_cold | 0.2 | 2 | 7.89 | 7.13 | 0.956 | -12.25 | 16.34 | yes |
+| ss_cold | 0.5 | 2 | 4.54 | 4.27 | 0.956 | -11.68 | 16.29 | yes |
+| ss_cold | 1 | 2 | 2.81 | 2.65 | 0.956 | -10.25 | 16.04 | yes |
+| ss_hot | 0 | 2 | 10.63 | 8.91 | 0.958 | -13.05 | 14.58 | yes |
+| ss_hot | 0.05 | 2 | 10.79 | 9.07 | 0.958 | -12.97 | 14.58 | yes |
+| ss_hot | 0.1 | 2 | 10.91 | 9.22 | 0.958 | -12.89 | 14.58 | yes |
+| ss_hot | 0.15 | 2 | 10.96 | 9.35 | 0.958 | -12.81 | 14.57 | yes |
+| ss_hot | 0.2 | 2 | 9.96 | 8.99 | 0.958 | -12.72 | 14.57 | yes |
+| ss_hot | 0.5 | 2 | 5.68 | 5.29 | 0.958 | -12.08 | 14.50 | yes |
+| ss_hot | 1 | 2 | 3.55 | 3.29 | 0.958 | -10.55 | 14.18 | yes |
+| tt | 0 | 1 | 6.65 | 5.21 | 0.955 | -15.63 | 16.17 | yes |
+| tt | 0.05 | 1 | 6.69 | 5.26 | 0.955 | -15.58 | 16.18 | yes |
+| tt | 0.1 | 1 | 6.73 | 5.31 | 0.955 | -15.53 | 16.19 | yes |
+| tt | 0.15 | 1 | 6.76 | 5.36 | 0.955 | -15.46 | 16.20 | yes |
+| tt | 0.2 | 1 | 6.45 | 5.41 | 0.955 | -15.39 | 16.20 | yes |
+| tt | 0.5 | 1 | 4.20 | 3.77 | 0.955 | -14.76 | 16.23 | yes |
+| tt | 1 | 1 | 2.84 | 2.53 | 0.955 | -12.90 | 16.17 | yes |
 
-Largest inductance on VSS with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 0.5 nH.
+Largest inductance on VSS with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 1 nH.
 
 #### Inductance from VSSC to the board
 
 | Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 0 | 0 | 3.68 | 2.60 | 0.955 | -8.50 | 17.27 | yes |
-| ff_cold | 0.05 | 0 | 4.62 | 3.29 | 0.955 | -8.73 | 16.71 | yes |
-| ff_cold | 0.1 | 0 | 5.80 | 4.07 | 0.955 | -8.73 | 16.17 | yes |
-| ff_cold | 0.15 | 1 | 6.60 | 4.87 | 0.955 | -8.73 | 16.47 | yes |
-| ff_cold | 0.2 | 2 | 7.38 | 5.63 | 0.955 | -8.35 | 16.46 | yes |
-| ff_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.22 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
-| ff_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.51 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
-| ss_cold | 0 | 1 | 5.36 | 4.36 | 0.960 | -8.71 | 15.85 | yes |
-| ss_cold | 0.05 | 1 | 7.08 | 5.76 | 0.960 | -9.11 | 15.53 | yes |
-| ss_cold | 0.1 | 2 | 9.03 | 7.63 | 0.960 | -9.28 | 15.77 | yes |
-| ss_cold | 0.15 | 3 | 11.77 | 9.96 | 0.960 | -9.33 | 15.82 | yes |
-| ss_cold | 0.2 | 4 | 14.62 | 12.34 | 0.960 | -9.25 | 15.74 | yes |
-| ss_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.93 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
-| ss_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.90 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
-| ss_hot | 0 | 1 | 6.84 | 5.42 | 0.961 | -9.24 | 14.06 | yes |
-| ss_hot | 0.05 | 1 | 8.99 | 7.20 | 0.961 | -9.51 | 13.78 | yes |
-| ss_hot | 0.1 | 2 | 11.51 | 9.74 | 0.961 | -9.60 | 14.11 | yes |
-| ss_hot | 0.15 | 3 | 15.52 | 13.32 | 0.961 | -9.61 | 14.24 | yes |
-| ss_hot | 0.2 | 4 | 20.75 | 17.70 | 0.961 | -9.52 | 14.23 | yes |
-| ss_hot | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.93 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
-| ss_hot | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.90 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
-| tt | 0 | 0 | 4.92 | 3.52 | 0.959 | -12.96 | 15.72 | yes |
-| tt | 0.05 | 0 | 6.18 | 4.49 | 0.959 | -13.32 | 15.37 | yes |
-| tt | 0.1 | 1 | 7.20 | 5.68 | 0.959 | -12.83 | 15.82 | yes |
-| tt | 0.15 | 1 | 9.26 | 7.07 | 0.959 | -12.62 | 15.45 | yes |
-| tt | 0.2 | 2 | 10.98 | 8.54 | 0.959 | -11.79 | 15.61 | yes |
-| tt | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.31 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
-| tt | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.98 dB at 2.45 GHz at bias 7, short of the 15.5 dB target |
+| ff_cold | 0 | 0 | 3.31 | 2.35 | 0.951 | -9.46 | 17.79 | yes |
+| ff_cold | 0.05 | 0 | 4.20 | 3.01 | 0.951 | -10.65 | 17.29 | yes |
+| ff_cold | 0.1 | 0 | 5.30 | 3.75 | 0.951 | -11.61 | 16.80 | yes |
+| ff_cold | 0.15 | 1 | 6.09 | 4.53 | 0.951 | -12.86 | 17.14 | yes |
+| ff_cold | 0.2 | 1 | 7.47 | 5.27 | 0.951 | -12.94 | 16.66 | yes |
+| ff_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 15.08 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
+| ff_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 11.62 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
+| ss_cold | 0 | 1 | 4.89 | 3.97 | 0.956 | -10.53 | 16.43 | yes |
+| ss_cold | 0.05 | 1 | 6.51 | 5.30 | 0.956 | -11.50 | 16.10 | yes |
+| ss_cold | 0.1 | 2 | 8.35 | 7.06 | 0.956 | -12.40 | 16.34 | yes |
+| ss_cold | 0.15 | 3 | 10.91 | 9.25 | 0.956 | -13.12 | 16.40 | yes |
+| ss_cold | 0.2 | 3 | 14.48 | 11.48 | 0.956 | -13.60 | 16.06 | yes |
+| ss_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.45 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
+| ss_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 11.57 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
+| ss_hot | 0 | 1 | 6.45 | 5.09 | 0.958 | -11.51 | 14.52 | yes |
+| ss_hot | 0.05 | 1 | 8.50 | 6.80 | 0.958 | -12.25 | 14.23 | yes |
+| ss_hot | 0.1 | 2 | 10.91 | 9.22 | 0.958 | -12.89 | 14.58 | yes |
+| ss_hot | 0.15 | 3 | 14.68 | 12.61 | 0.958 | -13.39 | 14.72 | yes |
+| ss_hot | 0.2 | 3 | 20.72 | 16.71 | 0.958 | -13.72 | 14.41 | yes |
+| ss_hot | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.45 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
+| ss_hot | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 11.57 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
+| tt | 0 | 0 | 4.55 | 3.25 | 0.955 | -12.74 | 16.01 | yes |
+| tt | 0.05 | 0 | 5.74 | 4.18 | 0.955 | -14.18 | 15.68 | yes |
+| tt | 0.1 | 1 | 6.73 | 5.31 | 0.955 | -15.53 | 16.19 | yes |
+| tt | 0.15 | 1 | 8.68 | 6.64 | 0.955 | -16.86 | 15.81 | yes |
+| tt | 0.2 | 2 | 10.34 | 8.06 | 0.955 | -17.40 | 15.98 | yes |
+| tt | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.92 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
+| tt | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 11.80 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
 
 Largest inductance on VSSC with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 0.2 nH.
 
@@ -371,38 +371,38 @@ Largest inductance on VSSC with K at least 1, |Delta| below 1 and S11 at most -7
 
 | Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 0 | 1 | 5.50 | 4.20 | 0.955 | -8.95 | 16.85 | yes |
-| ff_cold | 0.05 | 0 | 5.90 | 4.13 | 0.955 | -8.69 | 16.08 | yes |
-| ff_cold | 0.1 | 0 | 5.80 | 4.07 | 0.955 | -8.73 | 16.17 | yes |
-| ff_cold | 0.15 | 0 | 5.71 | 4.01 | 0.955 | -8.76 | 16.25 | yes |
-| ff_cold | 0.2 | 0 | 5.64 | 3.97 | 0.955 | -8.79 | 16.33 | yes |
-| ff_cold | 0.5 | 0 | 5.33 | 3.78 | 0.955 | -8.92 | 16.62 | yes |
-| ff_cold | 1 | 0 | 5.09 | 3.63 | 0.955 | -9.03 | 16.86 | yes |
-| ss_cold | 0 | 2 | 9.31 | 7.84 | 0.960 | -9.30 | 15.73 | yes |
-| ss_cold | 0.05 | 2 | 9.16 | 7.73 | 0.960 | -9.29 | 15.75 | yes |
-| ss_cold | 0.1 | 2 | 9.03 | 7.63 | 0.960 | -9.28 | 15.77 | yes |
-| ss_cold | 0.15 | 2 | 8.92 | 7.54 | 0.960 | -9.28 | 15.78 | yes |
-| ss_cold | 0.2 | 2 | 8.81 | 7.46 | 0.960 | -9.27 | 15.80 | yes |
-| ss_cold | 0.5 | 2 | 8.37 | 7.12 | 0.960 | -9.26 | 15.84 | yes |
-| ss_cold | 1 | 2 | 8.00 | 6.84 | 0.960 | -9.26 | 15.84 | yes |
-| ss_hot | 0 | 2 | 11.83 | 9.98 | 0.961 | -9.61 | 14.07 | yes |
-| ss_hot | 0.05 | 2 | 11.66 | 9.85 | 0.961 | -9.61 | 14.09 | yes |
-| ss_hot | 0.1 | 2 | 11.51 | 9.74 | 0.961 | -9.60 | 14.11 | yes |
-| ss_hot | 0.15 | 2 | 11.38 | 9.63 | 0.961 | -9.60 | 14.13 | yes |
-| ss_hot | 0.2 | 2 | 11.26 | 9.54 | 0.961 | -9.60 | 14.14 | yes |
-| ss_hot | 0.5 | 2 | 10.76 | 9.15 | 0.961 | -9.59 | 14.18 | yes |
-| ss_hot | 1 | 2 | 10.34 | 8.83 | 0.961 | -9.59 | 14.19 | yes |
-| tt | 0 | 1 | 7.44 | 5.84 | 0.959 | -12.89 | 15.75 | yes |
-| tt | 0.05 | 1 | 7.31 | 5.76 | 0.959 | -12.86 | 15.79 | yes |
-| tt | 0.1 | 1 | 7.20 | 5.68 | 0.959 | -12.83 | 15.82 | yes |
-| tt | 0.15 | 1 | 7.11 | 5.61 | 0.959 | -12.81 | 15.85 | yes |
-| tt | 0.2 | 1 | 7.02 | 5.55 | 0.959 | -12.79 | 15.87 | yes |
-| tt | 0.5 | 1 | 6.67 | 5.30 | 0.959 | -12.70 | 15.96 | yes |
-| tt | 1 | 0 | 6.95 | 5.09 | 0.959 | -13.19 | 15.20 | yes |
+| ff_cold | 0 | 1 | 5.04 | 3.87 | 0.951 | -12.16 | 17.47 | yes |
+| ff_cold | 0.05 | 0 | 5.39 | 3.81 | 0.951 | -11.57 | 16.71 | yes |
+| ff_cold | 0.1 | 0 | 5.30 | 3.75 | 0.951 | -11.61 | 16.80 | yes |
+| ff_cold | 0.15 | 0 | 5.23 | 3.71 | 0.951 | -11.66 | 16.88 | yes |
+| ff_cold | 0.2 | 0 | 5.16 | 3.67 | 0.951 | -11.70 | 16.96 | yes |
+| ff_cold | 0.5 | 0 | 4.88 | 3.49 | 0.951 | -11.91 | 17.26 | yes |
+| ff_cold | 1 | 0 | 4.66 | 3.35 | 0.951 | -12.14 | 17.50 | yes |
+| ss_cold | 0 | 2 | 8.57 | 7.23 | 0.956 | -12.41 | 16.30 | yes |
+| ss_cold | 0.05 | 2 | 8.45 | 7.14 | 0.956 | -12.40 | 16.32 | yes |
+| ss_cold | 0.1 | 2 | 8.35 | 7.06 | 0.956 | -12.40 | 16.34 | yes |
+| ss_cold | 0.15 | 2 | 8.26 | 6.99 | 0.956 | -12.40 | 16.36 | yes |
+| ss_cold | 0.2 | 2 | 8.18 | 6.92 | 0.956 | -12.40 | 16.37 | yes |
+| ss_cold | 0.5 | 2 | 7.82 | 6.65 | 0.956 | -12.41 | 16.41 | yes |
+| ss_cold | 1 | 2 | 7.52 | 6.42 | 0.956 | -12.43 | 16.42 | yes |
+| ss_hot | 0 | 2 | 11.17 | 9.42 | 0.958 | -12.89 | 14.54 | yes |
+| ss_hot | 0.05 | 2 | 11.03 | 9.32 | 0.958 | -12.89 | 14.56 | yes |
+| ss_hot | 0.1 | 2 | 10.91 | 9.22 | 0.958 | -12.89 | 14.58 | yes |
+| ss_hot | 0.15 | 2 | 10.80 | 9.14 | 0.958 | -12.89 | 14.59 | yes |
+| ss_hot | 0.2 | 2 | 10.71 | 9.06 | 0.958 | -12.90 | 14.61 | yes |
+| ss_hot | 0.5 | 2 | 10.29 | 8.74 | 0.958 | -12.91 | 14.65 | yes |
+| ss_hot | 1 | 2 | 9.95 | 8.48 | 0.958 | -12.93 | 14.66 | yes |
+| tt | 0 | 1 | 6.93 | 5.45 | 0.955 | -15.54 | 16.08 | yes |
+| tt | 0.05 | 1 | 6.82 | 5.38 | 0.955 | -15.53 | 16.15 | yes |
+| tt | 0.1 | 1 | 6.73 | 5.31 | 0.955 | -15.53 | 16.19 | yes |
+| tt | 0.15 | 1 | 6.65 | 5.25 | 0.955 | -15.52 | 16.22 | yes |
+| tt | 0.2 | 1 | 6.57 | 5.20 | 0.955 | -15.52 | 16.24 | yes |
+| tt | 0.5 | 1 | 6.27 | 4.98 | 0.955 | -15.53 | 16.33 | yes |
+| tt | 1 | 1 | 6.02 | 4.80 | 0.955 | -15.56 | 16.37 | yes |
 
 Largest inductance on VSSO with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 1 nH.
 
-K stays at least 2.25 wherever the part trims, so no pin's inductance makes the macro unstable in this range. VSSC now holds K, S11 and the trim to 0.2 nH at every corner, where 0.2 nH failed the trim at the slow corners before the target and Ls moved (trim reach entry above), and the trim picks one code higher for each 0.05 nH that VSSC adds. VSS holds K and S11 to 0.5 nH, and at 1 nH S11 reaches -6.6 dB at ss_cold. The step rows hold on VSS to about 0.2 nH, because the input pad's shunts return on VSS (at 0.5 nH the largest step rose to about 10.1 dB at tt in the earlier sweep, and this sweep does not print the steps). VSSO holds everything printed here to 1 nH.
+K stays at least 1.91 wherever the part trims, so no pin's inductance makes the macro unstable in this range. VSSC holds K, S11 and the trim to 0.2 nH at every corner, and from 0.5 nH no corner reaches the trim target, because VSSC's down-bonds are part of the degeneration. VSS now holds K and S11 to 1 nH (S11 at worst -10.25 dB at ss_cold), where the earlier loop reached -6.6 dB there. This sweep does not print the gain steps, and the input pad's shunts return on VSS, so the datasheet keeps VSS's stated range at 0.2 nH. VSSO holds everything printed here to 1 nH.
 
 ## Crossings of the ranges
 
