@@ -12,6 +12,8 @@ from arophase import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BAND_GHZ = (2.40, 2.50)
+BAND_POINTS = 11
+BAND_SWEEP = f"lin {BAND_POINTS} {BAND_GHZ[0]:g}g {BAND_GHZ[1]:g}g"
 TRIM_FREQUENCIES_GHZ = (2.40, 2.45, 2.50)
 F0_HZ = 2.44e9
 PAD_F = 0.2e-12
@@ -275,7 +277,7 @@ def control(lines, temp=None, vdd=None):
     return head + lines + [".endc", ".end"]
 
 
-def sp_point(codes, high_v, out, sweep="lin 11 2.4g 2.5g"):
+def sp_point(codes, high_v, out, sweep=BAND_SWEEP):
     """One S-parameter point: set the pins, drop the old plots, simulate, write."""
     return alter_pins(codes, high_v) + [
         "destroy all",

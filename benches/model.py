@@ -11,13 +11,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from arophase import fit, measure, model, trim  # noqa: E402
-from arophase.bench import (BenchError, F0_HZ, LG_H, LG_Q, PAD_F, PIN_OHM, ROOT, TABLE_TEMP, TABLE_VDD,  # noqa: E402
+from arophase.bench import (BAND_POINTS, BAND_SWEEP, BenchError, F0_HZ, LG_H, LG_Q, PAD_F, PIN_OHM, ROOT, TABLE_TEMP, TABLE_VDD,  # noqa: E402
                             alter_pins, clear,
                             control, corner_from_environment, deck, deck_head, fail, figure, ground_lines, pin_names,
                             pin_source, print_ground, run, sp_point, supply_lines)
 
-BAND_POINTS = 11
-SWEEP = f"lin {BAND_POINTS} 2.4g 2.5g"
+SWEEP = BAND_SWEEP
 TRIM_SWEEP = "lin 3 2.4g 2.5g"
 BLOCK_CAP_F = 100e-9
 MODEL_DECK_TEMP_C = 27.0

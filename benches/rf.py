@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from arophase import measure, trim  # noqa: E402
-from arophase.bench import (BAND_GHZ, BenchError, F0_HZ, PAD_F, TABLE_TEMP, TABLE_VDD, alter_pins,  # noqa: E402
+from arophase.bench import (BAND_GHZ, BAND_POINTS, BAND_SWEEP, BenchError, F0_HZ, PAD_F, TABLE_TEMP, TABLE_VDD, alter_pins,  # noqa: E402
                             clear, control, corner_from_environment, deck, fail, figure, measure_trim,
                             print_ground, run, sp_point, trimmed_codes)
 from arophase.trim import TrimError  # noqa: E402
@@ -18,7 +18,6 @@ STABILITY_SWEEP = "dec 20 0.1g 10g"
 REMEASURE_DB = 0.01
 REMEASURE_DEG = 0.05
 NOISE_GROUPS = 8
-BAND_POINTS = 11
 
 
 def mode_codes(trimmed, mode):
@@ -97,7 +96,7 @@ def noise_and_supply(corner, trimmed):
     clear(folder, "noise_*")
     lines = alter_pins(mode_codes(trimmed, 0), corner.vdd) + [
         "destroy all",
-        "noise v(RFOUT) VS lin 11 2.4g 2.5g 1",
+        f"noise v(RFOUT) VS {BAND_SWEEP} 1",
         "setplot noise1",
         "wrdata noise_nf.txt inoise_spectrum onoise_spectrum",
         "set filetype=ascii",
