@@ -7,15 +7,11 @@ XSCHEM_SCHEMATIC_DIR ?= xschem
 XSCHEM_NETLIST_DIR ?= spice
 XSCHEM_BUILD ?= build/xschem
 XSCHEM_BLOCKS ?= $(sort $(basename $(notdir $(wildcard $(XSCHEM_SCHEMATIC_DIR)/*.sch))))
-XSCHEM_LVS_DIR = $(XSCHEM_NETLIST_DIR)/lvs
-XSCHEM_LVS_BLOCKS ?= $(sort $(basename $(notdir $(shell grep -l 'lvs_ignore=' $(XSCHEM_SCHEMATIC_DIR)/*.sch 2>/dev/null))))
 
 XSCHEM_HOME = $(XSCHEM_BUILD)/home
 XSCHEM_CHECK_DIR = $(XSCHEM_BUILD)/check
 XSCHEM_NETLISTS = $(XSCHEM_BLOCKS:%=$(XSCHEM_NETLIST_DIR)/%.spice)
 XSCHEM_CHECK_NETLISTS = $(XSCHEM_BLOCKS:%=$(XSCHEM_CHECK_DIR)/spice/%.spice)
-XSCHEM_LVS_NETLISTS = $(XSCHEM_LVS_BLOCKS:%=$(XSCHEM_LVS_DIR)/%.spice)
-XSCHEM_LVS_CHECK_NETLISTS = $(XSCHEM_LVS_BLOCKS:%=$(XSCHEM_CHECK_DIR)/spice/lvs/%.spice)
 XSCHEM_RC = xschem/xschemrc
 
 # Keep undo in memory, because many runs started in the same second can clash on disk
@@ -24,43 +20,31 @@ XSCHEM_TCL = set top_is_subckt 1; set undo_type memory
 
 .PHONY: netlists check-netlists xschem-force
 
-netlists: $(XSCHEM_NETLISTS) $(XSCHEM_LVS_NETLISTS)
+netlists: $(XSCHEM_NETLISTS)
 
-# Netlist a schematic, with $(1) appended to the Tcl setup and $(2) to the
-# header. xschem can exit 1 without a netlist when HOME has no .xschem
+# Netlist a schematic. xschem can exit 1 without a netlist when HOME has no .xschem
 # folder, so it runs with its own HOME under build/. It exits non-zero on a missing
 # symbol. The sch_path line is rewritten so that the file holds no absolute path.
 define xschem-netlist
 @mkdir -p $(XSCHEM_HOME)/.xschem $(XSCHEM_BUILD)/raw/$(@D) $(@D)
 @rm -f $(XSCHEM_BUILD)/raw/$(@D)/$*.spice
-HOME=$(abspath $(XSCHEM_HOME)) $(XSCHEM) $(XSCHEM_FLAGS) --tcl '$(XSCHEM_TCL)$(1)' -o $(XSCHEM_BUILD)/raw/$(@D) -N $*.spice $<
+HOME=$(abspath $(XSCHEM_HOME)) $(XSCHEM) $(XSCHEM_FLAGS) --tcl '$(XSCHEM_TCL)' -o $(XSCHEM_BUILD)/raw/$(@D) -N $*.spice $<
 @test -s $(XSCHEM_BUILD)/raw/$(@D)/$*.spice || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
-@{ echo '* Written by xschem from $(XSCHEM_SCHEMATIC_DIR)/$*.sch by make netlists$(2). Do not edit.'; \
+@{ echo '* Written by xschem from $(XSCHEM_SCHEMATIC_DIR)/$*.sch by make netlists. Do not edit.'; \
   sed -e 's|^\*\* sch_path: .*|** sch_path: $(XSCHEM_SCHEMATIC_DIR)/$*.sch|' $(XSCHEM_BUILD)/raw/$(@D)/$*.spice; } > $@
 endef
-
-# A drawn block is compared with a netlist that leaves out the schematic's
-# lvs_ignore instances (its estimated wire loads), written beside the full one
-XSCHEM_LVS_TCL = ; set lvs_ignore 1
-XSCHEM_LVS_NOTE = , without its lvs_ignore instances
 
 $(XSCHEM_NETLISTS): $(XSCHEM_NETLIST_DIR)/%.spice: $(XSCHEM_SCHEMATIC_DIR)/%.sch $(XSCHEM_RC)
 	$(call xschem-netlist)
 
-$(XSCHEM_LVS_NETLISTS): $(XSCHEM_LVS_DIR)/%.spice: $(XSCHEM_SCHEMATIC_DIR)/%.sch $(XSCHEM_RC)
-	$(call xschem-netlist,$(XSCHEM_LVS_TCL),$(XSCHEM_LVS_NOTE))
-
 $(XSCHEM_CHECK_NETLISTS): $(XSCHEM_CHECK_DIR)/spice/%.spice: $(XSCHEM_SCHEMATIC_DIR)/%.sch xschem-force
 	$(call xschem-netlist)
 
-$(XSCHEM_LVS_CHECK_NETLISTS): $(XSCHEM_CHECK_DIR)/spice/lvs/%.spice: $(XSCHEM_SCHEMATIC_DIR)/%.sch xschem-force
-	$(call xschem-netlist,$(XSCHEM_LVS_TCL),$(XSCHEM_LVS_NOTE))
-
 # Netlist every schematic into build/ and compare it with the committed file
-check-netlists: $(XSCHEM_CHECK_NETLISTS) $(XSCHEM_LVS_CHECK_NETLISTS)
+check-netlists: $(XSCHEM_CHECK_NETLISTS)
 	@test -n "$(XSCHEM_BLOCKS)" || { echo "check-netlists: no schematics in $(XSCHEM_SCHEMATIC_DIR)" >&2; exit 1; }
 	@status=0; \
-	for block in $(XSCHEM_BLOCKS) $(XSCHEM_LVS_BLOCKS:%=lvs/%); do \
+	for block in $(XSCHEM_BLOCKS); do \
 	  committed=$(XSCHEM_NETLIST_DIR)/$$block.spice; \
 	  if [ ! -f $$committed ]; then echo "check-netlists: $$committed is missing, run make netlists" >&2; status=1; \
 	  elif cmp -s $$committed $(XSCHEM_CHECK_DIR)/spice/$$block.spice; then echo "check-netlists: $$committed up to date"; \

@@ -7,7 +7,9 @@ E {}
 T {lna_input: input pad, bypass and phase banks} -300 -760 0 0 0.6 0.6 {}
 T {RFIN reaches X through the bypass switch or the 8 dB pi pad. X reaches LGA through Cb,
 C_max and three 3-bit banks, one per attenuated mode. Each bit row is drawn once for the
-three banks as an instance list. Every switch gate is fed through 10 kohm.} -300 -700 0 0 0.3 0.3 {}
+three banks as an instance list. Every switch gate is fed through 10 kohm. Every MIM has its
+top plate on LGA, the loop's high-impedance node, and its bottom plate, with its capacitance
+to the substrate, on X or on its switch node, which the source's 50 ohm holds.} -300 -700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -250 -200 0 0 {name=p1 lab=RFIN}
 C {devices/iopin.sym} 1540 1240 0 1 {name=p2 lab=X}
 C {devices/iopin.sym} 2750 -200 0 0 {name=p3 lab=LGA}
@@ -34,14 +36,6 @@ C {devices/gnd.sym} -100 -60 0 0 {name=l1 lab=VSS global=false}
 C {devices/lab_pin.sym} -120 -120 0 0 {name=l2 sig_type=std_logic lab=VSS}
 T {10 kohm, holds an AC-coupled
 RFIN at 0 V} 20 -145 0 0 0.25 0.25 {}
-C {devices/capa.sym} 300 -120 0 0 {name=CW1
-m=1
-value=15f
-lvs_ignore=open}
-N 300 -200 300 -150 {lab=RFIN}
-N 300 -90 300 -60 {lab=VSS}
-C {devices/gnd.sym} 300 -60 0 0 {name=l3 lab=VSS global=false}
-T {wire load, 100 um} 360 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -220 3 1 {name=SBYP
 W=140
 L=0.15
@@ -184,15 +178,6 @@ N 1100 290 1100 330 {lab=VSS}
 C {devices/gnd.sym} 1100 330 0 0 {name=l21 lab=VSS global=false}
 T {pad shunt switch,
 19 ohm of the 116} 1130 285 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1400 70 0 0 {name=CW2
-m=1
-value=30f
-lvs_ignore=open}
-N 1400 0 1400 40 {lab=X}
-N 1400 100 1400 130 {lab=VSS}
-C {devices/gnd.sym} 1400 130 0 0 {name=l22 lab=VSS global=false}
-T {wire load, 200 um
-across the banks} 1460 45 0 0 0.25 0.25 {}
 N 1600 -200 1600 0 {lab=X}
 N 1600 0 1600 100 {lab=X}
 N 1600 100 1600 440 {lab=X}
@@ -204,7 +189,7 @@ N 2550 -200 2550 100 {lab=LGA}
 N 2550 100 2550 440 {lab=LGA}
 N 2550 440 2550 780 {lab=LGA}
 N 2550 780 2550 1120 {lab=LGA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -200 3 0 {name=CB
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -200 1 0 {name=CB
 model=cap_mim_m3_1
 W=23
 L=23
@@ -216,15 +201,6 @@ N 2550 -200 2650 -200 {lab=LGA}
 N 2650 -200 2750 -200 {lab=LGA}
 T {Cb, 1.06 pF, the loop at code 0:
 each bank reaches +12 deg at tt} 2300 -185 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2650 -130 0 0 {name=CW3
-m=1
-value=30f
-lvs_ignore=open}
-N 2650 -200 2650 -160 {lab=LGA}
-N 2650 -100 2650 -70 {lab=VSS}
-C {devices/gnd.sym} 2650 -70 0 0 {name=l23 lab=VSS global=false}
-T {wire load, 200 um
-across the banks} 2710 -155 0 0 0.25 0.25 {}
 T {C_max} 2580 90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 80 3 1 {name=SMAX
 W=60
@@ -273,7 +249,7 @@ N 2000 190 2000 210 {lab=VSS}
 C {devices/gnd.sym} 2000 210 0 0 {name=l29 lab=VSS global=false}
 C {devices/lab_pin.sym} 1980 160 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {bleed, 40 kohm} 2120 155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 100 3 0 {name=CMAX
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 100 1 0 {name=CMAX
 model=cap_mim_m3_1
 W=17.5
 L=17.5
@@ -330,14 +306,15 @@ N 2000 530 2000 550 {lab=VSS}
 C {devices/gnd.sym} 2000 550 0 0 {name=l36 lab=VSS global=false}
 C {devices/lab_pin.sym} 1980 500 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {bleed, 40 kohm} 2120 495 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 440 3 0 {name=C30,C20,C10
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 440 1 0 {name=C30,C20,C10
 model=cap_mim_m3_1
-W=10.25
-L=10.25
-MF=1
+W=5.84
+L=5.84
+MF=3
 spiceprefix=X}
 N 2280 440 2550 440 {lab=LGA}
-T {LSB, 0.21 pF} 2300 400 0 0 0.25 0.25 {}
+T {LSB, 0.21 pF: 3 units of 5.84 um,
+so that the bits keep their ratio} 2300 400 0 0 0.25 0.25 {}
 T {Bit 1 of banks 3, 2, 1} 2580 770 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 760 3 1 {name=S31,S21,S11
 W=16
@@ -386,14 +363,14 @@ N 2000 870 2000 890 {lab=VSS}
 C {devices/gnd.sym} 2000 890 0 0 {name=l43 lab=VSS global=false}
 C {devices/lab_pin.sym} 1980 840 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {bleed, 40 kohm} 2120 835 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 780 3 0 {name=C31,C21,C11
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 780 1 0 {name=C31,C21,C11
 model=cap_mim_m3_1
-W=15.75
-L=15.75
-MF=1
+W=5.84
+L=5.84
+MF=7
 spiceprefix=X}
 N 2280 780 2550 780 {lab=LGA}
-T {0.50 pF} 2300 740 0 0 0.25 0.25 {}
+T {0.50 pF: 7 units} 2300 740 0 0 0.25 0.25 {}
 T {Bit 2 of banks 3, 2, 1} 2580 1110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 1100 3 1 {name=S32,S22,S12
 W=44
@@ -442,12 +419,12 @@ N 2000 1210 2000 1230 {lab=VSS}
 C {devices/gnd.sym} 2000 1230 0 0 {name=l50 lab=VSS global=false}
 C {devices/lab_pin.sym} 1980 1180 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {bleed, 40 kohm} 2120 1175 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 1120 3 0 {name=C32,C22,C12
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 1120 1 0 {name=C32,C22,C12
 model=cap_mim_m3_1
-W=26.75
-L=26.75
-MF=1
+W=5.84
+L=5.84
+MF=20
 spiceprefix=X}
 N 2280 1120 2550 1120 {lab=LGA}
-T {MSB, 1.43 pF, weights set
+T {MSB, 1.43 pF: 20 units, weights set
 for the evenest phase steps} 2300 1080 0 0 0.25 0.25 {}

@@ -86,14 +86,6 @@ T {10 kohm feed, the gate
 follows the channel at RF} 680 -445 0 0 0.25 0.25 {}
 N 720 0 820 0 {lab=Y}
 N 820 0 1020 0 {lab=Y}
-C {devices/capa.sym} 820 70 0 0 {name=CW1
-m=1
-value=12f
-lvs_ignore=open}
-N 820 0 820 40 {lab=Y}
-N 820 100 820 130 {lab=VSS}
-C {devices/gnd.sym} 820 130 0 0 {name=l8 lab=VSS global=false}
-T {wire load, 80 um} 880 45 0 0 0.25 0.25 {}
 N 1020 0 1240 0 {lab=Y}
 N 1020 0 1020 250 {lab=Y}
 C {sky130_fd_pr/nfet_01v8.sym} 1270 -20 3 1 {name=SOBYP
@@ -251,11 +243,3 @@ C {devices/gnd.sym} 1870 140 0 0 {name=l27 lab=VSS global=false}
 C {devices/lab_pin.sym} 1850 80 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {10 kohm, holds an AC-coupled
 RFOUT at 0 V} 1990 55 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2220 70 0 0 {name=CW2
-m=1
-value=15f
-lvs_ignore=open}
-N 2220 0 2220 40 {lab=RFOUT}
-N 2220 100 2220 130 {lab=VSS}
-C {devices/gnd.sym} 2220 130 0 0 {name=l29 lab=VSS global=false}
-T {wire load, 100 um} 2280 45 0 0 0.25 0.25 {}
