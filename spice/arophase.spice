@@ -27,8 +27,7 @@ XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSSO arophase_out
 + EN3[2] EN3[1] EN3[0] VSS
 XINPUT RFIN X LGA IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0] EN3[2] EN3[1] EN3[0] VSS lna_input
 
-* wire loads, 0.15 fF/um
-CWX X VSS 15f
+* route from the LGA pad, 0.15 fF/um
 CWLGA LGA VSS 15f
 
 * control routes, 150 to 300 um from lna_ctrl to the switches
@@ -134,7 +133,16 @@ CWBIAS0 BIAS[0] VSSC 15f
 
 * Output side: coupling, Co_x and the output pad
 .subckt arophase_out D RFOUT OUT_BYP OUT_PAD OUT_CX VSS
-XOUTPUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSS lna_output
+XOUTPUT D RFOUT_OUT OUT_BYP OUT_PAD OUT_CX VSS lna_output
+
+* bypass path of the drawn lna_output, Y to RFOUT, lumped at its RFOUT pin
+* (arithmetic in doc/layout.md): half of SOBYP's diffusion licons 1.06, its
+* mcons 0.106 and via1 0.12 over 12 drain and 13 source strips, Y bar vias
+* 0.22, and strip, band and bar metal 0.46 ohm at tt. In mode 3 it stands
+* for the pad's series leg (2.9 ohm drawn), and the shunt legs' 6.1 ohm
+* each stays inside the extracted block.
+ROUTC RFOUT_OUT RFOUT1 {1.06*sw_rcn/182+0.106*sw_rcl1/9.3+0.12*sw_rcvia/4.5+0.22*sw_rcvia2/3.41} tc1=1.5e-3
+ROUTM RFOUT1 RFOUT {0.46*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
 
 * control routes
 CWOUTBYP OUT_BYP VSS 45f
