@@ -1,8 +1,8 @@
 # Layout
 
-Five blocks are drawn in Magic: lna_core, lna_load, lna_output, lna_bias and lna_decap. Each is one Tcl script under layout/ that places the kit's devices with Magic's sky130 device generators and wires them with plain paint commands. `make layout` runs every script and writes the .mag views and a GDS into build/layout/NAME/, and `make layout-plots` redraws the pictures in doc/plots with scripts/layout_png.py (it needs $PYTHON_EXE, which has the klayout module). GDS, .mag and extraction files are never committed.
+Six blocks are drawn in Magic: lna_core, lna_load, lna_output, lna_bias, lna_decap and lna_input. Each is one Tcl script under layout/ that places the kit's devices with Magic's sky130 device generators and wires them with plain paint commands. `make layout` runs every script and writes the .mag views and a GDS into build/layout/NAME/, and `make layout-plots` redraws the pictures in doc/plots with scripts/layout_png.py (it needs $PYTHON_EXE, which has the klayout module). GDS, .mag and extraction files are never committed.
 
-Each block has its own configuration, signoff/NAME.toml, with tt and three extreme corners and a row on the block alone, and signoff/arophase.toml simulates the extracted netlists (C only) of lna_core, lna_load, lna_bias and lna_decap in every rf, tran and decap run. The macro still simulates the schematic of lna_output, with its wire loads. Extraction holds no resistance, so the resistance of M1's gate, of the SRC, D and bank paths and of the supply buses is computed from the drawn geometry and placed as estimated resistors in spice/arophase.spice and in the benches. Inductors, pads, lna_input and lna_ctrl are not drawn.
+Each block has its own configuration, signoff/NAME.toml, with tt and three extreme corners and a row on the block alone, and signoff/arophase.toml simulates the extracted netlists (C only) of lna_core, lna_load, lna_bias and lna_decap in every rf, tran and decap run. The macro still simulates the schematic of lna_output, with its wire loads. Extraction holds no resistance, so the resistance of M1's gate, of the SRC, D and bank paths and of the supply buses is computed from the drawn geometry and placed as estimated resistors in spice/arophase.spice and in the benches. Inductors, pads and lna_ctrl are not drawn.
 
 | Block | Area (um2) | Wiring capacitance (fF) | Own row | Configuration |
 |---|---|---|---|---|
@@ -11,7 +11,8 @@ Each block has its own configuration, signoff/NAME.toml, with tt and three extre
 | lna_output | 2463 | 204 | pad_atten, 7 to 9 dB of \|S21\| from mode 2 to mode 3 | signoff/lna_output.toml |
 | lna_bias | 4818 | 521 | m1_code0 (2.5 to 3.5 mA), m1_code7 (6.0 to 8.3 mA), saturation_margin (at least 50 mV), vg_filter_tau and vcas_filter_tau (at most 8 ns) | signoff/lna_bias.toml |
 | lna_decap | 41760 | 6970 | drop (at most 45 mV) and capacitance (at least 52 pF) | signoff/lna_decap.toml |
-| Total drawn | 51535 | | | |
+| lna_input | 13140 | 935 | pad_atten, 7 to 9 dB of \|S21\| from bypass to pad, and bank_step, at most 8 degrees | signoff/lna_input.toml |
+| Total drawn | 64675 | | | |
 
 The areas and capacitances are signoff's lna_NAME.area_um2 and lna_NAME.wiring_fF from `signoff run signoff/NAME.toml`. The plan reserves about 0.06 mm2 more for the on-chip Ls and L_load.
 
@@ -431,3 +432,133 @@ Extraction is capacitance only, so the bus resistance is computed from the drawn
 | ff_cold (1.98 V, -40 C, low R and C) | 27.80 | 177.0 | extracted |
 
 The same run plants tests/faults/lna_decap_open_via.patch, which leaves the via4 cuts out of the VDDF stacks of R_f. LVS catches it, because every segment's VDDF end is then open, while VDDF keeps the MIM and the MOS capacitance.
+
+## lna_input
+
+lna_input sits between the RF input and the loop. RFIN reaches X through the bypass switch SBYP, or through the 8 dB pi pad when IN_PAD is high. X reaches LGA through Cb in every mode, through C_max when MAX_CAP switches SMAX on, and through three banks of three binary bits. LGA is the high-impedance node that Lg carries to the core's gate, while X is held by the source's 50 ohm. layout/lna_input.tcl draws every device of spice/lna_input.spice with the kit's Magic generators, and `make layout` writes build/layout/lna_input/lna_input.mag, its thirteen generated cells and lna_input.gds.
+
+| Device | Size | Role |
+|---|---|---|
+| SBYP, RGBYP | nfet_01v8, W = 140 um in 28 fingers of 5 um, and res_high_po_0p35, L = 9.6 um | bypass from RFIN to X, with its gate feed from IN_BYP |
+| SP2, RP2[3:0] | nfet_01v8, W = 40 um in 8 fingers, and four res_high_po_5p73 segments of L = 1.25 um | series leg of the pad, RFIN to P2 to X |
+| SP1, RP1[1:0] and SP3, RP3[1:0] | nfet_01v8, W = 40 um in 8 fingers, and two res_high_po_5p73 segments of L = 2.0 um each | shunt legs of the pad at RFIN and at X |
+| RDC | res_high_po_0p35, L = 9.6 um | holds RFIN at VSS |
+| CB | cap_mim_m3_1, 23 x 23 um | X to LGA in every mode |
+| CMAX, SMAX | cap_mim_m3_1, 17.5 x 17.5 um, and nfet_01v8, W = 60 um in 12 fingers of 5 um | max mode's capacitor and its switch from X to NMAX |
+| RGMAX, RMAX | res_high_po_0p35, L = 9.6 um and 42 um | SMAX's gate feed from MAX_CAP, and the bleed that holds NMAX at VSS |
+| C{b}0, C{b}1, C{b}2 | 3, 7 and 20 units of cap_mim_m3_1, 5.84 x 5.84 um | bank b's bits, LGA to N{b}{k} |
+| S{b}0, S{b}1, S{b}2 | nfet_01v8, W = 8, 16 and 44 um in fingers of 4 um (2, 4 and 11 fingers) | bit switches from X to N{b}{k} |
+| RG{b}{k}, R{b}{k} | res_high_po_0p35, L = 9.6 um and 42 um | gate feed from EN{b}[k], and the bleed from N{b}{k} to VSS |
+
+### Floorplan
+
+The block has three tiers inside a substrate tap ring 0.8 um wide. The pad and the bypass form the bottom tier. The X bus runs across the whole block above them, with the bit switches and SMAX in a row over it. The capacitors fill the top tier, with the LGA bar along the top edge.
+
+- The pad's eight segments lie in one row, the series leg in the middle and the shunt legs at x = -22 and +22 um, so RP1 and RP3 are mirror images about RP2. Every segment is 5.73 um wide with the same heads and 85 via1 cuts on each head. RP2 is raised by 0.375 um so that the top heads of all three legs share one row. The three pad switches stand below their legs, with one metal1 gate bar at each end of the row and straps at both ends (IN_PAD), as in lna_output.
+- RP2's and RP3's top heads rise straight into the X bus. RP1's top heads are RFIN, on a metal2 to metal4 bar 0.42 um below the bus. An RFIN trunk on metal3 and metal4 runs between SBYP and RP1 and joins that bar, a bar under SBYP and a bus under SP1 and SP2 that collects SP2's RFIN strips.
+- SBYP stands left of RP1, under the bus. Its 15 even strips, both outer ones included, rise into the bus and its 14 odd strips drop to the RFIN bar. RGBYP and RDC stand beside it on the left. RDC's VSS end reaches the tap strip above.
+- The X bus is metal2 to metal5, 3.2 um tall and 120 um long. A p-tap strip (psd, li and metal1, 0.8 um wide) runs just above it and joins the ring on both sides, so every bit switch and SMAX lies within 5 um of a tap (LU.2).
+- Each bit switch stands under its own plate. Its even strips drop on metal2 across the tap strip into the bus, and its odd strips rise to a metal2 plate that drops via2 into the bit's metal3. For L under 0.26 um the generator contacts the gates at alternate ends, so every switch has a metal1 bar at each end of its fingers, joined by a strap on each side. The top bar runs on to the near end of the switch's feed.
+- Every bank has bit 2 in two columns of ten units, bit 0 in the lowest three rows of a third column and bit 1 in the seven rows above it. Bit 1 reaches its switch through a metal3 runner, 1.5 um wide, beside bit 0. Units of one bit share one metal3 plate (7.7 um column pitch, 6.7 um row pitch), and plates of different bits keep 1.34 um from each other's capm (capm.11), which sets an 8.9 um pitch between the columns of bit 2 and bit 0 and a 7.4 um row pitch where bit 0 meets bit 1. The three banks are copies at a 30.8 um pitch.
+- The feeds and bleeds stand upright in the gaps between the columns, where no capm lies over them (capm.10): RG{b}2 left of the bank, R{b}2 between the bit 2 columns, RG{b}0 and R{b}0 between bit 2 and the third column, RG{b}1 and R{b}1 right of the runner. Each bleed's N end is at the bottom, joined by via1 to the switch's N plate (bit 2) or by via1 and via2 to the bit's metal3 (bits 0 and 1), and its VSS end runs up on metal1 to the ring. Each enable is a metal2 pad on the top end of its feed.
+- Cb and C_max form a fourth column right of the banks. Cb's bottom plate drops on metal3 into the X bus. C_max stands above Cb, and its bottom plate reaches SMAX through a 3 um metal3 runner beside Cb. RGMAX and RMAX stand right of the runner, as the bit 1 feed and bleed do.
+- Each column's top plates are joined by a metal4 strap as wide as a top plate, which runs up to the LGA bar. A 14.5 um metal4 strap joins Cb's top plate to C_max's and runs up to the bar. The bar is metal4 and metal5, 3 um tall, with 71 via4 cuts. Magic stacks no via4 on a MIM top plate, so metal5 is used only on the bar.
+
+Every MIM has its top plate on LGA and its bottom plate (metal3, with its capacitance to the substrate) on X or on its switch node, so the plates' substrate capacitance loads X or N rather than LGA. The extraction counts it, as the table below shows. Cb's bottom plate and the X bus give 64.2 fF from X to VSS. Each unit's bottom plate gives about 1 fF to VSS, so bit 2's N node carries 18.9 to 21.1 fF, bit 1's 10.6 to 12.2 fF and bit 0's 3.4 fF, and NMAX carries 11.1 fF.
+
+| Port | Layer | Drawn as |
+|---|---|---|
+| RFIN | metal4 | RFIN trunk between SBYP and RP1 |
+| X | metal5 | X bus, labelled above RP2 |
+| LGA | metal5 | LGA bar, labelled at its centre |
+| IN_BYP | metal2 | pad on the far end of RGBYP |
+| IN_PAD | metal1 | left strap of the pad switches' gate bars |
+| MAX_CAP | metal2 | pad on the far end of RGMAX |
+| EN1[2:0], EN2[2:0], EN3[2:0] | metal2 | pads on the far ends of the bank feeds |
+| VSS | metal1 | substrate tap ring, labelled on its left side |
+
+P1, P2, P3, GBYP, GMAX, NMAX, G{b}{k} and N{b}{k} carry plain labels, so the extracted netlist keeps their names.
+
+The block measures 129.7 x 101.3 um (13140 um2, signoff's lna_input.area_um2). The capacitors take about 40% of it. The pad tier is only 80 um wide, and the space above C_max is empty, so roughly 1600 um2 could still be recovered by a denser arrangement. Magic extracts 935 fF of wiring capacitance (lna_input.wiring_fF).
+
+| Nets | Bank 1 (fF) | Bank 2 (fF) | Bank 3 (fF) |
+|---|---|---|---|
+| LGA to N{b}2 | 86.8 | 86.9 | 86.9 |
+| LGA to N{b}1 | 28.6 | 28.6 | 28.0 |
+| LGA to N{b}0 | 11.9 | 11.9 | 11.9 |
+| N{b}2 to VSS | 21.1 | 18.9 | 18.9 |
+| N{b}1 to VSS | 10.6 | 10.6 | 12.2 |
+| N{b}0 to VSS | 3.4 | 3.4 | 3.4 |
+| X to N{b}2 | 8.2 | 8.3 | 8.3 |
+| X to N{b}1 | 3.0 | 3.0 | 3.6 |
+| N{b}0 to N{b}1 | 2.3 | 2.3 | 2.3 |
+| N{b}1 to N{b}2 | 2.3 | 2.3 | 2.3 |
+| N{b}0 to N{b}2 | 1.1 | 1.1 | 1.1 |
+| N{b}1 to the next bank's N2 | 1.1 | 1.1 | |
+
+The largest terms outside the banks are LGA to X 49.5 fF, X to VSS 64.2 fF, LGA to VSS 32.7 fF, RFIN to X 31.0 fF, LGA to NMAX 29.1 fF, RFIN to VSS 17.2 fF, X to NMAX 13.6 fF, IN_PAD to VSS 12.4 fF and NMAX to VSS 11.1 fF. In all, X carries 226 fF and LGA 493 fF of wiring capacitance.
+
+Most of the LGA to N and LGA to X terms come from the top plates' metal4 over their own bottom plates, the overlap that lna_load's tank shows, and are probably counted on top of the MIM model. They stay proportional to the units (4.3, 4.1 and 4.0 fF a unit for bits 2, 1 and 0), so the 3:7:20 ratio moves by less than 1%. The banks match within 0.6 fF on every node but two. Bank 1's N2 has 2.2 fF more to VSS because its plate faces the ring, and bank 3's N1 has 1.6 fF more to VSS and 0.6 fF more to X because it faces Cb rather than another bank. The RFIN to X term is mostly SBYP's interleaved strips and lies across the bypass. In pad mode its 31 fF (about 2 kohm at 2.44 GHz) is far above the pad's own path.
+
+![lna_input layout](plots/layout_lna_input.png)
+
+### Wiring resistance
+
+Extraction is capacitance only, so the resistance of the RF paths is computed from the drawn geometry with the tt values listed under lna_core. Cut counts come from the built GDS: 14 diffusion licons, 14 mcon and 6 via1 cuts on each 5 um strip, 11, 11 and 5 on each 4 um strip, 85 via1 cuts on every pad head, and 26, 6 and 4 via2 cuts on the N plates of bits 2, 1 and 0 (14 on SMAX's). Half of each strip's diffusion licons (185 / 14 / 2 = 6.61 ohm on a 5 um strip, 185 / 11 / 2 = 8.41 ohm on a 4 um strip) stays in the estimate, because the nfet model's rdsw holds one row. A strip's own resistance is its half licon row, its mcon and via1 cuts and its metal2 run to the plate (0.125 x length / 0.29). The strips of one side are weighted by the square of their share of the current, so an outer strip, which serves one finger, counts a quarter as much as an inner one. The licons of the resistor heads belong to the resistor model and are left out. Each total is followed by its value with the high-corner resistances of sky130A.tech (licon 280, mcon 23, via1 15, via2 and via3 8, via4 0.891 ohm, metal1 and metal2 0.145, metal3 and metal4 0.056, metal5 0.036 ohm/sq).
+
+| Path | Arithmetic (tt) | Ohm (tt) | Ohm (high) |
+|---|---|---|---|
+| Bypass, X side: SBYP's 15 even strips (weight 13 / 196 + 2 / 784 = 0.0689) | (6.61 + 9.3 / 14 + 4.5 / 6 + 0.125 x 1.28 / 0.29) x 0.0689 | 0.59 | |
+| Bypass, RFIN side: 14 odd strips (weight 1 / 14) | (6.61 + 0.66 + 0.75 + 0.125 x 1.83 / 0.29) / 14 | 0.63 | |
+| Bypass, RFIN bar (metal2 to metal4, 0.0198 ohm/sq), its 80 via2 and 39 via3, trunk to the pin (metal3 and metal4) | 0.0198 x 8.4 / 1.0 + 3.41 / 80 + 3.41 / 39 + 0.0235 x 3.9 / 1.8 | 0.35 | |
+| **Bypass, RFIN to X** (licons 0.93) | | **1.57** | **2.66** |
+| X bus from SBYP to Cb, metal2 to metal5 (0.0117 ohm/sq) | 0.0117 x 93 / 3.2 | **0.34** | **0.41** |
+| Series leg, trunk and RFIN bus (metal3 and metal4) and 84 via2 | 0.0235 x (4.3 / 1.8 + 29.6 / 2.0) + 3.41 / 84 | 0.45 | |
+| Series leg, SP2's 5 RFIN strips (weight 0.219) and 4 P2 strips (weight 0.25) | 8.90 x 0.219 + 9.66 x 0.25 | 4.36 | |
+| Series leg, P2 bar, head via1 at both ends, X bar vias | 0.061 + 2 x 4.5 / 340 + 2 x 3.41 / 594 | 0.10 | |
+| **Series leg, RFIN to X** (licons 3.10) | | **4.90** | **8.08** |
+| Shunt leg switch, SP1 or SP3: 4 P strips (weight 0.25) and 5 VSS strips (weight 0.219), each VSS strip with one via1 onto the ring | 9.33 x 0.25 + (10.43 + 4.5) x 0.219 | 5.60 | |
+| Shunt leg heads, 85 via1 a head on two heads at each end, and the P bar | 2 x 4.5 / 170 + 0.125 x 1.5 / 2.36 / 2 | 0.09 | |
+| **RP1, RFIN pin to VSS** (trunk and RFIN bar 0.17, licons 3.10) | | **5.86** | **11.35** |
+| **RP3, X bus to VSS** (X bar vias 0.01, licons 3.10) | | **5.71** | **11.15** |
+| C_max, SMAX's 7 X strips (weight 0.153) and 6 NMAX strips (weight 0.167) | 8.59 x (0.153 + 0.167) | 2.75 | |
+| C_max, 14 via2, runner 24.7 x 3 um of metal3, bottom plate (a third of a square) | 3.41 / 14 + 0.047 x 24.7 / 3 + 0.047 / 3 | 0.65 | |
+| **C_max path, X bus to C_max's bottom plate** (licons 2.11) | | **3.39** | **5.78** |
+| Bit 2, 6 X strips and 6 N strips (weight 0.174 each) | 10.62 x 0.174 x 2 | 3.69 | |
+| Bit 2, 26 via2 and the plate of 15.4 x 63.4 um, loaded along its length | 3.41 / 26 + 0.047 x 63.4 / 15.4 / 3 | 0.20 | |
+| **Bit 2, X bus to the unit bottom plates** (licons 2.92) | | **3.88** | **6.76** |
+| Bit 1, 3 X strips (weight 0.375) and 2 N strips (weight 0.5) | 10.62 x (0.375 + 0.5) | 9.29 | |
+| Bit 1, 6 via2, runner 22.2 x 1.5 um of metal3, plate of 7.7 x 43.4 um | 3.41 / 6 + 0.047 x 22.2 / 1.5 + 0.047 x 43.4 / 7.7 / 3 | 1.35 | |
+| **Bit 1, X bus to the unit bottom plates** (licons 7.36) | | **10.65** | **18.33** |
+| Bit 0, 2 X strips (weight 0.5) and 1 N strip (weight 1) | 10.62 x (0.5 + 1) | 15.93 | |
+| Bit 0, 4 via2 and the plate of 7.7 x 19.8 um | 3.41 / 4 + 0.047 x 19.8 / 7.7 / 3 | 0.89 | |
+| **Bit 0, X bus to the unit bottom plates** (licons 12.62) | | **16.82** | **29.59** |
+| Cb's bottom plate, drop of 22.5 x 7.6 um from the X bus and the plate | 0.047 x 7.6 / 22.5 + 0.047 / 3 | 0.03 | |
+| Cb's top plate, the plate, the 14.5 um strap up 45.9 um, the LGA bar (metal4 and metal5, 0.0177 ohm/sq) over 49 um to the pin | 0.047 / 3 + 0.047 x 45.9 / 14.5 + 0.0177 x 49.2 / 3 | 0.46 | |
+| **Cb's plates, X bus to the LGA pin** | | **0.49** | **0.59** |
+| LGA bus within a bank: bit 2's two column straps (5.45 um wide, 63.4 um, loaded along their length), bit 1's and bit 0's part of the third strap | 0.047 x 63.4 / 5.45 / 3 / 2; 0.047 x (3 + 43.4 / 3) / 5.45; 0.047 x (49.5 + 19.8 / 3) / 5.45 | 0.09, 0.15, 0.48 | 0.11, 0.18, 0.58 |
+| LGA bar from bank 1, 2 and 3 to the pin | 0.0177 x 44.0 / 3, 0.0177 x 13.2 / 3, 0.0177 x 17.6 / 3 | 0.26, 0.08, 0.10 | 0.32, 0.10, 0.13 |
+| **LGA bus, bit 2 of bank 1, 2 and 3 to the pin** | | **0.35, 0.17, 0.19** | **0.43, 0.21, 0.24** |
+
+The bit paths scale with the switches, so each bit's resistance stays near the same fraction of its capacitor's reactance at 2.44 GHz (3.9 of 45 ohm for bit 2, 10.7 of 128 ohm for bit 1 and 16.8 of 300 ohm for bit 0). The two shunt legs differ only by the RFIN trunk (0.15 ohm). The licons make most of every switch path. None of these resistors is placed in the bench yet, because the paths lie inside the block. The LGA pin sits at the centre of the bar, so bank 1 sees 0.18 ohm more of it than bank 2.
+
+### Loop bench
+
+benches/lna_input.sp holds five copies of the block. Two sit between 50 ohm ports at RFIN and X, one in bypass (IN_BYP high) and one in pad mode (IN_PAD high), with LGA returned through 10 kohm so that the loop's capacitors hang on X nearly open. The bench prints |S21| of each at 2.44 GHz and pad_atten_db, the bypass value less the pad value. Three more copies, one for each bank, sit behind the pad in a loop that stands for the macro's input at max-mode resonance: LGA runs through Lg (8.7 nH, Q 30) into 0.68 pF in series with 50 ohm. The bench steps each bank through its eight codes and prints the largest phase step between neighbouring codes at the core's input (bank_step_max_deg), the whole reach, and whether the phase falls at every step.
+
+The row pad_atten asks for 7 to 9 dB and bank_step for at most 8 degrees at every corner. Their reasons are given with the rows in signoff/lna_input.toml.
+
+### Results
+
+`signoff run signoff/lna_input.toml` ends with SIGNOFF PASS in about 12 s. DRC finds no violation in the kit's KLayout deck or in Magic's drc(full) rules, and LVS matches the 55 devices of spice/lna_input.spice (237 extracted: 115 fingers, 30 resistors and 92 MIMs) and the 16 ports. The extraction is C only.
+
+| Corner | S21, bypass (dB) | S21, pad (dB) | pad_atten, extracted (dB) | pad_atten, schematic (dB) | bank_step, extracted (deg) | bank_step, schematic (deg) | Bank reach, extracted (deg) | Bank reach, schematic (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | -1.35 | -9.46 | 8.11 | 8.04 | 5.12 | 5.59 | 18.4 | 19.7 |
+| ss_hot (1.62 V, 105 C, high R and C) | -1.68 | -9.94 | 8.27 | 8.19 | 4.13 | 4.44 | 15.0 | 16.2 |
+| ss_cold (1.62 V, -40 C, high R and C) | -1.42 | -9.53 | 8.11 | 8.04 | 4.27 | 4.68 | 16.2 | 17.7 |
+| ff_cold (1.98 V, -40 C, low R and C) | -1.09 | -9.16 | 8.07 | 8.01 | 5.85 | 6.50 | 21.5 | 24.2 |
+
+The extracted columns come from `signoff sim signoff/lna_input.toml loop --corner NAME`, which gives the same figures as the sign-off run, and the schematic columns from the same command with --schematic. The S21 columns are extracted. The reach is the largest bank's phase change from code 0 to code 7. The wiring capacitance on X and LGA lowers the bypass S21 by about 0.2 dB and moves the loop's phase by 7 to 10 degrees, which shrinks each bank's reach and its largest step by 7 to 11%. The phase still falls at every step of every bank, and the three banks' largest steps agree within 0.04 degrees.
+
+The loop copies leave LGA without a DC path, so ngspice finds the operating point only through its transient fallback, in the schematic runs as well as the extracted ones. The bench is an AC bench, and the figures do not depend on that operating point.
