@@ -12,7 +12,7 @@ HEADER = "mode,bias,cap,freq_ghz,s21_db,phase_deg"
 FREQS_GHZ = (2.40, 2.45, 2.50)
 FREQ_TOLERANCE_GHZ = 1e-6
 BIAS_FREQ_GHZ = 2.45
-BIAS_TARGET_DB = 15.8
+BIAS_TARGET_DB = 15.3
 BANK_MODES = (1, 2, 3)
 CODES = range(8)
 

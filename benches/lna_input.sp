@@ -15,9 +15,9 @@ ROUT1 X1 0 50
 RLGA1 LGA1 0 10k
 
 * One copy a bank, behind the pad, in a loop that stands for the macro's
-* input at max-mode resonance: LGA runs through Lg (8.7 nH, Q 30) to the
-* core's input, 0.68 pF in series with 50 ohm, which with max mode's 1.67 pF
-* of Cb and C_max tunes to 2.44 GHz. Each bank's enables come from VE.
+* input at max-mode resonance: LGA runs through Lg (8.4 nH, Q 30) to the
+* core's input, 0.71 pF in series with 50 ohm, which with max mode's 1.75 pF
+* of drawn Cb and C_max tunes to 2.44 GHz. Each bank's enables come from VE.
 XB1 RFIN_B1 X_B1 LGA_B1 0 HI 0 E12 E11 E10 0 0 0 0 0 0 VSS_DIE lna_input
 XB2 RFIN_B2 X_B2 LGA_B2 0 HI 0 0 0 0 E22 E21 E20 0 0 0 VSS_DIE lna_input
 XB3 RFIN_B3 X_B3 LGA_B3 0 HI 0 0 0 0 0 0 0 E32 E31 E30 VSS_DIE lna_input
@@ -33,14 +33,19 @@ VE30 E30 0 0
 .subckt input_loop RFIN LGA GR
 VIN SRC 0 dc 0 ac 1
 RIN SRC RFIN 50
-LG LGA LG1 8.7n
-RLG LG1 GC 4.44
-CG GC GR 0.68p
+LG LGA LG1 8.4n
+RLG LG1 GC 4.29
+CG GC GR 0.71p
 RG GR 0 50
 .ends
 XL1 RFIN_B1 LGA_B1 GR1 input_loop
 XL2 RFIN_B2 LGA_B2 GR2 input_loop
 XL3 RFIN_B3 LGA_B3 GR3 input_loop
+
+* DC paths for the loops' LGA nodes, which only capacitors reach
+RDCL1 LGA_B1 0 1G
+RDCL2 LGA_B2 0 1G
+RDCL3 LGA_B3 0 1G
 
 * Controls and ground
 VON HI 0 {vdd}

@@ -25,7 +25,23 @@ XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSSO arophase_out
 * Input side: bypass, pad, Cb and the three banks
 .subckt arophase_in RFIN LGA IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0]
 + EN3[2] EN3[1] EN3[0] VSS
-XINPUT RFIN X LGA IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0] EN3[2] EN3[1] EN3[0] VSS lna_input
+XINPUT RFIN_IN X LGA_IN IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0] EN3[2] EN3[1] EN3[0] VSS
++ lna_input
+
+* bypass path of the drawn lna_input, RFIN to X, lumped at its RFIN pin
+* (arithmetic in doc/layout.md): half of SBYP's diffusion licons 0.93, its
+* mcons 0.093 and via1 0.105, the RFIN bar's via2 and via3 0.13, and strip,
+* bar and trunk metal 0.311 ohm at tt. In the pad modes it stands in series
+* with the pad, whose own legs (4.9 to 5.9 ohm drawn) stay inside the block.
+RINC RFIN RFIN1 {0.93*sw_rcn/182+0.093*sw_rcl1/9.3+0.105*sw_rcvia/4.5+0.13*sw_rcvia2/3.41} tc1=1.5e-3
+RINM RFIN1 RFIN_IN {0.311*sw_sky130_fd_pr__res_generic_m1_rs/0.124} tc1=3.2e-3
+
+* Cb's plates, the X bus to the LGA pin, metal3 to metal5: 0.49 ohm at tt.
+* The C_max and bank bit paths (3.4 ohm, and 3.9, 10.7 and 16.8 ohm for bits
+* 2, 1 and 0) end on inner nodes of the extracted block and are not placed.
+* In series with their capacitors beside Cb they add at most 1.3 ohm to the
+* loop (bit 2, 3.9 x (61 / 106)^2).
+RLGAW LGA_IN LGA {0.49*sw_sky130_fd_pr__res_generic_m4_rs/0.046} tc1=3.2e-3
 
 * route from the LGA pad, 0.15 fF/um
 CWLGA LGA VSS 15f

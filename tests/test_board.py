@@ -32,7 +32,7 @@ def altered(lines):
 def test_nominal_board_is_the_deck():
     values = altered(Board().alter_lines())
     assert values["LG"] == pytest.approx(bench.LG_H)
-    assert values["RLG"] == pytest.approx(2 * math.pi * 2.44e9 * 8.7e-9 / 30, rel=1e-5)
+    assert values["RLG"] == pytest.approx(2 * math.pi * 2.44e9 * 8.4e-9 / 30, rel=1e-5)
     for pin, inductor, _ in bench.GROUND_PINS:
         assert values[inductor] == pytest.approx(bench.GROUND_NH[pin] * 1e-9)
 
@@ -46,13 +46,13 @@ def test_an_end_moves_only_its_own_part():
     # Q 25 has 1.2 times the loss of Q 30 at the same inductance
     values = altered(Board("lg_q25", lg_q=25).alter_lines())
     assert values["RLG"] / altered(Board().alter_lines())["RLG"] == pytest.approx(1.2, rel=1e-5)
-    assert values["LG"] == pytest.approx(8.7e-9)
+    assert values["LG"] == pytest.approx(8.4e-9)
 
 
 def test_the_ends_span_the_stated_tolerances():
     ends = {end.name: end for end in board_bench.BOARD_ENDS}
-    assert ends["lg_low"].lg_h == pytest.approx(8.265e-9)
-    assert ends["lg_high"].lg_h == pytest.approx(9.135e-9)
+    assert ends["lg_low"].lg_h == pytest.approx(7.98e-9)
+    assert ends["lg_high"].lg_h == pytest.approx(8.82e-9)
     assert ends["lg_q25"].lg_q == 25
     assert dict(ends["vssc_low"].ground_nh) == {"VSSC": 0.05}
     assert dict(ends["vssc_high"].ground_nh) == {"VSSC": 0.2}

@@ -1,17 +1,17 @@
 # Layout
 
-Six blocks are drawn in Magic: lna_core, lna_load, lna_output, lna_bias, lna_decap and lna_input. Each is one Tcl script under layout/ that places the kit's devices with Magic's sky130 device generators and wires them with plain paint commands. `make layout` runs every script and writes the .mag views and a GDS into build/layout/NAME/, and `make layout-plots` redraws the pictures in doc/plots with scripts/layout_png.py (it needs $PYTHON_EXE, which has the klayout module). GDS, .mag and extraction files are never committed.
+Every analog block is drawn in Magic: lna_input, lna_core, lna_load, lna_output, lna_bias and lna_decap. Each is one Tcl script under layout/ that places the kit's devices with Magic's sky130 device generators and wires them with plain paint commands. `make layout` runs every script and writes the .mag views and a GDS into build/layout/NAME/, and `make layout-plots` redraws the pictures in doc/plots with scripts/layout_png.py (it needs $PYTHON_EXE, which has the klayout module). GDS, .mag and extraction files are never committed.
 
-Each block has its own configuration, signoff/NAME.toml, with tt and three extreme corners and a row on the block alone, and signoff/arophase.toml simulates the extracted netlists (C only) of lna_core, lna_load, lna_bias and lna_decap in every rf, tran and decap run. The macro still simulates the schematic of lna_output, with its wire loads. Extraction holds no resistance, so the resistance of M1's gate, of the SRC, D and bank paths and of the supply buses is computed from the drawn geometry and placed as estimated resistors in spice/arophase.spice and in the benches. Inductors, pads and lna_ctrl are not drawn.
+Each block has its own configuration, signoff/NAME.toml, with tt and three extreme corners and a row on the block alone, and signoff/arophase.toml simulates the extracted netlists (C only) of all six in every rf, tran, board, decap and model run. No schematic of a drawn block carries a wire load. Extraction holds no resistance, so the resistance of M1's gate, of the SRC, D and bank paths, of the input and output bypasses and of the supply buses is computed from the drawn geometry and placed as estimated resistors at the blocks' pins in spice/arophase.spice and in the benches. A path that ends on an inner node of a block (a bank bit, the C_max switch, a pad leg) cannot be reached there, and its estimate is recorded under its block. Inductors, pads and lna_ctrl are not drawn.
 
 | Block | Area (um2) | Wiring capacitance (fF) | Own row | Configuration |
 |---|---|---|---|---|
+| lna_input | 13140 | 935 | pad_atten, 7 to 9 dB of \|S21\| from bypass to pad, and bank_step, at most 8 degrees | signoff/lna_input.toml |
 | lna_core | 1641 | 239 | core_gain, at least 11.6 dB from GATE to D | signoff/lna_core.toml |
 | lna_load | 853 | 72 | load_step, 5.4 to 9.3 dB of Z_D | signoff/lna_load.toml |
 | lna_output | 2463 | 204 | pad_atten, 7 to 9 dB of \|S21\| from mode 2 to mode 3 | signoff/lna_output.toml |
 | lna_bias | 4818 | 521 | m1_code0 (2.5 to 3.5 mA), m1_code7 (6.0 to 8.3 mA), saturation_margin (at least 50 mV), vg_filter_tau and vcas_filter_tau (at most 8 ns) | signoff/lna_bias.toml |
 | lna_decap | 41760 | 6970 | drop (at most 45 mV) and capacitance (at least 52 pF) | signoff/lna_decap.toml |
-| lna_input | 13140 | 935 | pad_atten, 7 to 9 dB of \|S21\| from bypass to pad, and bank_step, at most 8 degrees | signoff/lna_input.toml |
 | Total drawn | 64675 | | | |
 
 The areas and capacitances are signoff's lna_NAME.area_um2 and lna_NAME.wiring_fF from `signoff run signoff/NAME.toml`. The plan reserves about 0.06 mm2 more for the on-chip Ls and L_load.
@@ -172,7 +172,7 @@ The row load_step asks for 5.4 to 9.3 dB at every corner. The plan wants the ban
 
 ## lna_output
 
-lna_output couples the drain D to RFOUT and holds the output pad. Co carries the signal from D to Y, and Co_x is switched in beside it in modes 2 and 3. Y reaches RFOUT through the bypass switch in modes 0 to 2, or through the 8 dB pi pad in mode 3. layout/lna_output.tcl draws every device of spice/lna_output.spice with the kit's Magic generators, and `make layout` writes build/layout/lna_output/lna_output.mag, its ten generated cells and lna_output.gds. The two wire loads of the schematic (CW1 on Y, CW2 on RFOUT) are marked lvs_ignore and are not drawn.
+lna_output couples the drain D to RFOUT and holds the output pad. Co carries the signal from D to Y, and Co_x is switched in beside it in modes 2 and 3. Y reaches RFOUT through the bypass switch in modes 0 to 2, or through the 8 dB pi pad in mode 3. layout/lna_output.tcl draws every device of spice/lna_output.spice with the kit's Magic generators, and `make layout` writes build/layout/lna_output/lna_output.mag, its ten generated cells and lna_output.gds. The schematic carries no wire loads, because the extraction holds the drawn wiring.
 
 | Device | Size | Role |
 |---|---|---|
@@ -211,11 +211,11 @@ Co and Co_x both have their metal3 bottom plates on D and their top plates on Y 
 
 Y, NCX, Q1, Q2, Q3, GCX and GOBYP carry plain labels, so the extracted netlist keeps their names.
 
-The block measures 59.9 x 41.1 um (2463 um2, signoff's lna_output.area_um2). Magic extracts 204 fF of wiring capacitance (lna_output.wiring_fF). The largest parts are D to Y 31.9 fF, which lies in parallel with Co and comes mostly from Co's top-plate metal4 over its bottom plate (see lna_load's tank), RFOUT to Y 24.9 fF, which lies across the bypass and the pad, Y to VSS 20.3 fF, Q2 to Y 14.3 fF, RFOUT to VSS 12.8 fF and D to VSS 11.5 fF. The schematic's wire loads are 12 fF on Y and 15 fF on RFOUT.
+The block measures 59.9 x 41.1 um (2463 um2, signoff's lna_output.area_um2). Magic extracts 204 fF of wiring capacitance (lna_output.wiring_fF). The largest parts are D to Y 31.9 fF, which lies in parallel with Co and comes mostly from Co's top-plate metal4 over its bottom plate (see lna_load's tank), RFOUT to Y 24.9 fF, which lies across the bypass and the pad, Y to VSS 20.3 fF, Q2 to Y 14.3 fF, RFOUT to VSS 12.8 fF and D to VSS 11.5 fF. The schematic's estimated wire loads, now removed, were 12 fF on Y and 15 fF on RFOUT.
 
 ![lna_output layout](plots/layout_lna_output.png)
 
-The layout is compared with spice/lvs/lna_output.spice, which `make netlists` writes from the same schematic with xschem's lvs_ignore set, so it leaves out CW1 and CW2. `make check` compares it with a fresh run, as it does the other netlists. signoff/arophase.toml still simulates spice/lna_output.spice, with the wire loads, for the macro.
+The layout is compared with spice/lna_output.spice, the netlist that the macro's schematic runs use.
 
 ### Wiring resistance
 
@@ -227,7 +227,7 @@ Extraction is capacitance only. The resistance of the switched paths is computed
 | Series leg, Co to SQ2 | trunk, band and metal5 over Co 0.44, Y bus vias 0.04, SQ2's 8 source strips 1.29 and 9 drain strips 1.16 | 2.9 |
 | Each shunt leg, switch to the ring | SQ1's (SQ3's) 4 drain strips 2.57, and 5 source strips with one via1 each onto the ring 3.50 | 6.1 |
 
-The licons make 1.1, 1.6 and 3.1 ohm of these. The paths lie inside the block, out of the bench's reach, so the bench leaves them out. With the three values placed in the LVS netlist at the drains of SOBYP, SQ2, SQ1 and SQ3, pad_atten fell by 0.15 to 0.25 dB in a run of the pad bench on that netlist, to 8.09 dB at tt, 7.88 dB at ss_hot, 8.07 dB at ss_cold and 8.50 dB at ff_cold, all inside the row.
+The licons make 1.1, 1.6 and 3.1 ohm of these. The paths lie inside the block, out of the pad bench's reach, so that bench leaves them out. spice/arophase.spice places the bypass path (split into its cuts, which follow the kit's contact parameters, and its metal) at the block's RFOUT pin, where it lies in series with the bypass in modes 0 to 2 and stands for the series leg in mode 3. The shunt legs' 6.1 ohm end on the inner nodes Q1 and Q3 and are not placed. With the three values placed in a copy of the netlist at the drains of SOBYP, SQ2, SQ1 and SQ3, pad_atten fell by 0.15 to 0.25 dB in a run of the pad bench on that netlist, to 8.09 dB at tt, 7.88 dB at ss_hot, 8.07 dB at ss_cold and 8.50 dB at ff_cold, all inside the row.
 
 ### Pad bench
 
@@ -540,7 +540,7 @@ Extraction is capacitance only, so the resistance of the RF paths is computed fr
 | LGA bar from bank 1, 2 and 3 to the pin | 0.0177 x 44.0 / 3, 0.0177 x 13.2 / 3, 0.0177 x 17.6 / 3 | 0.26, 0.08, 0.10 | 0.32, 0.10, 0.13 |
 | **LGA bus, bit 2 of bank 1, 2 and 3 to the pin** | | **0.35, 0.17, 0.19** | **0.43, 0.21, 0.24** |
 
-The bit paths scale with the switches, so each bit's resistance stays near the same fraction of its capacitor's reactance at 2.44 GHz (3.9 of 45 ohm for bit 2, 10.7 of 128 ohm for bit 1 and 16.8 of 300 ohm for bit 0). The two shunt legs differ only by the RFIN trunk (0.15 ohm). The licons make most of every switch path. None of these resistors is placed in the bench yet, because the paths lie inside the block. The LGA pin sits at the centre of the bar, so bank 1 sees 0.18 ohm more of it than bank 2.
+The bit paths scale with the switches, so each bit's resistance stays near the same fraction of its capacitor's reactance at 2.44 GHz (3.9 of 45 ohm for bit 2, 10.7 of 128 ohm for bit 1 and 16.8 of 300 ohm for bit 0). The two shunt legs differ only by the RFIN trunk (0.15 ohm). The licons make most of every switch path. The loop bench places none of them. spice/arophase.spice places the bypass path at the block's RFIN pin and Cb's plates at its LGA pin, each split into cuts and metal that follow the kit's corner parameters. The C_max and bit paths end on inner nodes (NMAX, N{b}{k}) of the extracted block and are not placed. In series with their capacitors beside Cb (61 ohm at 2.44 GHz), the largest, bit 2's, adds at most 3.9 x (61 / 106)^2 = 1.3 ohm to the loop. The LGA pin sits at the centre of the bar, so bank 1 sees 0.18 ohm more of it than bank 2.
 
 ### Loop bench
 
