@@ -80,7 +80,7 @@ power-sweep: netlists layout
 	    --record $(POWER_DIR)/record.md --csv model/compression.csv
 
 # Each block's shortest bench once at each crossing of the ranges
-CROSSING_BENCHES ?= lna_core:gain lna_load:impedance lna_bias:mirror lna_decap:filter arophase:rf
+CROSSING_BENCHES ?= lna_input:loop lna_core:gain lna_load:impedance lna_output:pad lna_bias:mirror lna_decap:filter arophase:rf
 CROSSING_CORNERS ?= x_slow_cold x_fast_hot_low x_ss_low_rc x_ff_high_rc
 CROSSING_DIR = build/crossings
 
