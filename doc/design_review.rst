@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L8 from the layout and extraction of the five drawn blocks, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, and D9 and D10 from the review of the repaired macro (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (lna_core, lna_load, lna_bias and lna_decap extracted, lna_input, lna_output and lna_ctrl as schematics) unless a row names another run. lna_output is drawn and has its own configuration, but the macro's runs still use its schematic.
+Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L8 from the layout and extraction of the first five drawn blocks, L9 to L12 from drawing lna_input and putting it and lna_output into the macro's runs, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, and D9 and D10 from the review of the repaired macro (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (all six analog blocks extracted, lna_ctrl as its synthesised netlist) in the CI run of commit c5259b6 unless a row names another run. Rows written before then quote the runs of their own time.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,22 @@ Each case below was found by reading the plan, the specification, or the built m
      - Low
      - Co is turned round in xschem/lna_output.sch (the kit's MIM model has no plate-to-substrate term, so no simulation moves). Every schematic with lvs_ignore wire loads is netlisted a second time without them into spice/lvs/, which lna_output's own configuration compares.
      - lvs and drc of signoff/lna_output.toml (19 devices, 6 ports), and its own row pad_atten at every corner.
+   * - L9. lna_input's bank bits were single MIMs of 10.25, 15.75 and 26.75 um, whose perimeters do not scale with their areas, and every MIM had its bottom plate, with its capacitance to the substrate, on LGA, the loop's high-impedance node.
+     - Medium
+     - Each bit is built from like 5.84 um units, 3, 7 and 20 of them (0.218, 0.509 and 1.453 pF, the values before), and the three banks are drawn alike. Every MIM has its top plate on LGA and its bottom plate on X, NMAX or its bit's switch node, and the extraction counts the plates (3.4 to 21 fF to VSS on each N node, 64 fF on X).
+     - lvs of signoff/lna_input.toml (55 devices, 16 ports), its own row bank_step (at most 8 degrees at 2.44 GHz): 3.3 to 5.8 degrees over the corners, and pad_atten 8.07 to 8.28 dB.
+   * - L10. With lna_input drawn, max-mode S11 at the board's ends reached -6.13 dB at ss_hot with Lg 5 percent high. The extraction puts 493 fF on LGA: overlap across the loop capacitors raises max mode's loop from 1.67 to about 1.75 pF, and the bottom plates of every bit that is off (about 100 fF) hang on LGA through their capacitors in every mode, whichever side the plates face.
+     - High
+     - Lg went from 8.7 to 8.4 nH, which balances the slow corners' upper band edge against ff_cold's lower one. Shrinking Cb and C_max back to 1.67 pF moved S11 by only 0.2 dB (design notes).
+     - board at every corner (own row board_s11, at most -7 dB): -7.90 dB (ss_cold, Lg high), -7.92 dB (ff_cold, Lg low), -8.01 dB (ss_hot) and -9.54 dB (tt).
+   * - L11. The drawn bypass of lna_input (1.57 ohm) and Cb's plates (0.49 ohm), placed at its RFIN and LGA pins, cost 0.30 dB of max-mode gain, and the trim reach at ss with 0.2 nH on VSSC fell to 0.43 dB, under its 0.5 dB row.
+     - High
+     - The trim target went from 15.8 to 15.3 dB. A typical part trims to BIAS 0 with 0.27 dB to spare, and a slow part to BIAS 1. NF at tt rose from 2.94 to 3.26 dB, past its 3 dB stretch, through the wiring, Lg and the lower code together.
+     - board at every corner (own row board_trim_reach, at least 0.5 dB): 0.93 dB at ss_hot and ss_cold, 1.90 dB at tt and 2.76 dB at ff_cold.
+   * - L12. The planted fault output_pad_half_series cut the output pad's series leg in the schematic only, which the macro no longer simulates once lna_output is extracted, so the fault would have gone uncaught.
+     - Medium
+     - The patch shortens the leg in both xschem/lna_output.sch and layout/lna_output.tcl, and its build step draws the layouts again.
+     - faults of signoff/arophase.toml: model_step_max fails at every corner (10.8 to 11.1 dB) with the patch, and all three faults are caught.
    * - M1. The block runs that the model is fitted from would have had to restate the estimated resistors and wire loads of the top level, and a restated value could drift from the macro's.
      - Medium
      - The macro's signal path is three subcircuits, arophase_in, arophase_amp and arophase_out, which the macro and the block runs both instantiate.
@@ -169,11 +185,11 @@ Each case below was found by reading the plan, the specification, or the built m
      - lna_bias's own row saturation_margin (at least 50 mV, every current-carrying device of lna_bias and M1, codes 0 and 7): at least 135 mV at every corner and crossing. vcas_filter_tau at most 7.17 ns.
    * - D8. The tap strip under M1's source bus was local interconnect only (about 477 ohm to the ring), VCAS had no bypass in lna_core, and the bank MIMs' plate side on LGA was uncounted.
      - Low
-     - The strip is strapped in metal1 with contacts along it (about 3.5 ohm), and CBYP (0.37 pF of MIM) bypasses VCAS to VSS inside lna_core. The bank plates wait for the drawing of lna_input.
-     - drc and lvs of lna_core, and core_gain at every corner.
+     - The strip is strapped in metal1 with contacts along it (about 3.5 ohm), and CBYP (0.37 pF of MIM) bypasses VCAS to VSS inside lna_core. lna_input's plates face X and the switch nodes, and are counted (L9).
+     - drc and lvs of lna_core and lna_input, and core_gain at every corner.
    * - D9. A slow part had 0.35 dB of gain reach above its trim target, so 0.2 nH on VSSC or an Lg 5 percent high made it fail the trim.
      - High
-     - The board's tolerances are stated in the datasheet (Lg 8.7 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH). Ls is 0.10 nH, and the trim target is 15.8 dB since the input loop was widened, which leaves supply rejection at ff_cold 0.95 dB above its own 30 dB row (attempts in the design notes).
+     - The board's tolerances are stated in the datasheet (Lg 8.7 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH, with Lg later 8.4 nH by L10). Ls is 0.10 nH, and the trim target was 15.8 dB once the input loop was widened (15.3 dB since L11), which leaves supply rejection at ff_cold 0.95 dB above its own 30 dB row (attempts in the design notes).
      - board at every corner (own row board_trim_reach, at least 0.5 dB): the smallest reach is 0.78 dB (ss_hot and ss_cold, VSSC at 0.2 nH), 1.48 dB at tt and 1.98 dB at ff_cold (CI run of commit 83fd3e6). Every end trims.
    * - D10. The input match had no room for the gate inductor's tolerance: S11 reached -6.4 dB at ss with Lg 5 percent high.
      - Medium

@@ -25,9 +25,7 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
 
 | Cell | View | Source |
 |---|---|---|
-| lna_core, lna_load, lna_bias, lna_decap | xschem leaf, netlisted by xschem, drawn and extracted | xschem/NAME.sch (drawn schematic), spice/NAME.spice (written by xschem), layout/NAME.tcl |
-| lna_output | xschem leaf, drawn with a sign-off of its own, still simulated in the macro from its schematic with estimated wire loads | xschem/lna_output.sch, spice/lna_output.spice, spice/lvs/lna_output.spice (without the wire loads, for LVS), layout/lna_output.tcl |
-| lna_input | xschem leaf, netlisted by xschem, not drawn yet (estimated wire loads) | xschem/lna_input.sch, spice/lna_input.spice |
+| lna_input, lna_core, lna_load, lna_output, lna_bias, lna_decap | xschem leaf, netlisted by xschem, drawn and extracted, each with a sign-off of its own | xschem/NAME.sch (drawn schematic), spice/NAME.spice (written by xschem), layout/NAME.tcl |
 | lna_ctrl | SystemVerilog, synthesised to sky130_fd_sc_hd | rtl/lna_ctrl.sv, spice/lna_ctrl.spice (written by scripts/ctrl_netlist.py) |
 | arophase | hand-written SPICE | spice/arophase.spice |
 | arophase model | Verilog-A, compiled by OpenVAF | model/arophase.va, fitted per corner by arophase/fit.py in benches/model.py |
@@ -35,35 +33,35 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
 
 ## Results
 
-Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml` in the CI run of commit 83fd3e6 (a clean clone, 755 s on 8 cores), with lna_core, lna_load, lna_bias and lna_decap simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics. Its other corners are in doc/datasheet.md. The schematic column was not rerun after the ground pins were split, the wiring estimates were corrected and the bias and supply filter were redrawn, so it is left empty. The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
+Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml` in the CI run of commit c5259b6 (a clean clone, 938 s on 8 cores), with all six analog blocks simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring at the blocks' pins) and lna_ctrl from its synthesised netlist. Its other corners are in doc/datasheet.md. The schematic column is `signoff sim signoff/arophase.toml rf tran decap --schematic --samples 0` on the same sizes, with every block from its schematic and no layout capacitance (SCHEMATIC_RUN). The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
 
 | Row | Limit | tt, extracted | tt, schematic | Run |
 |---|---|---|---|---|
-| s21_max | at least 11 dB | 16.19 dB | not rerun | rf |
-| nf_max | at most 5 dB | 2.94 dB | not rerun | rf |
-| s11_max | at most -7 dB | -15.53 dB | not rerun | rf |
-| psrr (at the VDDA pin) | at least 20 dB | 32.9 dB | not rerun | rf |
-| gain_step_min | at least 6 dB | 7.62 dB | not rerun | rf |
-| gain_step_max | at most 10 dB | 8.78 dB | not rerun | rf |
-| phase_spread | at most 20 deg | 5.53 deg | not rerun | rf |
-| phase_spread_mismatch | at most 20 deg, 10 samples | 5.78 deg (worst sample) | not run | rf |
-| idd_max | at most 9 mA | 3.94 mA | not rerun | tran |
-| stability_k | at least 1 | 5.31 | not rerun | rf |
-| stability_delta | at most 1 | 0.955 | not rerun | rf |
-| mode_settle | at most 20 ns | 4.30 ns | not rerun | tran |
-| main_function | at most 2 dB | 0.66 dB | not rerun | tran |
-| main_function_typical | at most 20 deg | 1.09 deg | not rerun | tran |
-| vdda_drop | at most 50 mV | 33.2 mV | not rerun | decap |
-| vdda_decap | at least 50 pF | 183.0 pF | not rerun | decap |
-| model_agreement | at most 1 dB | 0.024 dB (model) | not run | model |
+| s21_max | at least 11 dB | 15.39 dB | SCH_s21_max | rf |
+| nf_max | at most 5 dB | 3.26 dB | SCH_nf_max | rf |
+| s11_max | at most -7 dB | -15.59 dB | SCH_s11_max | rf |
+| psrr (at the VDDA pin) | at least 20 dB | 32.9 dB | SCH_psrr | rf |
+| gain_step_min | at least 6 dB | 7.75 dB | SCH_gain_step_min | rf |
+| gain_step_max | at most 10 dB | 8.67 dB | SCH_gain_step_max | rf |
+| phase_spread | at most 20 deg | 6.97 deg | SCH_phase_spread | rf |
+| phase_spread_mismatch | at most 20 deg, 10 samples | 7.25 deg (worst sample) | not run | rf |
+| idd_max | at most 9 mA | 3.22 mA | SCH_idd_max | tran |
+| stability_k | at least 1 | 5.13 | SCH_stability_k | rf |
+| stability_delta | at most 1 | 0.954 | SCH_stability_delta | rf |
+| mode_settle | at most 20 ns | 5.10 ns | SCH_mode_settle | tran |
+| main_function | at most 2 dB | 0.53 dB | SCH_main_function | tran |
+| main_function_typical | at most 20 deg | 2.58 deg | SCH_main_function_typical | tran |
+| vdda_drop | at most 50 mV | 33.2 mV | SCH_vdda_drop | decap |
+| vdda_decap | at least 50 pF | 183.0 pF | SCH_vdda_decap | decap |
+| model_agreement | at most 1 dB | 0.026 dB (model) | not run | model |
 | logic_bench | 0 failures | 0 (RTL) | | logic |
 | logic_route | 0 violations | 0 (routed) | | flow |
 | logic_slack_slow | at least 0 ns | 0.358 ns (routed) | | flow |
 | logic_slack_fast | at least 0 ns | 0.303 ns (routed) | | flow |
-| nf_typical_stretch (stretch) | at most 3 dB | 2.94 dB | not rerun | rf |
-| phase_untrimmed_stretch (stretch) | at most 30 deg | 14.80 deg | not rerun | rf |
+| nf_typical_stretch (stretch) | at most 3 dB | 3.26 dB (missed) | SCH_nf_typical_stretch | rf |
+| phase_untrimmed_stretch (stretch) | at most 30 deg | 9.15 deg | SCH_phase_untrimmed_stretch | rf |
 
-Every locked row holds at every corner and in all ten mismatch samples, and the macro's configuration ends SIGNOFF PASS. Its board rows hold at every corner: every end of the stated board tolerances (Lg 8.7 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH) trims with at least 0.78 dB of gain reach (ss, 0.2 nH on VSSC), and max-mode S11 stays at most -8.36 dB at every end. Supply rejection is taken at the VDDA pin, with the figure referred to the source behind the 1 nH feed printed beside it, and its own 30 dB row holds with 30.9 dB at ff_cold. Every bench returns the three ground pins (VSS, VSSC and VSSO) to the board through 0.1 nH each. The rf bench prints each mode's group delay at the trimmed codes (850, 774, 571 and 548 ps at tt, a spread of 301 ps) and every bank code's phase. Three own stretch rows are printed and missed: the trimmed spread at most 5 degrees, the largest bank step at most 3.5 degrees and the group delay spread at most 100 ps (doc/design-notes.md gives the attempts). The model's agreement is 0.030 dB at worst (ff_cold). Its three planted faults (a cut supply filter, a short output-pad leg and a bank enabled in the wrong mode) are each caught. Each drawn block also has its own configuration (signoff/lna_core.toml, lna_load.toml, lna_bias.toml, lna_decap.toml and lna_output.toml) with DRC, LVS, extraction and a row on the block alone, and each ends SIGNOFF PASS.
+Every locked row holds at every corner and in all ten mismatch samples, and the macro's configuration ends SIGNOFF PASS. Its board rows hold at every corner: every end of the stated board tolerances (Lg 8.4 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH) trims with at least 0.93 dB of gain reach (ss, 0.2 nH on VSSC), and max-mode S11 stays at most -7.90 dB at every end. Supply rejection is taken at the VDDA pin, with the figure referred to the source behind the 1 nH feed printed beside it, and its own 30 dB row holds with 31.7 dB at ff_cold. Every bench returns the three ground pins (VSS, VSSC and VSSO) to the board through 0.1 nH each. The rf bench prints each mode's group delay at the trimmed codes (909, 823, 604 and 556 ps at tt, a spread of 352 ps) and every bank code's phase. The NF stretch at tt (3 dB) was met on the schematics of the input and output blocks and is missed on their layouts (3.26 dB), and three own stretch rows are printed and missed: the trimmed spread at most 5 degrees, the largest bank step at most 3.5 degrees and the group delay spread at most 100 ps (doc/design-notes.md gives the attempts). The model's agreement is 0.040 dB at worst (ff_cold). Its three planted faults (a cut supply filter, a short output-pad leg in the schematic and the layout, and a bank enabled in the wrong mode) are each caught. Each of the six drawn blocks also has its own configuration (signoff/lna_input.toml, lna_core.toml, lna_load.toml, lna_output.toml, lna_bias.toml and lna_decap.toml) with DRC, LVS, extraction and a row on the block alone, and each ends SIGNOFF PASS.
 
 ## Sign-off
 
@@ -76,7 +74,7 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayo
 ```
 make sim     # rf, tran and board benches side by side at the typical corner, without mismatch samples
 make test    # unit tests of the trim, the measurements, the records and the logic
-make layout  # draw the five blocks into build/layout with Magic
+make layout  # draw the six analog blocks into build/layout with Magic
 make model   # compile model/arophase.va with OpenVAF into build/model
 ```
 
@@ -84,6 +82,6 @@ make model   # compile model/arophase.va with OpenVAF into build/model
 
 ## Trim
 
-`python3 -m arophase.trim TABLE` reads a tester table (CSV with the header `mode,bias,cap,freq_ghz,s21_db,phase_deg`, taken at 27 C and 1.8 V at 2.40, 2.45 and 2.50 GHz) and prints the BIAS and CAP codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz is at least 15.8 dB. A part that does not reach it at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, with ties going to lower codes. Phase is compared as the angle of S21 of a mode times the conjugate of S21 of max mode, so the wrap at plus and minus 180 degrees never enters. A missing mode, code or frequency, a value that is not a finite number, a repeated key, or a row off the grid stops the trim with a message that names the row.
+`python3 -m arophase.trim TABLE` reads a tester table (CSV with the header `mode,bias,cap,freq_ghz,s21_db,phase_deg`, taken at 27 C and 1.8 V at 2.40, 2.45 and 2.50 GHz) and prints the BIAS and CAP codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz is at least 15.3 dB. A part that does not reach it at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, with ties going to lower codes. Phase is compared as the angle of S21 of a mode times the conjugate of S21 of max mode, so the wrap at plus and minus 180 degrees never enters. A missing mode, code or frequency, a value that is not a finite number, a repeated key, or a row off the grid stops the trim with a message that names the row.
 
 More is in doc/datasheet.md (figures, the model, linearity, area and plots), doc/layout.md (the drawn blocks), doc/design_review.rst (the review cases and their runs) and doc/design-notes.md (design failures, their fixes, and the mismatch, model, power-sweep, fault and crossing records).

@@ -2,7 +2,7 @@
 
 Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phase-based ranging. It has four gain modes 8 dB apart, and a one-time trim keeps their insertion phase within 20 degrees of each other. Each attenuated mode switches its own 3-bit bank of series MIM capacitance into the input resonant loop, which moves the loop's phase back onto max mode's, and a 3-bit bias code sets the core current. An RC filter with MIM decoupling isolates the macro from the 1.8 V supply that it shares with the node's microcontroller.
 
-Every figure below carries a tag. Extracted means a transistor simulation with lna_core, lna_load, lna_bias and lna_decap from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring) and lna_input, lna_output and lna_ctrl from their schematics with junction areas and estimated wire loads. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml` in the CI run of commit 83fd3e6 (a clean clone, 755 s on 8 cores), which ended SIGNOFF PASS with every locked row and every own binding row met.
+Every figure below carries a tag. Extracted means a transistor simulation with all six analog blocks (lna_input, lna_core, lna_load, lna_output, lna_bias and lna_decap) from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring at the blocks' pins) and lna_ctrl from its synthesised netlist, with estimated wire loads only on the routes between blocks. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml` in the CI run of commit c5259b6 (a clean clone, 938 s on 8 cores), which ended SIGNOFF PASS with every locked row and every own binding row met.
 
 ## Block diagram
 
@@ -59,8 +59,8 @@ The netlist groups the signal path as the model sees it: arophase_in (RFIN to LG
 
 | Item | Value |
 |---|---|
-| Lg | 8.7 nH, Q 30 at 2.44 GHz, off chip between LGA and GATE |
-| Lg tolerance | within 5 percent (8.27 to 9.14 nH), Q 25 to 35 at 2.44 GHz |
+| Lg | 8.4 nH, Q 30 at 2.44 GHz, off chip between LGA and GATE |
+| Lg tolerance | within 5 percent (7.98 to 8.82 nH), Q 25 to 35 at 2.44 GHz, which holds an 8.2 nH part of 2 percent |
 | Pad and ESD capacitance | 0.2 pF to ground at each of RFIN, LGA, GATE and RFOUT |
 | Supply feed | 1 nH and 0.5 ohm in series with VDDA |
 | Ports | 50 ohm |
@@ -73,7 +73,7 @@ The input loop was sized with the pads in place, so you must budget at least tha
 
 Each ground pin must reach the board's ground on its own down-bonds. The benches place 0.1 nH on each, what a package with an exposed paddle gives with three or more short down-bonds of about 0.3 nH a pin, in parallel and spread along the die edge. The three grounds must join only at the paddle, because each stage's RF current then closes through its own down-bonds: the input loop through VSSC, the drain and output currents through VSSC and VSSO, and the decap's ripple current through VSSO, which the tank and the output network follow. The degeneration counts VSSC's down-bonds (0.10 nH of on-chip Ls, 0.043 nH of route and 0.1 nH of down-bonds), so a package with more inductance on VSSC than the range above needs a smaller Ls. The stability and match against each pin's inductance are in the ground sweep below.
 
-The board bench (benches/board.py) takes each end of the Lg and VSSC tolerances in turn, trims max mode at 27 C and 1.8 V as a part is trimmed, and verifies it at the corner's supply and temperature. Every end trims with at least 0.78 dB of gain reach left above the 15.8 dB target (ss, 0.2 nH on VSSC). Max-mode S11 stays at most -7 dB at every end, and is at worst -8.36 dB (ss_hot, Lg 5 percent high). The tolerances are taken one at a time, and their combinations are not run.
+The board bench (benches/board.py) takes each end of the Lg and VSSC tolerances in turn, trims max mode at 27 C and 1.8 V as a part is trimmed, and verifies it at the corner's supply and temperature. Every end trims with at least 0.93 dB of gain reach left above the 15.3 dB target (ss, 0.2 nH on VSSC). Max-mode S11 stays at most -7 dB at every end, and is at worst -7.90 dB (ss_cold, Lg 5 percent high) and -7.92 dB (ff_cold, Lg 5 percent low). The tolerances are taken one at a time, and their combinations are not run.
 
 ## Modes
 
@@ -96,7 +96,7 @@ mode,bias,cap,freq_ghz,s21_db,phase_deg
 1,1,4,2.45,7.304904000102267,79.40065334036171
 ```
 
-These two rows are from the rf bench's table at tt. Max-mode rows carry `-` as their cap. `python3 -m arophase.trim TABLE` prints the codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz reaches 15.8 dB, and the banks must be measured at that BIAS. A part that does not reach the target at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, ties going to lower codes. A missing mode, code or frequency, a value that is not a finite number, a repeated key or a row off the grid stops the trim with a message that names the row.
+These two rows are from the rf bench's table at tt. Max-mode rows carry `-` as their cap. `python3 -m arophase.trim TABLE` prints the codes. BIAS is the lowest code whose max-mode |S21| at 2.45 GHz reaches 15.3 dB, and the banks must be measured at that BIAS. A part that does not reach the target at code 7 fails the trim with a message and a non-zero exit. The CAP codes are the combination of all 512 with the smallest worst-frequency phase spread, ties going to lower codes. A missing mode, code or frequency, a value that is not a finite number, a repeated key or a row off the grid stops the trim with a message that names the row.
 
 ## Figures
 
@@ -104,47 +104,47 @@ Band figures are the worst over 11 points from 2.40 to 2.50 GHz, at the codes th
 
 | Figure | Limit | Tag | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| Trimmed BIAS, CAP1, CAP2, CAP3 | | extracted | 1, 3, 2, 3 | 2, 3, 4, 4 | 2, 3, 4, 4 | 0, 3, 1, 1 |
-| Max-mode S21 (dB) | at least 11 | extracted | 16.19 | 14.58 | 16.34 | 16.80 |
-| Max-mode NF (dB) | at most 5 (stretch 3) | extracted | 2.94 | 4.02 | 2.38 | 2.10 |
-| Max-mode S11 (dB) | at most -7 | extracted | -15.53 | -12.89 | -12.40 | -11.61 |
-| Supply rejection at the VDDA pin, 2.44 GHz (dB) | at least 20 (own row 30) | extracted | 32.9 | 35.0 | 35.9 | 30.9 |
-| Supply rejection from the source behind the feed (dB) | | extracted | 45.8 | 46.7 | 48.1 | 45.1 |
-| Smallest gain step (dB) | at least 6 | extracted | 7.62 | 6.99 | 7.01 | 7.73 |
-| Largest gain step (dB) | at most 10 | extracted | 8.78 | 8.82 | 8.66 | 8.98 |
-| Phase spread after trim (deg) | at most 20 (own stretch 5) | extracted | 5.53 | 7.24 | 6.84 | 8.63 |
-| Phase spread, ten mismatch samples (deg) | at most 20, every sample | extracted | 5.49 to 5.78 | | | |
-| Phase spread untrimmed, BIAS and banks at code 4 (deg) | stretch 30 | extracted | 14.80 | 7.31 | 8.36 | 25.81 |
-| Largest bank phase step at 2.44 GHz (deg) | own stretch 3.5 | extracted | 7.18 | 5.88 | 5.87 | 9.36 |
-| Bank phase at codes 0 and 7 against max mode, modes 1, 2, 3 (deg) | | extracted | +16.1/-10.9, +11.9/-15.5, +14.9/-12.6 | +13.8/-7.5, +15.9/-5.7, +17.3/-4.3 | +14.4/-7.5, +17.1/-5.3, +19.2/-3.2 | +19.9/-16.3, +5.9/-29.9, +11.4/-24.3 |
-| Group delay spread between modes (ps) | own stretch 100 | extracted | 301 | 313 | 305 | 237 |
-| Lowest Rollett K, 0.1 to 10 GHz | at least 1 | extracted | 5.31 | 9.22 | 7.06 | 3.75 |
-| Highest \|Delta\| | below 1 | extracted | 0.955 | 0.958 | 0.956 | 0.951 |
-| Gain reach above the trim target, worst board end (dB) | at least 0.5 (own row) | extracted | 1.48 | 0.78 | 0.78 | 1.98 |
-| Max-mode S11, worst board end (dB) | at most -7 (own row) | extracted | -9.96 | -8.36 | -8.41 | -8.55 |
-| VDDA current, max mode (mA) | at most 9 at tt | extracted | 3.94 | 4.48 | 4.32 | 3.43 |
+| Trimmed BIAS, CAP1, CAP2, CAP3 | | extracted | 0, 3, 3, 4 | 1, 2, 4, 7 | 1, 2, 4, 7 | 0, 3, 1, 3 |
+| Max-mode S21 (dB) | at least 11 | extracted | 15.39 | 13.70 | 15.61 | 17.33 |
+| Max-mode NF (dB) | at most 5 (stretch 3) | extracted | 3.26 | 4.47 | 2.65 | 2.21 |
+| Max-mode S11 (dB) | at most -7 | extracted | -15.59 | -11.91 | -11.89 | -11.91 |
+| Supply rejection at the VDDA pin, 2.44 GHz (dB) | at least 20 (own row 30) | extracted | 32.9 | 35.4 | 36.3 | 31.7 |
+| Supply rejection from the source behind the feed (dB) | | extracted | 45.8 | 47.1 | 48.5 | 45.9 |
+| Smallest gain step (dB) | at least 6 | extracted | 7.75 | 6.95 | 6.97 | 7.73 |
+| Largest gain step (dB) | at most 10 | extracted | 8.67 | 8.58 | 8.46 | 9.27 |
+| Phase spread after trim (deg) | at most 20 (own stretch 5) | extracted | 6.97 | 9.49 | 9.85 | 7.58 |
+| Phase spread, ten mismatch samples (deg) | at most 20, every sample | extracted | 6.95 to 7.25 | | | |
+| Phase spread untrimmed, BIAS and banks at code 4 (deg) | stretch 30 | extracted | 9.15 | 12.58 | 12.95 | 18.69 |
+| Largest bank phase step at 2.44 GHz (deg) | own stretch 3.5 | extracted | 6.73 | 5.49 | 5.60 | 8.53 |
+| Bank phase at codes 0 and 7 against max mode, modes 1, 2, 3 (deg) | | extracted | +15.5/-8.8, +14.8/-10.1, +19.6/-5.3 | +13.9/-5.4, +18.4/-1.2, +22.0/+2.4 | +14.3/-5.9, +19.5/-1.2, +23.6/+2.8 | +18.3/-13.1, +9.5/-22.1, +16.4/-15.0 |
+| Group delay spread between modes (ps) | own stretch 100 | extracted | 352 | 332 | 331 | 311 |
+| Lowest Rollett K, 0.1 to 10 GHz | at least 1 | extracted | 5.13 | 9.13 | 6.89 | 3.56 |
+| Highest \|Delta\| | below 1 | extracted | 0.954 | 0.957 | 0.955 | 0.951 |
+| Gain reach above the trim target, worst board end (dB) | at least 0.5 (own row) | extracted | 1.90 | 0.93 | 0.93 | 2.76 |
+| Max-mode S11, worst board end (dB) | at most -7 (own row) | extracted | -9.54 | -8.01 | -7.90 | -7.92 |
+| VDDA current, max mode (mA) | at most 9 at tt | extracted | 3.22 | 3.79 | 3.66 | 3.43 |
 | VDDA current at BIAS 7 (mA) | | extracted | 8.15 | 7.76 | 7.44 | 8.76 |
-| Mode settling, worst edge (ns) | at most 20 | extracted | 4.30 | 5.69 | 5.11 | 3.73 |
-| Transient step error (dB) | at most 2 | extracted | 0.66 | 0.94 | 0.89 | 0.95 |
-| Transient phase spread (deg) | at most 20 at tt | extracted | 1.09 | | | |
+| Mode settling, worst edge (ns) | at most 20 | extracted | 5.10 | 6.74 | 6.12 | 4.25 |
+| Transient step error (dB) | at most 2 | extracted | 0.53 | 0.94 | 0.90 | 1.19 |
+| Transient phase spread (deg) | at most 20 at tt | extracted | 2.58 | | | |
 | VDDA filter drop at 9 mA (mV) | at most 50 | extracted | 33.2 | 39.2 | 36.7 | 27.8 |
 | Decoupling on VDDF (pF) | at least 50 | extracted | 183.0 | 189.1 | 190.3 | 177.0 |
 | Ground inductance on VSS, VSSC and VSSO (nH) | at least 0.1 (own rows) | board | 0.1 | 0.1 | 0.1 | 0.1 |
-| \|model - transistors\|, max-mode S21 at 2.44 GHz (dB) | at most 1 | model and extracted | 0.024 | 0.012 | 0.020 | 0.030 |
-| Model's smallest and largest step at 2.44 GHz (dB) | 6 to 10 (own rows) | model | 7.97, 8.66 | 6.85, 9.05 | 6.85, 8.91 | 8.35, 8.99 |
-| \|model - transistors\|, group delay, worst mode (ps) | own stretch 30 | model and extracted | 22.6 | 34.1 | 39.4 | 62.6 |
+| \|model - transistors\|, max-mode S21 at 2.44 GHz (dB) | at most 1 | model and extracted | 0.026 | 0.016 | 0.026 | 0.040 |
+| Model's smallest and largest step at 2.44 GHz (dB) | 6 to 10 (own rows) | model | 8.08, 8.51 | 7.05, 8.57 | 7.10, 8.43 | 8.28, 9.29 |
+| \|model - transistors\|, group delay, worst mode (ps) | own stretch 30 | model and extracted | 35.6 | 42.9 | 50.1 | 31.5 |
 | Logic bench failures, 2,048 vectors and reset | 0 | RTL | 0 | | | |
 | Routing and DRC violations | 0 | routed | 0 | | | |
 | Worst setup or hold slack, slow Liberty corner (ns) | at least 0 | routed | 0.358 | | | |
 | Worst setup or hold slack, fast Liberty corner (ns) | at least 0 | routed | 0.303 | | | |
 
-The stretch rows on the trimmed spread, the bank step and the group delay spread are printed and missed, and doc/design-notes.md gives their attempts and why. The ten mismatch samples pick BIAS 1, or BIAS 0 where a sample's code-0 gain reaches the target. A fast part trims to BIAS 0, because its code-0 gain (15.93 dB at ff) lies above the 15.8 dB target. `make mismatch` and `make crossings` were rerun at commit 798b3a3, and their records are in the design notes. The ground sweep (`make ground-sweep`, in the design notes, commit 55e79be) keeps K at least 1.91 wherever the part trims. K at least 1 and S11 at most -7 dB hold at every corner up to 1 nH from VSS to the board, up to 0.2 nH from VSSC and up to 1 nH from VSSO. VSSC's inductance is part of the degeneration, so more than 0.2 nH there makes the part miss its trim target.
+The stretch rows on the trimmed spread, the bank step and the group delay spread are printed and missed, and doc/design-notes.md gives their attempts and why. The NF stretch of 3 dB at tt, met on the schematics of the input and output blocks (2.94 dB), is missed on the drawn ones (3.26 dB): the drawn bypass and Cb wiring, Lg at 8.4 nH and the lower trim target each cost about 0.1 dB (design notes). The ten mismatch samples pick BIAS 0, or BIAS 1 where a sample's code-0 gain falls short of the 15.3 dB target (3 of 10). The slow corners trim mode 3's bank to code 7, the end of its reach. `make mismatch` and `make crossings` were rerun with every block drawn, and their records are in the design notes. The ground sweep (`make ground-sweep`, in the design notes, commit 55e79be) predates the drawn input and output blocks and was not rerun. It kept K at least 1.91 wherever the part trimmed, and K at least 1 and S11 at most -7 dB at every corner up to 1 nH from VSS to the board, up to 0.2 nH from VSSC and up to 1 nH from VSSO. VSSC's inductance is part of the degeneration, so more than 0.2 nH there makes the part miss its trim target.
 
-The largest noise contributions at tt, as shares of F - 1, are the loss of Lg (0.26), the bypass switch (0.13), the C_max switch (0.05), R_b (0.05) and M1's poly gate resistance estimate (0.03). M1's own share is spread over its 80 extracted fingers.
+The largest noise contributions at tt that the rf bench prints, as shares of F - 1, are the loss of Lg (0.31), one extracted finger of the core (0.05), M1's poly gate resistance estimate (0.04), and the bypass and Cb wiring estimates at RFIN and LGA (0.027 and 0.026). The switches' and M1's own shares are spread over their extracted fingers.
 
 ![S21 and phase against max mode at trimmed codes, tt, extracted](plots/s21_modes.png)
 
-The plot above comes from the rf bench at tt in the CI run of commit 83fd3e6 (extracted). The right panel is the angle of S21 of each mode times the conjugate of S21 of max mode.
+The plot above comes from the rf bench at tt in the CI run of commit c5259b6 (extracted). The right panel is the angle of S21 of each mode times the conjugate of S21 of max mode.
 
 ![Max-mode NF against frequency, tt, extracted](plots/nf.png)
 
@@ -156,17 +156,17 @@ The transient plot comes from the tran bench at tt in the same run. It shows the
 
 ## Group delay
 
-A ranging system sees the macro's insertion delay as path length, so each mode's group delay is given below. It is the slope of a least-squares line through the unwrapped phase of S21 at the 11 band points, at the trimmed codes (rf bench, CI run of commit 83fd3e6, extracted). Path length is c times the delay.
+A ranging system sees the macro's insertion delay as path length, so each mode's group delay is given below. It is the slope of a least-squares line through the unwrapped phase of S21 at the 11 band points, at the trimmed codes (rf bench, CI run of commit c5259b6, extracted). Path length is c times the delay.
 
 | Mode | tt (ps) | ss_hot (ps) | ss_cold (ps) | ff_cold (ps) | tt, path (mm) |
 |---|---|---|---|---|---|
-| 0 (max mode) | 850 | 832 | 811 | 851 | 254.7 |
-| 1 | 774 | 748 | 733 | 807 | 232.0 |
-| 2 | 571 | 529 | 515 | 620 | 171.2 |
-| 3 | 548 | 519 | 505 | 614 | 164.4 |
-| Spread between modes | 301 | 313 | 305 | 237 | 90.4 |
+| 0 (max mode) | 909 | 885 | 865 | 915 | 272.5 |
+| 1 | 823 | 806 | 789 | 859 | 246.8 |
+| 2 | 604 | 578 | 561 | 657 | 181.0 |
+| 3 | 556 | 553 | 533 | 604 | 166.8 |
+| Spread between modes | 352 | 332 | 331 | 311 | 105.6 |
 
-Over the ten mismatch samples of the same run the delays at tt move by under 6 ps in every mode, and the spread between modes by 2.5 ps (300.9 to 303.4 ps). Over the 30 samples of `make mismatch` (commit 798b3a3) the spread is 300.3 to 303.7 ps at tt and 235.7 to 268.0 ps at ff_cold. The delay of each mode therefore follows the corner rather than the part, so a per-mode delay calibration taken at the system's temperature holds across parts to a few picoseconds at tt. Modes 2 and 3 switch in the load bank, whose lower tank resistance takes about 170 ps of the 300 ps, and the input pad takes about 70 ps.
+Over the ten mismatch samples of the same run the delays at tt move by under 13 ps in every mode, and the spread between modes by 5 ps (348.6 to 353.7 ps). The 30 samples of `make mismatch` are in the design notes. The delay of each mode therefore follows the corner rather than the part, so a per-mode delay calibration taken at the system's temperature holds across parts to about ten picoseconds at tt. Modes 2 and 3 switch in the load bank, whose lower tank resistance takes about 170 ps of the spread, and the input pad takes about 70 ps (shares measured before the input and output blocks were drawn). The drawn blocks added about 60 ps to max mode and 50 ps to the spread at tt.
 
 ## Linearity
 
@@ -196,23 +196,23 @@ The model bench fits the parameters at each corner from block runs of arophase_i
 
 | Model figure at its own trimmed codes | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Codes (BIAS, CAP1 to 3) | 1, 3, 2, 3 | 2, 4, 4, 5 | 2, 4, 4, 5 | 0, 3, 1, 2 |
-| Max-mode S21 at 2.44 GHz, transistors (dB) | 16.33 | 14.94 | 16.81 | 17.22 |
-| Max-mode S21 at 2.44 GHz, model (dB) | 16.30 | 14.93 | 16.79 | 17.19 |
-| Max-mode S21, lowest in the band (dB) | 16.00 | 14.45 | 16.21 | 16.61 |
-| Max-mode S11 at 2.44 GHz (dB) | -24.9 | -21.4 | -19.8 | -15.1 |
-| Steps 1, 2, 3 at 2.44 GHz (dB) | 8.66, 7.97, 8.03 | 9.05, 6.85, 7.84 | 8.91, 6.85, 8.04 | 8.40, 8.99, 8.35 |
-| Phase spread after trim (deg) | 5.50 | 6.69 | 6.41 | 8.17 |
-| Max-mode NF at 2.44 GHz (dB) | 3.01 | 4.11 | 2.43 | 2.18 |
-| Supply rejection at 2.44 GHz (dB) | 33.4 | 35.7 | 36.7 | 31.2 |
-| Group delay of modes 0 to 3, model (ps) | 839, 762, 549, 547 | 823, 740, 554, 548 | 803, 725, 545, 539 | 838, 784, 557, 559 |
-| Worst group delay error against the transistors (ps) | 22.6 | 34.1 | 39.4 | 62.6 |
+| Codes (BIAS, CAP1 to 3) | 0, 3, 3, 4 | 1, 2, 4, 7 | 1, 2, 4, 7 | 0, 3, 2, 3 |
+| Max-mode S21 at 2.44 GHz, transistors (dB) | 15.57 | 14.08 | 16.10 | 17.72 |
+| Max-mode S21 at 2.44 GHz, model (dB) | 15.54 | 14.06 | 16.07 | 17.68 |
+| Max-mode S21, lowest in the band (dB) | 15.20 | 13.56 | 15.46 | 17.10 |
+| Max-mode S11 at 2.44 GHz (dB) | -37.8 | -19.1 | -19.7 | -16.8 |
+| Steps 1, 2, 3 at 2.44 GHz (dB) | 8.51, 8.08, 8.21 | 8.57, 7.05, 7.89 | 8.43, 7.10, 8.13 | 8.28, 9.29, 8.32 |
+| Phase spread after trim (deg) | 6.84 | 7.70 | 7.87 | 8.78 |
+| Max-mode NF at 2.44 GHz (dB) | 3.29 | 4.52 | 2.70 | 2.27 |
+| Supply rejection at 2.44 GHz (dB) | 33.6 | 36.2 | 37.4 | 32.2 |
+| Group delay of modes 0 to 3, model (ps) | 896, 810, 596, 592 | 875, 784, 604, 596 | 855, 765, 591, 583 | 898, 835, 596, 596 |
+| Worst group delay error against the transistors (ps) | 35.6 | 42.9 | 50.1 | 31.5 |
 
-The model is trimmed as production trims a part: the bench fits a second model from block runs at 27 C and 1.8 V at the corner's process, trims it on its own tester table, and fits the corner's model with its banks at that BIAS. Its codes equal the rf bench's at tt, and differ by one bank code elsewhere (CAP1 and CAP3 at the slow corners, CAP3 at ff_cold). The band shape is one per mode, fitted over all eight codes of its bank, so at the band edges the model misses a bank's other codes, and its choice between codes whose spreads lie within a degree of each other is not reliable. The same shared shape sets its group delay: it lies within 23 ps of the transistors at tt, but misses mode 2 by up to 63 ps at ff_cold, where the bank codes move the band most, so the model's own stretch row of 30 ps is met at tt only. These fit residuals are printed by the bench at every corner and tabulated in doc/design-notes.md.
+The model is trimmed as production trims a part: the bench fits a second model from block runs at 27 C and 1.8 V at the corner's process, trims it on its own tester table, and fits the corner's model with its banks at that BIAS. Its codes equal the rf bench's at tt and at the slow corners, and differ by one code of CAP2 at ff_cold. The band shape is one per mode, fitted over all eight codes of its bank, so at the band edges the model misses a bank's other codes, and its choice between codes whose spreads lie within a degree of each other is not reliable. The same shared shape sets its group delay, which misses the transistors by 31 to 50 ps, in mode 3 (mode 2 at ff_cold), so the model's own stretch row of 30 ps is missed at every corner (it was met at tt, 22.6 ps, before the input and output blocks were drawn). These fit residuals are printed by the bench at every corner and tabulated in doc/design-notes.md.
 
 ![Max-mode S21 of the model and the transistor macro, tt](plots/model_vs_transistors.png)
 
-This plot comes from the model bench at tt in the CI run of commit 83fd3e6.
+This plot comes from the model bench at tt in the CI run of commit c5259b6.
 
 ## Mismatch
 
@@ -236,14 +236,16 @@ lna_ctrl is combinational. Its self-checking Icarus testbench (benches/lna_ctrl_
 | lna_load | 853 | drawn |
 | lna_bias | 4,818 | drawn |
 | lna_decap | 41,760 | drawn |
-| lna_input | about 11,400 | estimate, twice its devices' area |
-| lna_output | 2,463 | drawn (own sign-off; the macro still simulates its schematic) |
+| lna_input | 13,140 | drawn |
+| lna_output | 2,463 | drawn |
 | lna_ctrl | 2,500 | routed die of the stock flow |
-| Macro without inductors | about 65,400 | |
+| Macro without inductors | 67,175 | sum of the blocks, with no top-level routing |
 | Ls and L_load | about 60,000 | reserved in the floorplan |
 | Macro with inductors | about 0.12 mm2 | |
 
-The drawn areas are signoff's figures from each block's own configuration. The estimates count each MIM with 1.2 um of margin, each resistor with its heads and each transistor with its diffusion, and double the sum for routing and taps. Pads are not included. The layouts are described in doc/layout.md.
+The drawn areas are signoff's figures from each block's own configuration. The top level is not drawn, so the routing between blocks and the pads are not included. The layouts are described in doc/layout.md.
+
+![lna_input](plots/layout_lna_input.png)
 
 ![lna_core](plots/layout_lna_core.png) ![lna_load](plots/layout_lna_load.png) ![lna_output](plots/layout_lna_output.png)
 
@@ -253,9 +255,9 @@ The drawn areas are signoff's figures from each block's own configuration. The e
 
 ## Open items
 
-- lna_input, the inductors and the macro's top level are not drawn. lna_output is drawn and signed off on its own, but the macro still simulates its schematic with estimated wire loads, so the signal path's figures rest on schematics and estimates for those two blocks.
-- The NF stretch of 3 dB is met at tt (2.94 dB) and missed at ss_hot (4.02 dB).
-- The own stretch rows are missed: trimmed phase spread at most 5 degrees (5.53 at tt, 8.63 at ff_cold), largest bank step at most 3.5 degrees (7.18 at tt) and group delay spread at most 100 ps (301 ps at tt). The load bank's delay loss sets the first, and parallel binary bank bits set the second (design notes).
-- `make crossings` misses supply rejection at the pin (28.6 and 29.1 dB against the own 30 dB row) at both hot crossings with low R and C, listed in signoff/pending.
-- The model agrees with the transistors within 0.03 dB at every corner, but its one band shape per mode cannot follow the bank codes to the band edges, its group delay misses the transistors' by up to 63 ps at ff_cold, and its compression is a cubic fitted to IIP3 at tt alone.
-- The model's 0.095 dB residual at ss_hot in an earlier run was not explained. In the CI run of commit 83fd3e6 it is 0.012 dB.
+- The inductors and the macro's top level are not drawn. Every analog block is drawn and simulated from its extraction, but the resistance of the wiring inside lna_input and lna_output that ends on inner nodes (the bank bits, the C_max switch and the pad legs) is estimated in doc/layout.md and not simulated. The largest, bit 2's 3.9 ohm, adds at most 1.3 ohm to the loop.
+- The NF stretch of 3 dB is missed at tt (3.26 dB, 2.94 dB on the schematics of the input and output blocks) and at ss_hot (4.47 dB).
+- The own stretch rows are missed: trimmed phase spread at most 5 degrees (6.97 at tt, 9.85 at ss_cold), largest bank step at most 3.5 degrees (6.73 at tt) and group delay spread at most 100 ps (352 ps at tt). The load bank's delay loss sets the first, and parallel binary bank bits set the second (design notes).
+- Mode 3 sits about 5 degrees above modes 1 and 2 with the drawn output block, and the slow corners trim its bank to code 7, the end of its reach. A fixed capacitance switched in mode 3 alone would centre it, and is not built.
+- `make crossings` misses supply rejection at the pin against the own 30 dB row at hot crossings with low R and C, listed in signoff/pending (figures in the design notes).
+- The model agrees with the transistors within 0.04 dB at every corner, but its one band shape per mode cannot follow the bank codes to the band edges, its group delay misses the transistors' by up to 50 ps (ss_cold), and its compression is a cubic fitted to IIP3 at tt alone.

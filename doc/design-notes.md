@@ -293,6 +293,28 @@ At tt the noise shares of F - 1 (rf bench, the macro after commit 0844fd2) were 
 
 The bypass switch's junctions at RFIN and X cost more noise through the match than its resistance saves above 140 um, and below it the resistance dominates. R_b at 10.3 kohm is kept, and mode settling at tt moved only from 4.28 to 4.30 ns. In the CI run of commit 83fd3e6 (15.8 dB target) nf_max is 2.94 dB at tt and 4.02 dB at ss_hot, against 3.55 and 4.61 dB before the loop was widened.
 
+## The drawn input block moved the match
+
+With lna_input and lna_output simulated from their layouts, max-mode S11 at the board's ends fell to -6.13 dB at ss_hot with Lg 5 percent high (board bench, commit 9596c87 with lna_input added to the macro, Lg 8.7 nH), against -8.36 dB on the schematics. At tt the match's best point moved from 2.45 to 2.40 GHz, and S11 at 2.50 GHz rose from -16.5 to -10.8 dB. The extraction puts 493 fF of wiring on LGA. Most of it lies across the loop capacitors (top-plate metal4 over the bottom plate, about 4 fF a bank unit, 49.5 fF beside Cb and 29 fF beside C_max), which raises max mode's loop from 1.67 to about 1.75 pF. The rest loads LGA itself: 32.7 fF to VSS directly, and the bottom plates of every bit that is off (3.4 to 21 fF to VSS on each N node), which hang on LGA through their own capacitors. The bottom plates face the switch nodes (D8), so they load X whenever a bit is on, but max mode and two of the three banks keep every bit off, so about 100 fF of plate capacitance still loads LGA in every mode. No plate side avoids that.
+
+| Attempt | Worst board S11, ss_hot (dB) | Worst board S11, ff_cold (dB) | Reach, ss (dB) |
+|---|---|---|---|
+| 1. As drawn, Lg 8.7 nH | -6.13 (Lg high) | -9.10 (Lg high) | 0.63 |
+| 2. Cb 22.3 um and C_max 16.85 um, back to 1.67 pF of loop, Lg 8.7 nH | -6.34 (Lg high) | -9.15 (Lg low) | 0.64 |
+| 3. Lg 8.2 nH | -10.06 (Lg high) | -6.48 (Lg low) | 0.72 |
+| 4. Lg 8.4 nH | -7.98 (Lg high) | -7.60 (Lg low) | 0.73 |
+
+Each row is `signoff sim signoff/arophase.toml board --corner NAME` on a copy of the macro with only that change. Shrinking the loop capacitors moved little, because the shunt capacitance at LGA, and not the loop's resonance alone, sets where the match centres. Lg sets both, and 8.4 nH balances the slow corners' upper band edge against ff_cold's lower one. Lg went to 8.4 nH. Its stated window of 5 percent (7.98 to 8.82 nH) holds an 8.2 nH part of 2 percent tolerance.
+
+The drawn wiring of the input bypass (1.57 ohm) and of Cb's plates (0.49 ohm) was then placed at lna_input's RFIN and LGA pins. Together they cost 0.30 dB of max-mode gain, and the smallest trim reach fell to 0.43 dB at ss (VSSC at 0.2 nH), under the 0.5 dB of board_trim_reach. Above code 4 the gain no longer follows the current (D9), so no BIAS code can buy it back. The trim target went from 15.8 to 15.3 dB, which gives 0.93 dB of reach at ss. A typical part now trims to BIAS 0, with its code-0 gain 0.27 dB above the target (15.57 dB at 2.45 GHz, rf bench at tt), and a slow part to BIAS 1, where it had BIAS 2.
+
+Two more problems showed while the blocks were added:
+
+- The planted fault output_pad_half_series cut the series leg of the output pad in the schematic only. With lna_output extracted, the macro no longer simulates that schematic, so the fault would have gone uncaught. The patch now shortens the leg in both the schematic and layout/lna_output.tcl, and model_step_max still fails at every corner (10.8 to 11.1 dB) on the extracted block.
+- The loops of lna_input's bank bench left LGA with no DC path, so ngspice fell back to a transient operating point. A 1 Gohm resistor from each loop's LGA to ground gives it one. The bank steps at ss_hot then read 3.25 degrees rather than 4.13.
+
+Mode 3's phase moved about 5 degrees up against modes 1 and 2 with the drawn output block, whose 25 fF from Y to RFOUT lies across the pad. Its bank still covers the corners, but the slow corners now trim it to code 7, the end of its reach (+2.4 degrees against max mode at 2.44 GHz at ss_hot), where CAP3 was 4 before. The trimmed spread there is still at most 9.9 degrees. Moving that offset needs a fixed capacitance switched in mode 3 alone, which is not built.
+
 ## Ground sweep record
 
 `make ground-sweep` ran the rf bench at every corner with the inductance from one ground pin to the board at 0, 0.05, 0.1, 0.15, 0.2, 0.5 and 1 nH, the other two pins at their 0.1 nH (extracted, commit 55e79be, with the 1.67 pF input loop, Lg at 8.7 nH, R_b at 10.3 kohm, the 15.8 dB trim target and Ls at 0.10 nH). 0.1 nH on every pin is the sign-off run itself. Each point is trimmed again on its own board, as a part would be. "K, all codes" is the rf bench's k_min over every mode at its trimmed code and at codes 0 and 7, at the trimmed BIAS and at BIAS 0 and 7. A failed run is a part that no longer reaches the trim target, which the bench refuses. The tables below are the target's output (build/ground/record.md), copied as written but for the run folders, which are given from the project's root.
@@ -406,18 +428,18 @@ K stays at least 1.91 wherever the part trims, so no pin's inductance makes the 
 
 ## Crossings of the ranges
 
-`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit 798b3a3 (the 1.67 pF input loop with Lg at 8.7 nH, R_b at 10.3 kohm, the 15.8 dB trim target and Ls at 0.10 nH). Every block row holds at every crossing, and no block stops working. NF at x_ss_low_rc, 5.02 dB in the record of commit 71af3ec, is now 4.29 dB. One macro row is still missed at two crossings, and is listed in signoff/pending:
+`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit a92b612, with every analog block drawn (Lg at 8.4 nH, the 15.3 dB trim target, the input bypass and Cb wiring estimates at lna_input's pins). It is build/crossings/record.txt, read into the table. Every block row holds at every crossing, including lna_input's pad_atten (7.92 to 8.34 dB) and bank_step (4.25 to 6.28 degrees) and lna_output's pad_atten (8.10 to 8.47 dB), and no block stops working. One macro row is still missed at two crossings, and is listed in signoff/pending:
 
-- At both hot crossings, supply rejection at the pin (own row, 30 dB) is 28.6 dB (x_fast_hot_low) and 29.1 dB (x_ss_low_rc), because those parts trim to BIAS 0 and 1 at 27 C and their S21 falls to 13.3 and 14.0 dB at 105 C and 1.62 V.
+- At both hot crossings with low R and C, supply rejection at the pin (own row, 30 dB) is 29.58 dB (x_fast_hot_low) and 29.11 dB (x_ss_low_rc), against 28.6 and 29.1 dB in the record of commit 798b3a3. Those parts trim to BIAS 0 at 27 C, and their S21 falls to 13.9 and 13.5 dB at 105 C and 1.62 V.
 
 The NF stretch row is missed at both hot crossings, as it is at ss_hot.
 
-| Crossing | Core gain (dB) | Load step (dB) | M1 at codes 0 and 7 (mA) | Decap drop (mV), capacitance (pF) | Macro S21, NF, S11 (dB) | Macro steps (dB) | Phase spread (deg) | Supply rejection at the pin (dB) | Codes (BIAS, CAP1 to 3) |
-|---|---|---|---|---|---|---|---|---|---|
-| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 16.20 | 6.67 | 2.68, 6.89 | 36.7, 190.3 | 16.34, 2.38, -12.40 | 7.01 to 8.66 | 6.84 | 35.9 | 2, 3, 4, 4 |
-| x_fast_hot_low (ff, 1.62 V, 105 C, low R and C) | 17.63 | 8.15 | 2.93, 7.60 | 29.6, 174.9 | 13.35, 4.09, -15.01 | 7.27 to 8.93 | 6.80 | 28.6 | 0, 3, 1, 1 |
-| x_ss_low_rc (ss, 1.62 V, 105 C, low R and C) | 16.61 | 7.88 | 2.83, 7.41 | 29.5, 174.5 | 14.01, 4.29, -13.68 | 6.96 to 8.83 | 6.86 | 29.1 | 1, 3, 1, 1 |
-| x_ff_high_rc (ff, 1.98 V, -40 C, high R and C) | 17.47 | 7.28 | 3.01, 7.76 | 36.8, 191.6 | 17.27, 1.96, -12.89 | 7.15 to 8.91 | 7.89 | 36.3 | 1, 4, 4, 4 |
+| Crossing | lna_input pad, bank step (dB, deg) | lna_output pad (dB) | Core gain (dB) | Load step (dB) | M1 at codes 0 and 7 (mA) | Decap drop (mV), capacitance (pF) | Macro S21, NF, S11 (dB) | Macro steps (dB) | Phase spread (deg) | Supply rejection at the pin (dB) | Codes (BIAS, CAP1 to 3) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 8.11, 4.25 | 8.24 | 16.20 | 6.67 | 2.68, 6.89 | 36.7, 190.3 | 15.61, 2.65, -11.89 | 6.97 to 8.46 | 9.85 | 36.3 | 1, 2, 4, 7 |
+| x_fast_hot_low (ff, 1.62 V, 105 C, low R and C) | 8.28, 6.28 | 8.14 | 17.63 | 8.15 | 2.93, 7.60 | 29.6, 174.9 | 13.88, 4.22, -15.65 | 7.38 to 8.80 | 8.02 | 29.6 | 0, 3, 1, 3 |
+| x_ss_low_rc (ss, 1.62 V, 105 C, low R and C) | 8.34, 5.34 | 8.10 | 16.61 | 7.88 | 2.83, 7.41 | 29.5, 174.5 | 13.53, 4.61, -12.70 | 7.30 to 8.84 | 7.81 | 29.1 | 0, 3, 1, 3 |
+| x_ff_high_rc (ff, 1.98 V, -40 C, high R and C) | 7.92, 4.45 | 8.47 | 17.47 | 7.28 | 3.01, 7.76 | 36.8, 191.6 | 16.36, 2.22, -13.45 | 7.50 to 8.36 | 7.60 | 36.3 | 0, 2, 4, 7 |
 
 The load step here is lna_load's own bench, whose tank has no core on D (its row allows 5.4 to 9.3 dB), and the macro's steps are the rf bench's (6 to 10 dB).
 

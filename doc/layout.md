@@ -246,7 +246,7 @@ The row pad_atten asks for 7 to 9 dB at every corner. The pad is an 8 dB pi pad,
 | ss_cold (1.62 V, -40 C, high R and C) | -11.52 | -3.28 | 8.24 | 8.22 |
 | ff_cold (1.98 V, -40 C, low R and C) | -12.52 | -3.74 | 8.78 | 8.75 |
 
-The S21 columns are extracted. The schematic column is `signoff sim signoff/lna_output.toml pad --schematic`, which simulates the LVS netlist without the wire loads. With them, as the macro simulates it, the schematic gives 8.26, 8.03, 8.20 and 8.72 dB. Every figure lies inside the row, and ff_cold comes closest to its 9 dB edge.
+The S21 columns are extracted. The schematic column is `signoff sim signoff/lna_output.toml pad --schematic`, on the schematic without wire loads. With the former wire loads of 12 and 15 fF the schematic gave 8.26, 8.03, 8.20 and 8.72 dB. Every figure lies inside the row, and ff_cold comes closest to its 9 dB edge.
 
 ## lna_bias
 
@@ -544,7 +544,7 @@ The bit paths scale with the switches, so each bit's resistance stays near the s
 
 ### Loop bench
 
-benches/lna_input.sp holds five copies of the block. Two sit between 50 ohm ports at RFIN and X, one in bypass (IN_BYP high) and one in pad mode (IN_PAD high), with LGA returned through 10 kohm so that the loop's capacitors hang on X nearly open. The bench prints |S21| of each at 2.44 GHz and pad_atten_db, the bypass value less the pad value. Three more copies, one for each bank, sit behind the pad in a loop that stands for the macro's input at max-mode resonance: LGA runs through Lg (8.7 nH, Q 30) into 0.68 pF in series with 50 ohm. The bench steps each bank through its eight codes and prints the largest phase step between neighbouring codes at the core's input (bank_step_max_deg), the whole reach, and whether the phase falls at every step.
+benches/lna_input.sp holds five copies of the block. Two sit between 50 ohm ports at RFIN and X, one in bypass (IN_BYP high) and one in pad mode (IN_PAD high), with LGA returned through 10 kohm so that the loop's capacitors hang on X nearly open. The bench prints |S21| of each at 2.44 GHz and pad_atten_db, the bypass value less the pad value. Three more copies, one for each bank, sit behind the pad in a loop that stands for the macro's input at max-mode resonance: LGA runs through Lg (8.4 nH, Q 30) into 0.71 pF in series with 50 ohm, and a 1 Gohm resistor gives each loop's LGA a DC path. The bench steps each bank through its eight codes and prints the largest phase step between neighbouring codes at the core's input (bank_step_max_deg), the whole reach, and whether the phase falls at every step.
 
 The row pad_atten asks for 7 to 9 dB and bank_step for at most 8 degrees at every corner. Their reasons are given with the rows in signoff/lna_input.toml.
 
@@ -554,11 +554,11 @@ The row pad_atten asks for 7 to 9 dB and bank_step for at most 8 degrees at ever
 
 | Corner | S21, bypass (dB) | S21, pad (dB) | pad_atten, extracted (dB) | pad_atten, schematic (dB) | bank_step, extracted (deg) | bank_step, schematic (deg) | Bank reach, extracted (deg) | Bank reach, schematic (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | -1.35 | -9.46 | 8.11 | 8.04 | 5.12 | 5.59 | 18.4 | 19.7 |
-| ss_hot (1.62 V, 105 C, high R and C) | -1.68 | -9.94 | 8.27 | 8.19 | 4.13 | 4.44 | 15.0 | 16.2 |
-| ss_cold (1.62 V, -40 C, high R and C) | -1.42 | -9.53 | 8.11 | 8.04 | 4.27 | 4.68 | 16.2 | 17.7 |
-| ff_cold (1.98 V, -40 C, low R and C) | -1.09 | -9.16 | 8.07 | 8.01 | 5.85 | 6.50 | 21.5 | 24.2 |
+| tt (1.8 V, 27 C) | -1.35 | -9.46 | 8.11 | 8.03 | 5.14 | 5.60 | 18.2 | 20.4 |
+| ss_hot (1.62 V, 105 C, high R and C) | -1.67 | -9.96 | 8.28 | 8.18 | 3.26 | 4.55 | 14.2 | 15.4 |
+| ss_cold (1.62 V, -40 C, high R and C) | -1.42 | -9.53 | 8.11 | 8.04 | 4.25 | 4.66 | 16.2 | 17.7 |
+| ff_cold (1.98 V, -40 C, low R and C) | -1.09 | -9.16 | 8.07 | 8.01 | 5.83 | 6.46 | 21.6 | 24.4 |
 
-The extracted columns come from `signoff sim signoff/lna_input.toml loop --corner NAME`, which gives the same figures as the sign-off run, and the schematic columns from the same command with --schematic. The S21 columns are extracted. The reach is the largest bank's phase change from code 0 to code 7. The wiring capacitance on X and LGA lowers the bypass S21 by about 0.2 dB and moves the loop's phase by 7 to 10 degrees, which shrinks each bank's reach and its largest step by 7 to 11%. The phase still falls at every step of every bank, and the three banks' largest steps agree within 0.04 degrees.
+The extracted columns come from `signoff run signoff/lna_input.toml` in the CI run of commit c5259b6, and the schematic columns from `signoff sim signoff/lna_input.toml loop --schematic` on the same commit. The S21 columns are extracted. The reach is the largest bank's phase change from code 0 to code 7. The wiring capacitance on X and LGA lowers the bypass S21 by about 0.2 dB and moves the loop's phase by 7 to 10 degrees, which shrinks each bank's reach by 8 to 12% and its largest step by 8 to 28%. The phase still falls at every step of every bank, and the three banks' largest steps agree within 0.04 degrees.
 
-The loop copies leave LGA without a DC path, so ngspice finds the operating point only through its transient fallback, in the schematic runs as well as the extracted ones. The bench is an AC bench, and the figures do not depend on that operating point.
+The loop copies first left LGA without a DC path, so ngspice found the operating point only through its transient fallback. The figures depended on that operating point: with the 1 Gohm path the largest step at ss_hot fell from 4.13 to 3.26 degrees.
