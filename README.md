@@ -33,33 +33,33 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
 
 ## Results
 
-Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml` in the CI run of commit c5259b6 (a clean clone, 938 s on 8 cores), with all six analog blocks simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring at the blocks' pins) and lna_ctrl from its synthesised netlist. Its other corners are in doc/datasheet.md. The schematic column is `signoff sim signoff/arophase.toml rf tran decap --schematic --samples 0` on the same sizes, with every block from its schematic and no layout capacitance (SCHEMATIC_RUN). The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
+Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml` in the CI run of commit c5259b6 (a clean clone, 938 s on 8 cores), with all six analog blocks simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring at the blocks' pins) and lna_ctrl from its synthesised netlist. Its other corners are in doc/datasheet.md. The schematic column is `signoff sim signoff/arophase.toml rf tran decap --schematic --samples 0` on the same sizes, with every block from its schematic and no layout capacitance, at commit d0c3a04. The sizes are centred on the extracted macro, so the schematic misses S11 at tt (doc/design-notes.md). The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
 
 | Row | Limit | tt, extracted | tt, schematic | Run |
 |---|---|---|---|---|
-| s21_max | at least 11 dB | 15.39 dB | SCH_s21_max | rf |
-| nf_max | at most 5 dB | 3.26 dB | SCH_nf_max | rf |
-| s11_max | at most -7 dB | -15.59 dB | SCH_s11_max | rf |
-| psrr (at the VDDA pin) | at least 20 dB | 32.9 dB | SCH_psrr | rf |
-| gain_step_min | at least 6 dB | 7.75 dB | SCH_gain_step_min | rf |
-| gain_step_max | at most 10 dB | 8.67 dB | SCH_gain_step_max | rf |
-| phase_spread | at most 20 deg | 6.97 deg | SCH_phase_spread | rf |
+| s21_max | at least 11 dB | 15.39 dB | 14.86 dB | rf |
+| nf_max | at most 5 dB | 3.26 dB | 3.26 dB | rf |
+| s11_max | at most -7 dB | -15.59 dB | -6.94 dB (missed) | rf |
+| psrr (at the VDDA pin) | at least 20 dB | 32.9 dB | 31.0 dB | rf |
+| gain_step_min | at least 6 dB | 7.75 dB | 7.39 dB | rf |
+| gain_step_max | at most 10 dB | 8.67 dB | 8.18 dB | rf |
+| phase_spread | at most 20 deg | 6.97 deg | 6.26 deg | rf |
 | phase_spread_mismatch | at most 20 deg, 10 samples | 7.25 deg (worst sample) | not run | rf |
-| idd_max | at most 9 mA | 3.22 mA | SCH_idd_max | tran |
-| stability_k | at least 1 | 5.13 | SCH_stability_k | rf |
-| stability_delta | at most 1 | 0.954 | SCH_stability_delta | rf |
-| mode_settle | at most 20 ns | 5.10 ns | SCH_mode_settle | tran |
-| main_function | at most 2 dB | 0.53 dB | SCH_main_function | tran |
-| main_function_typical | at most 20 deg | 2.58 deg | SCH_main_function_typical | tran |
-| vdda_drop | at most 50 mV | 33.2 mV | SCH_vdda_drop | decap |
-| vdda_decap | at least 50 pF | 183.0 pF | SCH_vdda_decap | decap |
+| idd_max | at most 9 mA | 3.22 mA | 3.95 mA | tran |
+| stability_k | at least 1 | 5.13 | 5.90 | rf |
+| stability_delta | at most 1 | 0.954 | 0.954 | rf |
+| mode_settle | at most 20 ns | 5.10 ns | 3.97 ns | tran |
+| main_function | at most 2 dB | 0.53 dB | 0.51 dB | tran |
+| main_function_typical | at most 20 deg | 2.58 deg | 3.34 deg | tran |
+| vdda_drop | at most 50 mV | 33.2 mV | 33.2 mV | decap |
+| vdda_decap | at least 50 pF | 183.0 pF | 176.0 pF | decap |
 | model_agreement | at most 1 dB | 0.026 dB (model) | not run | model |
 | logic_bench | 0 failures | 0 (RTL) | | logic |
 | logic_route | 0 violations | 0 (routed) | | flow |
 | logic_slack_slow | at least 0 ns | 0.358 ns (routed) | | flow |
 | logic_slack_fast | at least 0 ns | 0.303 ns (routed) | | flow |
-| nf_typical_stretch (stretch) | at most 3 dB | 3.26 dB (missed) | SCH_nf_typical_stretch | rf |
-| phase_untrimmed_stretch (stretch) | at most 30 deg | 9.15 deg | SCH_phase_untrimmed_stretch | rf |
+| nf_typical_stretch (stretch) | at most 3 dB | 3.26 dB (missed) | 3.26 dB (missed) | rf |
+| phase_untrimmed_stretch (stretch) | at most 30 deg | 9.15 deg | 25.59 deg | rf |
 
 Every locked row holds at every corner and in all ten mismatch samples, and the macro's configuration ends SIGNOFF PASS. Its board rows hold at every corner: every end of the stated board tolerances (Lg 8.4 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH) trims with at least 0.93 dB of gain reach (ss, 0.2 nH on VSSC), and max-mode S11 stays at most -7.90 dB at every end. Supply rejection is taken at the VDDA pin, with the figure referred to the source behind the 1 nH feed printed beside it, and its own 30 dB row holds with 31.7 dB at ff_cold. Every bench returns the three ground pins (VSS, VSSC and VSSO) to the board through 0.1 nH each. The rf bench prints each mode's group delay at the trimmed codes (909, 823, 604 and 556 ps at tt, a spread of 352 ps) and every bank code's phase. The NF stretch at tt (3 dB) was met on the schematics of the input and output blocks and is missed on their layouts (3.26 dB), and three own stretch rows are printed and missed: the trimmed spread at most 5 degrees, the largest bank step at most 3.5 degrees and the group delay spread at most 100 ps (doc/design-notes.md gives the attempts). The model's agreement is 0.040 dB at worst (ff_cold). Its three planted faults (a cut supply filter, a short output-pad leg in the schematic and the layout, and a bank enabled in the wrong mode) are each caught. Each of the six drawn blocks also has its own configuration (signoff/lna_input.toml, lna_core.toml, lna_load.toml, lna_output.toml, lna_bias.toml and lna_decap.toml) with DRC, LVS, extraction and a row on the block alone, and each ends SIGNOFF PASS.
 

@@ -216,11 +216,11 @@ This plot comes from the model bench at tt in the CI run of commit c5259b6.
 
 ## Mismatch
 
-The CI run's ten samples at tt are in the figures table above. The transistor samples of `make mismatch` (30 fixed seeds each at tt and ff_cold, extracted, commit 798b3a3) trim to a spread of 5.40 to 5.83 degrees at tt and 8.43 to 8.99 degrees at ff_cold, with BIAS 0 or 1. `make model-mismatch` draws the model at tt 1,000 times over the deviations of the tt samples and applies `python3 -m arophase.trim` to each draw's tester table (tag model). Every draw trims, and the spread at the trim frequencies is 5.53 degrees mean, sigma 0.07, worst 5.83, against 15.45 degrees mean with every code at 4. Its BIAS codes are 0, 1 and 2 in 41, 958 and 1 draws, and its banks pick CAP 3, 2 and 3 in every draw, as the transistors do. The full records are in doc/design-notes.md.
+The CI run's ten samples at tt are in the figures table above. The transistor samples of `make mismatch` (30 fixed seeds each at tt and ff_cold, extracted with every analog block drawn, commit d0c3a04) trim to a spread of 6.89 to 7.27 degrees at tt and 7.09 to 8.34 degrees at ff_cold, with BIAS 0 or 1 at tt and BIAS 0 at ff_cold. `make model-mismatch` draws the model at tt 1,000 times over the deviations of the tt samples and applies `python3 -m arophase.trim` to each draw's tester table (tag model). Every draw trims, and the spread at the trim frequencies is 6.85 degrees mean, sigma 0.14, worst 7.37, against 10.46 degrees mean with every code at 4. Its BIAS codes are 0 and 1 in 850 and 150 draws, and its banks pick CAP 3, 3 and 4 in every draw, as the transistors do. The full records are in doc/design-notes.md.
 
 ![Phase spread over the model's mismatch draws, tt](plots/model_draws.png)
 
-This plot comes from build/model_mismatch/results.csv of `make model-mismatch` at commit 798b3a3.
+This plot comes from build/model_mismatch/results.csv of `make model-mismatch` at commit d0c3a04.
 
 `python3 scripts/plots.py --rf RUN/rf/tt --tran RUN/tran/tt --model RUN/model/tt --draws build/model_mismatch/results.csv` draws the curves above from the run folders of the sign-off run (RUN is build/signoff/arophase/spec), and `make layout-plots` draws the layouts below.
 

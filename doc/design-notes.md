@@ -308,6 +308,8 @@ Each row is `signoff sim signoff/arophase.toml board --corner NAME` on a copy of
 
 The drawn wiring of the input bypass (1.57 ohm) and of Cb's plates (0.49 ohm) was then placed at lna_input's RFIN and LGA pins. Together they cost 0.30 dB of max-mode gain, and the smallest trim reach fell to 0.43 dB at ss (VSSC at 0.2 nH), under the 0.5 dB of board_trim_reach. Above code 4 the gain no longer follows the current (D9), so no BIAS code can buy it back. The trim target went from 15.8 to 15.3 dB, which gives 0.93 dB of reach at ss. A typical part now trims to BIAS 0, with its code-0 gain 0.27 dB above the target (15.57 dB at 2.45 GHz, rf bench at tt), and a slow part to BIAS 1, where it had BIAS 2.
 
+The NF stretch of 3 dB at tt (locked, printed only), met at 2.94 dB before, is missed on the drawn blocks. The rf bench at tt on copies of the macro gave nf_max 2.94 dB as drawn with Lg 8.7 nH and BIAS 1, 3.06 dB with Lg 8.4 nH and BIAS 0, 3.16 dB with the input estimates placed and BIAS 1 (15.8 dB target), and 3.26 dB with the estimates and BIAS 0 (15.3 dB target, the CI run of commit c5259b6). Each step costs about 0.1 dB, and holding the old target would have broken board_trim_reach, a binding row, to keep a stretch. Lg's loss is the largest share of F - 1 (0.31 at tt), and the drawn bypass and Cb wiring add 0.053.
+
 Two more problems showed while the blocks were added:
 
 - The planted fault output_pad_half_series cut the series leg of the output pad in the schematic only. With lna_output extracted, the macro no longer simulates that schematic, so the fault would have gone uncaught. The patch now shortens the leg in both the schematic and layout/lna_output.tcl, and model_step_max still fails at every corner (10.8 to 11.1 dB) on the extracted block.
@@ -445,87 +447,87 @@ The load step here is lna_load's own bench, whose tank has no core on D (its row
 
 ## Mismatch record
 
-`make mismatch` runs the rf bench with 30 fixed seeds at tt and at ff_cold on the extracted macro. Each sample's table is taken at 27 C and 1.8 V and trimmed by arophase.trim, as in production, and the same draw is then verified at the corner. CI keeps its ten samples at tt. The records below are the target's output (build/mismatch/record.md) from commit 798b3a3, copied as they were written. The same run wrote model/mismatch_spread.csv, the tester-table spread that `make model-mismatch` draws from.
+`make mismatch` runs the rf bench with 30 fixed seeds at tt and at ff_cold on the extracted macro. Each sample's table is taken at 27 C and 1.8 V and trimmed by arophase.trim, as in production, and the same draw is then verified at the corner. CI keeps its ten samples at tt. The records below are the target's output (build/mismatch/record.md) from commit d0c3a04, with every analog block drawn, copied as they were written. The same run wrote model/mismatch_spread.csv, the tester-table spread that `make model-mismatch` draws from.
 
-Every sample trims and holds the 20 degree row with wide margin. The trimmed spread is 5.40 to 5.83 degrees at tt and 8.43 to 8.99 degrees at ff_cold, where the earlier macro gave 9.89 to 10.16 degrees at tt. Three tt samples and 19 ff_cold samples sit on BIAS 0, because a fast part's code-0 gain (15.93 dB at ff) lies above the 15.8 dB target. Such a part is trimmed with gain to spare, not refused. The group delay spread between modes moves by under 4 ps at tt and under 33 ps at ff_cold over the samples, so a ranging system can calibrate it per corner rather than per part.
+Every sample trims and holds the 20 degree row with wide margin. The trimmed spread is 6.89 to 7.27 degrees at tt and 7.09 to 8.34 degrees at ff_cold, against 5.40 to 5.83 and 8.43 to 8.99 degrees on the schematics of the input and output blocks (commit 798b3a3). At tt 23 samples trim to BIAS 0 and 7 to BIAS 1, since a typical part's code-0 gain lies 0.27 dB above the 15.3 dB target, and every ff_cold sample sits on BIAS 0 with gain to spare. The banks pick the same codes in 59 of the 60 samples. The group delay spread between modes moves by 5 ps at tt and 3 ps at ff_cold over the samples, so a ranging system can calibrate it per corner rather than per part.
 
 ### tt, 30 samples
 
 | Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Delay spread (ps) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 | 3 | 2 | 3 | 5.49 | 14.79 | 16.27 | 301.5 | met |
-| 2 | 1 | 3 | 2 | 3 | 5.56 | 14.79 | 16.10 | 302.0 | met |
-| 3 | 1 | 3 | 2 | 3 | 5.54 | 14.80 | 16.21 | 301.2 | met |
-| 4 | 0 | 3 | 2 | 3 | 5.78 | 14.55 | 15.82 | 303.4 | met |
-| 5 | 1 | 3 | 2 | 3 | 5.49 | 14.82 | 16.18 | 300.9 | met |
-| 6 | 1 | 3 | 2 | 3 | 5.62 | 14.94 | 16.01 | 302.0 | met |
-| 7 | 1 | 3 | 2 | 3 | 5.55 | 14.84 | 16.14 | 301.7 | met |
-| 8 | 1 | 3 | 2 | 3 | 5.56 | 14.87 | 16.00 | 301.9 | met |
-| 9 | 1 | 3 | 2 | 3 | 5.67 | 14.94 | 16.05 | 301.7 | met |
-| 10 | 1 | 3 | 2 | 3 | 5.72 | 14.95 | 16.04 | 301.5 | met |
-| 11 | 1 | 3 | 2 | 3 | 5.45 | 14.79 | 16.16 | 301.0 | met |
-| 12 | 1 | 3 | 2 | 3 | 5.64 | 14.89 | 16.01 | 301.9 | met |
-| 13 | 1 | 3 | 2 | 3 | 5.51 | 14.83 | 16.22 | 301.6 | met |
-| 14 | 1 | 3 | 2 | 3 | 5.64 | 14.90 | 16.02 | 302.4 | met |
-| 15 | 1 | 3 | 2 | 3 | 5.58 | 14.82 | 16.05 | 302.1 | met |
-| 16 | 1 | 3 | 2 | 3 | 5.52 | 14.85 | 16.13 | 302.5 | met |
-| 17 | 1 | 3 | 2 | 3 | 5.53 | 14.77 | 16.22 | 301.5 | met |
-| 18 | 1 | 3 | 2 | 3 | 5.74 | 15.00 | 16.06 | 302.1 | met |
-| 19 | 1 | 3 | 2 | 3 | 5.51 | 14.75 | 16.26 | 301.8 | met |
-| 20 | 1 | 3 | 2 | 3 | 5.73 | 14.90 | 15.99 | 301.9 | met |
-| 21 | 1 | 3 | 2 | 3 | 5.48 | 14.78 | 16.20 | 301.4 | met |
-| 22 | 1 | 3 | 2 | 3 | 5.46 | 14.66 | 16.33 | 300.5 | met |
-| 23 | 1 | 3 | 2 | 3 | 5.64 | 14.97 | 16.05 | 301.0 | met |
-| 24 | 1 | 3 | 2 | 3 | 5.53 | 14.83 | 16.15 | 302.1 | met |
-| 25 | 1 | 3 | 2 | 3 | 5.40 | 14.58 | 16.38 | 300.2 | met |
-| 26 | 0 | 3 | 2 | 3 | 5.81 | 14.64 | 15.70 | 303.4 | met |
-| 27 | 1 | 3 | 2 | 3 | 5.60 | 14.78 | 16.24 | 301.3 | met |
-| 28 | 1 | 3 | 2 | 3 | 5.57 | 14.83 | 16.10 | 302.3 | met |
-| 29 | 0 | 3 | 2 | 3 | 5.83 | 14.65 | 15.70 | 303.7 | met |
-| 30 | 1 | 3 | 2 | 3 | 5.59 | 14.88 | 16.24 | 301.2 | met |
+| 1 | 0 | 3 | 3 | 4 | 7.25 | 8.98 | 15.99 | 348.6 | met |
+| 2 | 0 | 3 | 3 | 4 | 6.95 | 9.20 | 15.34 | 352.9 | met |
+| 3 | 0 | 3 | 3 | 4 | 7.10 | 8.99 | 15.64 | 351.2 | met |
+| 4 | 0 | 3 | 3 | 4 | 7.03 | 9.06 | 15.51 | 351.1 | met |
+| 5 | 0 | 3 | 3 | 4 | 7.16 | 9.01 | 15.62 | 350.9 | met |
+| 6 | 0 | 3 | 3 | 4 | 6.99 | 9.13 | 15.44 | 351.7 | met |
+| 7 | 0 | 3 | 3 | 4 | 6.97 | 9.30 | 15.14 | 353.7 | met |
+| 8 | 1 | 3 | 3 | 4 | 7.25 | 9.31 | 15.92 | 349.1 | met |
+| 9 | 1 | 3 | 3 | 4 | 7.21 | 9.33 | 15.95 | 348.8 | met |
+| 10 | 1 | 3 | 3 | 4 | 7.24 | 9.35 | 15.89 | 349.5 | met |
+| 11 | 0 | 3 | 3 | 4 | 6.98 | 9.25 | 15.30 | 353.0 | met |
+| 12 | 0 | 3 | 3 | 4 | 7.06 | 9.00 | 15.48 | 351.6 | met |
+| 13 | 0 | 3 | 3 | 4 | 6.95 | 9.28 | 15.16 | 353.5 | met |
+| 14 | 0 | 3 | 3 | 4 | 7.14 | 9.02 | 15.77 | 349.8 | met |
+| 15 | 1 | 3 | 3 | 4 | 7.13 | 9.49 | 15.94 | 349.1 | met |
+| 16 | 1 | 3 | 3 | 4 | 7.24 | 9.33 | 15.92 | 349.5 | met |
+| 17 | 0 | 3 | 3 | 4 | 6.98 | 9.17 | 15.42 | 352.4 | met |
+| 18 | 0 | 3 | 3 | 4 | 6.89 | 9.29 | 15.24 | 353.0 | met |
+| 19 | 0 | 3 | 3 | 4 | 6.95 | 9.17 | 15.42 | 351.9 | met |
+| 20 | 0 | 3 | 3 | 4 | 7.03 | 9.05 | 15.39 | 352.6 | met |
+| 21 | 1 | 3 | 3 | 4 | 7.10 | 9.45 | 15.74 | 350.3 | met |
+| 22 | 1 | 3 | 3 | 4 | 7.27 | 9.30 | 15.92 | 349.4 | met |
+| 23 | 0 | 3 | 3 | 4 | 7.00 | 9.13 | 15.38 | 352.3 | met |
+| 24 | 0 | 3 | 3 | 4 | 7.02 | 9.10 | 15.35 | 352.4 | met |
+| 25 | 0 | 3 | 3 | 4 | 6.91 | 9.23 | 15.24 | 353.0 | met |
+| 26 | 0 | 3 | 3 | 4 | 6.95 | 9.26 | 15.18 | 353.7 | met |
+| 27 | 0 | 3 | 3 | 4 | 6.99 | 9.15 | 15.45 | 352.1 | met |
+| 28 | 0 | 3 | 3 | 4 | 7.10 | 9.02 | 15.60 | 350.8 | met |
+| 29 | 0 | 3 | 3 | 4 | 7.03 | 9.10 | 15.50 | 352.1 | met |
+| 30 | 0 | 3 | 3 | 4 | 7.00 | 9.15 | 15.48 | 351.3 | met |
 
-Spread after trim 5.40 to 5.83 (mean 5.59, sigma 0.11) deg, untrimmed 14.55 to 15.00 (mean 14.81, sigma 0.11) deg. BIAS codes chosen: 0, 1; on code 0 or 7: 3. Samples over 20 deg: 0. Failed runs: 0.
+Spread after trim 6.89 to 7.27 (mean 7.06, sigma 0.11) deg, untrimmed 8.98 to 9.49 (mean 9.18, sigma 0.14) deg. BIAS codes chosen: 0, 1; on code 0 or 7: 23. Samples over 20 deg: 0. Failed runs: 0.
 
-Group delay over the band at the trimmed codes (ps): mode 0 846.47 to 856.20 (mean 850.88, sigma 2.15); mode 1 771.13 to 780.50 (mean 775.16, sigma 2.06); mode 2 568.88 to 575.97 (mean 571.88, sigma 1.63); mode 3 546.22 to 552.82 (mean 549.10, sigma 1.54); spread between modes 300.25 to 303.71 (mean 301.79, sigma 0.77).
+Group delay over the band at the trimmed codes (ps): mode 0 899.84 to 912.47 (mean 906.57, sigma 3.89); mode 1 814.94 to 826.69 (mean 821.10, sigma 3.60); mode 2 597.99 to 606.38 (mean 602.41, sigma 2.63); mode 3 551.21 to 558.78 (mean 555.20, sigma 2.37); spread between modes 348.62 to 353.70 (mean 351.37, sigma 1.54).
 
 ### ff_cold, 30 samples
 
 | Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Delay spread (ps) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 0 | 3 | 1 | 1 | 8.68 | 25.71 | 16.91 | 237.2 | met |
-| 2 | 1 | 2 | 1 | 1 | 8.63 | 25.61 | 17.56 | 240.0 | met |
-| 3 | 0 | 3 | 1 | 1 | 8.66 | 25.75 | 16.84 | 236.8 | met |
-| 4 | 0 | 3 | 1 | 1 | 8.89 | 25.22 | 17.33 | 238.7 | met |
-| 5 | 0 | 3 | 1 | 1 | 8.74 | 25.83 | 16.80 | 235.7 | met |
-| 6 | 1 | 2 | 1 | 1 | 8.48 | 26.11 | 17.44 | 237.9 | met |
-| 7 | 0 | 3 | 1 | 1 | 8.66 | 25.88 | 16.75 | 237.2 | met |
-| 8 | 1 | 2 | 1 | 1 | 8.61 | 25.79 | 17.44 | 238.2 | met |
-| 9 | 1 | 3 | 1 | 2 | 8.46 | 26.04 | 17.49 | 267.0 | met |
-| 10 | 1 | 2 | 1 | 1 | 8.43 | 26.06 | 17.48 | 237.3 | met |
-| 11 | 0 | 3 | 1 | 1 | 8.74 | 25.80 | 16.72 | 235.9 | met |
-| 12 | 1 | 3 | 1 | 1 | 8.99 | 25.97 | 17.45 | 238.4 | met |
-| 13 | 0 | 3 | 1 | 1 | 8.72 | 25.63 | 16.84 | 237.8 | met |
-| 14 | 1 | 3 | 1 | 2 | 8.46 | 26.02 | 17.45 | 268.0 | met |
-| 15 | 1 | 2 | 1 | 1 | 8.56 | 25.68 | 17.50 | 239.4 | met |
-| 16 | 0 | 3 | 1 | 1 | 8.63 | 25.92 | 16.75 | 238.5 | met |
-| 17 | 0 | 3 | 1 | 1 | 8.62 | 25.75 | 16.82 | 237.6 | met |
-| 18 | 1 | 3 | 1 | 1 | 8.72 | 26.15 | 17.52 | 238.1 | met |
-| 19 | 0 | 3 | 1 | 1 | 8.60 | 25.72 | 16.87 | 238.4 | met |
-| 20 | 1 | 3 | 1 | 1 | 8.85 | 26.04 | 17.42 | 238.0 | met |
-| 21 | 0 | 3 | 1 | 1 | 8.71 | 25.75 | 16.81 | 236.9 | met |
-| 22 | 0 | 3 | 1 | 1 | 8.85 | 25.33 | 16.99 | 237.7 | met |
-| 23 | 1 | 3 | 1 | 1 | 8.98 | 26.09 | 17.49 | 236.9 | met |
-| 24 | 0 | 3 | 1 | 1 | 8.57 | 25.90 | 16.70 | 237.3 | met |
-| 25 | 0 | 3 | 1 | 1 | 8.82 | 25.16 | 17.10 | 238.0 | met |
-| 26 | 0 | 3 | 1 | 1 | 8.91 | 25.41 | 17.20 | 237.1 | met |
-| 27 | 0 | 3 | 1 | 1 | 8.54 | 25.72 | 16.88 | 237.8 | met |
-| 28 | 0 | 3 | 1 | 1 | 8.58 | 25.91 | 16.68 | 237.7 | met |
-| 29 | 0 | 3 | 1 | 1 | 8.78 | 25.46 | 17.20 | 237.9 | met |
-| 30 | 0 | 3 | 1 | 1 | 8.56 | 25.88 | 16.86 | 236.5 | met |
+| 1 | 0 | 3 | 2 | 3 | 8.34 | 17.90 | 18.02 | 311.8 | met |
+| 2 | 0 | 3 | 1 | 3 | 7.49 | 18.78 | 17.26 | 311.7 | met |
+| 3 | 0 | 3 | 1 | 3 | 7.85 | 18.33 | 17.60 | 311.6 | met |
+| 4 | 0 | 3 | 1 | 3 | 7.77 | 18.48 | 17.46 | 309.6 | met |
+| 5 | 0 | 3 | 1 | 3 | 7.95 | 18.05 | 17.60 | 312.4 | met |
+| 6 | 0 | 3 | 1 | 3 | 7.63 | 18.64 | 17.37 | 310.6 | met |
+| 7 | 0 | 3 | 1 | 3 | 7.33 | 19.01 | 17.02 | 310.7 | met |
+| 8 | 0 | 3 | 1 | 3 | 7.30 | 19.05 | 16.90 | 310.1 | met |
+| 9 | 0 | 3 | 1 | 3 | 7.27 | 18.85 | 16.95 | 310.4 | met |
+| 10 | 0 | 3 | 1 | 3 | 7.25 | 19.16 | 16.85 | 310.6 | met |
+| 11 | 0 | 3 | 1 | 3 | 7.46 | 18.84 | 17.22 | 310.8 | met |
+| 12 | 0 | 3 | 1 | 3 | 7.79 | 18.19 | 17.43 | 312.2 | met |
+| 13 | 0 | 3 | 1 | 3 | 7.40 | 19.01 | 17.05 | 310.7 | met |
+| 14 | 0 | 3 | 1 | 3 | 8.00 | 18.22 | 17.77 | 311.2 | met |
+| 15 | 0 | 3 | 1 | 3 | 7.17 | 19.28 | 16.97 | 309.8 | met |
+| 16 | 0 | 3 | 1 | 3 | 7.26 | 19.11 | 16.91 | 311.2 | met |
+| 17 | 0 | 3 | 1 | 3 | 7.60 | 18.71 | 17.36 | 311.5 | met |
+| 18 | 0 | 3 | 1 | 3 | 7.44 | 18.98 | 17.14 | 310.5 | met |
+| 19 | 0 | 3 | 1 | 3 | 7.60 | 18.68 | 17.35 | 310.7 | met |
+| 20 | 0 | 3 | 1 | 3 | 7.65 | 18.29 | 17.32 | 312.3 | met |
+| 21 | 0 | 3 | 1 | 3 | 7.09 | 19.29 | 16.74 | 309.3 | met |
+| 22 | 0 | 3 | 1 | 3 | 7.29 | 18.87 | 16.90 | 311.5 | met |
+| 23 | 0 | 3 | 1 | 3 | 7.61 | 18.69 | 17.30 | 311.4 | met |
+| 24 | 0 | 3 | 1 | 3 | 7.62 | 18.59 | 17.27 | 311.5 | met |
+| 25 | 0 | 3 | 1 | 3 | 7.46 | 18.73 | 17.15 | 310.8 | met |
+| 26 | 0 | 3 | 1 | 3 | 7.39 | 18.95 | 17.07 | 311.2 | met |
+| 27 | 0 | 3 | 1 | 3 | 7.59 | 18.65 | 17.39 | 311.8 | met |
+| 28 | 0 | 3 | 1 | 3 | 7.84 | 18.27 | 17.57 | 311.1 | met |
+| 29 | 0 | 3 | 1 | 3 | 7.69 | 18.55 | 17.44 | 311.7 | met |
+| 30 | 0 | 3 | 1 | 3 | 7.64 | 18.63 | 17.42 | 310.1 | met |
 
-Spread after trim 8.43 to 8.99 (mean 8.68, sigma 0.15) deg, untrimmed 25.16 to 26.15 (mean 25.78, sigma 0.25) deg. BIAS codes chosen: 0, 1; on code 0 or 7: 19. Samples over 20 deg: 0. Failed runs: 0.
+Spread after trim 7.09 to 8.34 (mean 7.56, sigma 0.27) deg, untrimmed 17.90 to 19.29 (mean 18.69, sigma 0.35) deg. BIAS codes chosen: 0; on code 0 or 7: 30. Samples over 20 deg: 0. Failed runs: 0.
 
-Group delay over the band at the trimmed codes (ps): mode 0 842.61 to 851.96 (mean 847.80, sigma 3.10); mode 1 798.69 to 823.93 (mean 807.50, sigma 7.58); mode 2 610.14 to 621.48 (mean 615.98, sigma 3.58); mode 3 576.54 to 615.71 (mean 608.14, sigma 9.08); spread between modes 235.71 to 267.97 (mean 239.66, sigma 7.49).
+Group delay over the band at the trimmed codes (ps): mode 0 906.12 to 920.88 (mean 915.60, sigma 3.28); mode 1 847.91 to 867.16 (mean 859.70, sigma 4.26); mode 2 617.71 to 665.23 (mean 656.66, sigma 7.97); mode 3 594.30 to 611.59 (mean 604.58, sigma 3.70); spread between modes 309.29 to 312.36 (mean 311.02, sigma 0.77).
 
 ## Problems met while building the model
 
@@ -549,27 +551,27 @@ The band residual peaks at code 0 at 2.50 GHz, because a bank code moves the inp
 
 ## Model mismatch record
 
-`make model-mismatch` fits the model at tt (`signoff sim signoff/arophase.toml model --corner tt`), draws it 1,000 times with seed 1 over the per-sample deviations in model/mismatch_spread.csv, writes each draw's tester table from the compiled model, and applies `python3 -m arophase.trim` to it. A draw moves max mode at each BIAS and each bank state's ratio to max mode by a sum of the 30 samples' deviations weighted by independent normals over the square root of 29, so the draws keep the samples' covariance. The record below is build/model_mismatch/record.md from commit 798b3a3, copied as it was written.
+`make model-mismatch` fits the model at tt (`signoff sim signoff/arophase.toml model --corner tt`), draws it 1,000 times with seed 1 over the per-sample deviations in model/mismatch_spread.csv, writes each draw's tester table from the compiled model, and applies `python3 -m arophase.trim` to it. A draw moves max mode at each BIAS and each bank state's ratio to max mode by a sum of the 30 samples' deviations weighted by independent normals over the square root of 29, so the draws keep the samples' covariance. The record below is build/model_mismatch/record.md at commit d0c3a04, with every analog block drawn and the spread file of that commit's `make mismatch`, copied as it was written.
 
 Model draws: 1000, seed 1, over the deviations of 30 transistor samples. Command: `make model-mismatch`.
 
 | Spread at 2.40, 2.45, 2.50 GHz (deg) | Mean | Sigma | Median | 99th percentile | Worst | Over 20 |
 |---|---|---|---|---|---|---|
-| after trim | 5.53 | 0.07 | 5.52 | 5.72 | 5.83 | 0 |
-| untrimmed, codes 4, 4, 4 | 15.45 | 0.12 | 15.45 | 15.75 | 15.82 | 0 |
+| after trim | 6.85 | 0.14 | 6.84 | 7.21 | 7.37 | 0 |
+| untrimmed, codes 4, 4, 4 | 10.46 | 0.18 | 10.46 | 10.87 | 11.14 | 0 |
 
 Trim failures: 0 of 1000.
 
 | Code | Value: draws |
 |---|---|
-| BIAS | 0: 41, 1: 958, 2: 1 |
+| BIAS | 0: 850, 1: 150 |
 | CAP1 | 3: 1000 |
-| CAP2 | 2: 1000 |
-| CAP3 | 3: 1000 |
+| CAP2 | 3: 1000 |
+| CAP3 | 4: 1000 |
 
 Yield (trim succeeds and spread at most 20 deg): 100.0%.
 
-The model's trimmed spread (5.53 degrees mean, worst 5.83) matches the transistor samples' (5.59 mean, worst 5.83) within 0.1 degree. Its BIAS codes (0 in 4.1 percent of the draws, 1 in 95.8 percent) follow the samples' (0 in 3 of 30). Unlike the earlier record, whose banks never left code 4, the model now picks the same bank codes as the nominal transistor run (3, 2, 3), because the banks are monotonic and their steps at the trimmed codes are several degrees.
+The model's trimmed spread (6.85 degrees mean, worst 7.37) lies 0.2 degree under the transistor samples' (7.06 mean, worst 7.27). Its BIAS codes (0 in 85 percent of the draws) follow the samples' (0 in 23 of 30), and its banks pick the samples' codes (3, 3, 4) in every draw.
 
 ## Power sweep record
 
@@ -651,28 +653,30 @@ The output pad fault moves the model's mode-3 step, which the fit takes from the
 
 ## Every row, schematic and extracted
 
-This table predates the split grounds, the corner-following estimates, the new cascode bias and the new supply filter. It was not rerun with them, so its columns describe the earlier macro, and the current extracted figures are in the datasheet.
-
-The extracted columns are from `signoff run signoff/arophase.toml` (lna_core, lna_load, lna_bias and lna_decap extracted with their estimated wiring resistance, the other blocks from their schematics). The schematic columns are from `signoff sim signoff/arophase.toml BENCH --corner NAME --schematic` with the same sizes and the same estimated resistances in spice/arophase.spice, but no layout capacitance, because the drawn blocks carry no wire loads in their schematics. Each column uses the codes that the trim chose on its own netlist. The model, logic and flow rows are in the datasheet, and have no schematic column.
+The extracted columns are from `signoff run signoff/arophase.toml` in the CI run of commit c5259b6, with all six analog blocks extracted (C only) and their estimated wiring resistance at the blocks' pins. The schematic columns are from `signoff sim signoff/arophase.toml rf tran decap board --schematic --samples 0` at commit d0c3a04, which has the same sizes and the same estimated resistances in spice/arophase.spice, but no layout capacitance, because no schematic carries a wire load. Each column uses the codes that the trim chose on its own netlist. The model, logic and flow rows are in the datasheet, and have no schematic column.
 
 | Row | tt extracted | tt schematic | ss_hot extracted | ss_hot schematic | ss_cold extracted | ss_cold schematic | ff_cold extracted | ff_cold schematic |
 |---|---|---|---|---|---|---|---|---|
-| Trimmed BIAS, CAP1 to 3 | 2, 4, 1, 4 | 2, 4, 0, 1 | 3, 5, 5, 5 | 2, 4, 1, 1 | 3, 5, 5, 5 | 2, 4, 1, 1 | 2, 4, 1, 1 | 4, 4, 0, 0 |
-| s21_max (dB) | 16.37 | 15.43 | 14.84 | 14.77 | 16.36 | 16.65 | 17.23 | 16.35 |
-| nf_max (dB) | 3.44 | 3.63 | 4.37 | 4.49 | 2.80 | 2.83 | 2.73 | 2.84 |
-| s11_max (dB) | -12.92 | -5.73 (missed) | -9.83 | -7.70 | -9.72 | -7.88 | -8.96 | -4.18 (missed) |
-| psrr (dB) | 40.1 | 39.2 | 40.3 | 39.4 | 41.7 | 41.0 | 40.3 | 39.6 |
-| gain_step_min (dB) | 7.56 | 7.05 | 6.69 | 6.86 | 6.64 | 6.91 | 7.92 | 7.52 |
-| gain_step_max (dB) | 8.52 | 8.92 | 8.80 | 8.62 | 8.56 | 8.29 | 9.45 | 10.35 (missed) |
-| phase_spread (deg) | 10.00 | 10.11 | 7.93 | 5.98 | 6.74 | 6.65 | 9.79 | 8.23 |
-| stability_k | 4.79 | 5.45 | 8.04 | 9.85 | 6.37 | 7.50 | 3.06 | 3.37 |
-| stability_delta | 0.959 | 0.958 | 0.961 | 0.961 | 0.960 | 0.959 | 0.955 | 0.955 |
-| idd_max (mA, tt row) | 4.56 | 4.56 | 5.06 | 4.41 | 4.79 | 4.20 | 4.86 | 6.25 |
-| mode_settle (ns) | 5.10 | 5.19 | 5.95 | 5.97 | 5.62 | 5.53 | 4.75 | 5.11 |
-| main_function (dB) | 0.45 | 0.79 | 1.23 | 1.06 | 1.24 | 0.92 | 1.26 | 2.31 (missed) |
-| main_function_typical (deg, tt row) | 8.67 | 8.33 | 2.20 | 1.94 | 2.55 | 3.45 | 5.56 | 4.53 |
-| vdda_drop (mV) | 29.4 | 29.4 | 34.1 | 34.1 | 32.5 | 32.5 | 25.1 | 25.1 |
-| vdda_decap (pF) | 64.2 | 60.8 | 71.7 | 68.3 | 71.7 | 68.3 | 57.1 | 53.7 |
-| phase_untrimmed_stretch (deg) | 9.61 | 20.03 | 7.55 | 14.62 | 8.75 | 12.22 | 15.81 | 26.58 |
+| Trimmed BIAS, CAP1 to 3 | 0, 3, 3, 4 | 1, 3, 0, 1 | 1, 2, 4, 7 | 2, 2, 1, 1 | 1, 2, 4, 7 | 2, 2, 1, 1 | 0, 3, 1, 3 | 1, 3, 0, 0 |
+| s21_max (dB) | 15.39 | 14.86 | 13.70 | 13.83 | 15.61 | 16.17 | 17.33 | 15.89 |
+| nf_max (dB) | 3.26 | 3.26 | 4.47 | 4.48 | 2.65 | 2.60 | 2.21 | 2.22 |
+| s11_max (dB) | -15.59 | -6.94 (missed) | -11.91 | -9.00 | -11.89 | -8.85 | -11.91 | -5.06 (missed) |
+| psrr (dB) | 32.9 | 31.0 | 35.4 | 33.0 | 36.3 | 34.3 | 31.7 | 30.0 |
+| gain_step_min (dB) | 7.75 | 7.39 | 6.95 | 6.69 | 6.97 | 6.79 | 7.73 | 7.43 |
+| gain_step_max (dB) | 8.67 | 8.18 | 8.58 | 8.55 | 8.46 | 8.33 | 9.27 | 9.41 |
+| phase_spread (deg) | 6.97 | 6.26 | 9.49 | 5.17 | 9.85 | 6.95 | 7.58 | 7.65 |
+| stability_k | 5.13 | 5.90 | 9.13 | 11.29 | 6.89 | 8.36 | 3.56 | 4.00 |
+| stability_delta | 0.954 | 0.954 | 0.957 | 0.956 | 0.955 | 0.955 | 0.951 | 0.950 |
+| idd_max (mA, tt row) | 3.22 | 3.95 | | | | | | |
+| mode_settle (ns) | 5.10 | 3.97 | 6.74 | 5.40 | 6.12 | 4.64 | 4.25 | 3.87 |
+| main_function (dB) | 0.53 | 0.51 | 0.94 | 1.31 | 0.90 | 1.16 | 1.19 | 1.33 |
+| main_function_typical (deg, tt row) | 2.58 | 3.34 | | | | | | |
+| vdda_drop (mV) | 33.2 | 33.2 | 39.2 | 39.2 | 36.7 | 36.7 | 27.8 | 27.8 |
+| vdda_decap (pF) | 183.0 | 176.0 | 189.1 | 182.1 | 190.3 | 183.4 | 177.0 | 170.1 |
+| board_trim_reach (dB) | 1.90 | 1.45 | 0.93 | 0.98 | 0.93 | 0.98 | 2.76 | 1.63 |
+| board_s11 (dB) | -9.54 | -5.71 (missed) | -8.01 | -7.32 | -7.90 | -7.07 | -7.92 | -4.24 (missed) |
+| phase_untrimmed_stretch (deg) | 9.15 | 25.59 | 12.58 | 18.66 | 12.95 | 17.90 | 18.69 | 32.57 (missed) |
+| group_delay_spread (ps, own stretch 100) | 352 | 205 | 332 | 222 | 331 | 214 | 311 | 231 |
+| bank_step_max (deg, own stretch 3.5) | 6.73 | 8.00 | 5.49 | 6.47 | 5.60 | 6.82 | 8.53 | 9.98 |
 
-The sizes were re-centred on the extracted macro (tank 12 um, Cex 8 um, Cb 16 um, bank segments 2.4 um), so the schematic is now off centre: without the 37 fF beside Cex, the 56 fF at D and the rest of the layout's capacitance, its input loop and tank sit above the band, and S11 misses at tt and ff_cold, the load step at ff_cold and the transient step at ff_cold. Every row holds on the extracted macro, which is what the sign-off simulates. Before the layout, with the first sizes (tank 14 um, Cex 10 um, Cb 17 um, segments 2.8 um, no estimated resistance), the schematic's load step spanned 6.64 dB at ss_hot to 9.41 dB at ff_cold in the rf bench at those two corners.
+The sizes are centred on the extracted macro, so the schematic is off centre. Without the layout capacitance, above all the 493 fF on LGA and the 226 fF on X in lna_input, the input loop and the tank sit above the band. The schematic then misses S11 at tt and ff_cold, and board_s11 at the same corners, while every row holds on the extracted macro, which is what the sign-off simulates. The layout capacitance also adds 80 to 150 ps to the group delay spread and lowers the largest bank step by 1 to 1.5 degrees. The mechanisms of those two shifts were not isolated. This table replaces an earlier one from before the split grounds, with four blocks drawn.
