@@ -33,7 +33,7 @@ Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phas
 
 ## Results
 
-Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml` in the CI run of commit c5259b6 (a clean clone, 938 s on 8 cores), with all six analog blocks simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring at the blocks' pins) and lna_ctrl from its synthesised netlist. Its other corners are in doc/datasheet.md. The schematic column is `signoff sim signoff/arophase.toml rf tran decap --schematic --samples 0` on the same sizes, with every block from its schematic and no layout capacitance, at commit d0c3a04. The sizes are centred on the extracted macro, so the schematic misses S11 at tt (doc/design-notes.md). The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
+Each locked row of the specification at the typical corner. The extracted column comes from `signoff run signoff/arophase.toml` in the CI run of commit c5259b6 (a clean clone, 938 s on 8 cores, and the CI run of commit ac979f1, 889 s, gave every figure again to the printed digit), with all six analog blocks simulated from their extracted layouts (capacitance only, plus the estimated resistance of their drawn wiring at the blocks' pins) and lna_ctrl from its synthesised netlist. Its other corners are in doc/datasheet.md. The schematic column is `signoff sim signoff/arophase.toml rf tran decap --schematic --samples 0` on the same sizes, with every block from its schematic and no layout capacitance, at commit d0c3a04. The sizes are centred on the extracted macro, so the schematic misses S11 at tt (doc/design-notes.md). The model's row compares the Verilog-A model, fitted from block runs of the extracted netlist, with the extracted transistor macro (tag model). The logic rows come from the RTL in Icarus and from the routed block of the stock flow, which have no schematic column.
 
 | Row | Limit | tt, extracted | tt, schematic | Run |
 |---|---|---|---|---|

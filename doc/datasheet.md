@@ -2,7 +2,7 @@
 
 Arophase is a 2.40 to 2.50 GHz low-noise amplifier hard macro on SKY130 for phase-based ranging. It has four gain modes 8 dB apart, and a one-time trim keeps their insertion phase within 20 degrees of each other. Each attenuated mode switches its own 3-bit bank of series MIM capacitance into the input resonant loop, which moves the loop's phase back onto max mode's, and a 3-bit bias code sets the core current. An RC filter with MIM decoupling isolates the macro from the 1.8 V supply that it shares with the node's microcontroller.
 
-Every figure below carries a tag. Extracted means a transistor simulation with all six analog blocks (lna_input, lna_core, lna_load, lna_output, lna_bias and lna_decap) from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring at the blocks' pins) and lna_ctrl from its synthesised netlist, with estimated wire loads only on the routes between blocks. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml` in the CI run of commit c5259b6 (a clean clone, 938 s on 8 cores), which ended SIGNOFF PASS with every locked row and every own binding row met.
+Every figure below carries a tag. Extracted means a transistor simulation with all six analog blocks (lna_input, lna_core, lna_load, lna_output, lna_bias and lna_decap) from their drawn layouts (capacitance only, plus the estimated resistance of their drawn wiring at the blocks' pins) and lna_ctrl from its synthesised netlist, with estimated wire loads only on the routes between blocks. Model means the Verilog-A model, fitted from block runs of that same extracted netlist. RTL and routed mark the control logic's own figures. Unless a line names another run, the figures come from one run of `signoff run signoff/arophase.toml` in the CI run of commit c5259b6 (a clean clone, 938 s on 8 cores, and the CI run of commit ac979f1, 889 s, gave every figure again to the printed digit), which ended SIGNOFF PASS with every locked row and every own binding row met.
 
 ## Block diagram
 
