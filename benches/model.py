@@ -16,7 +16,6 @@ from arophase.bench import (BAND_POINTS, BAND_SWEEP, BenchError, F0_HZ, LG_H, LG
                             control, corner_from_environment, deck, deck_head, fail, figure, ground_lines, pin_names,
                             pin_source, print_ground, run, sp_point, supply_lines)
 
-SWEEP = BAND_SWEEP
 TRIM_SWEEP = "lin 3 2.4g 2.5g"
 BLOCK_CAP_F = 100e-9
 MODEL_DECK_TEMP_C = 27.0
@@ -70,7 +69,7 @@ def amp_run(corner, temp=None):
                 "let d_now = v(D)",
                 f"echo op {state} $&vddf_now $&idd_now $&gate_now $&d_now",
                 "destroy all",
-                f"sp {SWEEP}",
+                f"sp {BAND_SWEEP}",
                 f"wrdata amp_{state}.txt S_1_1 S_2_1 S_1_2 S_2_2",
             ]
     log = run(corner, "amp", block_deck("amp block run", corner, body) + control(lines, temp))
@@ -94,7 +93,7 @@ def input_run(corner, vddf, gate_v, temp=None):
     for state in fit.EXPECTED_STATES["input"]:
         mode = int(state[1])
         codes = {"MODE": mode} if mode == 0 else {"MODE": mode, f"CAP{mode}": int(state[3])}
-        lines += sp_point(codes, vddf, f"input_{state}.txt", SWEEP)
+        lines += sp_point(codes, vddf, f"input_{state}.txt", BAND_SWEEP)
     run(corner, "input", block_deck("input block run", corner, body, ctrl_supply=vddf) + control(lines, temp))
     return {state: measure.read_sparameters(corner.folder / f"input_{state}.txt")
             for state in fit.EXPECTED_STATES["input"]}
@@ -104,7 +103,7 @@ def output_run(corner, vddf, d_v, temp=None):
     body = ["XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSSO_DIE arophase_out"] + two_ports("D", "RFOUT", first_dc=d_v)
     lines = []
     for mode in fit.MODES:
-        lines += sp_point({"MODE": mode}, vddf, f"output_m{mode}.txt", SWEEP)
+        lines += sp_point({"MODE": mode}, vddf, f"output_m{mode}.txt", BAND_SWEEP)
     run(corner, "output", block_deck("output block run", corner, body, ctrl_supply=vddf) + control(lines, temp))
     return {f"m{mode}": measure.read_sparameters(corner.folder / f"output_m{mode}.txt") for mode in fit.MODES}
 
@@ -191,7 +190,7 @@ def model_figures(folder, model_fit, codes):
     """Band, group delay, noise and supply rejection of the compiled model at the trimmed codes."""
     caps = (codes["CAP1"], codes["CAP2"], codes["CAP3"])
     states = [(mode, caps, codes["BIAS"]) for mode in fit.MODES]
-    frequency, s21 = model.s21_of_states(folder, "model_band", model_fit.spice(), states, SWEEP)
+    frequency, s21 = model.s21_of_states(folder, "model_band", model_fit.spice(), states, BAND_SWEEP)
     index = int(np.argmin(np.abs(frequency - F0_HZ)))
     delays = group_delays("model", {mode: (frequency, values) for mode, values in zip(fit.MODES, s21)})
 
@@ -244,7 +243,7 @@ def macro_bands(corner, codes):
     clear(corner.folder, "macro_*.txt")
     lines = []
     for mode in fit.MODES:
-        lines += sp_point(dict(codes, MODE=mode), corner.vdd, f"macro_m{mode}.txt", SWEEP)
+        lines += sp_point(dict(codes, MODE=mode), corner.vdd, f"macro_m{mode}.txt", BAND_SWEEP)
     run(corner, "macro", deck("macro in every mode", corner, "sp") + control(lines))
     networks = {mode: measure.read_sparameters(corner.folder / f"macro_m{mode}.txt") for mode in fit.MODES}
     return {mode: (network.f, network.s[:, 1, 0]) for mode, network in networks.items()}
