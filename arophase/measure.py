@@ -356,6 +356,20 @@ def psrr_db(s21_db_value, supply_gain_v_per_v):
     return np.asarray(s21_db_value, dtype=float) - 20.0 * np.log10(gain)
 
 
+def worst_mode_psrr(psrr_db_by_mode, modes=range(4)):
+    """Lowest supply rejection over the gain modes, and the mode that sets it."""
+    modes = list(modes)
+    missing = [str(mode) for mode in modes if mode not in psrr_db_by_mode]
+    if missing:
+        raise MeasureError(f"supply rejection of mode {', '.join(missing)} is missing")
+    extra = sorted(str(mode) for mode in set(psrr_db_by_mode) - set(modes))
+    if extra:
+        raise MeasureError(f"supply rejection given for unknown mode {', '.join(extra)}")
+    values = {mode: _finite(psrr_db_by_mode[mode], f"supply rejection of mode {mode}") for mode in modes}
+    worst = min(values, key=values.get)
+    return values[worst], worst
+
+
 # Transient
 
 def _series(time_s, values, name):

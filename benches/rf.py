@@ -90,8 +90,12 @@ def verify(corner, trimmed):
     return stability_points
 
 
+def supply_name(mode):
+    return f"noise_supply_m{mode}.txt"
+
+
 def noise_and_supply(corner, trimmed):
-    """Noise figure against a 290 K source, and the supply-to-output gain, in max mode."""
+    """Noise figure against a 290 K source in max mode, and each mode's supply-to-output gain."""
     folder = corner.folder
     clear(folder, "noise_*")
     lines = alter_pins(mode_codes(trimmed, 0), corner.vdd) + [
@@ -101,14 +105,19 @@ def noise_and_supply(corner, trimmed):
         "wrdata noise_nf.txt inoise_spectrum onoise_spectrum",
         "set filetype=ascii",
         "write noise_contributions.raw",
-        "destroy all",
         "alter @VS[acmag]=0",
         "alter @VSUP[acmag]=1",
-        "ac lin 1 2.44g 2.44g",
-        "let supply_out=v(RFOUT)",
-        "let supply_pin=v(VDDA)",
-        "wrdata noise_supply.txt supply_out supply_pin",
     ]
+
+    # supply gain at 2.44 GHz in every mode, at its trimmed codes
+    for mode in range(4):
+        lines += alter_pins(mode_codes(trimmed, mode), corner.vdd) + [
+            "destroy all",
+            f"ac lin 1 {F0_HZ:g} {F0_HZ:g}",
+            "let supply_out=v(RFOUT)",
+            "let supply_pin=v(VDDA)",
+            f"wrdata {supply_name(mode)} supply_out supply_pin",
+        ]
     run(corner, "noise", deck("rf noise and supply", corner, "noise") + control(lines))
 
 
@@ -219,10 +228,18 @@ def main():
     frequency_hz, nf_db = measure.read_noise_figure_db(folder / "noise_nf.txt")
     figure("nf_max_db", float(np.max(nf_db)))
     figure("nf_f0_db", float(np.interp(F0_HZ, frequency_hz, nf_db)))
-    supply = measure.read_wrdata(folder / "noise_supply.txt")
-    s21_f0_db = 20 * np.log10(abs(reference))
-    figure("psrr_db", float(measure.psrr_db(s21_f0_db, measure.pin_gain(supply["supply_out"], supply["supply_pin"])[0])))
-    figure("psrr_source_db", float(measure.psrr_db(s21_f0_db, supply["supply_out"][0])))
+    psrr = {}
+    for mode, network in enumerate(trimmed_bands):
+        supply = measure.read_wrdata(folder / supply_name(mode))
+        s21_f0_db = 20 * np.log10(abs(at_f0(network)))
+        psrr[mode] = float(measure.psrr_db(s21_f0_db, measure.pin_gain(supply["supply_out"], supply["supply_pin"])[0]))
+        figure(f"psrr_m{mode}_db", psrr[mode])
+        if mode == 0:
+            figure("psrr_db", psrr[0])
+            figure("psrr_source_db", float(measure.psrr_db(s21_f0_db, supply["supply_out"][0])))
+    worst_db, worst_mode = measure.worst_mode_psrr(psrr)
+    figure("psrr_worst_mode_db", worst_db)
+    figure("psrr_worst_mode", worst_mode)
     contributions = measure.read_raw_ascii(folder / "noise_contributions.raw")
     figure("nf_source_temp_k", source_temperature_k(contributions))
     figure("pad_cap_pf", PAD_F * 1e12)

@@ -382,6 +382,31 @@ def test_pin_gain_rejects_bad_input(output, pin):
         measure.pin_gain(output, pin)
 
 
+def test_worst_mode_psrr_picks_the_lowest():
+    # Each mode's S21 over its own supply gain, then the lowest of the four
+    psrr = {mode: float(measure.psrr_db(s21, gain))
+            for mode, (s21, gain) in enumerate([(15.0, 0.01), (7.0, 0.02), (-1.0, 0.1), (-9.0, 0.02)])}
+    assert psrr[2] == pytest.approx(19.0, abs=1e-9)
+    assert measure.worst_mode_psrr(psrr) == (pytest.approx(19.0, abs=1e-9), 2)
+
+    # Unequal values in both orders
+    assert measure.worst_mode_psrr({0: 33.0, 1: 25.0, 2: 15.0, 3: 6.0}) == (6.0, 3)
+    assert measure.worst_mode_psrr({0: 6.0, 1: 15.0, 2: 25.0, 3: 33.0}) == (6.0, 0)
+    assert measure.worst_mode_psrr({3: 33.0, 2: 6.0, 1: 15.0, 0: 25.0}) == (6.0, 2)
+
+
+@pytest.mark.parametrize("psrr", [
+    {0: 33.0, 1: 25.0, 2: 15.0},
+    {0: 33.0, 1: 25.0, 2: 15.0, 3: 6.0, 4: 1.0},
+    {0: 33.0, 1: 25.0, 2: np.nan, 3: 6.0},
+    {0: 33.0, 1: "25 dB", 2: 15.0, 3: 6.0},
+    {},
+])
+def test_worst_mode_psrr_rejects_bad_input(psrr):
+    with pytest.raises(MeasureError):
+        measure.worst_mode_psrr(psrr)
+
+
 # Transient tone
 
 @dataclass
