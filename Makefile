@@ -96,10 +96,11 @@ crossings: netlists layout
 	  done; \
 	done | tee $(CROSSING_DIR)/record.txt
 
-# K and S11 of the rf bench against the inductance from each ground pin to the
-# board in turn (VSS, VSSC, VSSO), the others at the board's 0.1 nH, every corner
+# K, S11 and supply rejection of the rf bench against the inductance from each
+# ground pin to the board in turn (VSS, VSSC, VSSO, and VSSF1 and VSSF2
+# together), the others at the board's 0.1 nH, every corner
 GROUND_NH ?= 0,0.05,0.1,0.15,0.2,0.5,1
-GROUND_PARAMETERS ?= ground_nh ground_core_nh ground_out_nh
+GROUND_PARAMETERS ?= ground_nh ground_core_nh ground_out_nh ground_filter_nh
 GROUND_CORNERS ?= tt ss_hot ss_cold ff_cold
 GROUND_JOBS ?= 5
 GROUND_DIR = build/ground

@@ -22,7 +22,7 @@ LG_Q = 30
 TABLE_VDD = 1.8
 TABLE_TEMP = 27.0
 PIN_OHM = 200
-GROUND_NH = {"VSS": 0.1, "VSSC": 0.1, "VSSO": 0.1}
+GROUND_NH = {"VSS": 0.1, "VSSC": 0.1, "VSSO": 0.1, "VSSF1": 0.1, "VSSF2": 0.1}
 IREF_A = 100e-6
 BUSES = (("MODE", 2), ("CAP1", 3), ("CAP2", 3), ("CAP3", 3), ("BIAS", 3))
 
@@ -73,8 +73,10 @@ def kit_cells():
 
 
 # Ground pins of the macro, the inductor that returns each to the board, and
-# the signoff parameter that a sweep sets it from
-GROUND_PINS = (("VSS", "LGND", "ground_nh"), ("VSSC", "LGNDC", "ground_core_nh"), ("VSSO", "LGNDO", "ground_out_nh"))
+# the signoff parameter that a sweep sets it from. The supply filter's two
+# pins share one parameter, so that a sweep moves both.
+GROUND_PINS = (("VSS", "LGND", "ground_nh"), ("VSSC", "LGNDC", "ground_core_nh"), ("VSSO", "LGNDO", "ground_out_nh"),
+               ("VSSF1", "LGNDF1", "ground_filter_nh"), ("VSSF2", "LGNDF2", "ground_filter_nh"))
 
 
 def ground_nh(pin):
@@ -98,7 +100,7 @@ def ground_lines():
 
     A sweep's 0 nH is drawn as 1 fH, so that the deck keeps the same elements.
     """
-    lines = ["* board ground: VSS, VSSC and VSSO, each through its own down-bonds"]
+    lines = ["* board ground: every ground pin through its own down-bonds"]
     for pin, inductor, _ in GROUND_PINS:
         lines.append(f"{inductor} {pin}_DIE 0 {max(ground_nh(pin), 1e-6):g}n")
     return lines
@@ -127,10 +129,15 @@ def inductance_nh(lines, name, node):
 
 
 def print_ground(deck_path):
-    """Print the ground inductances of a deck that was run, as figures."""
+    """Print the ground inductances of a deck that was run, one figure a parameter."""
     lines = Path(deck_path).read_text().splitlines()
+    values = {}
     for pin, inductor, parameter in GROUND_PINS:
-        figure(parameter, inductance_nh(lines, inductor, f"{pin}_DIE"))
+        values.setdefault(parameter, {})[pin] = inductance_nh(lines, inductor, f"{pin}_DIE")
+    for parameter, pins in values.items():
+        if len(set(pins.values())) != 1:
+            raise BenchError(f"pins {', '.join(pins)} of {parameter} have different inductances: {pins}")
+        figure(parameter, next(iter(pins.values())))
 
 
 @dataclass(frozen=True)
@@ -235,7 +242,8 @@ def deck(title, corner, ports, pins=None, supply_ac=False):
         f"LG LGA LG1 {LG_H:g}",
         f"RLG LG1 GATE {lg_loss_ohm(LG_H, LG_Q):.4g}",
         "",
-        "XDUT RFIN LGA GATE SRC RFOUT VDDA VSS_DIE VSSC_DIE VSSO_DIE IREF " + " ".join(pin_names()) + " arophase",
+        "XDUT RFIN LGA GATE SRC RFOUT VDDA VSS_DIE VSSC_DIE VSSO_DIE VSSF1_DIE VSSF2_DIE IREF " + " ".join(pin_names())
+        + " arophase",
         "",
     ] + ground_lines() + [""]
     if ports == "sp":

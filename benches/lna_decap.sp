@@ -1,7 +1,10 @@
 * lna_decap supply filter bench
-XDUT VDDA_PIN VDDF_PIN VSSO lna_decap
-* its return on the macro's VSSO, which reaches the board through 0.1 nH of down-bonds
-LGNDO VSSO 0 0.1n
+XDUT VDDA_PIN VDDF_PIN VSSF lna_decap
+* its return on the macro's pins VSSF1 and VSSF2, each of which reaches the
+* board through 0.1 nH of down-bonds (the on-chip straps to them, in
+* spice/arophase.spice, move neither the drop nor the 10 MHz reading)
+LGNDF1 VSSF 0 0.1n
+LGNDF2 VSSF 0 0.1n
 VSUP VDDA 0 dc {vdd}
 
 * Bus wiring of the drawn lna_decap (layout/lna_decap.tcl), tt values: metal2

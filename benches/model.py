@@ -51,7 +51,7 @@ def two_ports(first, second, first_dc=0.0, second_dc=0.0):
 def amp_run(corner, temp=None):
     """Core with load, bias and supply filter, GATE to D, at every BIAS with the load off and on."""
     body = supply_lines(corner) + [
-        "XAMP GATE SRC D VDDA VDDF VSSC_DIE VSSO_DIE IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
+        "XAMP GATE SRC D VDDA VDDF VSSC_DIE VSSO_DIE VSSF1_DIE VSSF2_DIE IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
         "* DC blocks in the port leads, 0.7 milliohm at 2.44 GHz",
         f"CBLOCK1 PG GATE {BLOCK_CAP_F:g}",
         f"CBLOCK2 PD D {BLOCK_CAP_F:g}",
@@ -126,7 +126,7 @@ def noise_run(corner, blocks, mode, codes):
     cap = None if mode == 0 else codes[f"CAP{mode}"]
     impedance = fit.source_impedance(blocks, board(), mode, cap)
     body = supply_lines(corner) + [
-        "XAMP GATE SRC D VDDA VDDF VSSC_DIE VSSO_DIE IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
+        "XAMP GATE SRC D VDDA VDDF VSSC_DIE VSSO_DIE VSSF1_DIE VSSF2_DIE IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
         "XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSSO_DIE arophase_out",
         f"CPRFOUT RFOUT 0 {PAD_F:g}",
         "RL RFOUT 0 50 noisy=0",
@@ -194,26 +194,36 @@ def model_figures(folder, model_fit, codes):
     index = int(np.argmin(np.abs(frequency - F0_HZ)))
     delays = group_delays("model", {mode: (frequency, values) for mode, values in zip(fit.MODES, s21)})
 
-    # noise against a 290 K source, and supply rejection, in max mode
+    # noise against a 290 K source in max mode, and supply rejection in every
+    # mode, from one copy of the model a mode, each with its own feed and ports
     lines = ["* model noise and supply", ".control", f"pre_osdi {model.osdi_path()}", ".endc",
-             model_fit.spice().rstrip(),
-             "VSUP SUP 0 dc 1.8 ac 0", "LSUP SUP SUP1 1n", "RSUP SUP1 VDDA 0.5",
-             "VS SRC50 0 dc 0 ac 1", f"RS SRC50 IN0 50 dtemp={16.85 - MODEL_DECK_TEMP_C:g}",
-             f"NDUT IN0 OUT0 VDDA 0 {model.MODEL_NAME} mode=0 cap1={caps[0]} cap2={caps[1]} cap3={caps[2]} "
-             f"bias={codes['BIAS']}",
-             "RL OUT0 0 50 noisy=0",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "noise v(OUT0) VS lin 1 2.44g 2.44g", "setplot noise1", "wrdata model_noise.txt inoise_spectrum",
-             "destroy all", "alter @VS[acmag]=0", "alter @VSUP[acmag]=1", "ac lin 1 2.44g 2.44g",
-             "let supply_out = v(OUT0)", "let supply_pin = v(VDDA)", "wrdata model_supply.txt supply_out supply_pin",
-             ".endc", ".end"]
+             model_fit.spice().rstrip()]
+    for mode in fit.MODES:
+        lines += [f"VSUP{mode} SUP{mode} 0 dc 1.8 ac 0", f"LSUP{mode} SUP{mode} FEED{mode} 1n",
+                  f"RSUP{mode} FEED{mode} VDDA{mode} 0.5",
+                  f"VS{mode} SRC{mode} 0 dc 0 ac {1 if mode == 0 else 0}",
+                  f"RS{mode} SRC{mode} IN{mode} 50 dtemp={16.85 - MODEL_DECK_TEMP_C:g}",
+                  f"NDUT{mode} IN{mode} OUT{mode} VDDA{mode} 0 {model.MODEL_NAME} mode={mode} cap1={caps[0]} "
+                  f"cap2={caps[1]} cap3={caps[2]} bias={codes['BIAS']}",
+                  f"RL{mode} OUT{mode} 0 50 noisy=0"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "noise v(OUT0) VS0 lin 1 2.44g 2.44g", "setplot noise1", "wrdata model_noise.txt inoise_spectrum",
+              "destroy all", "alter @VS0[acmag]=0"]
+    lines += [f"alter @VSUP{mode}[acmag]=1" for mode in fit.MODES]
+    lines += ["ac lin 1 2.44g 2.44g"]
+    for mode in fit.MODES:
+        lines += [f"let supply_out{mode} = v(OUT{mode})", f"let supply_pin{mode} = v(VDDA{mode})"]
+    lines += ["wrdata model_supply.txt " + " ".join(f"supply_out{mode} supply_pin{mode}" for mode in fit.MODES),
+              ".endc", ".end"]
     model.run_deck(folder, "model_noise", lines)
     density = measure.read_wrdata(folder / "model_noise.txt")["inoise_spectrum"]
     supply = measure.read_wrdata(folder / "model_supply.txt")
-    supply = measure.pin_gain(supply["supply_out"], supply["supply_pin"])
 
     s21_db = [20 * np.log10(np.abs(values)) for values in s21]
     relative = np.array([np.degrees(np.angle(values * np.conj(s21[0]))) for values in s21])
+    psrr = {mode: float(measure.psrr_db(s21_db[mode][index],
+                                        measure.pin_gain(supply[f"supply_out{mode}"], supply[f"supply_pin{mode}"])[0]))
+            for mode in fit.MODES}
     return {
         "s21_f0": s21[0][index],
         "s21_max_db": float(np.min(s21_db[0])),
@@ -221,7 +231,7 @@ def model_figures(folder, model_fit, codes):
         "steps_db": [float(s21_db[mode - 1][index] - s21_db[mode][index]) for mode in (1, 2, 3)],
         "phase_spread_deg": float(np.max(relative.max(axis=0) - relative.min(axis=0))),
         "nf_db": float(measure.noise_figure_db(density)[0]),
-        "psrr_db": float(measure.psrr_db(s21_db[0][index], supply[0])),
+        "psrr_db": psrr,
         "group_delays_ps": delays,
     }
 
@@ -324,7 +334,10 @@ def main():
     figure("macro_group_delay_spread_ps", measure.group_delay_spread_ps(macro_delays))
     figure("table_spread_deg", result.spread_deg)
     figure("nf_db", figures["nf_db"])
-    figure("psrr_db", figures["psrr_db"])
+    figure("psrr_db", figures["psrr_db"][0])
+    for mode, value in figures["psrr_db"].items():
+        figure(f"psrr_m{mode}_db", value)
+    figure("psrr_worst_mode_db", measure.worst_mode_psrr(figures["psrr_db"])[0])
     print_ground(folder / "macro.sp")
     for key in ("BIAS", "CAP1", "CAP2", "CAP3"):
         figure(f"code_{key.lower()}", codes[key])

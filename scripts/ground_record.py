@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stability and match of the rf bench against ground inductance."""
+"""Stability, match and supply rejection of the rf bench against ground inductance."""
 
 import argparse
 import re
@@ -10,12 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from mismatch_record import RecordError, read_figures  # noqa: E402
 
-RUN = re.compile(r"^(?P<corner>.+?)_(?P<pin>ground(?:_core|_out)?_nh)_(?P<value>[0-9.]+)$")
-PINS = {"ground_nh": "VSS", "ground_core_nh": "VSSC", "ground_out_nh": "VSSO"}
-FIGURES = ("k_trimmed_min", "k_min", "delta_max", "s11_max_db", "s21_max_db", "code_bias")
+RUN = re.compile(r"^(?P<corner>.+?)_(?P<pin>ground(?:_core|_out|_filter)?_nh)_(?P<value>[0-9.]+)$")
+PINS = {"ground_nh": "VSS", "ground_core_nh": "VSSC", "ground_out_nh": "VSSO", "ground_filter_nh": "VSSF1 and VSSF2"}
+FIGURES = ("k_trimmed_min", "k_min", "delta_max", "s11_max_db", "s21_max_db", "code_bias", "psrr_worst_mode_db")
 K_MIN = 1.0
 DELTA_MAX = 1.0
 S11_MAX_DB = -7.0
+PSRR_MIN_DB = 20.0
 
 
 def read_runs(folder):
@@ -46,12 +47,16 @@ def holds(figures):
             and figures["s11_max_db"] <= S11_MAX_DB)
 
 
-def largest_holding(runs):
-    """The largest swept inductance up to which every corner holds K, |Delta| and S11 at every value."""
+def rejects_supply(figures):
+    return not isinstance(figures, str) and figures["psrr_worst_mode_db"] >= PSRR_MIN_DB
+
+
+def largest_holding(runs, test=holds):
+    """The largest swept inductance up to which every corner passes the test (K, |Delta| and S11) at every value."""
     values = sorted({value for corner in runs.values() for value in corner})
     largest = None
     for value in values:
-        if not all(value in corner and holds(corner[value]) for corner in runs.values()):
+        if not all(value in corner and test(corner[value]) for corner in runs.values()):
             break
         largest = value
     return largest
@@ -67,20 +72,24 @@ def record(folder):
 def pin_record(pin, runs):
     lines = [f"### Inductance from {pin} to the board", "",
              "| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \\|Delta\\| | S11 max (dB) "
-             "| S21 max (dB) | Holds |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| S21 max (dB) | Holds | Supply rejection, worst mode (dB) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in sorted(runs):
         for value in sorted(runs[corner]):
             figures = runs[corner][value]
             if isinstance(figures, str):
-                lines.append(f"| {corner} | {value:g} | | | | | | | failed: {figures} |")
+                lines.append(f"| {corner} | {value:g} | | | | | | | failed: {figures} | |")
                 continue
             lines.append(f"| {corner} | {value:g} | {int(figures['code_bias'])} | {figures['k_trimmed_min']:.2f} "
                          f"| {figures['k_min']:.2f} | {figures['delta_max']:.3f} | {figures['s11_max_db']:.2f} "
-                         f"| {figures['s21_max_db']:.2f} | {'yes' if holds(figures) else 'no'} |")
+                         f"| {figures['s21_max_db']:.2f} | {'yes' if holds(figures) else 'no'} "
+                         f"| {figures['psrr_worst_mode_db']:.1f} |")
     largest = largest_holding(runs)
+    rejecting = largest_holding(runs, rejects_supply)
     lines += ["", f"Largest inductance on {pin} with K at least 1, |Delta| below 1 and S11 at most -7 dB at every "
-              f"corner: {'none' if largest is None else f'{largest:g} nH'}.", ""]
+              f"corner: {'none' if largest is None else f'{largest:g} nH'}.",
+              "", f"Largest inductance on {pin} with supply rejection at least 20 dB in every mode at every corner: "
+              f"{'none' if rejecting is None else f'{rejecting:g} nH'}.", ""]
     return lines
 
 

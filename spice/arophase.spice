@@ -6,7 +6,7 @@ L1 A M {l}
 R1 M B {6.2831853*2.44e9*l/q}
 .ends
 
-.subckt arophase RFIN LGA GATE SRC RFOUT VDDA VSS VSSC VSSO IREF MODE[1] MODE[0]
+.subckt arophase RFIN LGA GATE SRC RFOUT VDDA VSS VSSC VSSO VSSF1 VSSF2 IREF MODE[1] MODE[0]
 + CAP1[2] CAP1[1] CAP1[0] CAP2[2] CAP2[1] CAP2[0] CAP3[2] CAP3[1] CAP3[0]
 + BIAS[2] BIAS[1] BIAS[0]
 
@@ -18,7 +18,7 @@ XCTRL MODE[1] MODE[0] CAP1[2] CAP1[1] CAP1[0] CAP2[2] CAP2[1] CAP2[0] CAP3[2] CA
 * signal path in the three groups that the model is fitted from
 XIN RFIN LGA IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0] EN3[2] EN3[1] EN3[0] VSS
 + arophase_in
-XAMP GATE SRC D VDDA VDDF VSSC VSSO IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp
+XAMP GATE SRC D VDDA VDDF VSSC VSSO VSSF1 VSSF2 IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp
 XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSSO arophase_out
 .ends
 
@@ -62,16 +62,36 @@ CWEN30 EN3[0] VSS 30f
 .ends
 
 * Amplifier: core with its load, bias and supply filter
-.subckt arophase_amp GATE SRC D VDDA VDDF VSSC VSSO IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB
+.subckt arophase_amp GATE SRC D VDDA VDDF VSSC VSSO VSSF1 VSSF2 IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB
 
-* Each stage returns on its own ground pin, so that no RF current shares a
-* down-bond with another stage's: the core, its bias and Ls on VSSC, and the
-* tank, the output network and the supply filter on VSSO. Supply ripple
-* current through the decap then lifts only the output stage's ground, which
-* the tank and the output network follow.
+* Each stage returns on its own ground pins, so that no RF current shares a
+* down-bond with another stage's: the core, its bias and Ls on VSSC, the tank
+* and the output network on VSSO, and the supply filter on VSSF1 and VSSF2.
+* The filter's ripple current, about the VDDA pin's ripple over R_f, lifts
+* its own pins only. The MIM in series with those pins' down-bonds resonates
+* near 2.44 GHz, so VDDF stays quiet against the board, and with it the
+* tank's reference. Keep large capacitance off VDDF to VSSO: it would take
+* a share of that current through VSSO's down-bonds, which the tank and the
+* output network follow.
 
 * supply filter
-XDECAP VDDA_BUS VDDF_BUS VSSO lna_decap
+XDECAP VDDA_BUS VDDF_BUS VSSF lna_decap
+
+* Return of the MIM bottom plates to the VSSF1 and VSSF2 pads beyond the
+* array's top corners (estimates; the top level is not drawn). A strip of
+* length l and width w in mm: 0.2 l (ln(2 l / w) + 0.5 + 0.2235 w / l) nH.
+*   metal3 plane from the array's centroid to its top edge, 232 x 79 um:
+*     0.2 x 0.079 x (-0.384 + 0.5 + 0.656) = 0.0122 nH, 0.046 x 79 / 232 = 0.0157 ohm
+*   each strap to its pad, metal3 and metal4, 40 x 40 um:
+*     0.2 x 0.04 x (0.693 + 0.5 + 0.224) = 0.0113 nH, 0.023 ohm
+* With the board's 0.1 nH a pin the return is 0.068 nH, which the MIM's
+* 57 to 72 pF (ff_cold to the slow corners) tunes to 2.24 to 2.53 GHz.
+LFPLANE VSSF VSSF0 0.0122n
+RFPLANE VSSF0 VSSFM {0.0157*sw_sky130_fd_pr__res_generic_m3_rs/0.046} tc1=3.424e-3
+LFSTRAP1 VSSFM VSSF1A 0.0113n
+RFSTRAP1 VSSF1A VSSF1 {0.023*sw_sky130_fd_pr__res_generic_m3_rs/0.046} tc1=3.424e-3
+LFSTRAP2 VSSFM VSSF2A 0.0113n
+RFSTRAP2 VSSF2A VSSF2 {0.023*sw_sky130_fd_pr__res_generic_m3_rs/0.046} tc1=3.424e-3
 
 * supply buses of the drawn lna_decap, spread over the 52 R_f segments, each part
 * at its own corner (arithmetic in benches/decap.sp: 0.073 ohm of VDDA strip and

@@ -5,7 +5,7 @@ import pytest
 from arophase import bench
 from arophase.bench import BenchError
 
-PARAMETERS = ("SIGNOFF_GROUND_NH", "SIGNOFF_GROUND_CORE_NH", "SIGNOFF_GROUND_OUT_NH")
+PARAMETERS = ("SIGNOFF_GROUND_NH", "SIGNOFF_GROUND_CORE_NH", "SIGNOFF_GROUND_OUT_NH", "SIGNOFF_GROUND_FILTER_NH")
 
 
 @pytest.fixture(autouse=True)
@@ -26,8 +26,17 @@ def test_sweep_value_reaches_its_own_pin(monkeypatch):
     assert bench.inductance_nh(lines, "LGNDO", "VSSO_DIE") == pytest.approx(0.5)
     assert bench.inductance_nh(lines, "LGND", "VSS_DIE") == pytest.approx(0.1)
     assert bench.inductance_nh(lines, "LGNDC", "VSSC_DIE") == pytest.approx(0.1)
+    assert bench.inductance_nh(lines, "LGNDF1", "VSSF1_DIE") == pytest.approx(0.1)
     monkeypatch.setenv("SIGNOFF_GROUND_NH", "0")
     assert bench.inductance_nh(bench.ground_lines(), "LGND", "VSS_DIE") == pytest.approx(1e-6)
+
+
+def test_filter_sweep_moves_both_filter_pins(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_GROUND_FILTER_NH", "0.2")
+    lines = bench.ground_lines()
+    assert bench.inductance_nh(lines, "LGNDF1", "VSSF1_DIE") == pytest.approx(0.2)
+    assert bench.inductance_nh(lines, "LGNDF2", "VSSF2_DIE") == pytest.approx(0.2)
+    assert bench.inductance_nh(lines, "LGNDO", "VSSO_DIE") == pytest.approx(0.1)
 
 
 @pytest.mark.parametrize("text", ["", "half", "-0.1", "nan", "inf"])
@@ -44,20 +53,39 @@ def test_inductance_of_a_deck():
     assert bench.inductance_nh(lines, "LGNDO", "VSSO_DIE") == pytest.approx(2.0)
 
 
+FILTER_PINS = ["LGNDF1 VSSF1_DIE 0 0.15n", "LGNDF2 VSSF2_DIE 0 0.15n"]
+
+
 def test_printed_figures(tmp_path, capsys):
     deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(["* deck", "LGND VSS_DIE 0 0.3n", "LGNDC VSSC_DIE 0 0.1n", "LGNDO VSSO_DIE 0 0.2n"]))
+    deck.write_text("\n".join(["* deck", "LGND VSS_DIE 0 0.3n", "LGNDC VSSC_DIE 0 0.1n", "LGNDO VSSO_DIE 0 0.2n"]
+                              + FILTER_PINS))
     bench.print_ground(deck)
     printed = capsys.readouterr().out
     assert "ground_nh = 0.3\n" in printed
     assert "ground_core_nh = 0.1\n" in printed
     assert "ground_out_nh = 0.2\n" in printed
+    assert printed.count("ground_filter_nh = 0.15\n") == 1
 
 
 def test_printed_figures_fail_when_a_pin_is_dropped(tmp_path):
     deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(["* deck", "LGND VSS_DIE 0 0.3n", "LGNDO VSSO_DIE 0 0.2n"]))
+    deck.write_text("\n".join(["* deck", "LGND VSS_DIE 0 0.3n", "LGNDO VSSO_DIE 0 0.2n"] + FILTER_PINS))
     with pytest.raises(BenchError):
+        bench.print_ground(deck)
+
+    # one of the filter's two pins dropped
+    deck.write_text("\n".join(["* deck", "LGND VSS_DIE 0 0.3n", "LGNDC VSSC_DIE 0 0.1n", "LGNDO VSSO_DIE 0 0.2n"]
+                              + FILTER_PINS[:1]))
+    with pytest.raises(BenchError):
+        bench.print_ground(deck)
+
+
+def test_printed_figures_fail_when_filter_pins_differ(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(["* deck", "LGND VSS_DIE 0 0.3n", "LGNDC VSSC_DIE 0 0.1n", "LGNDO VSSO_DIE 0 0.2n",
+                               "LGNDF1 VSSF1_DIE 0 0.1n", "LGNDF2 VSSF2_DIE 0 0.2n"]))
+    with pytest.raises(BenchError, match="different inductances"):
         bench.print_ground(deck)
 
 

@@ -11,13 +11,13 @@ import ground_record  # noqa: E402
 from mismatch_record import RecordError  # noqa: E402
 
 
-def write_run(folder, corner, value, k=3.0, delta=0.95, s11=-10.0, text=None, parameter="ground_nh"):
+def write_run(folder, corner, value, k=3.0, delta=0.95, s11=-10.0, psrr=30.0, text=None, parameter="ground_nh"):
     path = folder / f"{corner}_{parameter}_{value}"
     path.mkdir(parents=True)
     if text is None:
         text = ("verify: ngspice verify.sp\n"
                 f"code_bias = 2\nk_trimmed_min = {k + 0.5}\nk_min = {k}\ndelta_max = {delta}\n"
-                f"s11_max_db = {s11}\ns21_max_db = 16.5\n")
+                f"s11_max_db = {s11}\ns21_max_db = 16.5\npsrr_worst_mode_db = {psrr}\n")
     (path / "command.log").write_text(text)
 
 
@@ -84,3 +84,30 @@ def test_pins_are_kept_apart(tmp_path):
     assert runs["VSSC"]["ss_hot"][0.5]["k_min"] == pytest.approx(2.0)
     assert ground_record.largest_holding(runs["VSSO"]) is None
     assert ground_record.largest_holding(runs["VSS"]) == pytest.approx(0.5)
+
+
+def test_supply_rejection_has_its_own_limit(tmp_path):
+    # K and S11 hold at every value, supply rejection only up to 0.1 nH
+    for value, psrr in (("0.05", 35.0), ("0.1", 20.0), ("0.2", 19.9)):
+        write_run(tmp_path, "tt", value, psrr=psrr, parameter="ground_filter_nh")
+        write_run(tmp_path, "ff_cold", value, psrr=psrr + 5, parameter="ground_filter_nh")
+    runs = ground_record.read_runs(tmp_path)["VSSF1 and VSSF2"]
+    assert ground_record.largest_holding(runs) == pytest.approx(0.2)
+    assert ground_record.largest_holding(runs, ground_record.rejects_supply) == pytest.approx(0.1)
+    text = ground_record.record(tmp_path)
+    assert "supply rejection at least 20 dB in every mode at every corner: 0.1 nH." in text
+    assert "| tt | 0.2 | 2 |" in text and "| 19.9 |" in text
+
+
+@pytest.mark.parametrize("first, second", [(15.0, 25.0), (25.0, 15.0)])
+def test_supply_rejection_worst_corner_in_either_order(tmp_path, first, second):
+    write_run(tmp_path, "tt", "0.1", psrr=first, parameter="ground_filter_nh")
+    write_run(tmp_path, "ss_hot", "0.1", psrr=second, parameter="ground_filter_nh")
+    runs = ground_record.read_runs(tmp_path)["VSSF1 and VSSF2"]
+    assert ground_record.largest_holding(runs, ground_record.rejects_supply) is None
+
+
+def test_run_without_supply_rejection_is_listed(tmp_path):
+    write_run(tmp_path, "tt", "0.1", text="code_bias = 2\nk_trimmed_min = 3\nk_min = 2\ndelta_max = 0.9\n"
+                                           "s11_max_db = -10\ns21_max_db = 16\n")
+    assert ground_record.read_runs(tmp_path)["VSS"]["tt"][0.1] == "no psrr_worst_mode_db"

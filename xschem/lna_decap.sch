@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {lna_decap: supply filter} 0 -300 0 0 0.6 0.6 {}
-T {R_f from VDDA to VDDF, and MIM and MOS decoupling from VDDF to VSS.
-All three are instance arrays of the kit's unit devices.} 0 -240 0 0 0.3 0.3 {}
+T {R_f from VDDA to VDDF, and MIM decoupling from VDDF to VSS.
+Both are instance arrays of the kit's unit devices.} 0 -240 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 0 0 1 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 1700 0 0 0 {name=p2 lab=VDDF}
 C {devices/iopin.sym} 0 200 0 1 {name=p3 lab=VSS}
@@ -23,8 +23,7 @@ drops 39 mV at 9 mA at ss_hot, 6 mV under the block's
 45 mV. The kit drops m= on its resistors, so each
 segment is its own device.} 240 50 0 0 0.25 0.25 {}
 N 230 0 700 0 {lab=VDDF}
-N 700 0 1160 0 {lab=VDDF}
-N 1160 0 1700 0 {lab=VDDF}
+N 700 0 1700 0 {lab=VDDF}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 80 0 0 {name=CF[47:0]
 model=cap_mim_m3_1
 W=25
@@ -35,31 +34,9 @@ N 700 0 700 50 {lab=VDDF}
 N 700 110 700 140 {lab=VSS}
 C {devices/gnd.sym} 700 140 0 0 {name=l2 lab=VSS global=false}
 T {53 pF in 48 units at the low
-corner's 1.778 fF/um2} 850 55 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MC[35:0]
-W=200
-L=2
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=nfet_01v8
-spiceprefix=X}
-N 1160 0 1160 80 {lab=VDDF}
-N 1160 80 1180 80 {lab=VDDF}
-N 1220 50 1220 80 {lab=VSS}
-N 1220 80 1220 110 {lab=VSS}
-N 1220 110 1220 140 {lab=VSS}
-C {devices/gnd.sym} 1220 140 0 0 {name=l3 lab=VSS global=false}
-T {MOS under the MIM's lower half, 36 units
-of 10 fingers of 20 x 2 um, 115 pF. L = 2 um
-holds the channel's ESR near 0.1 ohm at
-2.44 GHz. Each finger is a device in every
-run, so the upper half stays empty.} 1260 55 0 0 0.25 0.25 {}
+corner's 1.778 fF/um2. VSS returns on
+two pins of its own, and their down-
+bonds in series with 60 pF resonate
+near 2.44 GHz, so VDDF stays quiet
+against the board. No MOS units, which
+would pull that resonance below the band.} 850 55 0 0 0.25 0.25 {}
