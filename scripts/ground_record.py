@@ -17,6 +17,7 @@ K_MIN = 1.0
 DELTA_MAX = 1.0
 S11_MAX_DB = -7.0
 PSRR_MIN_DB = 20.0
+BOARD_NH = 0.1
 
 
 def read_runs(folder):
@@ -51,15 +52,39 @@ def rejects_supply(figures):
     return not isinstance(figures, str) and figures["psrr_worst_mode_db"] >= PSRR_MIN_DB
 
 
-def largest_holding(runs, test=holds):
-    """The largest swept inductance up to which every corner passes the test (K, |Delta| and S11) at every value."""
+def passing(runs, test):
+    """Every swept value, in order, with whether every corner passes the test there."""
     values = sorted({value for corner in runs.values() for value in corner})
+    return [(value, all(value in corner and test(corner[value]) for corner in runs.values())) for value in values]
+
+
+def largest_holding(runs):
+    """The largest swept inductance up to which every corner holds K, |Delta| and S11 at every value."""
     largest = None
-    for value in values:
-        if not all(value in corner and test(corner[value]) for corner in runs.values()):
+    for value, passes in passing(runs, holds):
+        if not passes:
             break
         largest = value
     return largest
+
+
+def window(runs, test, around=BOARD_NH):
+    """The run of swept values on both sides of the board's inductance at which every corner passes the test.
+
+    A tuned return can fail at low inductance as well as at high, so the window need not start at 0 nH.
+    """
+    values = passing(runs, test)
+    index = next((i for i, (value, _) in enumerate(values) if value == around), None)
+    if index is None:
+        raise RecordError(f"the sweep has no point at the board's {around:g} nH")
+    if not values[index][1]:
+        return None
+    low = high = index
+    while low > 0 and values[low - 1][1]:
+        low -= 1
+    while high < len(values) - 1 and values[high + 1][1]:
+        high += 1
+    return values[low][0], values[high][0]
 
 
 def record(folder):
@@ -85,11 +110,16 @@ def pin_record(pin, runs):
                          f"| {figures['s21_max_db']:.2f} | {'yes' if holds(figures) else 'no'} "
                          f"| {figures['psrr_worst_mode_db']:.1f} |")
     largest = largest_holding(runs)
-    rejecting = largest_holding(runs, rejects_supply)
+    try:
+        rejecting = window(runs, rejects_supply)
+    except RecordError as error:
+        rejecting = f"not placed, because {error}"
+    else:
+        rejecting = "none around the board value" if rejecting is None else f"{rejecting[0]:g} to {rejecting[1]:g} nH"
     lines += ["", f"Largest inductance on {pin} with K at least 1, |Delta| below 1 and S11 at most -7 dB at every "
               f"corner: {'none' if largest is None else f'{largest:g} nH'}.",
-              "", f"Largest inductance on {pin} with supply rejection at least 20 dB in every mode at every corner: "
-              f"{'none' if rejecting is None else f'{rejecting:g} nH'}.", ""]
+              "", f"Inductance on {pin} with supply rejection at least 20 dB in every mode at every corner: "
+              f"{rejecting}.", ""]
     return lines
 
 

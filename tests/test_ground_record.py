@@ -86,17 +86,24 @@ def test_pins_are_kept_apart(tmp_path):
     assert ground_record.largest_holding(runs["VSS"]) == pytest.approx(0.5)
 
 
-def test_supply_rejection_has_its_own_limit(tmp_path):
-    # K and S11 hold at every value, supply rejection only up to 0.1 nH
-    for value, psrr in (("0.05", 35.0), ("0.1", 20.0), ("0.2", 19.9)):
+def test_supply_rejection_window_around_the_board(tmp_path):
+    # K and S11 hold everywhere, supply rejection only between 0.05 and 0.15 nH, as a tuned return does
+    for value, psrr in (("0.0", 18.0), ("0.05", 22.0), ("0.1", 36.0), ("0.15", 20.0), ("0.2", 19.9)):
         write_run(tmp_path, "tt", value, psrr=psrr, parameter="ground_filter_nh")
         write_run(tmp_path, "ff_cold", value, psrr=psrr + 5, parameter="ground_filter_nh")
     runs = ground_record.read_runs(tmp_path)["VSSF1 and VSSF2"]
     assert ground_record.largest_holding(runs) == pytest.approx(0.2)
-    assert ground_record.largest_holding(runs, ground_record.rejects_supply) == pytest.approx(0.1)
+    assert ground_record.window(runs, ground_record.rejects_supply) == (pytest.approx(0.05), pytest.approx(0.15))
     text = ground_record.record(tmp_path)
-    assert "supply rejection at least 20 dB in every mode at every corner: 0.1 nH." in text
+    assert "supply rejection at least 20 dB in every mode at every corner: 0.05 to 0.15 nH." in text
     assert "| tt | 0.2 | 2 |" in text and "| 19.9 |" in text
+
+
+def test_supply_rejection_window_from_zero(tmp_path):
+    for value, psrr in (("0.0", 30.0), ("0.1", 25.0), ("0.5", 12.0)):
+        write_run(tmp_path, "tt", value, psrr=psrr)
+    runs = ground_record.read_runs(tmp_path)["VSS"]
+    assert ground_record.window(runs, ground_record.rejects_supply) == (pytest.approx(0.0), pytest.approx(0.1))
 
 
 @pytest.mark.parametrize("first, second", [(15.0, 25.0), (25.0, 15.0)])
@@ -104,7 +111,17 @@ def test_supply_rejection_worst_corner_in_either_order(tmp_path, first, second):
     write_run(tmp_path, "tt", "0.1", psrr=first, parameter="ground_filter_nh")
     write_run(tmp_path, "ss_hot", "0.1", psrr=second, parameter="ground_filter_nh")
     runs = ground_record.read_runs(tmp_path)["VSSF1 and VSSF2"]
-    assert ground_record.largest_holding(runs, ground_record.rejects_supply) is None
+    assert ground_record.window(runs, ground_record.rejects_supply) is None
+    assert "every corner: none around the board value." in ground_record.record(tmp_path)
+
+
+def test_supply_rejection_window_needs_the_board_point(tmp_path):
+    write_run(tmp_path, "tt", "0.05", psrr=30.0)
+    write_run(tmp_path, "tt", "0.2", psrr=30.0)
+    with pytest.raises(RecordError):
+        ground_record.window(ground_record.read_runs(tmp_path)["VSS"], ground_record.rejects_supply)
+    assert "every corner: not placed, because the sweep has no point at the board's 0.1 nH." in \
+        ground_record.record(tmp_path)
 
 
 def test_run_without_supply_rejection_is_listed(tmp_path):
