@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L8 from the layout and extraction of the first five drawn blocks, L9 to L12 from drawing lna_input and putting it and lna_output into the macro's runs, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, and D9 and D10 from the review of the repaired macro (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (all six analog blocks extracted, lna_ctrl as its synthesised netlist) in the CI run of commit c5259b6 unless a row names another run. Rows written before then quote the runs of their own time.
+Each case below was found by reading the plan, the specification, or the built macro's netlists, figures and waveforms, and was worked through at the shortest bench that shows it. R1 to R9 come from the review of the plan, the pad and noise-temperature cases from a second reading of the specification, B1 to B5 from the review of the first-cut macro, L1 to L8 from the layout and extraction of the first five drawn blocks, L9 to L12 from drawing lna_input and putting it and lna_output into the macro's runs, M1 to M5 and C1 to C3 from the model, the control logic and its flow, D1 to D8 from the review of the drawn macro, D9 and D10 from the review of the repaired macro, and D11 from supply rejection in the attenuated modes (D5 and D6 are open). Results are from `signoff run signoff/arophase.toml` on the extracted macro (all six analog blocks extracted, lna_ctrl as its synthesised netlist) in the CI run of commit c5259b6 unless a row names another run. Rows written before then quote the runs of their own time.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ Each case below was found by reading the plan, the specification, or the built m
      - flow and tran at every corner.
    * - D1. The input match and stability rested on a perfect ground: every bench tied VSS to the board, and Ls, the tank, the pads and the decap all returned on VSS. At ff_cold 0.5 nH from VSS to the board took K to 0.96 and 1 nH to 0.64.
      - High
-     - Three ground pins, each with its own down-bonds: VSS (input block, logic), VSSC (core, bias, and Ls through an estimated route of 0.043 nH) and VSSO (tank, output network, supply filter). Ls is 0.15 nH, so with VSSC's 0.1 nH the degeneration stays near 0.3 nH. Every bench returns each pin through 0.1 nH, which the datasheet's board table states.
+     - Three ground pins, each with its own down-bonds: VSS (input block, logic), VSSC (core, bias, and Ls through an estimated route of 0.043 nH) and VSSO (tank, output network, and the supply filter until D11). Ls is 0.15 nH, so with VSSC's 0.1 nH the degeneration stays near 0.3 nH. Every bench returns each pin through 0.1 nH, which the datasheet's board table states.
      - Own rows ground_inductance, ground_core_inductance, ground_out_inductance (rf), ground_inductance_tran and ground_inductance_model fail if a bench drops its inductors (tests/test_ground.py). rf at every corner: K at least 4.29 (ff_cold), S11 at most -9.06 dB (ss_cold). `make ground-sweep` records K and S11 against each pin's inductance (design notes).
    * - D2. The replica did not see M1's diffusion stress, because the schematics passed sa = sb = sd = 0; with the drawn geometry M1 would carry 16 to 25 percent more than 20 times the replica.
      - High
@@ -165,7 +165,7 @@ Each case below was found by reading the plan, the specification, or the built m
      - lna_bias's rows with --schematic (stress on) and extracted, every corner and crossing: M1 over the replica 18.1 to 19.8 extracted, 18.1 to 19.6 on the schematic. Before, the true sa, sb and sd gave 21.7 to 26.4. Table in doc/layout.md.
    * - D3. Supply rejection was referred to the source behind the 1 nH feed, not to the VDDA pin: 26.6 to 29.6 dB at the pin against 40 at the source.
      - High
-     - psrr is taken at the pin, and psrr_source_db is printed beside it. The filter keeps R_f at 52 segments and adds 115 pF of thin-oxide MOS capacitance under the MIM. The tank, the output network and the decap return together on VSSO, so the decap's ripple current never lifts the input or core ground.
+     - psrr is taken at the pin, and psrr_source_db is printed beside it. The filter kept R_f at 52 segments and added 115 pF of thin-oxide MOS capacitance under the MIM, and returned with the tank and the output network on VSSO, so its ripple current never lifted the input or core ground (both changed by D11).
      - rf at every corner: psrr 31.4 dB (ff_cold) to 36.0 dB (ss_cold) at the pin. The own row psrr_pin holds it at 30 dB. vdda_drop at most 39.2 mV (ss_hot), vdda_decap at least 177 pF.
    * - D4. Diffusion contacts were counted twice in RSRC, RD and RLOADW, and every estimate held its tt value at every corner.
      - Medium
@@ -195,3 +195,7 @@ Each case below was found by reading the plan, the specification, or the built m
      - Medium
      - Max mode's loop capacitance doubled to 1.67 pF (Cb 1.06 pF, C_max 0.61 pF) and Lg fell to 8.7 nH, so the MIM corner and Lg's 5 percent each move fewer ohms of the loop. S_byp went to 140 um and the bank switches to 30 um per pF, whose junctions at X had lowered the source side's real part. The banks grew to 0.21, 0.50 and 1.43 pF to keep their reach (design notes, attempt 5).
      - board at every corner (own row board_s11, at most -7 dB): -8.36 dB (ss_hot), -8.41 dB (ss_cold), -8.55 dB (ff_cold) and -9.96 dB (tt) at the worst end (CI run of commit 83fd3e6).
+   * - D11. Decap ripple current lifted VSSO, leaving 6.0 dB of supply rejection in mode 3.
+     - High
+     - The MIM alone returns on two dedicated pins, tuned to their bonds.
+     - rf at every corner (61f8bdd): at least 34.9 dB in every mode.

@@ -150,7 +150,7 @@ While drawing, the replica bar's contact rows first sat 0.1 um in from the gener
 
 ## MOS capacitance under the decap
 
-In the supply filter, VDDF/VDDA at 2.44 GHz was -10.6 dB and VDDF reached D with 8.9 dB of gain through the tank, so the filter was the element to improve. Raising R_f from 60 to 52 segments gave about 1.2 dB. 100 pF of ideal capacitance on VDDF gave 7.8 dB. 63 nfet_01v8 capacitor units (L = 2 um) under the whole MIM gave 39.7 to 42.2 dB at the pin with the old single ground, but Magic extracts each of their 630 fingers as a device, which doubled the transient's run time (594 s against 296 s at tt). The filter keeps 36 units (115 pF) under the MIM's lower half. Magic forbids via2 within 0.1 um of capm, so the units' VSS reaches the metal3 plane only between the MIM's top plates. Note that the public sky130A.lydrc deck forbids devices under a MIM (capm.10), while the deck that signoff runs does not, so the array would be flagged on a flow that uses the public deck. Each unit's channel and gate add an equivalent series resistance that no run holds. An exploration deck with 70 to 100 ohm a finger lowered rejection at the pin by 0.22 to 0.58 dB, with the old single ground.
+In the supply filter, VDDF/VDDA at 2.44 GHz was -10.6 dB and VDDF reached D with 8.9 dB of gain through the tank, so the filter was the element to improve. Raising R_f from 60 to 52 segments gave about 1.2 dB. 100 pF of ideal capacitance on VDDF gave 7.8 dB. 63 nfet_01v8 capacitor units (L = 2 um) under the whole MIM gave 39.7 to 42.2 dB at the pin with the old single ground, but Magic extracts each of their 630 fingers as a device, which doubled the transient's run time (594 s against 296 s at tt). The filter then kept 36 units (115 pF) under the MIM's lower half. They were taken out again when the filter moved to ground pins of its own, because they pulled its resonance with those pins' down-bonds below the band (Supply ripple in the attenuated modes, below).
 
 ## A shared ground made supply ripple and stability hang on the board
 
@@ -166,7 +166,7 @@ The fix went through four steps, each an exploration deck of the extracted macro
 | as above, output block on the decap's pin | 39.3 | 3.72 | 1.05 |
 | as above, core and bias on the Ls pin | 39.6 | 6.29 | 3.42 |
 
-A separate Ls return alone also failed: with the tank on VSS, the drain current crossed both down-bonds, and at 0.5 nH on VSS the part missed its trim target at ff_cold. The last row was taken. The macro has three ground pins, VSS (input block and logic), VSSC (core, bias and the Ls return) and VSSO (tank, output network and supply filter), each with its own down-bonds. The drain current then closes through VSSC and VSSO only, and the input loop shares no down-bond with the output. With the bias block on VSSC, M2's gate and M1's substrate sit on the ground that M1's source returns to. Note that the substrate joins the three grounds through its own resistance, which no run models.
+A separate Ls return alone also failed: with the tank on VSS, the drain current crossed both down-bonds, and at 0.5 nH on VSS the part missed its trim target at ff_cold. The last row was taken. The macro then had three ground pins, VSS (input block and logic), VSSC (core, bias and the Ls return) and VSSO (tank, output network and supply filter), each with its own down-bonds. The supply filter has since moved to two pins of its own (next section). The drain current then closes through VSSC and VSSO only, and the input loop shares no down-bond with the output. With the bias block on VSSC, M2's gate and M1's substrate sit on the ground that M1's source returns to. Note that the substrate joins the three grounds through its own resistance, which no run models.
 
 ## The wiring estimates counted the diffusion contacts twice
 
@@ -306,7 +306,7 @@ With lna_input and lna_output simulated from their layouts, max-mode S11 at the 
 
 Each row is `signoff sim signoff/arophase.toml board --corner NAME` on a copy of the macro with only that change. Shrinking the loop capacitors moved little, because the shunt capacitance at LGA, and not the loop's resonance alone, sets where the match centres. Lg sets both, and 8.4 nH balances the slow corners' upper band edge against ff_cold's lower one. Lg went to 8.4 nH. Its stated window of 5 percent (7.98 to 8.82 nH) holds an 8.2 nH part of 2 percent tolerance.
 
-The drawn wiring of the input bypass (1.57 ohm) and of Cb's plates (0.49 ohm) was then placed at lna_input's RFIN and LGA pins. Together they cost 0.30 dB of max-mode gain, and the smallest trim reach fell to 0.43 dB at ss (VSSC at 0.2 nH), under the 0.5 dB of board_trim_reach. Above code 4 the gain no longer follows the current (D9), so no BIAS code can buy it back. The trim target went from 15.8 to 15.3 dB, which gives 0.93 dB of reach at ss. A typical part now trims to BIAS 0, with its code-0 gain 0.27 dB above the target (15.57 dB at 2.45 GHz, rf bench at tt), and a slow part to BIAS 1, where it had BIAS 2.
+The drawn wiring of the input bypass (1.57 ohm) and of Cb's plates (0.49 ohm) was then placed at lna_input's RFIN and LGA pins. Together they cost 0.30 dB of max-mode gain, and the smallest trim reach fell to 0.43 dB at ss (VSSC at 0.2 nH), under the 0.5 dB of board_trim_reach. Above code 4 the gain no longer follows the current (D9), so no BIAS code can buy it back. The trim target went from 15.8 to 15.3 dB, which gave 0.93 dB of reach at ss. A typical part then trimmed to BIAS 0, with its code-0 gain 0.27 dB above the target (15.57 dB at 2.45 GHz, rf bench at tt), and a slow part to BIAS 1, where it had BIAS 2. With the supply filter on its own pins the code-0 gain at tt is 15.51 dB, a slow part trims to BIAS 2 again, and the reach at ss is 0.85 dB.
 
 The NF stretch of 3 dB at tt (locked, printed only), met at 2.94 dB before, is missed on the drawn blocks. The rf bench at tt on copies of the macro gave nf_max 2.94 dB as drawn with Lg 8.7 nH and BIAS 1, 3.06 dB with Lg 8.4 nH and BIAS 0, 3.16 dB with the input estimates placed and BIAS 1 (15.8 dB target), and 3.26 dB with the estimates and BIAS 0 (15.3 dB target, the CI run of commit c5259b6). Each step costs about 0.1 dB, and holding the old target would have broken board_trim_reach, a binding row, to keep a stretch. Lg's loss is the largest share of F - 1 (0.31 at tt), and the drawn bypass and Cb wiring add 0.053.
 
@@ -317,217 +317,284 @@ Two more problems showed while the blocks were added:
 
 Mode 3's phase moved about 5 degrees up against modes 1 and 2 with the drawn output block, whose 25 fF from Y to RFOUT lies across the pad. Its bank still covers the corners, but the slow corners now trim it to code 7, the end of its reach (+2.4 degrees against max mode at 2.44 GHz at ss_hot), where CAP3 was 4 before. The trimmed spread there is still at most 9.9 degrees. Moving that offset needs a fixed capacitance switched in mode 3 alone, which is not built.
 
+## Supply ripple in the attenuated modes
+
+The specification's supply rejection binds in each of the four modes. The rf bench first took it in max mode alone, where it read 32.9 dB at tt. In modes 1, 2 and 3 it read 25.8, 15.2 and 6.0 dB at tt, and mode 3 read 5.0 dB at ff_cold (`signoff sim signoff/arophase.toml rf` at commit 7faa9a1, extracted). The decap returned its ripple current, about the VDDA pin's ripple over R_f (0.27 A/V at 2.44 GHz), through VSSO's 0.1 nH of down-bonds, which lifted VSSO by -7.9 dB of the pin's ripple. The tank, the output pad's shunt legs and the RFOUT bleed sit on VSSO, while the 50 ohm load returns to the board, so the lift reached RFOUT through the output network's own source impedance, about 7 dB below VSSO in every mode and past both attenuators.
+
+An RC filter that drops at most 50 mV at 9 mA has at most 5.6 ohm, so its ripple current cannot be made much smaller, and it has to return through some down-bonds. The attempts below ran in an exploration deck, the rf bench's noise deck of the extracted macro at its trimmed codes with the supply AC at 2.44 GHz in each mode. Figures are supply rejection at the VDDA pin at tt.
+
+| Attempt | Mode 0 (dB) | Mode 1 (dB) | Mode 2 (dB) | Mode 3 (dB) |
+|---|---|---|---|---|
+| As signed off, the decap on VSSO | 32.9 | 25.8 | 15.2 | 6.0 |
+| VSSO at 0 nH, only to isolate the lift | 36.0 | 28.2 | 25.6 | 24.8 |
+| 1. The decap on one pin of its own | 26.1 | 18.3 | 15.7 | 15.0 |
+| 2. As 1, without the MOS units, with the tank MIM on VDDF and 12 pH of route | 32.7 | 25.1 | 20.9 | 20.0 |
+| 3. The output network alone on a pin of its own | 31.2 | 23.9 | 18.2 | 17.1 |
+| 4. The decap on two pins of its own, without the MOS units | 46.4 | 38.6 | 36.1 | 35.4 |
+
+1. VSSO is quiet (-39.5 dB of the pin's ripple), but VDDF, the tank's AC ground, now rides on the decap's pin (-10.3 dB), and VDDF reaches RFOUT through L_load and the tank with about 0 dB of gain in max mode.
+2. Without the 115 pF of MOS units the MIM and the pin's down-bonds resonate near the band, which holds VDDF near -14 dB. Mode 3 read 20.1 and 21.5 dB at ss_hot and ff_cold, and 17.5 dB at tt with 30 pH of route in place of 12. At least 50 pF of MIM cannot resonate in the band with one pin's 0.1 nH.
+3. The tank still follows VSSO. Moving the tank MIM from VSSO to VDDF gained 1.4 dB in mode 3 with attempt 1 and nothing here, because most of D's capacitance belongs to the core and the output network.
+4. Two pins of 0.1 nH each put the filter's return near 0.06 nH, which the 57 to 72 pF of MIM tunes into the band. Mode 3 read 56.0 dB at ss_hot and 29.5 dB at ff_cold, the corner furthest from the resonance. With both pins at 0.05 nH it read 20.9 to 24.7 dB over tt, ss_hot and ff_cold, and with both at 0.2 nH 19.2 to 21.7 dB.
+
+A series inductor ahead of R_f makes the current small instead: 2.9 nH with 1.8 ohm of loss gave 27.5 dB in mode 3 at tt, 28.1 dB at ss_hot and 27.9 dB at ff_cold, with R_f as drawn, which with the inductor's loss would drop about 55 mV at ss_hot. The specification's filter is an RC filter, so it was not built.
+
+Attempt 4 was built. lna_decap keeps R_f and its 48 MIM units and drops its 36 MOS units. Its VSS is one metal3 plane that returns through two straps to the pins VSSF1 and VSSF2, which nothing else shares, and spice/arophase.spice places the plane and straps as estimated inductance and resistance (0.068 nH with the board's down-bonds). The filter then resonates at 2.24 to 2.53 GHz over the corners. In the sign-off run of commit 61f8bdd (clean clone, extracted) supply rejection at the pin is at least 45.9, 34.9, 36.4 and 35.9 dB over the four modes at tt, ss_hot, ss_cold and ff_cold, mode 3 being the lowest at each, and 45.7 to 57.0 dB in max mode. The drop is unchanged, and VDDF holds 57.1 pF at ff_cold (MIM and wiring). Max-mode S21 fell by 0.06 dB at tt, the slow corners now trim to BIAS 2 where they trimmed to BIAS 1, and the smallest board reach fell from 0.93 to 0.85 dB.
+
+The filter's tuning makes supply rejection in the attenuated modes depend on the inductance of its two pins, which the ground sweep below records.
+
 ## Ground sweep record
 
-`make ground-sweep` ran the rf bench at every corner with the inductance from one ground pin to the board at 0, 0.05, 0.1, 0.15, 0.2, 0.5 and 1 nH, the other two pins at their 0.1 nH (extracted, commit 55e79be, with the 1.67 pF input loop, Lg at 8.7 nH, R_b at 10.3 kohm, the 15.8 dB trim target and Ls at 0.10 nH). 0.1 nH on every pin is the sign-off run itself. Each point is trimmed again on its own board, as a part would be. "K, all codes" is the rf bench's k_min over every mode at its trimmed code and at codes 0 and 7, at the trimmed BIAS and at BIAS 0 and 7. A failed run is a part that no longer reaches the trim target, which the bench refuses. The tables below are the target's output (build/ground/record.md), copied as written but for the run folders, which are given from the project's root.
+`make ground-sweep` ran the rf bench at every corner with the inductance from one ground pin to the board at 0, 0.05, 0.1, 0.15, 0.2, 0.5 and 1 nH, the other pins at their 0.1 nH (extracted, commit 61f8bdd, with every analog block drawn and the supply filter on VSSF1 and VSSF2). The filter's two pins are swept together. 0.1 nH on every pin is the sign-off run itself. Each point is trimmed again on its own board, as a part would be. "K, all codes" is the rf bench's k_min over every mode at its trimmed code and at codes 0 and 7, at the trimmed BIAS and at BIAS 0 and 7, and supply rejection is the lowest of the four modes at the VDDA pin. A failed run is a part that no longer reaches the trim target, which the bench refuses. The tables below are the target's output (build/ground/record.md), copied as written but for the run folders, which are given from the project's root.
 
 #### Inductance from VSS to the board
 
-| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
-|---|---|---|---|---|---|---|---|---|
-| ff_cold | 0 | 0 | 5.22 | 3.68 | 0.951 | -11.51 | 16.77 | yes |
-| ff_cold | 0.05 | 0 | 5.26 | 3.72 | 0.951 | -11.56 | 16.79 | yes |
-| ff_cold | 0.1 | 0 | 5.30 | 3.75 | 0.951 | -11.61 | 16.80 | yes |
-| ff_cold | 0.15 | 0 | 5.35 | 3.79 | 0.951 | -11.67 | 16.82 | yes |
-| ff_cold | 0.2 | 0 | 5.26 | 3.84 | 0.951 | -11.72 | 16.84 | yes |
-| ff_cold | 0.5 | 0 | 3.34 | 2.89 | 0.951 | -12.11 | 16.95 | yes |
-| ff_cold | 1 | 0 | 2.26 | 1.91 | 0.951 | -13.02 | 17.17 | yes |
-| ss_cold | 0 | 2 | 8.26 | 6.91 | 0.956 | -12.53 | 16.35 | yes |
-| ss_cold | 0.05 | 2 | 8.32 | 6.99 | 0.956 | -12.47 | 16.35 | yes |
-| ss_cold | 0.1 | 2 | 8.35 | 7.06 | 0.956 | -12.40 | 16.34 | yes |
-| ss_cold | 0.15 | 2 | 8.36 | 7.12 | 0.956 | -12.33 | 16.34 | yes |
-| ss_cold | 0.2 | 2 | 7.89 | 7.13 | 0.956 | -12.25 | 16.34 | yes |
-| ss_cold | 0.5 | 2 | 4.54 | 4.27 | 0.956 | -11.68 | 16.29 | yes |
-| ss_cold | 1 | 2 | 2.81 | 2.65 | 0.956 | -10.25 | 16.04 | yes |
-| ss_hot | 0 | 2 | 10.63 | 8.91 | 0.958 | -13.05 | 14.58 | yes |
-| ss_hot | 0.05 | 2 | 10.79 | 9.07 | 0.958 | -12.97 | 14.58 | yes |
-| ss_hot | 0.1 | 2 | 10.91 | 9.22 | 0.958 | -12.89 | 14.58 | yes |
-| ss_hot | 0.15 | 2 | 10.96 | 9.35 | 0.958 | -12.81 | 14.57 | yes |
-| ss_hot | 0.2 | 2 | 9.96 | 8.99 | 0.958 | -12.72 | 14.57 | yes |
-| ss_hot | 0.5 | 2 | 5.68 | 5.29 | 0.958 | -12.08 | 14.50 | yes |
-| ss_hot | 1 | 2 | 3.55 | 3.29 | 0.958 | -10.55 | 14.18 | yes |
-| tt | 0 | 1 | 6.65 | 5.21 | 0.955 | -15.63 | 16.17 | yes |
-| tt | 0.05 | 1 | 6.69 | 5.26 | 0.955 | -15.58 | 16.18 | yes |
-| tt | 0.1 | 1 | 6.73 | 5.31 | 0.955 | -15.53 | 16.19 | yes |
-| tt | 0.15 | 1 | 6.76 | 5.36 | 0.955 | -15.46 | 16.20 | yes |
-| tt | 0.2 | 1 | 6.45 | 5.41 | 0.955 | -15.39 | 16.20 | yes |
-| tt | 0.5 | 1 | 4.20 | 3.77 | 0.955 | -14.76 | 16.23 | yes |
-| tt | 1 | 1 | 2.84 | 2.53 | 0.955 | -12.90 | 16.17 | yes |
+| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds | Supply rejection, worst mode (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 0 | 0 | 4.94 | 3.52 | 0.951 | -11.73 | 17.19 | yes | 36.1 |
+| ff_cold | 0.05 | 0 | 5.00 | 3.58 | 0.951 | -11.80 | 17.21 | yes | 36.0 |
+| ff_cold | 0.1 | 0 | 5.07 | 3.64 | 0.951 | -11.87 | 17.23 | yes | 35.9 |
+| ff_cold | 0.15 | 0 | 4.96 | 3.70 | 0.951 | -11.94 | 17.25 | yes | 35.7 |
+| ff_cold | 0.2 | 0 | 4.74 | 3.76 | 0.951 | -12.02 | 17.27 | yes | 35.6 |
+| ff_cold | 0.5 | 0 | 2.67 | 2.31 | 0.951 | -12.54 | 17.42 | yes | 34.9 |
+| ff_cold | 1 | 0 | 1.96 | 1.58 | 0.951 | -13.56 | 17.71 | yes | 34.8 |
+| ss_cold | 0 | 2 | 7.95 | 6.68 | 0.955 | -12.15 | 16.07 | yes | 36.6 |
+| ss_cold | 0.05 | 2 | 8.06 | 6.82 | 0.955 | -11.97 | 16.06 | yes | 36.5 |
+| ss_cold | 0.1 | 2 | 8.13 | 6.94 | 0.955 | -11.78 | 16.05 | yes | 36.4 |
+| ss_cold | 0.15 | 2 | 8.04 | 7.04 | 0.955 | -11.59 | 16.03 | yes | 36.2 |
+| ss_cold | 0.2 | 2 | 7.12 | 6.67 | 0.955 | -11.40 | 16.02 | yes | 36.1 |
+| ss_cold | 0.5 | 2 | 3.94 | 3.79 | 0.955 | -10.10 | 15.86 | yes | 35.3 |
+| ss_cold | 1 | 2 | 2.81 | 2.67 | 0.955 | -7.68 | 15.13 | yes | 34.3 |
+| ss_hot | 0 | 2 | 10.29 | 8.67 | 0.957 | -12.16 | 14.24 | yes | 35.2 |
+| ss_hot | 0.05 | 2 | 10.55 | 8.93 | 0.957 | -11.99 | 14.23 | yes | 35.0 |
+| ss_hot | 0.1 | 2 | 10.77 | 9.18 | 0.957 | -11.81 | 14.21 | yes | 34.9 |
+| ss_hot | 0.15 | 2 | 10.95 | 9.40 | 0.957 | -11.63 | 14.20 | yes | 34.7 |
+| ss_hot | 0.2 | 2 | 9.74 | 9.00 | 0.957 | -11.44 | 14.18 | yes | 34.6 |
+| ss_hot | 0.5 | 2 | 5.39 | 5.07 | 0.957 | -10.23 | 13.99 | yes | 33.7 |
+| ss_hot | 1 | 2 | 4.08 | 3.81 | 0.957 | -8.02 | 13.16 | yes | 32.3 |
+| tt | 0 | 0 | 6.94 | 5.03 | 0.954 | -16.09 | 15.32 | yes | 46.2 |
+| tt | 0.05 | 0 | 7.00 | 5.10 | 0.954 | -15.85 | 15.33 | yes | 46.1 |
+| tt | 0.1 | 0 | 7.07 | 5.19 | 0.954 | -15.60 | 15.33 | yes | 45.9 |
+| tt | 0.15 | 0 | 6.77 | 5.27 | 0.954 | -15.34 | 15.33 | yes | 45.8 |
+| tt | 0.2 | 0 | 6.31 | 5.18 | 0.954 | -15.07 | 15.33 | yes | 45.7 |
+| tt | 0.5 | 0 | 4.04 | 3.47 | 0.954 | -13.24 | 15.29 | yes | 44.9 |
+| tt | 1 | 0 | 2.82 | 2.36 | 0.954 | -9.75 | 14.91 | yes | 44.1 |
 
 Largest inductance on VSS with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 1 nH.
 
+Inductance on VSS with supply rejection at least 20 dB in every mode at every corner: 0 to 1 nH.
+
 #### Inductance from VSSC to the board
 
-| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
-|---|---|---|---|---|---|---|---|---|
-| ff_cold | 0 | 0 | 3.31 | 2.35 | 0.951 | -9.46 | 17.79 | yes |
-| ff_cold | 0.05 | 0 | 4.20 | 3.01 | 0.951 | -10.65 | 17.29 | yes |
-| ff_cold | 0.1 | 0 | 5.30 | 3.75 | 0.951 | -11.61 | 16.80 | yes |
-| ff_cold | 0.15 | 1 | 6.09 | 4.53 | 0.951 | -12.86 | 17.14 | yes |
-| ff_cold | 0.2 | 1 | 7.47 | 5.27 | 0.951 | -12.94 | 16.66 | yes |
-| ff_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 15.08 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
-| ff_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 11.62 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
-| ss_cold | 0 | 1 | 4.89 | 3.97 | 0.956 | -10.53 | 16.43 | yes |
-| ss_cold | 0.05 | 1 | 6.51 | 5.30 | 0.956 | -11.50 | 16.10 | yes |
-| ss_cold | 0.1 | 2 | 8.35 | 7.06 | 0.956 | -12.40 | 16.34 | yes |
-| ss_cold | 0.15 | 3 | 10.91 | 9.25 | 0.956 | -13.12 | 16.40 | yes |
-| ss_cold | 0.2 | 3 | 14.48 | 11.48 | 0.956 | -13.60 | 16.06 | yes |
-| ss_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.45 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
-| ss_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 11.57 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
-| ss_hot | 0 | 1 | 6.45 | 5.09 | 0.958 | -11.51 | 14.52 | yes |
-| ss_hot | 0.05 | 1 | 8.50 | 6.80 | 0.958 | -12.25 | 14.23 | yes |
-| ss_hot | 0.1 | 2 | 10.91 | 9.22 | 0.958 | -12.89 | 14.58 | yes |
-| ss_hot | 0.15 | 3 | 14.68 | 12.61 | 0.958 | -13.39 | 14.72 | yes |
-| ss_hot | 0.2 | 3 | 20.72 | 16.71 | 0.958 | -13.72 | 14.41 | yes |
-| ss_hot | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.45 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
-| ss_hot | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 11.57 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
-| tt | 0 | 0 | 4.55 | 3.25 | 0.955 | -12.74 | 16.01 | yes |
-| tt | 0.05 | 0 | 5.74 | 4.18 | 0.955 | -14.18 | 15.68 | yes |
-| tt | 0.1 | 1 | 6.73 | 5.31 | 0.955 | -15.53 | 16.19 | yes |
-| tt | 0.15 | 1 | 8.68 | 6.64 | 0.955 | -16.86 | 15.81 | yes |
-| tt | 0.2 | 2 | 10.34 | 8.06 | 0.955 | -17.40 | 15.98 | yes |
-| tt | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.92 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
-| tt | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 11.80 dB at 2.45 GHz at bias 7, short of the 15.8 dB target |
+| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds | Supply rejection, worst mode (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 0 | 0 | 3.11 | 2.23 | 0.951 | -10.31 | 18.32 | yes | 36.8 |
+| ff_cold | 0.05 | 0 | 3.98 | 2.89 | 0.951 | -11.30 | 17.76 | yes | 36.3 |
+| ff_cold | 0.1 | 0 | 5.07 | 3.64 | 0.951 | -11.87 | 17.23 | yes | 35.9 |
+| ff_cold | 0.15 | 0 | 6.41 | 4.42 | 0.951 | -12.01 | 16.72 | yes | 35.4 |
+| ff_cold | 0.2 | 0 | 8.02 | 5.18 | 0.951 | -11.79 | 16.24 | yes | 35.0 |
+| ff_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 15.05 dB at 2.45 GHz at bias 7, short of the 15.3 dB target | |
+| ff_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ff_cold/spec/rf/ff_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 11.43 dB at 2.45 GHz at bias 7, short of the 15.3 dB target | |
+| ss_cold | 0 | 1 | 4.62 | 3.78 | 0.956 | -10.71 | 16.24 | yes | 36.4 |
+| ss_cold | 0.05 | 1 | 6.23 | 5.12 | 0.955 | -11.40 | 15.87 | yes | 36.0 |
+| ss_cold | 0.1 | 2 | 8.13 | 6.94 | 0.955 | -11.78 | 16.05 | yes | 36.4 |
+| ss_cold | 0.15 | 2 | 11.44 | 9.28 | 0.955 | -12.06 | 15.67 | yes | 36.0 |
+| ss_cold | 0.2 | 3 | 14.83 | 11.77 | 0.955 | -11.92 | 15.66 | yes | 36.2 |
+| ss_cold | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.83 dB at 2.45 GHz at bias 7, short of the 15.3 dB target | |
+| ss_cold | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_cold/spec/rf/ss_cold_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.76 dB at 2.45 GHz at bias 7, short of the 15.3 dB target | |
+| ss_hot | 0 | 1 | 6.19 | 4.91 | 0.957 | -11.18 | 14.25 | yes | 34.7 |
+| ss_hot | 0.05 | 1 | 8.26 | 6.66 | 0.957 | -11.62 | 13.92 | yes | 34.4 |
+| ss_hot | 0.1 | 2 | 10.77 | 9.18 | 0.957 | -11.81 | 14.21 | yes | 34.9 |
+| ss_hot | 0.15 | 2 | 15.54 | 12.79 | 0.957 | -11.97 | 13.88 | yes | 34.6 |
+| ss_hot | 0.2 | 3 | 21.47 | 17.34 | 0.957 | -11.84 | 13.96 | yes | 34.8 |
+| ss_hot | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 13.83 dB at 2.45 GHz at bias 7, short of the 15.3 dB target | |
+| ss_hot | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.ss_hot/spec/rf/ss_hot_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 10.76 dB at 2.45 GHz at bias 7, short of the 15.3 dB target | |
+| tt | 0 | 0 | 4.31 | 3.09 | 0.954 | -13.76 | 16.04 | yes | 46.6 |
+| tt | 0.05 | 0 | 5.49 | 4.03 | 0.954 | -14.83 | 15.68 | yes | 46.2 |
+| tt | 0.1 | 0 | 7.07 | 5.19 | 0.954 | -15.60 | 15.33 | yes | 45.9 |
+| tt | 0.15 | 1 | 8.47 | 6.56 | 0.954 | -15.30 | 15.75 | yes | 46.6 |
+| tt | 0.2 | 1 | 11.03 | 8.06 | 0.954 | -15.12 | 15.38 | yes | 46.2 |
+| tt | 0.5 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_0.5/table_max.csv: the part fails the trim: max mode reaches 14.59 dB at 2.45 GHz at bias 7, short of the 15.3 dB target | |
+| tt | 1 | | | | | | | failed: bench failed: build/ground/ground_core_nh.tt/spec/rf/tt_ground_core_nh_1.0/table_max.csv: the part fails the trim: max mode reaches 11.31 dB at 2.45 GHz at bias 7, short of the 15.3 dB target | |
 
 Largest inductance on VSSC with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 0.2 nH.
 
+Inductance on VSSC with supply rejection at least 20 dB in every mode at every corner: 0 to 0.2 nH.
+
+#### Inductance from VSSF1 and VSSF2 to the board
+
+| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds | Supply rejection, worst mode (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 0 | 0 | 5.24 | 3.74 | 0.951 | -11.73 | 17.05 | yes | 17.9 |
+| ff_cold | 0.05 | 0 | 5.15 | 3.69 | 0.951 | -11.80 | 17.14 | yes | 22.7 |
+| ff_cold | 0.1 | 0 | 5.07 | 3.64 | 0.951 | -11.87 | 17.23 | yes | 35.9 |
+| ff_cold | 0.15 | 0 | 5.00 | 3.59 | 0.951 | -11.94 | 17.31 | yes | 27.5 |
+| ff_cold | 0.2 | 0 | 4.93 | 3.55 | 0.951 | -12.01 | 17.38 | yes | 20.2 |
+| ff_cold | 0.5 | 0 | 4.57 | 3.36 | 0.951 | -12.37 | 17.71 | yes | 10.1 |
+| ff_cold | 1 | 0 | 4.22 | 3.19 | 0.951 | -12.80 | 17.96 | yes | 8.4 |
+| ss_cold | 0 | 2 | 8.40 | 7.15 | 0.955 | -11.79 | 16.05 | yes | 22.7 |
+| ss_cold | 0.05 | 2 | 8.26 | 7.04 | 0.955 | -11.79 | 16.05 | yes | 30.6 |
+| ss_cold | 0.1 | 2 | 8.13 | 6.94 | 0.955 | -11.78 | 16.05 | yes | 36.4 |
+| ss_cold | 0.15 | 2 | 8.02 | 6.86 | 0.955 | -11.79 | 16.04 | yes | 24.6 |
+| ss_cold | 0.2 | 2 | 7.92 | 6.78 | 0.955 | -11.79 | 16.03 | yes | 19.9 |
+| ss_cold | 0.5 | 2 | 7.48 | 6.44 | 0.955 | -11.81 | 15.93 | yes | 11.2 |
+| ss_cold | 1 | 2 | 7.15 | 6.19 | 0.955 | -11.86 | 15.70 | yes | 9.0 |
+| ss_hot | 0 | 2 | 11.12 | 9.44 | 0.957 | -11.81 | 14.21 | yes | 21.4 |
+| ss_hot | 0.05 | 2 | 10.94 | 9.30 | 0.957 | -11.81 | 14.22 | yes | 29.2 |
+| ss_hot | 0.1 | 2 | 10.77 | 9.18 | 0.957 | -11.81 | 14.21 | yes | 34.9 |
+| ss_hot | 0.15 | 2 | 10.63 | 9.06 | 0.957 | -11.81 | 14.21 | yes | 23.2 |
+| ss_hot | 0.2 | 2 | 10.50 | 8.96 | 0.957 | -11.81 | 14.20 | yes | 18.6 |
+| ss_hot | 0.5 | 2 | 9.95 | 8.54 | 0.957 | -11.83 | 14.11 | yes | 9.7 |
+| ss_hot | 1 | 2 | 9.56 | 8.25 | 0.957 | -11.88 | 13.89 | yes | 7.3 |
+| tt | 0 | 0 | 7.31 | 5.34 | 0.954 | -15.65 | 15.27 | yes | 18.7 |
+| tt | 0.05 | 0 | 7.18 | 5.26 | 0.954 | -15.62 | 15.31 | yes | 24.8 |
+| tt | 0.1 | 0 | 7.07 | 5.19 | 0.954 | -15.60 | 15.33 | yes | 45.9 |
+| tt | 0.15 | 0 | 6.96 | 5.12 | 0.954 | -15.59 | 15.34 | yes | 23.8 |
+| tt | 0.2 | 0 | 6.87 | 5.06 | 0.954 | -15.58 | 15.35 | yes | 18.2 |
+| tt | 0.5 | 0 | 6.46 | 4.79 | 0.954 | -15.55 | 15.34 | yes | 8.9 |
+| tt | 1 | 0 | 6.12 | 4.57 | 0.954 | -15.58 | 15.19 | yes | 6.9 |
+
+Largest inductance on VSSF1 and VSSF2 with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 1 nH.
+
+Inductance on VSSF1 and VSSF2 with supply rejection at least 20 dB in every mode at every corner: 0.05 to 0.15 nH.
+
 #### Inductance from VSSO to the board
 
-| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds |
-|---|---|---|---|---|---|---|---|---|
-| ff_cold | 0 | 1 | 5.04 | 3.87 | 0.951 | -12.16 | 17.47 | yes |
-| ff_cold | 0.05 | 0 | 5.39 | 3.81 | 0.951 | -11.57 | 16.71 | yes |
-| ff_cold | 0.1 | 0 | 5.30 | 3.75 | 0.951 | -11.61 | 16.80 | yes |
-| ff_cold | 0.15 | 0 | 5.23 | 3.71 | 0.951 | -11.66 | 16.88 | yes |
-| ff_cold | 0.2 | 0 | 5.16 | 3.67 | 0.951 | -11.70 | 16.96 | yes |
-| ff_cold | 0.5 | 0 | 4.88 | 3.49 | 0.951 | -11.91 | 17.26 | yes |
-| ff_cold | 1 | 0 | 4.66 | 3.35 | 0.951 | -12.14 | 17.50 | yes |
-| ss_cold | 0 | 2 | 8.57 | 7.23 | 0.956 | -12.41 | 16.30 | yes |
-| ss_cold | 0.05 | 2 | 8.45 | 7.14 | 0.956 | -12.40 | 16.32 | yes |
-| ss_cold | 0.1 | 2 | 8.35 | 7.06 | 0.956 | -12.40 | 16.34 | yes |
-| ss_cold | 0.15 | 2 | 8.26 | 6.99 | 0.956 | -12.40 | 16.36 | yes |
-| ss_cold | 0.2 | 2 | 8.18 | 6.92 | 0.956 | -12.40 | 16.37 | yes |
-| ss_cold | 0.5 | 2 | 7.82 | 6.65 | 0.956 | -12.41 | 16.41 | yes |
-| ss_cold | 1 | 2 | 7.52 | 6.42 | 0.956 | -12.43 | 16.42 | yes |
-| ss_hot | 0 | 2 | 11.17 | 9.42 | 0.958 | -12.89 | 14.54 | yes |
-| ss_hot | 0.05 | 2 | 11.03 | 9.32 | 0.958 | -12.89 | 14.56 | yes |
-| ss_hot | 0.1 | 2 | 10.91 | 9.22 | 0.958 | -12.89 | 14.58 | yes |
-| ss_hot | 0.15 | 2 | 10.80 | 9.14 | 0.958 | -12.89 | 14.59 | yes |
-| ss_hot | 0.2 | 2 | 10.71 | 9.06 | 0.958 | -12.90 | 14.61 | yes |
-| ss_hot | 0.5 | 2 | 10.29 | 8.74 | 0.958 | -12.91 | 14.65 | yes |
-| ss_hot | 1 | 2 | 9.95 | 8.48 | 0.958 | -12.93 | 14.66 | yes |
-| tt | 0 | 1 | 6.93 | 5.45 | 0.955 | -15.54 | 16.08 | yes |
-| tt | 0.05 | 1 | 6.82 | 5.38 | 0.955 | -15.53 | 16.15 | yes |
-| tt | 0.1 | 1 | 6.73 | 5.31 | 0.955 | -15.53 | 16.19 | yes |
-| tt | 0.15 | 1 | 6.65 | 5.25 | 0.955 | -15.52 | 16.22 | yes |
-| tt | 0.2 | 1 | 6.57 | 5.20 | 0.955 | -15.52 | 16.24 | yes |
-| tt | 0.5 | 1 | 6.27 | 4.98 | 0.955 | -15.53 | 16.33 | yes |
-| tt | 1 | 1 | 6.02 | 4.80 | 0.955 | -15.56 | 16.37 | yes |
+| Corner | Ground (nH) | BIAS | K, trimmed codes | K, all codes | Max \|Delta\| | S11 max (dB) | S21 max (dB) | Holds | Supply rejection, worst mode (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 0 | 0 | 5.07 | 3.64 | 0.951 | -11.84 | 17.21 | yes | 35.8 |
+| ff_cold | 0.05 | 0 | 5.07 | 3.64 | 0.951 | -11.85 | 17.22 | yes | 35.8 |
+| ff_cold | 0.1 | 0 | 5.07 | 3.64 | 0.951 | -11.87 | 17.23 | yes | 35.9 |
+| ff_cold | 0.15 | 0 | 5.07 | 3.63 | 0.951 | -11.89 | 17.24 | yes | 35.9 |
+| ff_cold | 0.2 | 0 | 5.07 | 3.63 | 0.951 | -11.91 | 17.25 | yes | 35.9 |
+| ff_cold | 0.5 | 0 | 5.07 | 3.63 | 0.951 | -12.03 | 17.30 | yes | 35.7 |
+| ff_cold | 1 | 0 | 5.11 | 3.65 | 0.951 | -12.30 | 17.36 | yes | 35.6 |
+| ss_cold | 0 | 1 | 8.57 | 6.93 | 0.955 | -11.90 | 15.56 | yes | 35.7 |
+| ss_cold | 0.05 | 1 | 8.58 | 6.94 | 0.955 | -11.90 | 15.54 | yes | 35.7 |
+| ss_cold | 0.1 | 2 | 8.13 | 6.94 | 0.955 | -11.78 | 16.05 | yes | 36.4 |
+| ss_cold | 0.15 | 2 | 8.14 | 6.95 | 0.955 | -11.79 | 16.02 | yes | 36.4 |
+| ss_cold | 0.2 | 2 | 8.16 | 6.96 | 0.955 | -11.80 | 15.98 | yes | 36.4 |
+| ss_cold | 0.5 | 2 | 8.28 | 7.03 | 0.955 | -11.85 | 15.72 | yes | 36.6 |
+| ss_cold | 1 | 3 | 8.39 | 7.39 | 0.955 | -11.85 | 15.35 | yes | 37.3 |
+| ss_hot | 0 | 1 | 11.40 | 9.19 | 0.957 | -11.92 | 13.66 | yes | 34.1 |
+| ss_hot | 0.05 | 1 | 11.40 | 9.18 | 0.957 | -11.92 | 13.64 | yes | 34.1 |
+| ss_hot | 0.1 | 2 | 10.77 | 9.18 | 0.957 | -11.81 | 14.21 | yes | 34.9 |
+| ss_hot | 0.15 | 2 | 10.77 | 9.17 | 0.957 | -11.81 | 14.18 | yes | 34.9 |
+| ss_hot | 0.2 | 2 | 10.77 | 9.17 | 0.957 | -11.82 | 14.15 | yes | 34.9 |
+| ss_hot | 0.5 | 2 | 10.85 | 9.21 | 0.957 | -11.85 | 13.89 | yes | 35.1 |
+| ss_hot | 1 | 3 | 10.94 | 9.66 | 0.957 | -11.84 | 13.52 | yes | 35.8 |
+| tt | 0 | 0 | 7.07 | 5.19 | 0.954 | -15.61 | 15.35 | yes | 45.9 |
+| tt | 0.05 | 0 | 7.07 | 5.19 | 0.954 | -15.61 | 15.34 | yes | 45.9 |
+| tt | 0.1 | 0 | 7.07 | 5.19 | 0.954 | -15.60 | 15.33 | yes | 45.9 |
+| tt | 0.15 | 0 | 7.07 | 5.18 | 0.954 | -15.60 | 15.31 | yes | 45.9 |
+| tt | 0.2 | 0 | 7.07 | 5.18 | 0.954 | -15.60 | 15.30 | yes | 45.9 |
+| tt | 0.5 | 0 | 7.08 | 5.19 | 0.954 | -15.61 | 15.17 | yes | 46.0 |
+| tt | 1 | 1 | 6.64 | 5.27 | 0.954 | -15.09 | 15.51 | yes | 47.1 |
 
 Largest inductance on VSSO with K at least 1, |Delta| below 1 and S11 at most -7 dB at every corner: 1 nH.
 
-K stays at least 1.91 wherever the part trims, so no pin's inductance makes the macro unstable in this range. VSSC holds K, S11 and the trim to 0.2 nH at every corner, and from 0.5 nH no corner reaches the trim target, because VSSC's down-bonds are part of the degeneration. VSS now holds K and S11 to 1 nH (S11 at worst -10.25 dB at ss_cold), where the earlier loop reached -6.6 dB there. This sweep does not print the gain steps, and the input pad's shunts return on VSS, so the datasheet keeps VSS's stated range at 0.2 nH. VSSO holds everything printed here to 1 nH.
+Inductance on VSSO with supply rejection at least 20 dB in every mode at every corner: 0 to 1 nH.
+
+K stays at least 1.96 wherever the part trims (VSS at 1 nH, ff_cold), so no pin's inductance makes the macro unstable in this range. VSSC holds K, S11 and the trim to 0.2 nH at every corner, and from 0.5 nH no corner reaches the trim target, because VSSC's down-bonds are part of the degeneration. VSS holds K and S11 to 1 nH (S11 at worst -7.68 dB at ss_cold), but this sweep does not print the gain steps, and the input pad's shunts return on VSS, so the datasheet keeps VSS's stated range at 0.2 nH. VSSO, which no longer carries the filter's ripple current, holds everything printed here to 1 nH, supply rejection included. The filter's pins hold K and S11 to 1 nH, but their down-bonds tune the filter, so supply rejection in every mode holds only from 0.05 to 0.15 nH on each of them. At 0.2 nH it falls to 18.2 dB at tt, and at 0 nH, with nothing left to resonate against the MIM, to 17.9 dB at ff_cold.
 
 ## Crossings of the ranges
 
-`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit a92b612, with every analog block drawn (Lg at 8.4 nH, the 15.3 dB trim target, the input bypass and Cb wiring estimates at lna_input's pins). It is build/crossings/record.txt, read into the table. Every block row holds at every crossing, including lna_input's pad_atten (7.92 to 8.34 dB) and bank_step (4.25 to 6.28 degrees) and lna_output's pad_atten (8.10 to 8.47 dB), and no block stops working. One macro row is still missed at two crossings, and is listed in signoff/pending:
-
-- At both hot crossings with low R and C, supply rejection at the pin (own row, 30 dB) is 29.58 dB (x_fast_hot_low) and 29.11 dB (x_ss_low_rc), against 28.6 and 29.1 dB in the record of commit 798b3a3. Those parts trim to BIAS 0 at 27 C, and their S21 falls to 13.9 and 13.5 dB at 105 C and 1.62 V.
+`make crossings` runs each drawn block's own bench and the macro's rf bench once at four crossings that the specification's ranges allow, from the configurations in crossings/, which add these corners to the block's own configuration. All are on the extracted blocks, and the codes are trimmed at 27 C and 1.8 V at the crossing's process and R and C, as in production. The record below is from commit 61f8bdd, with every analog block drawn and the supply filter on its own two pins. It is build/crossings/record.txt, read into the table. Every block row and every macro row holds at every crossing, including lna_input's pad_atten (7.92 to 8.34 dB) and bank_step (4.25 to 6.28 degrees), lna_output's pad_atten (8.10 to 8.47 dB), the own 30 dB row on supply rejection at the pin (43.9 dB at worst, x_ss_low_rc, where it read 29.1 dB before the filter had its own pins) and supply rejection in every mode (32.9 dB at worst, x_ss_low_rc). No block stops working.
 
 The NF stretch row is missed at both hot crossings, as it is at ss_hot.
 
-| Crossing | lna_input pad, bank step (dB, deg) | lna_output pad (dB) | Core gain (dB) | Load step (dB) | M1 at codes 0 and 7 (mA) | Decap drop (mV), capacitance (pF) | Macro S21, NF, S11 (dB) | Macro steps (dB) | Phase spread (deg) | Supply rejection at the pin (dB) | Codes (BIAS, CAP1 to 3) |
+| Crossing | lna_input pad, bank step (dB, deg) | lna_output pad (dB) | Core gain (dB) | Load step (dB) | M1 at codes 0 and 7 (mA) | Decap drop (mV), capacitance (pF) | Macro S21, NF, S11 (dB) | Macro steps (dB) | Phase spread (deg) | Supply rejection at the pin, max mode and worst mode (dB) | Codes (BIAS, CAP1 to 3) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 8.11, 4.25 | 8.24 | 16.20 | 6.67 | 2.68, 6.89 | 36.7, 190.3 | 15.61, 2.65, -11.89 | 6.97 to 8.46 | 9.85 | 36.3 | 1, 2, 4, 7 |
-| x_fast_hot_low (ff, 1.62 V, 105 C, low R and C) | 8.28, 6.28 | 8.14 | 17.63 | 8.15 | 2.93, 7.60 | 29.6, 174.9 | 13.88, 4.22, -15.65 | 7.38 to 8.80 | 8.02 | 29.6 | 0, 3, 1, 3 |
-| x_ss_low_rc (ss, 1.62 V, 105 C, low R and C) | 8.34, 5.34 | 8.10 | 16.61 | 7.88 | 2.83, 7.41 | 29.5, 174.5 | 13.53, 4.61, -12.70 | 7.30 to 8.84 | 7.81 | 29.1 | 0, 3, 1, 3 |
-| x_ff_high_rc (ff, 1.98 V, -40 C, high R and C) | 7.92, 4.45 | 8.47 | 17.47 | 7.28 | 3.01, 7.76 | 36.8, 191.6 | 16.36, 2.22, -13.45 | 7.50 to 8.36 | 7.60 | 36.3 | 0, 2, 4, 7 |
+| x_slow_cold (ss, 1.62 V, -40 C, high R and C) | 8.11, 4.25 | 8.24 | 16.20 | 6.67 | 2.68, 6.89 | 36.7, 71.7 | 16.05, 2.60, -11.78 | 6.90 to 8.43 | 10.67 | 47.1, 36.4 | 2, 2, 4, 7 |
+| x_fast_hot_low (ff, 1.62 V, 105 C, low R and C) | 8.28, 6.28 | 8.14 | 17.63 | 8.15 | 2.93, 7.60 | 29.6, 57.1 | 13.79, 4.22, -15.63 | 7.87 to 8.79 | 7.42 | 44.5, 33.3 | 0, 3, 1, 3 |
+| x_ss_low_rc (ss, 1.62 V, 105 C, low R and C) | 8.34, 5.34 | 8.10 | 16.61 | 7.88 | 2.83, 7.41 | 29.5, 57.1 | 13.44, 4.61, -12.70 | 7.79 to 8.83 | 7.33 | 43.9, 32.9 | 0, 3, 1, 3 |
+| x_ff_high_rc (ff, 1.98 V, -40 C, high R and C) | 7.92, 4.45 | 8.47 | 17.47 | 7.28 | 3.01, 7.76 | 36.9, 71.7 | 17.02, 2.18, -13.45 | 7.40 to 8.52 | 8.46 | 47.9, 37.1 | 1, 2, 4, 7 |
 
 The load step here is lna_load's own bench, whose tank has no core on D (its row allows 5.4 to 9.3 dB), and the macro's steps are the rf bench's (6 to 10 dB).
 
 ## Mismatch record
 
-`make mismatch` runs the rf bench with 30 fixed seeds at tt and at ff_cold on the extracted macro. Each sample's table is taken at 27 C and 1.8 V and trimmed by arophase.trim, as in production, and the same draw is then verified at the corner. CI keeps its ten samples at tt. The records below are the target's output (build/mismatch/record.md) from commit d0c3a04, with every analog block drawn, copied as they were written. The same run wrote model/mismatch_spread.csv, the tester-table spread that `make model-mismatch` draws from.
+`make mismatch` runs the rf bench with 30 fixed seeds at tt and at ff_cold on the extracted macro. Each sample's table is taken at 27 C and 1.8 V and trimmed by arophase.trim, as in production, and the same draw is then verified at the corner. CI keeps its ten samples at tt. The records below are the target's output (build/mismatch/record.md) from commit 61f8bdd, with every analog block drawn and the supply filter on its own pins, copied as they were written. The same run wrote model/mismatch_spread.csv, the tester-table spread that `make model-mismatch` draws from.
 
-Every sample trims and holds the 20 degree row with wide margin. The trimmed spread is 6.89 to 7.27 degrees at tt and 7.09 to 8.34 degrees at ff_cold, against 5.40 to 5.83 and 8.43 to 8.99 degrees on the schematics of the input and output blocks (commit 798b3a3). At tt 23 samples trim to BIAS 0 and 7 to BIAS 1, since a typical part's code-0 gain lies 0.27 dB above the 15.3 dB target, and every ff_cold sample sits on BIAS 0 with gain to spare. The banks pick the same codes in 59 of the 60 samples. The group delay spread between modes moves by 5 ps at tt and 3 ps at ff_cold over the samples, so a ranging system can calibrate it per corner rather than per part.
+Every sample trims and holds the 20 degree row with wide margin. The trimmed spread is 6.88 to 7.34 degrees at tt and 6.44 to 7.25 degrees at ff_cold, against 5.40 to 5.83 and 8.43 to 8.99 degrees on the schematics of the input and output blocks (commit 798b3a3). At tt 24 samples trim to BIAS 0 and 6 to BIAS 1, since a typical part's code-0 gain lies 0.21 dB above the 15.3 dB target, and every ff_cold sample sits on BIAS 0 with gain to spare. The banks pick the same codes in all 60 samples. The group delay spread between modes moves by 5 ps at tt and 3 ps at ff_cold over the samples, so a ranging system can calibrate it per corner rather than per part.
 
 ### tt, 30 samples
 
 | Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Delay spread (ps) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 0 | 3 | 3 | 4 | 7.25 | 8.98 | 15.99 | 348.6 | met |
-| 2 | 0 | 3 | 3 | 4 | 6.95 | 9.20 | 15.34 | 352.9 | met |
-| 3 | 0 | 3 | 3 | 4 | 7.10 | 8.99 | 15.64 | 351.2 | met |
-| 4 | 0 | 3 | 3 | 4 | 7.03 | 9.06 | 15.51 | 351.1 | met |
-| 5 | 0 | 3 | 3 | 4 | 7.16 | 9.01 | 15.62 | 350.9 | met |
-| 6 | 0 | 3 | 3 | 4 | 6.99 | 9.13 | 15.44 | 351.7 | met |
-| 7 | 0 | 3 | 3 | 4 | 6.97 | 9.30 | 15.14 | 353.7 | met |
-| 8 | 1 | 3 | 3 | 4 | 7.25 | 9.31 | 15.92 | 349.1 | met |
-| 9 | 1 | 3 | 3 | 4 | 7.21 | 9.33 | 15.95 | 348.8 | met |
-| 10 | 1 | 3 | 3 | 4 | 7.24 | 9.35 | 15.89 | 349.5 | met |
-| 11 | 0 | 3 | 3 | 4 | 6.98 | 9.25 | 15.30 | 353.0 | met |
-| 12 | 0 | 3 | 3 | 4 | 7.06 | 9.00 | 15.48 | 351.6 | met |
-| 13 | 0 | 3 | 3 | 4 | 6.95 | 9.28 | 15.16 | 353.5 | met |
-| 14 | 0 | 3 | 3 | 4 | 7.14 | 9.02 | 15.77 | 349.8 | met |
-| 15 | 1 | 3 | 3 | 4 | 7.13 | 9.49 | 15.94 | 349.1 | met |
-| 16 | 1 | 3 | 3 | 4 | 7.24 | 9.33 | 15.92 | 349.5 | met |
-| 17 | 0 | 3 | 3 | 4 | 6.98 | 9.17 | 15.42 | 352.4 | met |
-| 18 | 0 | 3 | 3 | 4 | 6.89 | 9.29 | 15.24 | 353.0 | met |
-| 19 | 0 | 3 | 3 | 4 | 6.95 | 9.17 | 15.42 | 351.9 | met |
-| 20 | 0 | 3 | 3 | 4 | 7.03 | 9.05 | 15.39 | 352.6 | met |
-| 21 | 1 | 3 | 3 | 4 | 7.10 | 9.45 | 15.74 | 350.3 | met |
-| 22 | 1 | 3 | 3 | 4 | 7.27 | 9.30 | 15.92 | 349.4 | met |
-| 23 | 0 | 3 | 3 | 4 | 7.00 | 9.13 | 15.38 | 352.3 | met |
-| 24 | 0 | 3 | 3 | 4 | 7.02 | 9.10 | 15.35 | 352.4 | met |
-| 25 | 0 | 3 | 3 | 4 | 6.91 | 9.23 | 15.24 | 353.0 | met |
-| 26 | 0 | 3 | 3 | 4 | 6.95 | 9.26 | 15.18 | 353.7 | met |
-| 27 | 0 | 3 | 3 | 4 | 6.99 | 9.15 | 15.45 | 352.1 | met |
-| 28 | 0 | 3 | 3 | 4 | 7.10 | 9.02 | 15.60 | 350.8 | met |
-| 29 | 0 | 3 | 3 | 4 | 7.03 | 9.10 | 15.50 | 352.1 | met |
-| 30 | 0 | 3 | 3 | 4 | 7.00 | 9.15 | 15.48 | 351.3 | met |
+| 1 | 0 | 3 | 3 | 4 | 6.98 | 9.60 | 15.39 | 356.9 | met |
+| 2 | 0 | 3 | 3 | 4 | 6.93 | 9.52 | 15.19 | 358.1 | met |
+| 3 | 0 | 3 | 3 | 4 | 7.13 | 9.64 | 15.64 | 355.4 | met |
+| 4 | 0 | 3 | 3 | 4 | 6.99 | 9.64 | 15.29 | 357.1 | met |
+| 5 | 1 | 3 | 3 | 4 | 7.22 | 9.63 | 15.85 | 354.2 | met |
+| 6 | 0 | 3 | 3 | 4 | 7.02 | 9.63 | 15.39 | 356.8 | met |
+| 7 | 0 | 3 | 3 | 4 | 6.96 | 9.56 | 15.24 | 357.5 | met |
+| 8 | 0 | 3 | 3 | 4 | 7.00 | 9.58 | 15.29 | 357.5 | met |
+| 9 | 0 | 3 | 3 | 4 | 6.99 | 9.57 | 15.38 | 356.7 | met |
+| 10 | 0 | 3 | 3 | 4 | 6.95 | 9.56 | 15.27 | 357.8 | met |
+| 11 | 0 | 3 | 3 | 4 | 7.12 | 9.64 | 15.63 | 355.6 | met |
+| 12 | 0 | 3 | 3 | 4 | 6.96 | 9.56 | 15.26 | 357.8 | met |
+| 13 | 0 | 3 | 3 | 4 | 6.95 | 9.53 | 15.18 | 358.2 | met |
+| 14 | 1 | 3 | 3 | 4 | 7.16 | 9.73 | 15.77 | 354.8 | met |
+| 15 | 0 | 3 | 3 | 4 | 6.90 | 9.58 | 15.32 | 357.5 | met |
+| 16 | 0 | 3 | 3 | 4 | 7.04 | 9.56 | 15.38 | 357.3 | met |
+| 17 | 1 | 3 | 3 | 4 | 7.14 | 9.78 | 15.80 | 354.3 | met |
+| 18 | 0 | 3 | 3 | 4 | 7.03 | 9.57 | 15.47 | 356.4 | met |
+| 19 | 0 | 3 | 3 | 4 | 6.88 | 9.53 | 15.13 | 358.0 | met |
+| 20 | 0 | 3 | 3 | 4 | 6.95 | 9.62 | 15.17 | 358.3 | met |
+| 21 | 1 | 3 | 3 | 4 | 7.27 | 9.57 | 15.97 | 353.1 | met |
+| 22 | 0 | 3 | 3 | 4 | 7.08 | 9.70 | 15.45 | 356.4 | met |
+| 23 | 0 | 3 | 3 | 4 | 7.05 | 9.59 | 15.31 | 357.7 | met |
+| 24 | 0 | 3 | 3 | 4 | 7.03 | 9.64 | 15.29 | 358.0 | met |
+| 25 | 1 | 3 | 3 | 4 | 7.21 | 9.63 | 15.83 | 354.4 | met |
+| 26 | 0 | 3 | 3 | 4 | 6.99 | 9.52 | 15.31 | 357.7 | met |
+| 27 | 1 | 3 | 3 | 4 | 7.34 | 9.50 | 15.98 | 353.3 | met |
+| 28 | 0 | 3 | 3 | 4 | 6.97 | 9.57 | 15.34 | 357.6 | met |
+| 29 | 0 | 3 | 3 | 4 | 7.10 | 9.59 | 15.65 | 355.7 | met |
+| 30 | 0 | 3 | 3 | 4 | 6.97 | 9.53 | 15.38 | 357.0 | met |
 
-Spread after trim 6.89 to 7.27 (mean 7.06, sigma 0.11) deg, untrimmed 8.98 to 9.49 (mean 9.18, sigma 0.14) deg. BIAS codes chosen: 0, 1; on code 0 or 7: 23. Samples over 20 deg: 0. Failed runs: 0.
+Spread after trim 6.88 to 7.34 (mean 7.04, sigma 0.11) deg, untrimmed 9.50 to 9.78 (mean 9.60, sigma 0.06) deg. BIAS codes chosen: 0, 1; on code 0 or 7: 24. Samples over 20 deg: 0. Failed runs: 0.
 
-Group delay over the band at the trimmed codes (ps): mode 0 899.84 to 912.47 (mean 906.57, sigma 3.89); mode 1 814.94 to 826.69 (mean 821.10, sigma 3.60); mode 2 597.99 to 606.38 (mean 602.41, sigma 2.63); mode 3 551.21 to 558.78 (mean 555.20, sigma 2.37); spread between modes 348.62 to 353.70 (mean 351.37, sigma 1.54).
+Group delay over the band at the trimmed codes (ps): mode 0 910.42 to 923.61 (mean 919.07, sigma 3.72); mode 1 825.42 to 838.25 (mean 833.81, sigma 3.50); mode 2 600.01 to 609.76 (mean 606.17, sigma 2.51); mode 3 557.10 to 565.62 (mean 562.50, sigma 2.25); spread between modes 353.09 to 358.26 (mean 356.57, sigma 1.50).
 
 ### ff_cold, 30 samples
 
 | Seed | BIAS | CAP1 | CAP2 | CAP3 | Spread after trim (deg) | Untrimmed (deg) | S21 max (dB) | Delay spread (ps) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 0 | 3 | 2 | 3 | 8.34 | 17.90 | 18.02 | 311.8 | met |
-| 2 | 0 | 3 | 1 | 3 | 7.49 | 18.78 | 17.26 | 311.7 | met |
-| 3 | 0 | 3 | 1 | 3 | 7.85 | 18.33 | 17.60 | 311.6 | met |
-| 4 | 0 | 3 | 1 | 3 | 7.77 | 18.48 | 17.46 | 309.6 | met |
-| 5 | 0 | 3 | 1 | 3 | 7.95 | 18.05 | 17.60 | 312.4 | met |
-| 6 | 0 | 3 | 1 | 3 | 7.63 | 18.64 | 17.37 | 310.6 | met |
-| 7 | 0 | 3 | 1 | 3 | 7.33 | 19.01 | 17.02 | 310.7 | met |
-| 8 | 0 | 3 | 1 | 3 | 7.30 | 19.05 | 16.90 | 310.1 | met |
-| 9 | 0 | 3 | 1 | 3 | 7.27 | 18.85 | 16.95 | 310.4 | met |
-| 10 | 0 | 3 | 1 | 3 | 7.25 | 19.16 | 16.85 | 310.6 | met |
-| 11 | 0 | 3 | 1 | 3 | 7.46 | 18.84 | 17.22 | 310.8 | met |
-| 12 | 0 | 3 | 1 | 3 | 7.79 | 18.19 | 17.43 | 312.2 | met |
-| 13 | 0 | 3 | 1 | 3 | 7.40 | 19.01 | 17.05 | 310.7 | met |
-| 14 | 0 | 3 | 1 | 3 | 8.00 | 18.22 | 17.77 | 311.2 | met |
-| 15 | 0 | 3 | 1 | 3 | 7.17 | 19.28 | 16.97 | 309.8 | met |
-| 16 | 0 | 3 | 1 | 3 | 7.26 | 19.11 | 16.91 | 311.2 | met |
-| 17 | 0 | 3 | 1 | 3 | 7.60 | 18.71 | 17.36 | 311.5 | met |
-| 18 | 0 | 3 | 1 | 3 | 7.44 | 18.98 | 17.14 | 310.5 | met |
-| 19 | 0 | 3 | 1 | 3 | 7.60 | 18.68 | 17.35 | 310.7 | met |
-| 20 | 0 | 3 | 1 | 3 | 7.65 | 18.29 | 17.32 | 312.3 | met |
-| 21 | 0 | 3 | 1 | 3 | 7.09 | 19.29 | 16.74 | 309.3 | met |
-| 22 | 0 | 3 | 1 | 3 | 7.29 | 18.87 | 16.90 | 311.5 | met |
-| 23 | 0 | 3 | 1 | 3 | 7.61 | 18.69 | 17.30 | 311.4 | met |
-| 24 | 0 | 3 | 1 | 3 | 7.62 | 18.59 | 17.27 | 311.5 | met |
-| 25 | 0 | 3 | 1 | 3 | 7.46 | 18.73 | 17.15 | 310.8 | met |
-| 26 | 0 | 3 | 1 | 3 | 7.39 | 18.95 | 17.07 | 311.2 | met |
-| 27 | 0 | 3 | 1 | 3 | 7.59 | 18.65 | 17.39 | 311.8 | met |
-| 28 | 0 | 3 | 1 | 3 | 7.84 | 18.27 | 17.57 | 311.1 | met |
-| 29 | 0 | 3 | 1 | 3 | 7.69 | 18.55 | 17.44 | 311.7 | met |
-| 30 | 0 | 3 | 1 | 3 | 7.64 | 18.63 | 17.42 | 310.1 | met |
+| 1 | 0 | 3 | 1 | 3 | 6.95 | 19.59 | 17.30 | 315.1 | met |
+| 2 | 0 | 3 | 1 | 3 | 6.73 | 19.88 | 17.05 | 315.1 | met |
+| 3 | 0 | 3 | 1 | 3 | 7.25 | 19.15 | 17.59 | 315.3 | met |
+| 4 | 0 | 3 | 1 | 3 | 7.03 | 19.32 | 17.20 | 314.0 | met |
+| 5 | 0 | 3 | 1 | 3 | 6.55 | 20.12 | 16.81 | 314.6 | met |
+| 6 | 0 | 3 | 1 | 3 | 7.01 | 19.32 | 17.32 | 315.2 | met |
+| 7 | 0 | 3 | 1 | 3 | 6.83 | 19.76 | 17.12 | 314.7 | met |
+| 8 | 0 | 3 | 1 | 3 | 6.96 | 19.44 | 17.19 | 315.1 | met |
+| 9 | 0 | 3 | 1 | 3 | 6.97 | 19.32 | 17.29 | 315.1 | met |
+| 10 | 0 | 3 | 1 | 3 | 6.81 | 19.76 | 17.15 | 314.9 | met |
+| 11 | 0 | 3 | 1 | 3 | 7.19 | 19.29 | 17.58 | 315.5 | met |
+| 12 | 0 | 3 | 1 | 3 | 6.85 | 19.52 | 17.14 | 315.5 | met |
+| 13 | 0 | 3 | 1 | 3 | 6.79 | 19.76 | 17.06 | 314.8 | met |
+| 14 | 0 | 3 | 1 | 3 | 6.45 | 20.12 | 16.66 | 314.2 | met |
+| 15 | 0 | 3 | 1 | 3 | 6.75 | 19.87 | 17.21 | 314.6 | met |
+| 16 | 0 | 3 | 1 | 3 | 6.99 | 19.41 | 17.31 | 316.1 | met |
+| 17 | 0 | 3 | 1 | 3 | 6.44 | 20.36 | 16.78 | 313.3 | met |
+| 18 | 0 | 3 | 1 | 3 | 7.00 | 19.54 | 17.39 | 314.5 | met |
+| 19 | 0 | 3 | 1 | 3 | 6.71 | 19.83 | 16.98 | 313.9 | met |
+| 20 | 0 | 3 | 1 | 3 | 6.78 | 19.68 | 17.04 | 315.5 | met |
+| 21 | 0 | 3 | 1 | 3 | 6.67 | 19.74 | 16.94 | 313.8 | met |
+| 22 | 0 | 3 | 1 | 3 | 7.07 | 19.17 | 17.36 | 315.9 | met |
+| 23 | 0 | 3 | 1 | 3 | 6.98 | 19.41 | 17.21 | 316.1 | met |
+| 24 | 0 | 3 | 1 | 3 | 6.95 | 19.43 | 17.19 | 316.2 | met |
+| 25 | 0 | 3 | 1 | 3 | 6.53 | 19.87 | 16.78 | 314.6 | met |
+| 26 | 0 | 3 | 1 | 3 | 6.86 | 19.88 | 17.20 | 315.2 | met |
+| 27 | 0 | 3 | 1 | 3 | 6.74 | 19.62 | 16.94 | 316.1 | met |
+| 28 | 0 | 3 | 1 | 3 | 6.86 | 19.73 | 17.25 | 314.8 | met |
+| 29 | 0 | 3 | 1 | 3 | 7.15 | 19.36 | 17.59 | 315.5 | met |
+| 30 | 0 | 3 | 1 | 3 | 6.88 | 19.74 | 17.29 | 314.3 | met |
 
-Spread after trim 7.09 to 8.34 (mean 7.56, sigma 0.27) deg, untrimmed 17.90 to 19.29 (mean 18.69, sigma 0.35) deg. BIAS codes chosen: 0; on code 0 or 7: 30. Samples over 20 deg: 0. Failed runs: 0.
+Spread after trim 6.44 to 7.25 (mean 6.86, sigma 0.20) deg, untrimmed 19.15 to 20.36 (mean 19.63, sigma 0.29) deg. BIAS codes chosen: 0; on code 0 or 7: 30. Samples over 20 deg: 0. Failed runs: 0.
 
-Group delay over the band at the trimmed codes (ps): mode 0 906.12 to 920.88 (mean 915.60, sigma 3.28); mode 1 847.91 to 867.16 (mean 859.70, sigma 4.26); mode 2 617.71 to 665.23 (mean 656.66, sigma 7.97); mode 3 594.30 to 611.59 (mean 604.58, sigma 3.70); spread between modes 309.29 to 312.36 (mean 311.02, sigma 0.77).
+Group delay over the band at the trimmed codes (ps): mode 0 922.38 to 932.90 (mean 927.63, sigma 2.65); mode 1 866.29 to 880.25 (mean 872.89, sigma 3.41); mode 2 653.80 to 666.54 (mean 660.13, sigma 3.21); mode 3 606.86 to 618.68 (mean 612.64, sigma 3.02); spread between modes 313.35 to 316.24 (mean 314.98, sigma 0.72).
 
 ## Problems met while building the model
 
@@ -538,40 +605,40 @@ Group delay over the band at the trimmed codes (ps): mode 0 906.12 to 920.88 (me
 
 ## Model fit
 
-`signoff run signoff/arophase.toml` runs the model bench at each corner on the extracted macro. The fit holds each mode's band shape in common over its eight codes and scales the bank states to another BIAS by max mode's ratio. The residuals below are its printed fit_* figures, the worst departure of the model from the block cascade.
+`signoff run signoff/arophase.toml` runs the model bench at each corner on the extracted macro. The fit holds each mode's band shape in common over its eight codes and scales the bank states to another BIAS by max mode's ratio. The residuals below are its printed fit_* figures, the worst departure of the model from the block cascade, from the sign-off run of commit 61f8bdd.
 
 | Corner | Fitted BIAS | Band, worst over every state (dB, deg) | Other BIAS codes, bank states at 2.44 GHz (dB, deg) | Model's codes (BIAS, CAP1 to 3) | Transistor rf bench's codes |
 |---|---|---|---|---|---|
-| tt | 2 | 0.68, 3.76 | 0.30, 2.39 | 2, 4, 4, 4 | 2, 4, 1, 4 |
-| ss_hot | 7 | 0.44, 3.51 | 0.44, 1.31 | 7, 5, 5, 5 | 3, 5, 5, 5 |
-| ss_cold | 2 | 0.46, 3.98 | 0.33, 0.89 | 2, 4, 5, 5 | 3, 5, 5, 5 |
-| ff_cold | 0 | 1.09, 2.79 | 0.27, 9.05 | 0, 4, 1, 1 | 2, 4, 1, 1 |
+| tt | 0 | 0.33, 2.54 | 0.46, 2.83 | 0, 3, 3, 4 | 0, 3, 3, 4 |
+| ss_hot | 2 | 0.25, 2.11 | 0.22, 0.37 | 2, 2, 4, 7 | 2, 2, 4, 7 |
+| ss_cold | 2 | 0.24, 2.37 | 0.29, 0.64 | 2, 2, 4, 7 | 2, 2, 4, 7 |
+| ff_cold | 0 | 0.49, 2.89 | 0.43, 5.82 | 0, 3, 1, 3 | 0, 3, 1, 3 |
 
-The band residual peaks at code 0 at 2.50 GHz, because a bank code moves the input loop's resonance and the mode's one band shape cannot follow it. The model trims at the corner's own supply and temperature, where its block runs are, while the rf bench trims at 27 C and 1.8 V, so the BIAS codes differ most at the hot and cold corners.
+The band residual peaks at code 0 at 2.50 GHz, because a bank code moves the input loop's resonance and the mode's one band shape cannot follow it. Both the model and the rf bench trim at 27 C and 1.8 V (The model could not trim at ss_hot, above), and their codes agree at every corner.
 
 ## Model mismatch record
 
-`make model-mismatch` fits the model at tt (`signoff sim signoff/arophase.toml model --corner tt`), draws it 1,000 times with seed 1 over the per-sample deviations in model/mismatch_spread.csv, writes each draw's tester table from the compiled model, and applies `python3 -m arophase.trim` to it. A draw moves max mode at each BIAS and each bank state's ratio to max mode by a sum of the 30 samples' deviations weighted by independent normals over the square root of 29, so the draws keep the samples' covariance. The record below is build/model_mismatch/record.md at commit d0c3a04, with every analog block drawn and the spread file of that commit's `make mismatch`, copied as it was written.
+`make model-mismatch` fits the model at tt (`signoff sim signoff/arophase.toml model --corner tt`), draws it 1,000 times with seed 1 over the per-sample deviations in model/mismatch_spread.csv, writes each draw's tester table from the compiled model, and applies `python3 -m arophase.trim` to it. A draw moves max mode at each BIAS and each bank state's ratio to max mode by a sum of the 30 samples' deviations weighted by independent normals over the square root of 29, so the draws keep the samples' covariance. The record below is build/model_mismatch/record.md at commit 61f8bdd, with the spread file of that commit's `make mismatch`, copied as it was written.
 
 Model draws: 1000, seed 1, over the deviations of 30 transistor samples. Command: `make model-mismatch`.
 
 | Spread at 2.40, 2.45, 2.50 GHz (deg) | Mean | Sigma | Median | 99th percentile | Worst | Over 20 |
 |---|---|---|---|---|---|---|
-| after trim | 6.85 | 0.14 | 6.84 | 7.21 | 7.37 | 0 |
-| untrimmed, codes 4, 4, 4 | 10.46 | 0.18 | 10.46 | 10.87 | 11.14 | 0 |
+| after trim | 6.85 | 0.11 | 6.84 | 7.13 | 7.29 | 0 |
+| untrimmed, codes 4, 4, 4 | 11.02 | 0.17 | 11.02 | 11.38 | 11.68 | 0 |
 
 Trim failures: 0 of 1000.
 
 | Code | Value: draws |
 |---|---|
-| BIAS | 0: 850, 1: 150 |
+| BIAS | 0: 842, 1: 158 |
 | CAP1 | 3: 1000 |
 | CAP2 | 3: 1000 |
 | CAP3 | 4: 1000 |
 
 Yield (trim succeeds and spread at most 20 deg): 100.0%.
 
-The model's trimmed spread (6.85 degrees mean, worst 7.37) lies 0.2 degree under the transistor samples' (7.06 mean, worst 7.27). Its BIAS codes (0 in 85 percent of the draws) follow the samples' (0 in 23 of 30), and its banks pick the samples' codes (3, 3, 4) in every draw.
+The model's trimmed spread (6.85 degrees mean, worst 7.29) lies 0.2 degree under the transistor samples' (7.04 mean, worst 7.34). Its BIAS codes (0 in 84 percent of the draws) follow the samples' (0 in 24 of 30), and its banks pick the samples' codes (3, 3, 4) in every draw.
 
 ## Power sweep record
 
@@ -621,7 +688,7 @@ A first run with 8-cycle windows and three two-tone levels took 27 minutes 9 sec
 
 ## The transient's cost
 
-The transient was the longest job in CI: 1016 to 1038 s a corner under CI's load, and 1007 s at tt with one other job beside it (`signoff sim signoff/arophase.toml tran --corner tt`, d93af72). Its deck held about 1,650 device instances, of which 704 were the sixteen buf_16 cells of lna_ctrl and 360 the fingers of the MOS capacitance in lna_decap. ngspice's own counters (`rusage all`) on a 160 ns run at tt with the smaller output buffers gave 20,129 time points and 60,690 iterations, with 198 of the 272 s of analysis spent loading the devices, so the cost is the device count times the step count. Three changes cut it:
+The transient was the longest job in CI: 1016 to 1038 s a corner under CI's load, and 1007 s at tt with one other job beside it (`signoff sim signoff/arophase.toml tran --corner tt`, d93af72). Its deck held about 1,650 device instances, of which 704 were the sixteen buf_16 cells of lna_ctrl and 360 the fingers of the MOS capacitance in lna_decap, which has since been taken out. ngspice's own counters (`rusage all`) on a 160 ns run at tt with the smaller output buffers gave 20,129 time points and 60,690 iterations, with 198 of the 272 s of analysis spent loading the devices, so the cost is the device count times the step count. Three changes cut it:
 
 - The control outputs that drive through a gate feed have a buf_6 in place of a buf_16 (entry above), which removes 392 transistors.
 - The integration is trapezoidal at 8 ps. Gear at 8 ps read the phases about 4 degrees low (first table below).
@@ -640,12 +707,12 @@ Trapezoidal at 8 ps holds each gain within 0.007 dB, each phase against max mode
 
 ## Planted faults
 
-Each [[fault]] is a patch to a copy, and `signoff run` reruns the named row at every corner. The figures are from the CI run of commit 7ee7f3d, which gave the datasheet's figures.
+Each [[fault]] is a patch to a copy, and `signoff run` reruns the named row at every corner. The figures are from the sign-off run of commit 61f8bdd, which gave the datasheet's figures.
 
 | Fault | Configuration | Kind | Row | Clean | With the fault |
 |---|---|---|---|---|---|
 | decap_short_rf (R_f cut to 26 of its 52 segments in the schematic and the layout) | arophase | circuit | vdda_drop | 27.8 to 39.2 mV | 55.0 to 76.9 mV, 4 of 4 corners over 50 |
-| output_pad_half_series (output pad series leg drawn as two of its four segments) | arophase | circuit, reaches the model | model_step_max | 8.70 to 9.59 dB | 10.74 to 10.93 dB, 4 of 4 corners over 10 |
+| output_pad_half_series (output pad series leg drawn as two of its four segments) | arophase | circuit, reaches the model | model_step_max | 8.41 to 9.29 dB | 10.77 to 11.06 dB, 4 of 4 corners over 10 |
 | ctrl_bank2_in_mode3 (bank 2 also enabled in mode 3) | arophase | logic | logic_bench | 0 failures | 448 failures |
 | lna_decap_open_via (missing via4 in the VDDF stacks) | lna_decap | layout | lvs | match | mismatch |
 
@@ -653,30 +720,31 @@ The output pad fault moves the model's mode-3 step, which the fit takes from the
 
 ## Every row, schematic and extracted
 
-The extracted columns are from `signoff run signoff/arophase.toml` in the CI run of commit c5259b6, with all six analog blocks extracted (C only) and their estimated wiring resistance at the blocks' pins. The schematic columns are from `signoff sim signoff/arophase.toml rf tran decap board --schematic --samples 0` at commit d0c3a04, which has the same sizes and the same estimated resistances in spice/arophase.spice, but no layout capacitance, because no schematic carries a wire load. Each column uses the codes that the trim chose on its own netlist. The model, logic and flow rows are in the datasheet, and have no schematic column.
+The extracted columns are from `signoff run signoff/arophase.toml` on a clean clone of commit 61f8bdd, with all six analog blocks extracted (C only) and their estimated wiring resistance at the blocks' pins. The schematic columns are from `signoff sim signoff/arophase.toml rf tran decap board --schematic --samples 0` at the same commit, which has the same sizes and the same estimated resistances in spice/arophase.spice, but no layout capacitance, because no schematic carries a wire load. Each column uses the codes that the trim chose on its own netlist. The model, logic and flow rows are in the datasheet, and have no schematic column.
 
 | Row | tt extracted | tt schematic | ss_hot extracted | ss_hot schematic | ss_cold extracted | ss_cold schematic | ff_cold extracted | ff_cold schematic |
 |---|---|---|---|---|---|---|---|---|
-| Trimmed BIAS, CAP1 to 3 | 0, 3, 3, 4 | 1, 3, 0, 1 | 1, 2, 4, 7 | 2, 2, 1, 1 | 1, 2, 4, 7 | 2, 2, 1, 1 | 0, 3, 1, 3 | 1, 3, 0, 0 |
-| s21_max (dB) | 15.39 | 14.86 | 13.70 | 13.83 | 15.61 | 16.17 | 17.33 | 15.89 |
-| nf_max (dB) | 3.26 | 3.26 | 4.47 | 4.48 | 2.65 | 2.60 | 2.21 | 2.22 |
-| s11_max (dB) | -15.59 | -6.94 (missed) | -11.91 | -9.00 | -11.89 | -8.85 | -11.91 | -5.06 (missed) |
-| psrr (dB) | 32.9 | 31.0 | 35.4 | 33.0 | 36.3 | 34.3 | 31.7 | 30.0 |
-| gain_step_min (dB) | 7.75 | 7.39 | 6.95 | 6.69 | 6.97 | 6.79 | 7.73 | 7.43 |
-| gain_step_max (dB) | 8.67 | 8.18 | 8.58 | 8.55 | 8.46 | 8.33 | 9.27 | 9.41 |
-| phase_spread (deg) | 6.97 | 6.26 | 9.49 | 5.17 | 9.85 | 6.95 | 7.58 | 7.65 |
-| stability_k | 5.13 | 5.90 | 9.13 | 11.29 | 6.89 | 8.36 | 3.56 | 4.00 |
-| stability_delta | 0.954 | 0.954 | 0.957 | 0.956 | 0.955 | 0.955 | 0.951 | 0.950 |
+| Trimmed BIAS, CAP1 to 3 | 0, 3, 3, 4 | 1, 3, 0, 1 | 2, 2, 4, 7 | 2, 2, 1, 1 | 2, 2, 4, 7 | 2, 2, 1, 1 | 0, 3, 1, 3 | 1, 3, 0, 0 |
+| s21_max (dB) | 15.33 | 14.79 | 14.21 | 13.80 | 16.05 | 16.14 | 17.23 | 15.73 |
+| nf_max (dB) | 3.26 | 3.26 | 4.38 | 4.48 | 2.60 | 2.60 | 2.21 | 2.22 |
+| s11_max (dB) | -15.60 | -6.93 (missed) | -11.81 | -9.01 | -11.78 | -8.85 | -11.87 | -5.03 (missed) |
+| psrr, max mode (dB) | 57.0 | 55.1 | 45.7 | 48.0 | 47.1 | 49.9 | 47.0 | 42.4 |
+| psrr_every_mode (dB) | 45.9 | 44.9 | 34.9 | 38.1 | 36.4 | 40.2 | 35.9 | 30.9 |
+| gain_step_min (dB) | 8.02 | 7.82 | 6.89 | 6.77 | 6.90 | 6.85 | 8.02 | 7.41 |
+| gain_step_max (dB) | 8.66 | 8.17 | 8.57 | 8.55 | 8.43 | 8.32 | 9.40 | 9.52 |
+| phase_spread (deg) | 6.97 | 5.92 | 10.09 | 5.29 | 10.67 | 7.43 | 6.87 | 8.97 |
+| stability_k | 5.19 | 5.96 | 9.18 | 11.36 | 6.94 | 8.42 | 3.64 | 4.08 |
+| stability_delta | 0.954 | 0.954 | 0.957 | 0.957 | 0.955 | 0.955 | 0.951 | 0.950 |
 | idd_max (mA, tt row) | 3.22 | 3.95 | | | | | | |
-| mode_settle (ns) | 5.10 | 3.97 | 6.74 | 5.40 | 6.12 | 4.64 | 4.25 | 3.87 |
-| main_function (dB) | 0.53 | 0.51 | 0.94 | 1.31 | 0.90 | 1.16 | 1.19 | 1.33 |
-| main_function_typical (deg, tt row) | 2.58 | 3.34 | | | | | | |
+| mode_settle (ns) | 5.10 | 4.08 | 6.35 | 5.41 | 5.73 | 4.64 | 4.32 | 4.05 |
+| main_function (dB) | 0.52 | 0.09 | 0.96 | 1.24 | 0.94 | 1.08 | 1.31 | 1.42 |
+| main_function_typical (deg, tt row) | 2.01 | 2.74 | | | | | | |
 | vdda_drop (mV) | 33.2 | 33.2 | 39.2 | 39.2 | 36.7 | 36.7 | 27.8 | 27.8 |
-| vdda_decap (pF) | 183.0 | 176.0 | 189.1 | 182.1 | 190.3 | 183.4 | 177.0 | 170.1 |
-| board_trim_reach (dB) | 1.90 | 1.45 | 0.93 | 0.98 | 0.93 | 0.98 | 2.76 | 1.63 |
-| board_s11 (dB) | -9.54 | -5.71 (missed) | -8.01 | -7.32 | -7.90 | -7.07 | -7.92 | -4.24 (missed) |
-| phase_untrimmed_stretch (deg) | 9.15 | 25.59 | 12.58 | 18.66 | 12.95 | 17.90 | 18.69 | 32.57 (missed) |
-| group_delay_spread (ps, own stretch 100) | 352 | 205 | 332 | 222 | 331 | 214 | 311 | 231 |
-| bank_step_max (deg, own stretch 3.5) | 6.73 | 8.00 | 5.49 | 6.47 | 5.60 | 6.82 | 8.53 | 9.98 |
+| vdda_decap (pF) | 64.2 | 60.8 | 71.7 | 68.3 | 71.7 | 68.3 | 57.1 | 53.7 |
+| board_trim_reach (dB) | 1.84 | 1.39 | 0.85 | 0.95 | 0.85 | 0.95 | 2.67 | 1.50 |
+| board_s11 (dB) | -9.56 | -5.71 (missed) | -8.03 | -7.32 | -7.91 | -7.07 | -7.91 | -4.21 (missed) |
+| phase_untrimmed_stretch (deg) | 9.57 | 26.28 | 13.15 | 18.79 | 13.65 | 18.04 | 19.72 | 33.77 (missed) |
+| group_delay_spread (ps, own stretch 100) | 357 | 213 | 331 | 228 | 328 | 220 | 315 | 234 |
+| bank_step_max (deg, own stretch 3.5) | 6.74 | 8.00 | 5.45 | 6.46 | 5.54 | 6.81 | 8.54 | 9.99 |
 
-The sizes are centred on the extracted macro, so the schematic is off centre. Without the layout capacitance, above all the 493 fF on LGA and the 226 fF on X in lna_input, the input loop and the tank sit above the band. The schematic then misses S11 at tt and ff_cold, and board_s11 at the same corners, while every row holds on the extracted macro, which is what the sign-off simulates. The layout capacitance also adds 80 to 150 ps to the group delay spread and lowers the largest bank step by 1 to 1.5 degrees. The mechanisms of those two shifts were not isolated. This table replaces an earlier one from before the split grounds, with four blocks drawn.
+The sizes are centred on the extracted macro, so the schematic is off centre. Without the layout capacitance, above all the 493 fF on LGA and the 226 fF on X in lna_input, the input loop and the tank sit above the band. The schematic then misses S11 at tt and ff_cold, and board_s11 at the same corners, while every row holds on the extracted macro, which is what the sign-off simulates. The layout capacitance also adds 80 to 150 ps to the group delay spread and lowers the largest bank step by 1 to 1.5 degrees. The mechanisms of those two shifts were not isolated. On the schematic the filter holds 3.4 pF less, the MIM's wiring, which moves its resonance up and costs 5 dB of supply rejection at ff_cold, the corner furthest from it.

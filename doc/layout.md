@@ -11,7 +11,7 @@ Each block has its own configuration, signoff/NAME.toml, with tt and three extre
 | lna_load | 853 | 72 | load_step, 5.4 to 9.3 dB of Z_D | signoff/lna_load.toml |
 | lna_output | 2463 | 204 | pad_atten, 7 to 9 dB of \|S21\| from mode 2 to mode 3 | signoff/lna_output.toml |
 | lna_bias | 4818 | 521 | m1_code0 (2.5 to 3.5 mA), m1_code7 (6.0 to 8.3 mA), saturation_margin (at least 50 mV), vg_filter_tau and vcas_filter_tau (at most 8 ns) | signoff/lna_bias.toml |
-| lna_decap | 41760 | 6970 | drop (at most 45 mV) and capacitance (at least 52 pF) | signoff/lna_decap.toml |
+| lna_decap | 41760 | 3408 | drop (at most 45 mV) and capacitance (at least 52 pF) | signoff/lna_decap.toml |
 | Total drawn | 64675 | | | |
 
 The areas and capacitances are signoff's lna_NAME.area_um2 and lna_NAME.wiring_fF from `signoff run signoff/NAME.toml`. The plan reserves about 0.06 mm2 more for the on-chip Ls and L_load.
@@ -398,11 +398,11 @@ With --schematic (stress on) the rows hold at every corner and crossing too: M1 
 
 ## lna_decap
 
-lna_decap is the supply filter. R_f is 52 parallel res_high_po_5p73 segments (5.73 um wide, 2 um long) from VDDA to VDDF, and the decoupling is 48 cap_mim_m3_1 units of 25 x 25 um from VDDF to VSS, with 36 nfet_01v8 capacitor units (W = 200 um in 10 fingers of 20 um, L = 2 um, gate on VDDF, about 115 pF) under the MIM's lower half. In the macro its VSS is the pin VSSO, which the tank and the output network share. layout/lna_decap.tcl draws it with the kit's Magic generators, and `make layout` writes build/layout/lna_decap/lna_decap.mag and .gds.
+lna_decap is the supply filter. R_f is 52 parallel res_high_po_5p73 segments (5.73 um wide, 2 um long) from VDDA to VDDF, and the decoupling is 48 cap_mim_m3_1 units of 25 x 25 um from VDDF to VSS, with no other capacitor. In the macro its VSS returns through an estimated plane and two straps to the pins VSSF1 and VSSF2, which nothing else shares, and the MIM with their down-bonds resonates near the band (spice/arophase.spice and the design notes). layout/lna_decap.tcl draws it with the kit's Magic generators, and `make layout` writes build/layout/lna_decap/lna_decap.mag and .gds.
 
 ### Floorplan
 
-The resistors form two half arrays of 2 rows by 13 segments, 8 um apart, each inside its own substrate guard ring. The MIM array (8 x 6 units) sits above them, and the MOS capacitor units (9 x 4, with overlapping tap rings) fill the space under its lower half. Their sources, drains and rings rise to the metal3 VSS plane only between the MIM's top plates, because Magic forbids via2 within 0.1 um of capm. Their gates are strapped on metal2 between the rows and fed from a metal2 to metal5 VDDF spine on each side. The upper half is left empty, because Magic extracts every finger as a device and a full fill doubled the transient's run time. Note that the public sky130A.lydrc deck forbids devices under a MIM (capm.10), while the deck that signoff runs does not.
+The resistors form two half arrays of 2 rows by 13 segments, 8 um apart, each inside its own substrate guard ring. The MIM array (8 x 6 units) sits above them, with nothing drawn under it.
 
 | Net | Layer | Drawn as |
 |---|---|---|
@@ -410,7 +410,7 @@ The resistors form two half arrays of 2 rows by 13 segments, 8 um apart, each in
 | VDDF | met5 | one plane over the resistors and the MIM array. Each outer segment end has a via stack from met1 to met5, and each MIM top plate has a 10 x 10 um via4 patch. The port label is on met5 at the bottom edge, above the VDDA feeder |
 | VSS | met3 | the MIM bottom plates, joined into one plane. Both guard rings are tied to it through a met1 to met3 stack on their outer sides. The port label is on met3 at the lower left corner of the array |
 
-The block measures 232.0 x 180.0 um (41,760 um2, signoff's lna_decap.area_um2). Magic extracts 6.97 pF of wiring capacitance (lna_decap.wiring_fF), most of it from the VDDF plane and straps over the VSS plane. That capacitance adds to the decoupling.
+The block measures 232.0 x 180.0 um (41,760 um2, signoff's lna_decap.area_um2). Magic extracts 3.41 pF of wiring capacitance (lna_decap.wiring_fF), most of it from the VDDF plane over the VSS plane. That capacitance adds to the decoupling.
 
 ![lna_decap layout](plots/layout_lna_decap.png)
 
@@ -422,16 +422,16 @@ Extraction is capacitance only, so the bus resistance is computed from the drawn
 
 ### Results
 
-`signoff run signoff/lna_decap.toml` ends with SIGNOFF PASS. It finds no DRC error in the kit's KLayout deck or in Magic's drc(full) rules, and LVS matches the schematic's devices (52 segments, 48 MIM units and 36 MOS units) and the 3 ports. Its rows are the plan's budgets for this block alone: a drop of at most 45 mV and a capacitance of at least 52 pF at every corner. The bench (benches/lna_decap.sp) draws 9 mA from VDDF through RBUSF, feeds VDDA from {vdd} through RBUSA, returns the block's VSS through 0.1 nH, and reads the capacitance at 10 MHz from an AC current into the block's VDDF pin.
+`signoff run signoff/lna_decap.toml` ends with SIGNOFF PASS. It finds no DRC error in the kit's KLayout deck or in Magic's drc(full) rules, and LVS matches the schematic's devices (52 segments and 48 MIM units) and the 3 ports. Its rows are the plan's budgets for this block alone: a drop of at most 45 mV and a capacitance of at least 52 pF at every corner. The bench (benches/lna_decap.sp) draws 9 mA from VDDF through RBUSF, feeds VDDA from {vdd} through RBUSA, returns the block's VSS through the two filter pins' 0.1 nH each, and reads the capacitance at 10 MHz from an AC current into the block's VDDF pin. The capacitance is the MIM and its wiring: at the low corner 53.5 pF of MIM and 3.6 pF from the wiring.
 
 | Corner | Drop (mV) | Capacitance (pF) | Tag |
 |---|---|---|---|
-| tt (1.8 V, 27 C) | 33.22 | 183.0 | extracted |
-| ss_hot (1.62 V, 105 C, high R and C) | 39.24 | 189.1 | extracted |
-| ss_cold (1.62 V, -40 C, high R and C) | 36.71 | 190.3 | extracted |
-| ff_cold (1.98 V, -40 C, low R and C) | 27.80 | 177.0 | extracted |
+| tt (1.8 V, 27 C) | 33.22 | 64.17 | extracted |
+| ss_hot (1.62 V, 105 C, high R and C) | 39.24 | 71.67 | extracted |
+| ss_cold (1.62 V, -40 C, high R and C) | 36.71 | 71.68 | extracted |
+| ff_cold (1.98 V, -40 C, low R and C) | 27.80 | 57.07 | extracted |
 
-The same run plants tests/faults/lna_decap_open_via.patch, which leaves the via4 cuts out of the VDDF stacks of R_f. LVS catches it, because every segment's VDDF end is then open, while VDDF keeps the MIM and the MOS capacitance.
+These come from `signoff run signoff/lna_decap.toml` on a clean clone of commit 61f8bdd. The same run plants tests/faults/lna_decap_open_via.patch, which leaves the via4 cuts out of the VDDF stacks of R_f. LVS catches it, because every segment's VDDF end is then open, while VDDF keeps the MIM.
 
 ## lna_input
 
