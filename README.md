@@ -50,7 +50,7 @@ Each locked row of the specification at the typical corner. The extracted column
 | idd_max | at most 9 mA | 3.22 mA | 3.95 mA | tran |
 | stability_k | at least 1 | 5.19 | 5.96 | rf |
 | stability_delta | at most 1 | 0.954 | 0.954 | rf |
-| mode_settle | at most 20 ns | 5.10 ns | 4.08 ns | tran |
+| mode_settle (to within 0.5 dB and 2 degrees of the final value) | at most 20 ns | 5.10 ns | 4.08 ns | tran |
 | main_function | at most 2 dB | 0.52 dB | 0.09 dB | tran |
 | main_function_typical | at most 20 deg | 2.01 deg | 2.74 deg | tran |
 | vdda_drop | at most 50 mV | 33.2 mV | 33.2 mV | decap |
@@ -63,7 +63,7 @@ Each locked row of the specification at the typical corner. The extracted column
 | nf_typical_stretch (stretch) | at most 3 dB | 3.26 dB (missed) | 3.26 dB (missed) | rf |
 | phase_untrimmed_stretch (stretch) | at most 30 deg | 9.57 deg | 26.28 deg | rf |
 
-Every locked row holds at every corner and in all ten mismatch samples, and the macro's configuration ends SIGNOFF PASS. Its board rows hold at every corner: every end of the stated board tolerances (Lg 8.4 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH) trims with at least 0.85 dB of gain reach (ss, 0.2 nH on VSSC), and max-mode S11 stays at most -7.91 dB at every end. Supply rejection is taken at the VDDA pin in each of the four modes at its trimmed codes, with the max-mode figure referred to the source behind the 1 nH feed printed beside it. It is at least 34.9 dB in every mode at every corner (mode 3, ss_hot), and the own 30 dB row on max mode holds with 45.7 dB. It rests on the supply filter's own ground pins VSSF1 and VSSF2, whose down-bonds tune the filter, so it holds in every mode only with 0.05 to 0.15 nH on each of them (`make ground-sweep`, doc/design-notes.md). Every bench returns the five ground pins (VSS, VSSC, VSSO, VSSF1 and VSSF2) to the board through 0.1 nH each. The rf bench prints each mode's group delay at the trimmed codes (921, 836, 607 and 564 ps at tt, a spread of 357 ps) and every bank code's phase. The NF stretch at tt (3 dB) was met on the schematics of the input and output blocks and is missed on their layouts (3.26 dB), and three own stretch rows are printed and missed: the trimmed spread at most 5 degrees, the largest bank step at most 3.5 degrees and the group delay spread at most 100 ps (doc/design-notes.md gives the attempts). The model's agreement is 0.052 dB at worst (ff_cold). Its three planted faults (a cut supply filter, a short output-pad leg in the schematic and the layout, and a bank enabled in the wrong mode) are each caught. Each of the six drawn blocks also has its own configuration (signoff/lna_input.toml, lna_core.toml, lna_load.toml, lna_output.toml, lna_bias.toml and lna_decap.toml) with DRC, LVS, extraction and a row on the block alone, and each ends SIGNOFF PASS.
+Every locked row holds at every corner and in all ten mismatch samples, and the macro's configuration ends SIGNOFF PASS. Its board rows hold at every corner: each end alone of the stated board tolerances (Lg 8.4 nH within 5 percent, Q 25 to 35, VSSC 0.05 to 0.2 nH) trims with at least 0.85 dB of gain reach (ss, 0.2 nH on VSSC), and max-mode S11 stays at most -7.91 dB at every end. Supply rejection is taken at the VDDA pin in each of the four modes at its trimmed codes, with the max-mode figure referred to the source behind the 1 nH feed printed beside it. It is at least 34.9 dB in every mode at every corner (mode 3, ss_hot), and the own 30 dB row on max mode holds with 45.7 dB. It rests on the supply filter's own ground pins VSSF1 and VSSF2, whose down-bonds tune the filter, so it holds in every mode only with 0.05 to 0.15 nH on each of them (`make ground-sweep`, doc/design-notes.md). Every bench returns the five ground pins (VSS, VSSC, VSSO, VSSF1 and VSSF2) to the board through 0.1 nH each. The rf bench prints each mode's group delay at the trimmed codes (921, 836, 607 and 564 ps at tt, a spread of 357 ps) and every bank code's phase. The NF stretch at tt (3 dB) was met on the schematics of the input and output blocks and is missed on their layouts (3.26 dB), and three own stretch rows are printed and missed: the trimmed spread at most 5 degrees, the largest bank step at most 3.5 degrees and the group delay spread at most 100 ps (doc/design-notes.md gives the attempts). The model's agreement is 0.052 dB at worst (ff_cold). Its three planted faults (a cut supply filter, a short output-pad leg in the schematic and the layout, and a bank enabled in the wrong mode) are each caught. Each of the six drawn blocks also has its own configuration (signoff/lna_input.toml, lna_core.toml, lna_load.toml, lna_output.toml, lna_bias.toml and lna_decap.toml) with DRC, LVS, extraction and a row on the block alone, and each ends SIGNOFF PASS.
 
 ## Sign-off
 

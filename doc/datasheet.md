@@ -86,7 +86,7 @@ The board bench (benches/board.py) takes each end of the Lg and VSSC tolerances 
 | 2 | G0 - 16 dB | 8 dB pi pad | bank resistor on | bypass, Co_x on | bank 2, CAP2 |
 | 3 | G0 - 24 dB | 8 dB pi pad | bank resistor on | 8 dB pi pad, Co_x on | bank 3, CAP3 |
 
-The decoder lna_ctrl enables a bank only in its own mode, so the CAP codes of the other modes are ignored. A mode change settles within 6.4 ns at every corner (tran bench, below).
+The decoder lna_ctrl enables a bank only in its own mode, so the CAP codes of the other modes are ignored. A mode change settles to within 0.5 dB and 2 degrees of the final value in at most 6.35 ns at every corner (tran bench, below).
 
 ## Trim
 
@@ -123,11 +123,11 @@ Band figures are the worst over 11 points from 2.40 to 2.50 GHz, at the codes th
 | Group delay spread between modes (ps) | own stretch 100 | extracted | 357 | 331 | 328 | 315 |
 | Lowest Rollett K, 0.1 to 10 GHz | at least 1 | extracted | 5.19 | 9.18 | 6.94 | 3.64 |
 | Highest \|Delta\| | below 1 | extracted | 0.954 | 0.957 | 0.955 | 0.951 |
-| Gain reach above the trim target, worst board end (dB) | at least 0.5 (own row) | extracted | 1.84 | 0.85 | 0.85 | 2.67 |
+| Gain reach above the trim target, worst board end, each end alone (dB) | at least 0.5 (own row) | extracted | 1.84 | 0.85 | 0.85 | 2.67 |
 | Max-mode S11, worst board end (dB) | at most -7 (own row) | extracted | -9.56 | -8.03 | -7.91 | -7.91 |
 | VDDA current, max mode (mA) | at most 9 at tt | extracted | 3.22 | 4.48 | 4.32 | 3.43 |
 | VDDA current at BIAS 7 (mA) | | extracted | 8.15 | 7.76 | 7.44 | 8.76 |
-| Mode settling, worst edge (ns) | at most 20 | extracted | 5.10 | 6.35 | 5.73 | 4.32 |
+| Mode settling to within 0.5 dB and 2 degrees of the final value, worst edge (ns) | at most 20 | extracted | 5.10 | 6.35 | 5.73 | 4.32 |
 | Transient step error (dB) | at most 2 | extracted | 0.52 | 0.96 | 0.94 | 1.31 |
 | Transient phase spread (deg) | at most 20 at tt | extracted | 2.01 | | | |
 | VDDA filter drop at 9 mA (mV) | at most 50 | extracted | 33.2 | 39.2 | 36.7 | 27.8 |
