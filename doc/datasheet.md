@@ -73,7 +73,7 @@ The netlist groups the signal path as the model sees it: arophase_in (RFIN to LG
 
 The input loop was sized with the pads in place, so you must budget at least that capacitance on the board side of each pin, and retune Lg if yours is larger.
 
-Each ground pin must reach the board's ground on its own down-bonds. The benches place 0.1 nH on each, what a package with an exposed paddle gives with three or more short down-bonds of about 0.3 nH a pin, in parallel and spread along the die edge. The grounds must join only at the paddle, because each stage's RF current then closes through its own down-bonds: the input loop through VSSC, the drain and output currents through VSSC and VSSO, and the supply filter's ripple current, about the VDDA pin's ripple over R_f, through VSSF1 and VSSF2. That current lifts the filter's pins, and no other circuit sits on them. The MIM in series with their down-bonds (0.068 nH with the on-chip straps) resonates at 2.24 to 2.53 GHz over the corners, so VDDF, the tank's AC ground, stays quiet against the board. Supply rejection in the attenuated modes therefore needs the filter's pins within the range above, where every mode keeps at least 20 dB at every corner. The degeneration counts VSSC's down-bonds (0.10 nH of on-chip Ls, 0.043 nH of route and 0.1 nH of down-bonds), so a package with more inductance on VSSC than the range above needs a smaller Ls. The stability, match and supply rejection against each pin's inductance are in the ground sweep below.
+Each ground pin must reach the board's ground on its own down-bonds. The benches place 0.1 nH on each, what a package with an exposed paddle gives with three or more short down-bonds of about 0.3 nH a pin, in parallel and spread along the die edge. The grounds must join only at the paddle, because each stage's RF current then closes through its own down-bonds: the input loop through VSSC, the drain and output currents through VSSC and VSSO, and the supply filter's ripple current, about the VDDA pin's ripple over R_f, through VSSF1 and VSSF2. That current lifts the filter's pins, and no other circuit sits on them. The MIM in series with their down-bonds (0.068 nH with the on-chip straps) resonates at 2.28 to 2.56 GHz over the corners, so VDDF, the tank's AC ground, stays quiet against the board. Supply rejection in the attenuated modes therefore needs the filter's pins within the range above, where every mode keeps at least 20 dB at every corner. The degeneration counts VSSC's down-bonds (0.10 nH of on-chip Ls, 0.043 nH of route and 0.1 nH of down-bonds), so a package with more inductance on VSSC than the range above needs a smaller Ls. The stability, match and supply rejection against each pin's inductance are in the ground sweep below.
 
 The board bench (benches/board.py) takes each end of the Lg and VSSC tolerances in turn, trims max mode at 27 C and 1.8 V as a part is trimmed, and verifies it at the corner's supply and temperature. Every end trims with at least 0.85 dB of gain reach left above the 15.3 dB target (ss, 0.2 nH on VSSC). Max-mode S11 stays at most -7 dB at every end, and is at worst -7.91 dB (ss_cold, Lg 5 percent high, and ff_cold, Lg 5 percent low). The tolerances are taken one at a time, and their combinations are not run.
 

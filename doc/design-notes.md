@@ -339,7 +339,7 @@ An RC filter that drops at most 50 mV at 9 mA has at most 5.6 ohm, so its ripple
 
 A series inductor ahead of R_f makes the current small instead: 2.9 nH with 1.8 ohm of loss gave 27.5 dB in mode 3 at tt, 28.1 dB at ss_hot and 27.9 dB at ff_cold, with R_f as drawn, which with the inductor's loss would drop about 55 mV at ss_hot. The specification's filter is an RC filter, so it was not built.
 
-Attempt 4 was built. lna_decap keeps R_f and its 48 MIM units and drops its 36 MOS units. Its VSS is one metal3 plane that returns through two straps to the pins VSSF1 and VSSF2, which nothing else shares, and spice/arophase.spice places the plane and straps as estimated inductance and resistance (0.068 nH with the board's down-bonds). The filter then resonates at 2.24 to 2.53 GHz over the corners. In the sign-off run of commit 61f8bdd (clean clone, extracted) supply rejection at the pin is at least 45.9, 34.9, 36.4 and 35.9 dB over the four modes at tt, ss_hot, ss_cold and ff_cold, mode 3 being the lowest at each, and 45.7 to 57.0 dB in max mode. The drop is unchanged, and VDDF holds 57.1 pF at ff_cold (MIM and wiring). Max-mode S21 fell by 0.06 dB at tt, the slow corners now trim to BIAS 2 where they trimmed to BIAS 1, and the smallest board reach fell from 0.93 to 0.85 dB.
+Attempt 4 was built. lna_decap keeps R_f and its 48 MIM units and drops its 36 MOS units. Its VSS is one metal3 plane that returns through two straps to the pins VSSF1 and VSSF2, which nothing else shares, and spice/arophase.spice places the plane and straps as estimated inductance and resistance (0.068 nH with the board's down-bonds). The filter then resonates at 2.28 to 2.56 GHz over the corners. In the sign-off run of commit 61f8bdd (clean clone, extracted) supply rejection at the pin is at least 45.9, 34.9, 36.4 and 35.9 dB over the four modes at tt, ss_hot, ss_cold and ff_cold, mode 3 being the lowest at each, and 45.7 to 57.0 dB in max mode. The drop is unchanged, and VDDF holds 57.1 pF at ff_cold (MIM and wiring). Max-mode S21 fell by 0.06 dB at tt, the slow corners now trim to BIAS 2 where they trimmed to BIAS 1, and the smallest board reach fell from 0.93 to 0.85 dB.
 
 The filter's tuning makes supply rejection in the attenuated modes depend on the inductance of its two pins, which the ground sweep below records.
 
