@@ -84,8 +84,9 @@ XDECAP VDDA_BUS VDDF_BUS VSSF lna_decap
 *     0.2 x 0.079 x (-0.384 + 0.5 + 0.656) = 0.0122 nH, 0.046 x 79 / 232 = 0.0157 ohm
 *   each strap to its pad, metal3 and metal4, 40 x 40 um:
 *     0.2 x 0.04 x (0.693 + 0.5 + 0.224) = 0.0113 nH, 0.023 ohm
-* With the board's 0.1 nH a pin the return is 0.068 nH, which the MIM's
-* 57 to 72 pF (ff_cold to the slow corners) tunes to 2.56 to 2.28 GHz.
+* With the board's 0.1 nH a pin the return is 0.068 nH, which the 57 to
+* 72 pF on VDDF, MIM and wiring (ff_cold to the slow corners), tunes to 2.56
+* to 2.28 GHz.
 LFPLANE VSSF VSSF0 0.0122n
 RFPLANE VSSF0 VSSFM {0.0157*sw_sky130_fd_pr__res_generic_m3_rs/0.046} tc1=3.424e-3
 LFSTRAP1 VSSFM VSSF1A 0.0113n

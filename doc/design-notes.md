@@ -335,7 +335,7 @@ An RC filter that drops at most 50 mV at 9 mA has at most 5.6 ohm, so its ripple
 1. VSSO is quiet (-39.5 dB of the pin's ripple), but VDDF, the tank's AC ground, now rides on the decap's pin (-10.3 dB), and VDDF reaches RFOUT through L_load and the tank with about 0 dB of gain in max mode.
 2. Without the 115 pF of MOS units the MIM and the pin's down-bonds resonate near the band, which holds VDDF near -14 dB. Mode 3 read 20.1 and 21.5 dB at ss_hot and ff_cold, and 17.5 dB at tt with 30 pH of route in place of 12. At least 50 pF of MIM cannot resonate in the band with one pin's 0.1 nH.
 3. The tank still follows VSSO. Moving the tank MIM from VSSO to VDDF gained 1.4 dB in mode 3 with attempt 1 and nothing here, because most of D's capacitance belongs to the core and the output network.
-4. Two pins of 0.1 nH each put the filter's return near 0.06 nH, which the 57 to 72 pF of MIM tunes into the band. Mode 3 read 56.0 dB at ss_hot and 29.5 dB at ff_cold, the corner furthest from the resonance. With both pins at 0.05 nH it read 20.9 to 24.7 dB over tt, ss_hot and ff_cold, and with both at 0.2 nH 19.2 to 21.7 dB.
+4. Two pins of 0.1 nH each put the filter's return near 0.06 nH, which the 57 to 72 pF on VDDF tunes into the band. Mode 3 read 56.0 dB at ss_hot and 29.5 dB at ff_cold, the corner furthest from the resonance. With both pins at 0.05 nH it read 20.9 to 24.7 dB over tt, ss_hot and ff_cold, and with both at 0.2 nH 19.2 to 21.7 dB.
 
 A series inductor ahead of R_f makes the current small instead: 2.9 nH with 1.8 ohm of loss gave 27.5 dB in mode 3 at tt, 28.1 dB at ss_hot and 27.9 dB at ff_cold, with R_f as drawn, which with the inductor's loss would drop about 55 mV at ss_hot. The specification's filter is an RC filter, so it was not built.
 
