@@ -24,6 +24,8 @@ CTRL_PINS = ("MODE[1] MODE[0] CAP1[2] CAP1[1] CAP1[0] CAP2[2] CAP2[1] CAP2[0] CA
              "IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0] EN3[2] EN3[1] EN3[0] "
              "LOAD_ONB OUT_BYP OUT_PAD OUT_CX")
 IN_PINS = "IN_BYP IN_PAD MAX_CAP EN1[2] EN1[1] EN1[0] EN2[2] EN2[1] EN2[0] EN3[2] EN3[1] EN3[0]"
+AMP_LINE = ("XAMP GATE SRC D VDDA VDDF VSSC_DIE VSSO_DIE VSSF1_DIE VSSF2_DIE IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB "
+            "arophase_amp")
 
 
 def board():
@@ -51,7 +53,7 @@ def two_ports(first, second, first_dc=0.0, second_dc=0.0):
 def amp_run(corner, temp=None):
     """Core with load, bias and supply filter, GATE to D, at every BIAS with the load off and on."""
     body = supply_lines(corner) + [
-        "XAMP GATE SRC D VDDA VDDF VSSC_DIE VSSO_DIE VSSF1_DIE VSSF2_DIE IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
+        AMP_LINE,
         "* DC blocks in the port leads, 0.7 milliohm at 2.44 GHz",
         f"CBLOCK1 PG GATE {BLOCK_CAP_F:g}",
         f"CBLOCK2 PD D {BLOCK_CAP_F:g}",
@@ -126,7 +128,7 @@ def noise_run(corner, blocks, mode, codes):
     cap = None if mode == 0 else codes[f"CAP{mode}"]
     impedance = fit.source_impedance(blocks, board(), mode, cap)
     body = supply_lines(corner) + [
-        "XAMP GATE SRC D VDDA VDDF VSSC_DIE VSSO_DIE VSSF1_DIE VSSF2_DIE IREF BIAS[2] BIAS[1] BIAS[0] LOAD_ONB arophase_amp",
+        AMP_LINE,
         "XOUT D RFOUT OUT_BYP OUT_PAD OUT_CX VSSO_DIE arophase_out",
         f"CPRFOUT RFOUT 0 {PAD_F:g}",
         "RL RFOUT 0 50 noisy=0",
